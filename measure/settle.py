@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+DATA_FILE = "settle.dat"
+OUT = "v(out)"
+SELECTS = ("v(sel0)", "v(sel1)")
+FINAL_WINDOW = 10e-9
+SHORTEST_WINDOW = 50e-9
+SMALLEST_SWING = 0.1  # V, a select that moves less has no edges
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WRDATA READER
+
+def read_wrdata(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file is missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    names = [name.lower() for name in lines[0]]
+    try:
+        float(names[0])
+        raise MeasureError(f"{path}: no header line (set wr_vecnames in the deck)")
+    except ValueError:
+        pass
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names (complex data or a missing wr_singlescale)")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data contains nan or inf")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# EDGES
+
+def crossings(time, value, threshold, rising):
+    above = value >= threshold
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [interpolate_time(time, value, index, threshold) for index in indices]
+
+
+def interpolate_time(time, value, index, level):
+    step = value[index + 1] - value[index]
+    fraction = 0.0 if step == 0 else (level - value[index]) / step
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def select_edges(time, selects):
+    rising = []
+    every = []
+    for select in selects:
+        low, high = np.min(select), np.max(select)
+        if high - low < SMALLEST_SWING:
+            continue
+        threshold = 0.5 * (low + high)
+        up = crossings(time, select, threshold, True)
+        down = crossings(time, select, threshold, False)
+        rising += up
+        every += up + down
+    return sorted(rising), sorted(every)
+
+
+# SETTLING
+
+def window_samples(time, out, start, end):
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_out = np.concatenate(([np.interp(start, time, out)], out[inside], [np.interp(end, time, out)]))
+    return window_time, window_out
+
+
+def settle_edge(time, out, start, end, band):
+    if end - start < SHORTEST_WINDOW:
+        raise MeasureError(f"window at {start * 1e9:.3f} ns is {(end - start) * 1e9:.3f} ns long, shorter than 50 ns")
+
+    final_time, final_out = window_samples(time, out, end - FINAL_WINDOW, end)
+    final = np.sum(np.diff(final_time) * (final_out[1:] + final_out[:-1])) / (2 * FINAL_WINDOW)
+
+    window_time, window_out = window_samples(time, out, start, end)
+    error = window_out - final
+    step = -error[0]
+    if abs(step) <= band:
+        raise MeasureError(f"out moves {step * 1e3:.3f} mV after the edge at {start * 1e9:.3f} ns, within the band")
+
+    last = np.nonzero(np.abs(error) > band)[0][-1]
+    if last == len(error) - 1:
+        raise MeasureError(f"out never enters the band after the edge at {start * 1e9:.3f} ns")
+    level = math.copysign(band, error[last])
+    settled = interpolate_time(window_time, error, last, level)
+    if settled > end - FINAL_WINDOW:
+        raise MeasureError(f"out enters the band only in the last 10 ns of the window at {start * 1e9:.3f} ns")
+    return settled - start, step
+
+
+def measure(folder, band):
+    path = os.path.join(folder, DATA_FILE)
+    columns = read_wrdata(path)
+    for name in ("time", OUT) + SELECTS:
+        if name not in columns:
+            raise MeasureError(f"{path}: column {name} is missing")
+    time = columns["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+
+    rising, every = select_edges(time, [columns[name] for name in SELECTS])
+    if not rising:
+        raise MeasureError(f"{path}: no rising select edge")
+
+    results = []
+    for edge in rising:
+        later = [other for other in every if other > edge]
+        end = later[0] if later else time[-1]
+        results.append(settle_edge(time, columns[OUT], edge, end, band))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling time of out after each channel switch")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--band-mv", type=float, default=1.0)
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.folder:
+            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+        if not os.path.isdir(arguments.folder):
+            raise MeasureError(f"{arguments.folder}: not a folder")
+        if not arguments.band_mv > 0:
+            raise MeasureError("--band-mv must be positive")
+        results = measure(arguments.folder, arguments.band_mv * 1e-3)
+    except MeasureError as error:
+        print(f"settle: error: {error}", file=sys.stderr)
+        return 1
+
+    rise = [duration for duration, step in results if step > 0]
+    fall = [duration for duration, step in results if step < 0]
+    for duration, _ in results:
+        print(f"settle_ns = {duration * 1e9:.6g}")
+    if rise:
+        print(f"settle_rise_ns = {max(rise) * 1e9:.6g}")
+    if fall:
+        print(f"settle_fall_ns = {max(fall) * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
