@@ -33,8 +33,11 @@ XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at
 
 .control
 set num_threads=1
-save v(out) v(s0) v(s1) v(s2) v(s3)
+set wr_singlescale
+set wr_vecnames
+save v(out) v(s0) v(s1) v(s2) v(s3) v(en) v(sel0) v(sel1) v(sel2) v(sel3)
 tran 1n 5.1u
+wrdata scan.dat v(out) v(s0) v(s1) v(s2) v(s3) v(en) v(sel0) v(sel1) v(sel2) v(sel3)
 meas tran out0 find v(out) at=1.999u
 meas tran out1 find v(out) at=3.019u
 meas tran out2 find v(out) at=4.039u

@@ -1,26 +1,29 @@
 .subckt lufmuxbuf_amp inp inn out pb pcas rzg enb vdd vss
 
 * FIRST STAGE
-XMT tail pb vdd vdd sg13_hv_pmos w=20u l=2u ng=4     ; two PMOS units, 20 uA
-XM1 n1 inp tail vdd sg13_hv_pmos w=64u l=1u ng=8     ; well at vdd for drain headroom at 0.3 V
-XM2 nm inn tail vdd sg13_hv_pmos w=64u l=1u ng=8
-XM3 nm nm vss vss sg13_hv_nmos w=22u l=2u ng=2       ; density of M6
-XM4 n1 nm vss vss sg13_hv_nmos w=22u l=2u ng=2
+XMT tail pb vdd vdd sg13_hv_pmos w=60u l=2u ng=12     ; two PMOS units, 20 uA, vdsat 0.22 V at ss 125 for headroom at vin 1.3 V
+XM1 n1 inp tail vdd sg13_hv_pmos w=64u l=1u ng=8      ; gm/ID 14.6 sets gm1 150 uS, 64 um2 for matching, well at vdd
+XM2 nm inn tail vdd sg13_hv_pmos w=64u l=1u ng=8      ; matched to XM1
+XM3 nm nm vss vss sg13_hv_nmos w=24u l=2u ng=2        ; current density of XM6 so n1 rests at V_G6, 48 um2 for matching
+XM4 n1 nm vss vss sg13_hv_nmos w=24u l=2u ng=2        ; matched to XM3
 
 * SECOND STAGE
-XM6 out n1 vss vss sg13_hv_nmos w=132u l=2u ng=12    ; six mirror units, 60 uA
-XM7 n7 pb vdd vdd sg13_hv_pmos w=60u l=2u ng=12      ; six PMOS units
-XM7C out pcas n7 vdd sg13_hv_pmos w=60u l=1u ng=12   ; cascode
+XM6 out n1 vss vss sg13_hv_nmos w=144u l=2u ng=12     ; six mirror units, 60 uA, vdsat 0.19 V at ss 125 for out 0.3 V
+XM7 n7 pb vdd vdd sg13_hv_pmos w=180u l=2u ng=36      ; six PMOS units, 60 uA
+XM7C out pcas n7 vdd sg13_hv_pmos w=120u l=1u ng=24   ; cascode at gm/ID 9.5, wide for a low V_SG
 
 * COMPENSATION
-XCC x out cap_cmim w=34.6u l=34.6u                   ; 1.8 pF
-XMZ x rzg n1 vss sg13_hv_nmos w=9u l=1u              ; triode nulling resistor
-XCX out vss cparasitic c=10f                         ; Cc bottom plate
+XCC x out cap_cmim w=34.6u l=34.6u                    ; 1.8 pF, 20 uA slews it at 11 V/us
+XMZ x rzg n1 vss sg13_hv_nmos w=14u l=1u              ; triode, Rz*gm6 2.0 to 2.3 over the corners
+XCX out vss cparasitic c=10f                          ; Cc bottom plate
 
 * POWER DOWN
-XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; holds the M6 gate low, never high
 XMPD2 nm enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMPD3 out enb vss vss sg13_hv_nmos w=1u l=0.45u
+XMPD3 out enb vss vss sg13_hv_nmos w=1u l=0.45u       ; holds out at vss
 
+* WIRE LOADS
 XCN1 n1 vss cparasitic c=10f
+XCXW x vss cparasitic c=5f
+XCNM nm vss cparasitic c=5f
 .ends lufmuxbuf_amp

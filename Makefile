@@ -1,0 +1,53 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/lufmuxbuf.toml
+
+.PHONY: all gmid sizing test signoff check scan channel review clean
+
+all: gmid
+
+# GM/ID TABLES AND SIZING
+gmid: build/gmid/.done
+
+build/gmid/.done: sizing/gmid_sweep.py
+	$(PYTHON) sizing/gmid_sweep.py --out build/gmid
+	touch $@
+
+sizing: gmid
+	$(PYTHON) sizing/size_lufmuxbuf.py --tables build/gmid --circuits circuits
+
+# TESTS AND SIGN-OFF
+test: gmid
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: sizing test signoff
+
+# TYPICAL CHANNEL SCAN
+scan:
+	$(SIM) scan --corner tt
+	$(PYTHON) benches/plot_scan.py build/signoff/lufmuxbuf.sim.scan/spec/scan/tt/scan.dat doc/scan_tt.png
+
+# CHANNEL ON-RESISTANCE AND LEAKAGE
+channel:
+	for corner in tt ss_cold ss_hot ff_hot; do $(SIM) ron --corner $$corner; done
+	$(SIM) leak --corner ff_hot --at vin=0.3,1.3
+
+# DESIGN REVIEW RUNS
+review:
+	mkdir -p build/review
+	$(SIM) stb --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_ss_hot.txt
+	$(SIM) input_low --corner tt | tee build/review/input_low_tt.txt
+	$(SIM) input_low --corner ss_hot | tee build/review/input_low_ss_hot.txt
+	$(SIM) powerdown --corner ff_hot | tee build/review/powerdown_ff_hot.txt
+	$(SIM) powerdown --corner ss_cold | tee build/review/powerdown_ss_cold.txt
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  $(SIM) sample_hold --corner $$corner --at vin=0.3,1.3 | tee build/review/sample_hold_$$corner.txt; \
+	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt; \
+	done
+
+clean:
+	rm -rf build

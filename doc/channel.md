@@ -44,7 +44,7 @@ We chose 10 um in two fingers, which keeps Ron under 1 kOhm with about 20% to sp
 
 ## Results
 
-All figures are from the schematic. Scratch decks loaded the PDK corner files directly (cornerMOShv.lib, cornerRES.lib and cornerCAP.lib at each corner) and included the cell file.
+All figures are from the schematic. The sizing runs above, the capacitance and the gate timing came from scratch decks that loaded the PDK corner files directly and were not kept. The Ron and leakage tables are repeated by `make channel` (benches/ron.sp and benches/leak.sp through `signoff sim`).
 
 Ron was taken from a DC sweep of the input with `sel` and `en` at vdd and `bus` held 10 mV below `in`.
 

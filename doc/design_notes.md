@@ -1,0 +1,49 @@
+# Design notes
+
+These are the failures met while sizing the first circuit, with their cause and fix. The early figures
+come from scratch open-loop runs of the core (inn tied to out through 1 GOhm and 1 F, AC into inp) that
+were not kept. The later ones come from `signoff sim` of the stb bench and from `make sizing`.
+
+## Input pair in strong inversion
+
+The first pair (W 24 um, L 2 um) ran at gm/ID 7.5 at 10 uA, while the mirror had to run at gm/ID 10 to 11
+to match the density of M6. With gm3/gm1 near 1.6 the mirror dominates the offset, and the Pelgrom
+estimate from the kit's mismatch parameters (4.5 mV um PMOS, 7 mV um NMOS) came to about 3 mV sigma.
+
+- Cause: the pair was sized for area, not for gm/ID.
+- Fix: W 64 um, L 1 um, gm/ID 14.6 at tt. Cc grew to 1.8 pF to hold the unity-gain frequency near
+  12 MHz, which still slews at 11 V/us. The offset row now gives 1.39 to 1.49 mV sigma.
+
+## M6 too deep in inversion at ss_hot
+
+With M6 at W 96 um, L 2 um, the model's vdsat at ss_hot was 0.21 V, so out at 0.3 V left 0.09 V above
+vdsat against the 0.1 V budget.
+
+- Cause: beta falls faster with temperature than U_T rises, so the density chosen at tt was too high.
+- Fix: M6 at W 144 um with the mirror and replica at 24 um, which keeps the density match. The stb bench
+  prints 0.106 V at ss_hot.
+
+## Nulling resistor too large
+
+With the Rz device at W 4 um, Rz*gm6 was 4.1 to 4.6, above the pole-cancelling bound (CL+Cc)/Cc of about
+2.2, so the zero fell below p2.
+
+- Cause: the strong-inversion law sqrt(n beta6 betaR)/betaZ was used with MR in moderate inversion, where
+  it reads about 1.5 times high.
+- Fix: W 14 um, which gives Rz*gm6 of 2.0 to 2.3 over the corners, and margins of 63 to 69 deg. The
+  sizing script now sets this device from an ngspice operating point, not from the law.
+
+Note that the cancelling value with the M6 gate load included, (CL+Cc+C1)/Cc with C1 about 0.75 pF, is
+near 2.6, so 2.0 to 2.3 sits below it. We tried lower values on the stb bench at the four corners: W 18 um
+(Rz*gm6 1.5 to 1.8) gave 59.4 to 64.5 deg, and W 22 um (1.3 to 1.5) gave 56.8 to 61.7 deg, with ff_hot
+lowest each time. We kept 14 um.
+
+## Bias units in triode
+
+With a 23 kOhm cascode resistor and units at W 10 um (PMOS) and 8 um (NMOS), the unit devices sat at
+V_SD 0.25 to 0.28 V against vdsat 0.27 to 0.33 V at the hot corners (`make sizing`). The M6 load and the
+tail did not copy the unit current well, and gm/gds of the load fell to about 6.
+
+- Cause: units at gm/ID 4 to 5 and too small a drop across the resistor.
+- Fix: units at W 30 um (PMOS) and 16 um (NMOS), gm/ID 8 to 10, and 45 kOhm for a 0.45 V drop, which
+  leaves about 0.13 V above vdsat at ss_hot. The rzbias stack still has 0.30 V to spare at ss_cold.
