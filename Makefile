@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lufmuxbuf.toml
 
-.PHONY: all gmid sizing test signoff check scan channel review clean
+.PHONY: all gmid sizing test signoff check scan channel review fixed-rz clean
 
 all: gmid
 
@@ -48,6 +48,16 @@ review:
 	  $(SIM) sample_hold --corner $$corner --at vin=0.3,1.3 | tee build/review/sample_hold_$$corner.txt; \
 	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt; \
 	done
+
+# FIXED NULLING RESISTOR FOR COMPARISON
+# The variant runs in a copy of the tracked files, so the product tree is never patched.
+fixed-rz:
+	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
+	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
+	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch
+	cd build/fixed_rz && for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/lufmuxbuf.toml stb --corner $$corner --at vin=0.3,1.3; \
+	done | tee build/fixed_rz.txt
 
 clean:
 	rm -rf build

@@ -6,6 +6,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
 DATA_FILE = "settle.dat"
 OUT = "v(out)"
 SELECTS = ("v(sel0)", "v(sel1)")
@@ -14,42 +18,12 @@ SHORTEST_WINDOW = 50e-9
 SMALLEST_SWING = 0.1  # V, a select that moves less has no edges
 
 
-class MeasureError(Exception):
-    pass
-
-
 # WRDATA READER
 
 def read_wrdata(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: file is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: file is empty")
-
-    names = [name.lower() for name in lines[0]]
-    try:
-        float(names[0])
-        raise MeasureError(f"{path}: no header line (set wr_vecnames in the deck)")
-    except ValueError:
-        pass
+    names, data = wrdata.read(path)
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names (complex data or a missing wr_singlescale)")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: data contains nan or inf")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

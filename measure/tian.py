@@ -6,6 +6,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
 VOLTAGE_FILE = "tian_v.dat"
 CURRENT_FILE = "tian_i.dat"
 OUT = "v(out)"
@@ -13,45 +17,15 @@ FEEDBACK = "v(fb)"
 PROBE = "i(vprobe)"
 
 
-class MeasureError(Exception):
-    pass
-
-
 # WRDATA READER
 
 def read_wrdata(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: file is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: file is empty")
-
-    names = lines[0]
-    try:
-        float(names[0])
-        raise MeasureError(f"{path}: no header line (set wr_vecnames in the deck)")
-    except ValueError:
-        pass
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: data contains nan or inf")
+    names, data = wrdata.read(path)
 
     # ngspice writes a complex vector as two columns under the same name
     columns = {}
     for index, name in enumerate(names):
-        columns.setdefault(name.lower(), []).append(index)
+        columns.setdefault(name, []).append(index)
     return columns, data
 
 

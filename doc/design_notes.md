@@ -47,3 +47,23 @@ tail did not copy the unit current well, and gm/gds of the load fell to about 6.
 - Cause: units at gm/ID 4 to 5 and too small a drop across the resistor.
 - Fix: units at W 30 um (PMOS) and 16 um (NMOS), gm/ID 8 to 10, and 45 kOhm for a 0.45 V drop, which
   leaves about 0.13 V above vdsat at ss_hot. The rzbias stack still has 0.30 V to spare at ss_cold.
+
+## Tracking against a fixed resistor
+
+`make fixed-rz` runs the stb bench at the four corners with the Rz device replaced by a fixed rppd of
+3.0 kOhm, the value the tracking device has at tt. The variant is a patch under benches/variants/ that is
+applied to a copy of the tree.
+
+| Corner | Tracking, pm deg (0.3 / 1.3 V) | Fixed rppd, pm deg (0.3 / 1.3 V) |
+|---|---|---|
+| tt | 66.3 / 65.8 | 66.5 / 66.7 |
+| ss_cold | 68.1 / 67.3 | 70.7 / 70.9 |
+| ss_hot | 68.6 / 68.4 | 68.2 / 68.6 |
+| ff_hot | 63.7 / 63.3 | 61.2 / 61.3 |
+
+In this sizing the fixed resistor does not collapse at ss_hot. All bias comes from a constant 10 uA
+reference, and M6 runs in moderate inversion, so gm6 moves only from 0.57 to 0.78 mS over the corners
+and the unity-gain frequency falls with it at ss_hot. What tracking buys here is spread and the worst
+corner: 5.4 deg of spread against 9.7 deg, and ff_hot, where the best-case rppd is lowest, is 2 deg
+better. The margin of the fixed variant would move further with a reference that follows temperature or
+with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
