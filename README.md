@@ -50,6 +50,10 @@ Rows of our own hold the design review's cases (doc/design_review.rst): out with
 15.5 mV at ss_hot, limit 300 mV), power-down current (9.9 nA at ff_hot, limit 1 uA), start-up on a 100 us
 supply ramp (0.016 mV error, limit 10 mV) and a sampled ADC capacitor (0.029 mV error, limit 1 mV).
 
+A fixed rppd of the same typical value (`make fixed-rz`) gives 61.2 to 70.9 deg, so in this sizing
+the tracking device narrows the spread from 9.7 to 5.4 deg and lifts ff_hot by 2 deg. The fixed resistor
+does not collapse at ss_hot here, and doc/design_notes.md gives the reason.
+
 ![Channel scan at tt](doc/scan_tt.png)
 
 The plot is from `make scan`. Note that out follows the floating bus between en rising and the first
