@@ -18,12 +18,12 @@ XMZ x rzg n1 vss sg13_hv_nmos w=14u l=1u              ; triode, Rz*gm6 2.0 to 2.
 XCX out vss cparasitic c=10f                          ; Cc bottom plate
 
 * POWER DOWN
-XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; holds the M6 gate low, never high
-XMPD2 nm enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMPD3 out enb vss vss sg13_hv_nmos w=1u l=0.45u       ; holds out at vss
+XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; minimum, holds the M6 gate low, never high
+XMPD2 nm enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; minimum, off in operation
+XMPD3 out enb vss vss sg13_hv_nmos w=1u l=0.45u       ; holds out at vss, small to keep out light
 
 * WIRE LOADS
-XCN1 n1 vss cparasitic c=10f
-XCXW x vss cparasitic c=5f
-XCNM nm vss cparasitic c=5f
+XCN1 n1 vss cparasitic c=10f                          ; first-stage output to M6 and Rz
+XCXW x vss cparasitic c=5f                            ; Cc top plate to the Rz device
+XCNM nm vss cparasitic c=5f                           ; mirror gate line
 .ends lufmuxbuf_amp

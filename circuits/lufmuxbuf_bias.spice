@@ -22,13 +22,13 @@ XMPC pb pcas np vdd sg13_hv_pmos w=20u l=1u ng=4       ; cascode at gm/ID 9.5
 XMP1 np pb vdd vdd sg13_hv_pmos w=30u l=2u ng=6        ; 10 uA unit, gm/ID 8.2
 
 * POWER DOWN
-XMPD1 na enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMPD2 nb enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMPD3 pb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
-XMPD4 pcas en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+XMPD1 na enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operation
+XMPD2 nb enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operation
+XMPD3 pb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u         ; minimum, off in operation
+XMPD4 pcas en vdd vdd sg13_hv_pmos w=0.5u l=0.4u       ; minimum, off in operation
 
 * WIRE LOADS
 XCPB pb vss cparasitic c=20f                           ; runs to the tail, M7 and M8
-XCPC pcas vss cparasitic c=20f
-XCNA na vss cparasitic c=10f
+XCPC pcas vss cparasitic c=20f                         ; runs beside pb
+XCNA na vss cparasitic c=10f                           ; ibias pin route
 .ends lufmuxbuf_bias
