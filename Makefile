@@ -1,4 +1,6 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lufmuxbuf.toml
 
@@ -33,7 +35,7 @@ scan:
 
 # CHANNEL ON-RESISTANCE AND LEAKAGE
 channel:
-	for corner in tt ss_cold ss_hot ff_hot; do $(SIM) ron --corner $$corner; done
+	for corner in tt ss_cold ss_hot ff_hot; do $(SIM) ron --corner $$corner || exit 1; done
 	$(SIM) leak --corner ff_hot --at vin=0.3,1.3
 
 # DESIGN REVIEW RUNS
@@ -45,8 +47,8 @@ review:
 	$(SIM) powerdown --corner ff_hot | tee build/review/powerdown_ff_hot.txt
 	$(SIM) powerdown --corner ss_cold | tee build/review/powerdown_ss_cold.txt
 	for corner in tt ss_cold ss_hot ff_hot; do \
-	  $(SIM) sample_hold --corner $$corner --at vin=0.3,1.3 | tee build/review/sample_hold_$$corner.txt; \
-	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt; \
+	  $(SIM) sample_hold --corner $$corner --at vin=0.3,1.3 | tee build/review/sample_hold_$$corner.txt || exit 1; \
+	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt || exit 1; \
 	done
 
 # FIXED NULLING RESISTOR FOR COMPARISON
@@ -56,7 +58,7 @@ fixed-rz:
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
 	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch
 	cd build/fixed_rz && for corner in tt ss_cold ss_hot ff_hot; do \
-	  signoff sim signoff/lufmuxbuf.toml stb --corner $$corner --at vin=0.3,1.3; \
+	  signoff sim signoff/lufmuxbuf.toml stb --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee build/fixed_rz.txt
 
 clean:
