@@ -26,9 +26,4 @@ XMPD1 na enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operati
 XMPD2 nb enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operation
 XMPD3 pb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u         ; minimum, off in operation
 XMPD4 pcas en vdd vdd sg13_hv_pmos w=0.5u l=0.4u       ; minimum, off in operation
-
-* WIRE LOADS
-XCPB pb vss cparasitic c=20f                           ; runs to the tail, M7 and M8
-XCPC pcas vss cparasitic c=20f                         ; runs beside pb
-XCNA na vss cparasitic c=10f                           ; ibias pin route
 .ends lufmuxbuf_bias
