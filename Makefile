@@ -3,8 +3,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lufmuxbuf.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all gmid sizing test signoff check scan channel review fixed-rz clean
+.PHONY: all gmid sizing test layout rules layout-png signoff check scan channel review fixed-rz clean
 
 all: gmid
 
@@ -18,6 +19,17 @@ build/gmid/.done: sizing/gmid_sweep.py
 sizing: gmid
 	$(PYTHON) sizing/size_lufmuxbuf.py --tables build/gmid --circuits circuits
 
+# CORE LAYOUT
+# Always redrawn, so a patched script in a copy of the tree never meets an older GDS.
+layout:
+	$(KLAYOUT) -r layout/lufmuxbuf_core.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lufmuxbuf_core.gds --cell lufmuxbuf_core
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
 # TESTS AND SIGN-OFF
 test: gmid
 	$(PYTHON) -m pytest -q tests
@@ -26,7 +38,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: sizing test signoff
+check: sizing test layout rules signoff
 
 # TYPICAL CHANNEL SCAN
 scan:
