@@ -69,7 +69,7 @@ def latchup(layout, cell):
     digisub = shapes(layout, cell, DIGISUB)
     pwell = (db.Region(cell.bbox()) - shapes(layout, cell, PWELL_BLOCK) - shapes(layout, cell, NWELL)
              - (digisub - digisub.sized(-1)))
-    nplus = (activ - psd - shapes(layout, cell, NSD_BLOCK)) & pwell
+    nplus = ((activ - psd - shapes(layout, cell, NSD_BLOCK)) & pwell).merged()
     ties = activ & psd & pwell
     if nplus.is_empty():
         return 0, 0.0

@@ -92,9 +92,11 @@ def test_nplus_in_a_well_needs_no_tie(tmp_path):
 
 
 def test_nplus_without_any_tie_fails(tmp_path):
-    result = latchup_case(tmp_path, [(ACTIV, 0, 0, 1, 1)])
+    result = latchup_case(tmp_path, [(ACTIV, 0, 0, 1, 1), (ACTIV, 0.5, 0.5, 2, 2), (ACTIV, 10, 0, 11, 1)])
+    values = figures(result)
     assert result.returncode == 1
-    assert figures(result)["lu_b_violations"] == 1
+    assert values["lu_b_violations"] == 2
+    assert values["lu_b_worst_um"] == float("inf")
 
 
 # WIDE-METAL SPACING
@@ -166,6 +168,15 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(bytes(range(256)) * 4)
+    result = run(path)
+    assert result.returncode == 2
+    assert "unreadable" in result.stderr
+
+
+def test_truncated_gds_fails(tmp_path):
+    whole = write_gds(tmp_path / "whole.gds", [(ACTIV, 0, 0, 1, 1)] + tie(5, 0, 6, 1) + [(METAL1, 0, 0, 1, 1)])
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole.read_bytes()[:-40])
     result = run(path)
     assert result.returncode == 2
     assert "unreadable" in result.stderr
