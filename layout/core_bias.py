@@ -1,0 +1,305 @@
+import os
+
+import pya
+
+LIBRARY = "SG13_dev"
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "nwell": (31, 0), "thickox": (44, 0),
+}
+PORTS = ["ibias", "en", "tail", "out", "rzg", "enb", "vdd", "vss"]
+
+# FLOORPLAN IN UM
+RAIL_LOW, RAIL_MID, RAIL_TOP = 3.1, 12.5, 26.8     # bottom of the tap rows, 1 um of Activ
+BAND_C = 10.5                                      # Activ top of the cascode band
+ROW_A, ROW_B = 14.5, 20.7                          # Activ bottom of the two array rows
+GATE_UP = 0.6                                      # gate strap above its Activ top
+LOW, HIGH = BAND_C - 3.0, BAND_C - 1.0             # Metal2 lanes over 4 um NMOS
+PMOS_LOW, PMOS_HIGH = BAND_C - 3.5, BAND_C - 1.5   # Metal2 lanes over 5 um PMOS
+STUB_TOP = 3.0
+X_NMOS, X_PMOS = 35.0, 63.5
+X_ARRAY = X_PMOS + 1.0
+UNIT = 14.28                                       # pitch of the 6-finger array units
+BUS = {"na": 21.0, "nb": 22.4, "en": 23.8, "enb": 25.2, "pcas": 26.6, "pb": 28.0}
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.spines = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def device(self, pcell, params, x, y):
+        variant = self.layout.create_cell(pcell, LIBRARY, params)
+        if variant is None:
+            raise RuntimeError(f"no PCell {pcell} in {LIBRARY}: run under klayout with KLAYOUT_PATH set to the kit")
+        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
+
+    def via(self, level, x, y):
+        # two by two cuts, because the pads of one cut stay under the minimum metal area
+        for layer in (f"metal{level}", f"metal{level + 1}"):
+            self.rect(layer, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                self.rect(f"via{level}", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+    def join(self, net, pins):
+        """Metal3 spine up from every Metal2 pin, the spines joined on the net's Metal4 bus."""
+        columns = {}
+        for x, y in pins:
+            self.via(2, x, y)
+            columns.setdefault(x, []).append(y)
+        bus = BUS[net] if len(columns) > 1 else None
+        for x, ys in columns.items():
+            ends = ys + ([bus] if bus is not None else [])
+            self.rect("metal3", x - 0.35, min(ends) - 0.35, x + 0.35, max(ends) + 0.35)
+            self.spines.append((net, x, min(ends), max(ends)))
+            if bus is not None:
+                self.via(3, x, bus)
+        if bus is not None:
+            self.rect("metal4", min(columns) - 0.35, bus - 0.4, max(columns) + 0.35, bus + 0.4)
+
+    def check_spines(self):
+        clashes = [(a, b) for a in self.spines for b in self.spines
+                   if a[0] < b[0] and abs(a[1] - b[1]) < 1.1 and a[2] < b[3] + 0.7 and b[2] < a[3] + 0.7]
+        if clashes:
+            raise RuntimeError(f"Metal3 spines of different nets overlap: {clashes}")
+
+
+def fingers(x, length, count):
+    """Centres of the source and drain strips, and gate spans, of a finger row starting at x."""
+    pitch = length + 0.38
+    strips = [x + 0.15 + pitch * i for i in range(count + 1)]
+    gates = [(x + 0.34 + pitch * k, x + 0.34 + pitch * k + length) for k in range(count)]
+    return strips, gates
+
+
+def middle(gate):
+    return (gate[0] + gate[1]) / 2
+
+
+def gate_strap(canvas, gates, activ_top):
+    """Poly bar over the gate ends, one contact a gate, and a Metal1 line over the contacts."""
+    y = activ_top + GATE_UP
+    canvas.rect("poly", gates[0][0], y - 0.5, gates[-1][1], y + 0.5)
+    for gate in gates:
+        canvas.rect("cont", middle(gate) - 0.08, y - 0.08, middle(gate) + 0.08, y + 0.08)
+    canvas.rect("metal1", middle(gates[0]) - 0.13, y - 0.13, middle(gates[-1]) + 0.13, y + 0.13)
+    return y
+
+
+def lane(canvas, strips, x1, x2, y, height=1.2):
+    canvas.rect("metal2", x1, y - height / 2, x2, y + height / 2)
+    for x in strips:
+        canvas.via(1, x, y)
+
+
+def strap(canvas, strips, y1, y2):
+    for x in strips:
+        canvas.rect("metal1", x - 0.08, y1, x + 0.08, y2)
+
+
+def tap_row(canvas, pcell, x1, x2, y):
+    canvas.device(pcell, {"w": f"{x2 - x1:.3f}u", "l": "1u"}, x1, y)
+    canvas.rect("metal1", x1 - 0.5, y - 0.1, x2, y + 1.1)
+
+
+def draw(layout):
+    cell = layout.create_cell("core_bias")
+    canvas = Canvas(layout, cell)
+    ports = {}
+
+    def stub(net, x1, x2, y2):
+        canvas.rect("metal2", x1, 0, x2, y2)
+        ports.setdefault(net, []).append(pya.Box(round(x1 * 1000), 0, round(x2 * 1000), round(y2 * 1000)))
+
+    # RESISTORS
+    # XRB and XRP are 8 series segments of 21.625 um each (173 um), snaking with Metal1 jumpers.
+    segment, bottom = 21.625, 5.0
+    heads = (bottom - 0.28, bottom + segment + 0.28)
+    for i in range(16):
+        canvas.device("rppd", {"w": "1u", "l": f"{segment}u", "b": 0}, 0.2 + 2.0 * i, bottom)
+    for first in (0, 8):
+        for k in range(7):
+            x, y = 0.2 + 2.0 * (first + k), heads[k % 2]
+            canvas.rect("metal1", x + 0.02, y - 0.15, x + 2.98, y + 0.15)
+    ends = {"na": 0.7, "nb": 14.7, "pb": 16.7, "pcas": 30.7}    # XRB from segment 0 to 7, XRP 8 to 15
+    for x in ends.values():
+        canvas.via(1, x, heads[1])
+
+    # NMOS CASCODES, SWITCH AND ENABLE
+    xn = X_NMOS
+    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn, BAND_C - 4.0)           # XMNC
+    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn + 6.0, BAND_C - 4.0)     # XMN2C
+    canvas.device("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, xn + 12.0, BAND_C - 4.0)  # XMSW
+    for dx in (15.5, 18.5, 21.5):                                                        # XMIN, XMPD1, XMPD2
+        canvas.device("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, xn + dx, BAND_C - 0.5)
+    mnc, mnc_gates = fingers(xn, 1.0, 2)
+    mn2c, mn2c_gates = fingers(xn + 6.0, 1.0, 2)
+    msw, msw_gates = fingers(xn + 12.0, 0.45, 1)
+    min_, min_gates = fingers(xn + 15.5, 0.45, 1)
+    mpd1, mpd1_gates = fingers(xn + 18.5, 0.45, 1)
+    mpd2, mpd2_gates = fingers(xn + 21.5, 0.45, 1)
+    lane(canvas, mnc[1:2], xn, xn + 3.06, LOW)                  # nb
+    lane(canvas, mnc[0::2], xn, xn + 3.06, HIGH)                # nc
+    lane(canvas, mn2c[1:2], xn + 6.0, xn + 9.06, LOW)           # pcas
+    lane(canvas, mn2c[0::2], xn + 6.0, xn + 9.06, HIGH)         # nd
+    lane(canvas, msw[1:2], xn + 12.0, xn + 13.13, LOW)          # ibias
+    lane(canvas, msw[0:1], xn + 11.25, xn + 13.13, HIGH)        # na
+    strap(canvas, [min_[0], mpd1[0], mpd2[0]], BAND_C - 0.5, RAIL_LOW + 1.1)
+    strap(canvas, [min_[1], mpd1[1], mpd2[1]], BAND_C - 0.5, LOW)
+    for x in (min_[1], mpd1[1], mpd2[1]):
+        canvas.via(1, x, LOW)
+    y_gate = gate_strap(canvas, mnc_gates + mn2c_gates, BAND_C)  # na
+    gate_strap(canvas, msw_gates + min_gates, BAND_C)            # en
+    gate_strap(canvas, mpd1_gates + mpd2_gates, BAND_C)          # enb
+    for x in (xn + 4.5, xn + 14.3, xn + 20.8):
+        canvas.via(1, x, y_gate)
+    stub("ibias", msw[1] - 0.5, msw[1] + 0.5, LOW + 0.6)
+
+    # NMOS REFERENCE MIRROR
+    # XMN1 and XMN2 interdigitated ABBA in halves of 2 fingers, a 1-finger dummy at each end.
+    at = 0
+    for ng in (1, 2, 2, 2, 2, 1):
+        canvas.device("nmosHV", {"w": f"{4 * ng}u", "l": "2u", "ng": ng}, xn + 2.38 * at, ROW_A)
+        at += ng
+    strips, gates = fingers(xn, 2.0, 10)
+    top = ROW_A + 4.0
+    strap(canvas, [strips[i] for i in (0, 1, 3, 5, 7, 9, 10)], ROW_A, RAIL_MID + 1.1)
+    lane(canvas, [strips[2], strips[8]], xn, xn + 24.1, ROW_A + 1.0)    # nc
+    lane(canvas, [strips[4], strips[6]], xn, xn + 24.1, ROW_A + 3.0)    # nd
+    y_nb = gate_strap(canvas, gates[1:9], top)
+    for k, i in ((0, 0), (9, 10)):                                      # dummy gates to vss
+        gate_strap(canvas, gates[k:k + 1], top)
+        strap(canvas, [strips[i]], top, y_nb + 0.13)
+        end = middle(gates[k])
+        canvas.rect("metal1", min(strips[i], end) - 0.08, y_nb - 0.13, max(strips[i], end) + 0.08, y_nb + 0.13)
+    canvas.via(1, xn + 6.1, y_nb)
+
+    # SUBSTRATE TIES
+    tap_row(canvas, "ptap1", xn - 1.0, xn + 24.5, RAIL_LOW)
+    tap_row(canvas, "ptap1", xn - 1.0, xn + 24.5, RAIL_MID)
+    canvas.rect("metal1", xn - 1.5, RAIL_LOW - 0.1, xn - 0.5, RAIL_MID + 1.1)
+    canvas.rect("thickox", xn - 2.5, RAIL_LOW - 0.5, xn + 26.0, y_nb + 1.0)
+    stub("vss", xn + 0.5, xn + 4.5, RAIL_LOW + 1.1)
+    for x in (xn + 1.0, xn + 2.0, xn + 3.0, xn + 4.0):
+        canvas.via(1, x, RAIL_LOW + 0.5)
+
+    # PMOS CASCODES AND POWER DOWN
+    xp = X_PMOS
+    canvas.device("pmosHV", {"w": "1u", "l": "0.4u", "ng": 1}, xp + 1.0, BAND_C - 1.0)     # XMIP
+    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 4.0, BAND_C - 0.5)   # XMPD4
+    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 7.0, BAND_C - 0.5)   # XMPD3
+    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 11.0, BAND_C - 5.0)     # XMPC
+    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 19.0, BAND_C - 5.0)     # XM8C
+    canvas.device("pmosHV", {"w": "120u", "l": "1u", "ng": 24}, xp + 27.0, BAND_C - 5.0)   # XM7C
+    mip, mip_gates = fingers(xp + 1.0, 0.4, 1)
+    mpd4, mpd4_gates = fingers(xp + 4.0, 0.4, 1)
+    mpd3, mpd3_gates = fingers(xp + 7.0, 0.4, 1)
+    mpc, mpc_gates = fingers(xp + 11.0, 1.0, 4)
+    m8c, m8c_gates = fingers(xp + 19.0, 1.0, 4)
+    m7c, m7c_gates = fingers(xp + 27.0, 1.0, 24)
+    lane(canvas, mpc[1::2], xp + 11.0, xp + 16.82, PMOS_LOW)     # pb
+    lane(canvas, mpc[0::2], xp + 11.0, xp + 16.82, PMOS_HIGH)    # np
+    lane(canvas, m8c[1::2], xp + 19.0, xp + 24.82, PMOS_LOW)     # rzg
+    lane(canvas, m8c[0::2], xp + 19.0, xp + 24.82, PMOS_HIGH)    # n8
+    lane(canvas, m7c[1::2], xp + 27.0, xp + 60.42, PMOS_LOW)     # out
+    lane(canvas, m7c[0::2], xp + 27.0, xp + 60.42, PMOS_HIGH)    # n7
+    strap(canvas, [mip[0], mpd4[0], mpd3[0]], BAND_C - 0.5, RAIL_LOW + 1.1)
+    strap(canvas, [mip[1], mpd4[1], mpd3[1]], BAND_C - 0.5, LOW)
+    for x in (mip[1], mpd4[1], mpd3[1]):
+        canvas.via(1, x, LOW)
+    gate_strap(canvas, mip_gates + mpd4_gates + mpd3_gates, BAND_C)   # en
+    gate_strap(canvas, mpc_gates + m8c_gates + m7c_gates, BAND_C)     # pcas
+    for x in (xp + 3.05, xp + 17.9):
+        canvas.via(1, x, y_gate)
+    stub("rzg", xp + 21.4, xp + 22.4, PMOS_LOW + 0.6)
+    stub("out", xp + 43.25, xp + 44.75, PMOS_LOW + 0.6)
+
+    # PMOS CURRENT SOURCE ARRAY
+    # Units of 30u/2u with 6 fingers: XM7 and XMT common-centroid about the middle column,
+    # XM8 and XMP1 in it, a dummy unit at both ends of each row.
+    rows = {ROW_A: ["dummy", "n7", "tail", "n8", "n7", "n7", "dummy"],
+            ROW_B: ["dummy", "n7", "n7", "np", "tail", "n7", "dummy"]}
+    lanes = {ROW_A: {"n7": 0.9, "tail": 2.5, "n8": 4.1}, ROW_B: {"n7": 0.9, "np": 2.5, "tail": 4.1}}
+    spine = {"n7": xp + 40.0, "tail": xp + 66.0, "n8": xp + 21.9, "np": xp + 13.9}
+    strips, gates = fingers(X_ARRAY, 2.0, 42)
+    sources = strips[0::2] + strips[1:6] + strips[37:42]
+    for row, units in rows.items():
+        for u in range(len(units)):
+            canvas.device("pmosHV", {"w": "30u", "l": "2u", "ng": 6}, X_ARRAY + UNIT * u, row)
+        if row == ROW_A:
+            strap(canvas, sources, row, RAIL_MID + 1.1)
+        else:
+            strap(canvas, sources, row + 5.0, RAIL_TOP - 0.1)
+        for net, height in lanes[row].items():
+            columns = [u for u, name in enumerate(units) if name == net]
+            drains = [strips[6 * u + i] for u in columns for i in (1, 3, 5)]
+            left = min(X_ARRAY + UNIT * columns[0], spine[net] - 0.5)
+            right = max(X_ARRAY + UNIT * columns[-1] + 14.58, spine[net] + 0.5)
+            lane(canvas, drains, left, right, row + height, 1.0)
+    y_pb = gate_strap(canvas, gates[6:36], ROW_A + 5.0)
+    for k, i in ((0, 0), (36, 42)):                                    # dummy gates to vdd
+        gate_strap(canvas, gates[k:k + 6], ROW_A + 5.0)
+        end = middle(gates[k]) if k == 0 else middle(gates[k + 5])
+        canvas.rect("metal1", min(strips[i], end) - 0.08, y_pb - 0.13, max(strips[i], end) + 0.08, y_pb + 0.13)
+        strap(canvas, [strips[i]], RAIL_MID + 1.1, RAIL_TOP - 0.1)
+    canvas.via(1, xp + 16.62, y_pb)
+
+    # N-WELL TIES
+    right = X_ARRAY + UNIT * 7 + 2.0
+    for y in (RAIL_LOW, RAIL_MID, RAIL_TOP):
+        tap_row(canvas, "ntap1", xp, right, y)
+    canvas.rect("metal1", right - 1.0, RAIL_LOW - 0.1, right, RAIL_TOP + 1.1)
+    for layer in ("nwell", "thickox"):
+        canvas.rect(layer, xp - 1.5, RAIL_LOW - 0.8, right + 1.0, RAIL_TOP + 1.8)
+    stub("vdd", xp + 70.0, xp + 74.0, RAIL_LOW + 1.1)
+    for x in (xp + 70.5, xp + 71.5, xp + 72.5, xp + 73.5):
+        canvas.via(1, x, RAIL_LOW + 0.5)
+
+    # SIGNAL ROUTING
+    # Metal2 lanes reach Metal3 spines, and Metal4 buses join spines. Below STUB_TOP only the
+    # port stubs are drawn in Metal2 and above, as the channel under the region needs.
+    for net, x in (("en", xn + 9.5), ("enb", min_[1]), ("tail", spine["tail"])):
+        stub(net, x - 0.5, x + 0.5, STUB_TOP)
+    pin = STUB_TOP - 0.35
+    canvas.join("nc", [(xn + 1.0, HIGH), (xn + 1.0, ROW_A + 1.0)])
+    canvas.join("nd", [(xn + 7.0, HIGH), (xn + 7.0, ROW_A + 3.0)])
+    canvas.join("na", [(ends["na"], heads[1]), (xn + 4.5, y_gate), (xn + 11.6, HIGH), (mpd1[1], LOW)])
+    canvas.join("nb", [(ends["nb"], heads[1]), (xn + 2.5, LOW), (xn + 6.1, y_nb), (mpd2[1], LOW)])
+    canvas.join("en", [(xn + 9.5, pin), (xn + 14.3, y_gate), (xp + 3.05, y_gate)])
+    canvas.join("enb", [(min_[1], pin), (min_[1], LOW), (xn + 20.8, y_gate), (mip[1], LOW)])
+    canvas.join("pcas", [(ends["pcas"], heads[1]), (xn + 8.3, LOW), (mpd4[1], LOW), (xp + 17.9, y_gate)])
+    canvas.join("pb", [(ends["pb"], heads[1]), (mpd3[1], LOW), (xp + 12.3, PMOS_LOW), (xp + 16.62, y_pb)])
+    canvas.join("np", [(spine["np"], PMOS_HIGH), (spine["np"], ROW_B + 2.5)])
+    canvas.join("n8", [(spine["n8"], PMOS_HIGH), (spine["n8"], ROW_A + 4.1)])
+    canvas.join("n7", [(spine["n7"], PMOS_HIGH), (spine["n7"], ROW_A + 0.9), (spine["n7"], ROW_B + 0.9)])
+    canvas.join("tail", [(spine["tail"], pin), (spine["tail"], ROW_A + 2.5), (spine["tail"], ROW_B + 4.1)])
+    canvas.check_spines()
+
+    if cell.bbox().left != 0 or cell.bbox().bottom != 0:
+        raise RuntimeError(f"core_bias does not start at the origin: {cell.dbbox()}")
+    return cell, ports
+
+
+if __name__ == "__main__":
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    region, ports = draw(layout)
+    top = layout.create_cell("core_bias_top")
+    top.insert(pya.CellInstArray(region.cell_index(), pya.Trans()))
+    for net in PORTS:
+        for box in ports[net]:
+            for datatype in (0, 2):
+                top.shapes(layout.layer(10, datatype)).insert(box)
+            top.shapes(layout.layer(10, 25)).insert(pya.Text(net, box.center().x, box.bottom + 200))
+    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+    path = os.path.join(root, "build", "gds", "core_bias_top.gds")
+    layout.write(path)
+    print(f"{path}: core_bias {region.dbbox().width():.2f} x {region.dbbox().height():.2f} um")
