@@ -3,8 +3,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lufmuxbuf.toml
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing test signoff check scan channel review fixed-rz clean
+.PHONY: all gmid sizing test signoff check scan channel review op fixed-rz crossings clean
 
 all: gmid
 
@@ -51,15 +52,32 @@ review:
 	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt || exit 1; \
 	done
 
+# FOLLOWER OPERATING POINT
+# stb_op reads device internals by instance name, which only the schematic keeps.
+op:
+	mkdir -p build
+	for corner in $(CORNERS); do \
+	  $(SIM) stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	done | tee build/op.txt
+
 # FIXED NULLING RESISTOR FOR COMPARISON
 # The variant runs in a copy of the tracked files, so the product tree is never patched.
 fixed-rz:
 	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
 	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch
-	cd build/fixed_rz && for corner in tt ss_cold ss_hot ff_hot; do \
+	for corner in $(CORNERS); do \
+	  $(SIM) stb --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	done | tee build/fixed_rz_tracking.txt
+	cd build/fixed_rz && for corner in $(CORNERS); do \
 	  signoff sim signoff/lufmuxbuf.toml stb --corner $$corner --at vin=0.3,1.3 || exit 1; \
-	done | tee build/fixed_rz.txt
+	  signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	done | tee ../fixed_rz.txt
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+# The corners live in benches/crossings.py and never in a configuration under signoff/.
+crossings:
+	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ lufmuxbuf selected input below the range
 Vdd vdd 0 {vdd}
 Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
 
-Vs0 s0 0 0
+Vs0 s0 0 0.4
 Vs1 s1 0 0.8
 Rs0 s0 in0 10k
 Rs1 s1 in1 10k
@@ -23,7 +23,7 @@ XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at
 
 .control
 set num_threads=1
-dc Vs0 0 0.4 0.01
+dc Vs0 0.4 0 -0.01
 meas dc out_zero find v(out) at=0
 meas dc out_low find v(out) at=0.2
 meas dc out_top find v(out) at=0.4

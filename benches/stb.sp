@@ -35,20 +35,6 @@ Iprobe 0 out dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-
-* OPERATING POINT
-let gm6 = @n.xcore.xamp.xm6.nsg13_hv_nmos[gm]
-let rzgm6 = gm6/@n.xcore.xamp.xmz.nsg13_hv_nmos[gds]
-let m6_margin = @n.xcore.xamp.xm6.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm6.nsg13_hv_nmos[vdss]
-let pair_margin = @n.xcore.xamp.xm1.nsg13_hv_pmos[vds] - @n.xcore.xamp.xm1.nsg13_hv_pmos[vdss]
-let tail_margin = @n.xcore.xamp.xmt.nsg13_hv_pmos[vds] - @n.xcore.xamp.xmt.nsg13_hv_pmos[vdss]
-let mirror_margin = @n.xcore.xamp.xm4.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
-echo "rz_gm6 = $&rzgm6"
-echo "m6_margin_v = $&m6_margin"
-echo "pair_margin_v = $&pair_margin"
-echo "tail_margin_v = $&tail_margin"
-echo "mirror_margin_v = $&mirror_margin"
 
 * TIAN DOUBLE INJECTION
 alter vprobe acmag=1
