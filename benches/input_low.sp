@@ -23,6 +23,8 @@ XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at
 
 .control
 set num_threads=1
+* The sweep starts inside the range and walks down, because the operating point at 0 V in
+* could only be found by ngspice's transient fallback.
 dc Vs0 0.4 0 -0.01
 meas dc out_zero find v(out) at=0
 meas dc out_low find v(out) at=0.2

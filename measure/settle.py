@@ -46,17 +46,30 @@ def interpolate_time(time, value, index, level):
 
 def select_edges(time, selects):
     rising = []
-    every = []
+    falling = []
     for select in selects:
         low, high = np.min(select), np.max(select)
         if high - low < SMALLEST_SWING:
             continue
         threshold = 0.5 * (low + high)
-        up = crossings(time, select, threshold, True)
-        down = crossings(time, select, threshold, False)
-        rising += up
-        every += up + down
-    return sorted(rising), sorted(every)
+        rising += crossings(time, select, threshold, True)
+        falling += crossings(time, select, threshold, False)
+    return sorted(rising), sorted(falling)
+
+
+def switch_windows(rising, falling, last_time):
+    # A switch starts at the break, when the old select falls, so the gap and the kick of the
+    # opening channel count. A select with no fall since the last rise (the first one after
+    # enable) is timed from its own edge.
+    windows = []
+    previous = -math.inf
+    for edge in rising:
+        breaks = [fall for fall in falling if previous < fall <= edge]
+        start = breaks[-1] if breaks else edge
+        later = [other for other in rising + falling if other > edge]
+        windows.append((start, min(later) if later else last_time))
+        previous = edge
+    return windows
 
 
 # SETTLING
@@ -101,20 +114,18 @@ def measure(folder, band):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
 
-    rising, every = select_edges(time, [columns[name] for name in SELECTS])
+    rising, falling = select_edges(time, [columns[name] for name in SELECTS])
     if not rising:
         raise MeasureError(f"{path}: no rising select edge")
 
     results = []
-    for edge in rising:
-        later = [other for other in every if other > edge]
-        end = later[0] if later else time[-1]
-        results.append(settle_edge(time, columns[OUT], edge, end, band))
+    for start, end in switch_windows(rising, falling, time[-1]):
+        results.append(settle_edge(time, columns[OUT], start, end, band))
     return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling time of out after each channel switch")
+    parser = argparse.ArgumentParser(description="Settling time of out after each channel switch, from the break")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--band-mv", type=float, default=1.0)
     arguments = parser.parse_args(argv)

@@ -58,17 +58,19 @@ def write_columns(path, names, columns):
             handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
 
 
-def switching(folder, switches, end, shape=None, names=HEADER):
-    # Each switch is (time, channel, tau). The old select falls 20 ns before
-    # the new one rises, and out relaxes exponentially from the new rising edge.
+def switching(folder, switches, end, shape=None, names=HEADER, gap=20e-9, first_high=True):
+    # Each switch is (time, channel, tau). The old select falls a gap before the new one
+    # rises, and out relaxes exponentially from the new rising edge. With first_high
+    # false no select is high at the start, so the first switch has no break.
     time = np.arange(0, end + 0.05e-9, 0.1e-9)
     levels = [LOW, HIGH]
     selects = [np.zeros_like(time), np.zeros_like(time)]
-    selects[0][:] = 3.3
+    if first_high:
+        selects[0][:] = 3.3
     out = np.full_like(time, LOW)
     previous = 0
     for edge, channel, tau in switches:
-        selects[previous][time >= edge - 20e-9] = 0.0
+        selects[previous][time >= edge - gap] = 0.0
         selects[channel][time >= edge] = 3.3
         after = time >= edge
         start = out[after][0] if np.any(after) else LOW
@@ -80,8 +82,11 @@ def switching(folder, switches, end, shape=None, names=HEADER):
     write_columns(folder / "settle.dat", names, [columns[name] for name in names])
 
 
-def settling(tau, step=1.0, band=1e-3):
-    return tau * math.log(step / band) * 1e9
+def settling(tau, step=1.0, band=1e-3, gap=0.0):
+    return (gap + tau * math.log(step / band)) * 1e9
+
+
+BREAK = 20e-9
 
 
 # DECK RUNS
@@ -90,16 +95,17 @@ def settling(tau, step=1.0, band=1e-3):
 def test_rc_step(tmp_path, rise_tau, fall_tau):
     run_deck(tmp_path, rise_tau, fall_tau)
     measured = figures(run_script(tmp_path))
-    assert measured["settle_ns"] == pytest.approx([settling(rise_tau), settling(fall_tau)], rel=0.01)
-    assert measured["settle_rise_ns"] == pytest.approx([settling(rise_tau)], rel=0.01)
-    assert measured["settle_fall_ns"] == pytest.approx([settling(fall_tau)], rel=0.01)
+    expected = [settling(rise_tau, gap=BREAK), settling(fall_tau, gap=BREAK)]
+    assert measured["settle_ns"] == pytest.approx(expected, rel=0.01)
+    assert measured["settle_rise_ns"] == pytest.approx(expected[:1], rel=0.01)
+    assert measured["settle_fall_ns"] == pytest.approx(expected[1:], rel=0.01)
 
 
 def test_rc_step_band_option(tmp_path):
     run_deck(tmp_path, 50e-9, 20e-9)
     measured = figures(run_script(tmp_path, "--band-mv", "2"))
-    assert measured["settle_rise_ns"] == pytest.approx([settling(50e-9, band=2e-3)], rel=0.01)
-    assert measured["settle_fall_ns"] == pytest.approx([settling(20e-9, band=2e-3)], rel=0.01)
+    assert measured["settle_rise_ns"] == pytest.approx([settling(50e-9, band=2e-3, gap=BREAK)], rel=0.01)
+    assert measured["settle_fall_ns"] == pytest.approx([settling(20e-9, band=2e-3, gap=BREAK)], rel=0.01)
 
 
 def test_folder_from_environment(tmp_path):
@@ -121,17 +127,70 @@ def test_worst_rise_and_fall(tmp_path, first_tau, second_tau):
                 (1300e-9, 1, second_tau), (1900e-9, 0, first_tau)]
     switching(tmp_path, switches, 2500e-9)
     measured = figures(run_script(tmp_path))
-    expected = [settling(tau) for _, _, tau in switches]
+    expected = [settling(tau, gap=BREAK) for _, _, tau in switches]
     assert measured["settle_ns"] == pytest.approx(expected, rel=0.01)
-    assert measured["settle_rise_ns"] == pytest.approx([settling(40e-9)], rel=0.01)
-    assert measured["settle_fall_ns"] == pytest.approx([settling(40e-9)], rel=0.01)
+    assert measured["settle_rise_ns"] == pytest.approx([settling(40e-9, gap=BREAK)], rel=0.01)
+    assert measured["settle_fall_ns"] == pytest.approx([settling(40e-9, gap=BREAK)], rel=0.01)
 
 
 def test_rise_only(tmp_path):
     switching(tmp_path, [(100e-9, 1, 30e-9)], 800e-9)
     measured = figures(run_script(tmp_path))
-    assert measured["settle_ns"] == pytest.approx([settling(30e-9)], rel=0.01)
+    assert measured["settle_ns"] == pytest.approx([settling(30e-9, gap=BREAK)], rel=0.01)
     assert "settle_fall_ns" not in measured
+
+
+@pytest.mark.parametrize("channel, gap", [(1, 20e-9), (1, 200e-9), (0, 20e-9), (0, 200e-9)])
+def test_timed_from_the_break(tmp_path, channel, gap):
+    # sel1 starts high when channel 0 is the new one, so each direction has its own break
+    levels = [LOW, HIGH]
+    time = np.arange(0, 1000e-9 + 0.05e-9, 0.1e-9)
+    edge, tau = 400e-9, 30e-9
+    new = np.where(time >= edge, 3.3, 0.0)
+    old = np.where(time >= edge - gap, 0.0, 3.3)
+    start, final = levels[1 - channel], levels[channel]
+    out = np.where(time >= edge, final + (start - final) * np.exp(-(time - edge) / tau), start)
+    selects = [new, old] if channel == 0 else [old, new]
+    write_columns(tmp_path / "settle.dat", HEADER, [time, out, *selects])
+    measured = figures(run_script(tmp_path))
+    assert measured["settle_ns"] == pytest.approx([settling(tau, gap=gap)], rel=0.01)
+    direction = "settle_rise_ns" if channel == 1 else "settle_fall_ns"
+    assert measured[direction] == pytest.approx([settling(tau, gap=gap)], rel=0.01)
+
+
+def test_kick_in_the_gap_counts(tmp_path):
+    # the opening switch kicks out by 30 mV at the break, which dies away in 40 ns
+    def kick(time, out):
+        after = (time >= 80e-9) & (time < 100e-9)
+        return out + np.where(after, 30e-3 * np.exp(-(time - 80e-9) / 40e-9), 0.0)
+    switching(tmp_path, [(100e-9, 1, 30e-9)], 800e-9, shape=kick)
+    measured = figures(run_script(tmp_path))
+    assert measured["settle_ns"] == pytest.approx([settling(30e-9, gap=BREAK)], rel=0.01)
+
+
+def test_kick_after_the_new_edge_counts(tmp_path):
+    # a kick that outlasts the step sets the time, counted from the break
+    def kick(time, out):
+        return out - np.where(time >= 100e-9, 50e-3 * np.exp(-(time - 100e-9) / 100e-9), 0.0)
+    switching(tmp_path, [(100e-9, 1, 10e-9)], 1500e-9, shape=kick)
+    measured = figures(run_script(tmp_path))
+    assert measured["settle_ns"] == pytest.approx([20 + 100 * math.log(50)], rel=0.01)
+
+
+def test_first_select_from_its_own_edge(tmp_path):
+    switching(tmp_path, [(300e-9, 1, 30e-9)], 1000e-9, first_high=False)
+    measured = figures(run_script(tmp_path))
+    assert measured["settle_ns"] == pytest.approx([settling(30e-9)], rel=0.01)
+    assert measured["settle_rise_ns"] == pytest.approx([settling(30e-9)], rel=0.01)
+
+
+def test_first_select_falling(tmp_path):
+    def from_top(time, out):
+        return np.where(time < 300e-9, 3.3, LOW + (3.3 - LOW) * np.exp(-(time - 300e-9) / 30e-9))
+    switching(tmp_path, [(300e-9, 0, 30e-9)], 1000e-9, shape=from_top, first_high=False)
+    measured = figures(run_script(tmp_path))
+    assert measured["settle_fall_ns"] == pytest.approx([settling(30e-9, step=3.0)], rel=0.01)
+    assert "settle_rise_ns" not in measured
 
 
 def test_no_rising_edge(tmp_path):
@@ -140,12 +199,13 @@ def test_no_rising_edge(tmp_path):
 
 
 def test_short_window(tmp_path):
-    switching(tmp_path, [(100e-9, 1, 5e-9), (160e-9, 0, 5e-9)], 800e-9)
+    # the window runs from the break at 80 ns to the next break at 105 ns
+    switching(tmp_path, [(100e-9, 1, 5e-9), (125e-9, 0, 5e-9)], 800e-9)
     assert_fails(run_script(tmp_path), "shorter than 50 ns")
 
 
 def test_short_record(tmp_path):
-    switching(tmp_path, [(100e-9, 1, 5e-9)], 140e-9)
+    switching(tmp_path, [(100e-9, 1, 5e-9)], 125e-9)
     assert_fails(run_script(tmp_path), "shorter than 50 ns")
 
 
