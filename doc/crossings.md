@@ -19,7 +19,7 @@ is picked up here too, and the Netlist column then says extracted.
 
 <!-- crossings table begin -->
 
-Run: `make crossings` (`signoff sim` of stb, ron, leak, startup, one corner at a time) at commit 30f4c2f with uncommitted changes to circuits, benches or signoff.
+Run: `make crossings` (`signoff sim` of stb, ron, leak, startup, one corner at a time) at commit 287f0ca.
 
 | Corner | Process | vdd (V) | Temperature (C) | rppd, cap_cmim | Crossing |
 |---|---|---|---|---|---|
