@@ -43,6 +43,7 @@ channel:
 review:
 	mkdir -p build/review
 	$(SIM) stb --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_ss_hot.txt
+	$(SIM) stb_op --schematic --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_op_ss_hot.txt
 	$(SIM) input_low --corner tt | tee build/review/input_low_tt.txt
 	$(SIM) input_low --corner ss_hot | tee build/review/input_low_ss_hot.txt
 	$(SIM) powerdown --corner ff_hot | tee build/review/powerdown_ff_hot.txt

@@ -20,9 +20,9 @@ the cases that a circuit change could break.
        pair has no drain headroom because its drains rest at the mirror's V_GS. Gain falls by 20 dB or more.
      - serious
      - Pair n-well tied to vdd. M6 and the mirror at gm/ID 9.6 to 13, vdsat 0.19 V at ss_hot.
-     - ``stb`` at ss_hot: V_DS - vdsat is 0.106 V for M6, 0.63 V for the pair and 0.29 V for the tail
-       (vin 1.3 V). Gain 80.0 dB at 0.3 V and 92.7 dB at 1.3 V, margin 68.6 and 68.4 deg. The gain and pm
-       rows hold at every corner.
+     - ``stb_op`` at ss_hot (``make op``): V_DS - vdsat is 0.106 V for M6 (vin 0.3 V), 0.63 V for the pair
+       and 0.29 V for the tail (vin 1.3 V). ``stb`` at ss_hot: gain 80.0 dB at 0.3 V and 92.7 dB at 1.3 V,
+       margin 68.9 and 68.7 deg. The gain and pm rows hold at every corner.
    * - 2
      - A selected input below 0.3 V, down to 0 V. Without body effect the pair cannot hold the M6 gate up,
        and out runs towards vdd, so a dead rail reads full scale.
@@ -50,13 +50,13 @@ the cases that a circuit change could break.
        ff_hot.
      - minor
      - Every bench loads out with a cap_cmim of 2.22 pF nominal, 2.0 pF at bcs.
-     - ``stb`` at ff_hot: 63.3 deg, the lowest margin of the corners. A side-by-side run with 1.8 pF was not
-       made.
+     - ``stb`` at ff_cold: 61.8 deg at 1.3 V, the lowest margin of the five corners (63.5 deg at ff_hot). A
+       side-by-side run with 1.8 pF was not made.
    * - 6
      - Offset run at tt alone misses the lower gm/ID of the pair at 125 C.
      - minor
-     - The offset row runs 30 samples at all four corners and both input ends.
-     - ``offset`` row: sigma 1.39 to 1.49 mV, worst at ff_hot.
+     - The offset row runs 30 samples at all five corners and both input ends.
+     - ``offset`` row: sigma 1.39 to 1.49 mV, worst at ff_hot (four corners, before ff_cold was added).
    * - 7
      - pm_spread is specified after extraction.
      - minor
@@ -73,6 +73,74 @@ the cases that a circuit change could break.
      - ``startup`` (row ``startup``): a 100 us ramp, out within 0.016 mV of the input at every corner, ibias
        settles at 1.20 V at tt and 1.33 V at ss_cold. The plan's own bias was not simulated, because the
        first circuit was built with the fix.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed in the same way once it ran at every corner. The figures are schematic,
+from ``signoff sim`` of the named bench at the named corner, or from the named make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - 9
+     - The stb bench read device internals by instance name (``@n.xcore.xamp.xm6`` and others). On the
+       extracted core, which is flat and renumbered, ngspice stops, and pm, gain and pm_spread get no value.
+     - serious
+     - stb reads top-level nodes only, and so does the stb deck that pm_spread reuses. The device prints
+       moved to the stb_op bench, which has no row and runs on the schematic.
+     - ``make op`` (``signoff sim --schematic`` of stb_op at the five corners). The pm, gain and pm_spread
+       rows run stb as before.
+   * - 10
+     - The notes gave ff_hot as the worst margin. With ff_cold in the limits the worst is fast and cold.
+     - minor
+     - ``make fixed-rz`` runs the five corners, for the product and the fixed-resistor variant. The design
+       notes give the new comparison.
+     - ``make fixed-rz``: worst 61.8 deg at ff_cold with tracking, 61.4 deg at ff_hot with the fixed rppd.
+       Spread 7.1 deg against 9.7 deg.
+   * - 11
+     - en rises with no channel selected. The open bus drifts towards vdd at ff_hot, out follows it to 3.5 V,
+       and the first select must pull out down by 3.2 V. The ADC's first conversion after enable is a normal
+       case, and the settle row did not cover it.
+     - serious
+     - None needed in the circuit: it settles within the settle row's 500 ns. A row of our own holds it.
+     - ``first_select`` (row ``first_select``, every corner, both input ends): 282 ns at ff_hot with the
+       input at 0.3 V, 250 ns at ss_hot, 174 ns at ff_cold.
+   * - 12
+     - The settling time was taken from the new select's edge, but the old channel opens at the break,
+       20 ns earlier, and kicks the bus.
+     - minor
+     - measure/settle.py times each switch from the falling edge of the old select. A select with no break
+       before it (the first after enable) is timed from its own edge. Its tests hold known answers in both
+       directions.
+     - ``settle`` (row ``settle``): 209 ns at ss_hot, against 189 ns from the select edge.
+       tests/test_settle.py.
+   * - 13
+     - input_low found its operating point at 0 V in only through ngspice's transient fallback at ff_cold,
+       with the wire loads in the core, so a node could be left unsettled.
+     - minor
+     - The DC sweep starts at 0.4 V and walks down to 0 V, so every point starts from a solved one.
+     - ``input_low`` (row ``input_zero``) at ff_cold converges by gmin stepping with the old wire loads in
+       place, and the note is gone from ``signoff run``. 5.44 mV at ff_cold.
+   * - 14
+     - An off channel whose input is at 0 V (a rail that is off) has no reverse gate-source bias on its
+       NMOS switch. Three such channels leak 1.2 to 1.8 nA at ff_hot, against 0.06 nA at the range ends.
+     - minor
+     - None: 0 V is outside the input range and the leak row's limit. The leak bench prints it as
+       leak_zero_na so that the datasheet can state it.
+     - ``leak`` at ff_hot: leak_zero_na 1.21 nA with the bus at 0.3 V and 1.81 nA at 1.3 V.
+   * - 15
+     - The locked corners pair slow transistors with the low supply, fast ones with the high supply, and
+       the passives with the transistors. The other pairings were not run.
+     - minor
+     - ``make crossings`` runs the shortest bench of each block there, outside CI.
+     - ``make crossings`` (see the Crossings notes): every row met, lowest margin 61.9 deg at ff, 2.7 V, -40 C.
 
 Checked and found sound
 -----------------------

@@ -2,7 +2,9 @@
 
 These are the failures met while sizing the first circuit, with their cause and fix. The early figures
 come from scratch open-loop runs of the core (inn tied to out through 1 GOhm and 1 F, AC into inp) that
-were not kept. The later ones come from `signoff sim` of the stb bench and from `make sizing`.
+were not kept. The later ones come from `signoff sim` of the stb bench and from `make sizing`. All of them
+are schematic figures. Those in the sizing sections were taken at the four corners of the time, before
+ff_cold was added and before the core's wire loads were dropped, so they differ slightly from a run today.
 
 ## Input pair in strong inversion
 
@@ -20,8 +22,8 @@ With M6 at W 96 um, L 2 um, the model's vdsat at ss_hot was 0.21 V, so out at 0.
 vdsat against the 0.1 V budget.
 
 - Cause: beta falls faster with temperature than U_T rises, so the density chosen at tt was too high.
-- Fix: M6 at W 144 um with the mirror and replica at 24 um, which keeps the density match. The stb bench
-  prints 0.106 V at ss_hot.
+- Fix: M6 at W 144 um with the mirror and replica at 24 um, which keeps the density match. The stb_op
+  bench (`make op`) prints 0.106 V at ss_hot.
 
 ## Nulling resistor too large
 
@@ -36,7 +38,7 @@ With the Rz device at W 4 um, Rz*gm6 was 4.1 to 4.6, above the pole-cancelling b
 Note that the cancelling value with the M6 gate load included, (CL+Cc+C1)/Cc with C1 about 0.75 pF, is
 near 2.6, so 2.0 to 2.3 sits below it. We tried lower values on the stb bench at the four corners: W 18 um
 (Rz*gm6 1.5 to 1.8) gave 59.4 to 64.5 deg, and W 22 um (1.3 to 1.5) gave 56.8 to 61.7 deg, with ff_hot
-lowest each time. We kept 14 um.
+lowest each time. ff_cold was not among those corners. We kept 14 um.
 
 ## Bias units in triode
 
@@ -50,20 +52,30 @@ tail did not copy the unit current well, and gm/gds of the load fell to about 6.
 
 ## Tracking against a fixed resistor
 
-`make fixed-rz` runs the stb bench at the four corners with the Rz device replaced by a fixed rppd of
-3.0 kOhm, the value the tracking device has at tt. The variant is a patch under benches/variants/ that is
-applied to a copy of the tree.
+`make fixed-rz` runs the stb bench at the five corners of the limits twice, once on the product tree and
+once on a copy in which the Rz device is replaced by a fixed rppd of 3.0 kOhm, the value the tracking
+device has at tt. The variant is a patch under benches/variants/. The figures below are from that target
+on the schematic, at the commit that moved the operating-point prints into stb_op (no circuit has changed
+since). Rz*gm6 comes from the stb_op bench, and for the fixed variant it uses the typical 3.0 kOhm.
 
-| Corner | Tracking, pm deg (0.3 / 1.3 V) | Fixed rppd, pm deg (0.3 / 1.3 V) |
-|---|---|---|
-| tt | 66.3 / 65.8 | 66.5 / 66.7 |
-| ss_cold | 68.1 / 67.3 | 70.7 / 70.9 |
-| ss_hot | 68.6 / 68.4 | 68.2 / 68.6 |
-| ff_hot | 63.7 / 63.3 | 61.2 / 61.3 |
+| Corner | Tracking, pm deg (0.3 / 1.3 V) | Fixed rppd, pm deg (0.3 / 1.3 V) | Rz*gm6, tracking | Rz*gm6, fixed |
+|---|---|---|---|---|
+| tt | 66.6 / 66.0 | 66.8 / 67.0 | 2.16 / 2.10 | 2.12 / 2.15 |
+| ss_cold | 68.3 / 67.5 | 71.0 / 71.2 | 2.27 / 2.20 | 2.32 / 2.35 |
+| ss_hot | 68.9 / 68.7 | 68.4 / 68.9 | 2.02 / 1.99 | 1.71 / 1.74 |
+| ff_hot | 63.9 / 63.5 | 61.4 / 61.5 | 2.01 / 1.97 | 1.79 / 1.81 |
+| ff_cold | 62.8 / 61.8 | 62.7 / 62.6 | 2.26 / 2.18 | 2.43 / 2.46 |
 
-In this sizing the fixed resistor does not collapse at ss_hot. All bias comes from a constant 10 uA
-reference, and M6 runs in moderate inversion, so gm6 moves only from 0.57 to 0.78 mS over the corners
-and the unity-gain frequency falls with it at ss_hot. What tracking buys here is spread and the worst
-corner: 5.4 deg of spread against 9.7 deg, and ff_hot, where the best-case rppd is lowest, is 2 deg
-better. The margin of the fixed variant would move further with a reference that follows temperature or
-with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
+The lowest margin of the tracking device is at ff_cold with the input at 1.3 V (61.8 deg), not at ff_hot.
+The unity-gain frequency is highest there, 15.5 MHz against 11 MHz at ff_hot. Rz*gm6 stays inside its
+bounds at ff_cold and the fixed resistor does as well as the tracking device (62.6 deg), so the loss does
+not come from the nulling resistor. We have not yet split it between the output pole and the poles of
+the mirror and the bus.
+
+In this sizing the fixed resistor does not collapse at ss_hot either. All bias comes from a constant 10 uA
+reference, and M6 runs in moderate inversion, so gm6 moves only from 0.57 to 0.82 mS over the corners and
+the unity-gain frequency falls with it at ss_hot. What tracking buys here is the ff_hot corner, where the
+best-case rppd is lowest and the fixed variant is 2.4 deg worse, and with it the spread: 7.1 deg against
+9.7 deg over the five corners. The worst margin moves only from 61.4 deg (fixed, ff_hot) to 61.8 deg
+(tracking, ff_cold). The margin of the fixed variant would move further with a reference that follows
+temperature or with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
