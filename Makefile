@@ -48,7 +48,7 @@ scan:
 
 # CHANNEL ON-RESISTANCE AND LEAKAGE
 channel:
-	for corner in tt ss_cold ss_hot ff_hot; do $(SIM) ron --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIM) ron --corner $$corner || exit 1; done
 	$(SIM) leak --corner ff_hot --at vin=0.3,1.3
 
 # DESIGN REVIEW RUNS
@@ -60,7 +60,7 @@ review:
 	$(SIM) input_low --corner ss_hot | tee build/review/input_low_ss_hot.txt
 	$(SIM) powerdown --corner ff_hot | tee build/review/powerdown_ff_hot.txt
 	$(SIM) powerdown --corner ss_cold | tee build/review/powerdown_ss_cold.txt
-	for corner in tt ss_cold ss_hot ff_hot; do \
+	for corner in $(CORNERS); do \
 	  $(SIM) sample_hold --corner $$corner --at vin=0.3,1.3 | tee build/review/sample_hold_$$corner.txt || exit 1; \
 	  $(SIM) startup --corner $$corner | tee build/review/startup_$$corner.txt || exit 1; \
 	done
@@ -74,16 +74,17 @@ op:
 	done | tee build/op.txt
 
 # FIXED NULLING RESISTOR FOR COMPARISON
-# The variant runs in a copy of the tracked files, so the product tree is never patched.
+# The variant runs in a copy of the tracked files, so the product tree is never patched. Both run on the
+# schematic, because the patch changes the schematic and not the drawn core.
 fixed-rz:
 	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
 	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch
 	for corner in $(CORNERS); do \
-	  $(SIM) stb --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	  $(SIM) stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee build/fixed_rz_tracking.txt
 	cd build/fixed_rz && for corner in $(CORNERS); do \
-	  signoff sim signoff/lufmuxbuf.toml stb --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	  signoff sim signoff/lufmuxbuf.toml stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	  signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee ../fixed_rz.txt
 

@@ -5,7 +5,7 @@ lufmuxbuf selected input below the range
 Vdd vdd 0 {vdd}
 Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
 
-Vs0 s0 0 0.4
+Vs0 s0 0 pwl(0 0.4 10u 0.4 50u 0 60u 0)
 Vs1 s1 0 0.8
 Rs0 s0 in0 10k
 Rs1 s1 in1 10k
@@ -23,12 +23,12 @@ XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at
 
 .control
 set num_threads=1
-* The sweep starts inside the range and walks down, because the operating point at 0 V in
-* could only be found by ngspice's transient fallback.
-dc Vs0 0.4 0 -0.01
-meas dc out_zero find v(out) at=0
-meas dc out_low find v(out) at=0.2
-meas dc out_top find v(out) at=0.4
+* A transient walks the input down to 0 V and holds it there, because no DC solution at 0 V in
+* converged on the extracted core at ff_cold, not even by gmin or source stepping.
+tran 20n 60u
+meas tran out_zero find v(out) at=60u
+meas tran out_low find v(out) at=30u
+meas tran out_top find v(out) at=10u
 let out_mv = 1000*out_zero
 echo "out_low_v = $&out_low"
 echo "out_top_v = $&out_top"
