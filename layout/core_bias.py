@@ -11,17 +11,28 @@ LAYERS = {
 PORTS = ["ibias", "en", "tail", "out", "rzg", "enb", "vdd", "vss"]
 
 # FLOORPLAN IN UM
-RAIL_LOW, RAIL_MID, RAIL_TOP = 3.1, 12.5, 26.8     # bottom of the tap rows, 1 um of Activ
-BAND_C = 10.5                                      # Activ top of the cascode band
-ROW_A, ROW_B = 14.5, 20.7                          # Activ bottom of the two array rows
+# NMOS and resistors below, the PMOS well above, spines to the channel on the right
+RAIL_LOW, RAIL_MID = 3.1, 12.5                     # bottom of the substrate tie rows, 1 um of Activ
+BAND_N = 10.5                                      # Activ top of the NMOS cascode band
+ROW_N = 14.5                                       # Activ bottom of the NMOS mirror
 GATE_UP = 0.6                                      # gate strap above its Activ top
-LOW, HIGH = BAND_C - 3.0, BAND_C - 1.0             # Metal2 lanes over 4 um NMOS
-PMOS_LOW, PMOS_HIGH = BAND_C - 3.5, BAND_C - 1.5   # Metal2 lanes over 5 um PMOS
+LOW, HIGH = BAND_N - 3.0, BAND_N - 1.0             # Metal2 lanes over 4 um NMOS
 STUB_TOP = 3.0
-X_NMOS, X_PMOS = 35.0, 63.5
-X_ARRAY = X_PMOS + 1.0
-UNIT = 14.28                                       # pitch of the 6-finger array units
+X_NMOS = 35.0
 BUS = {"na": 21.0, "nb": 22.4, "en": 23.8, "enb": 25.2, "pcas": 26.6, "pb": 28.0}
+
+RAIL_BAND = 30.0                                   # n-well tie under the PMOS band
+BAND_P = 37.4                                      # Activ top of the PMOS band
+DRAIN, PASS, SOURCE = BAND_P - 4.1, BAND_P - 2.5, BAND_P - 0.9   # Metal2 lanes over 5 um PMOS
+LOW_P = BAND_P - 3.0                               # drain pads of the small PMOS
+RAILS = (39.4, 48.0, 56.6)                         # n-well tie under each array row
+ROW_UP = 2.0                                       # array row Activ above its tie
+WELL_TOP = 65.0
+X_PMOS = 1.5
+X_ARRAY = X_PMOS + 0.5
+FINGER = 2.38                                      # pitch of the 2 um array fingers
+X_OUT, X_RZG, X_TAIL = 63.2, 64.8, 66.4            # spines down to the channel
+X_VDD, EDGE = 69.5, 73.5                           # vdd strap along the right edge
 
 
 class Canvas:
@@ -104,9 +115,20 @@ def strap(canvas, strips, y1, y2):
         canvas.rect("metal1", x - 0.08, y1, x + 0.08, y2)
 
 
-def tap_row(canvas, pcell, x1, x2, y):
+def tap_row(canvas, pcell, x1, x2, y, reach=None):
     canvas.device(pcell, {"w": f"{x2 - x1:.3f}u", "l": "1u"}, x1, y)
-    canvas.rect("metal1", x1 - 0.5, y - 0.1, x2, y + 1.1)
+    canvas.rect("metal1", x1 - 0.5, y - 0.1, reach or x2, y + 1.1)
+
+
+def segments(kinds):
+    """Runs of equal kind as (kind, first, last) finger indices."""
+    runs = []
+    for index, kind in enumerate(kinds):
+        if runs and runs[-1][0] == kind:
+            runs[-1][2] = index
+        else:
+            runs.append([kind, index, index])
+    return runs
 
 
 def draw(layout):
@@ -134,11 +156,11 @@ def draw(layout):
 
     # NMOS CASCODES, SWITCH AND ENABLE
     xn = X_NMOS
-    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn, BAND_C - 4.0)           # XMNC
-    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn + 6.0, BAND_C - 4.0)     # XMN2C
-    canvas.device("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, xn + 12.0, BAND_C - 4.0)  # XMSW
+    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn, BAND_N - 4.0)           # XMNC
+    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn + 6.0, BAND_N - 4.0)     # XMN2C
+    canvas.device("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, xn + 12.0, BAND_N - 4.0)  # XMSW
     for dx in (15.5, 18.5, 21.5):                                                        # XMIN, XMPD1, XMPD2
-        canvas.device("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, xn + dx, BAND_C - 0.5)
+        canvas.device("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, xn + dx, BAND_N - 0.5)
     mnc, mnc_gates = fingers(xn, 1.0, 2)
     mn2c, mn2c_gates = fingers(xn + 6.0, 1.0, 2)
     msw, msw_gates = fingers(xn + 12.0, 0.45, 1)
@@ -151,13 +173,13 @@ def draw(layout):
     lane(canvas, mn2c[0::2], xn + 6.0, xn + 9.06, HIGH)         # nd
     lane(canvas, msw[1:2], xn + 12.0, xn + 13.13, LOW)          # ibias
     lane(canvas, msw[0:1], xn + 11.25, xn + 13.13, HIGH)        # na
-    strap(canvas, [min_[0], mpd1[0], mpd2[0]], BAND_C - 0.5, RAIL_LOW + 1.1)
-    strap(canvas, [min_[1], mpd1[1], mpd2[1]], BAND_C - 0.5, LOW)
+    strap(canvas, [min_[0], mpd1[0], mpd2[0]], BAND_N - 0.5, RAIL_LOW + 1.1)
+    strap(canvas, [min_[1], mpd1[1], mpd2[1]], BAND_N - 0.5, LOW)
     for x in (min_[1], mpd1[1], mpd2[1]):
         canvas.via(1, x, LOW)
-    y_gate = gate_strap(canvas, mnc_gates + mn2c_gates, BAND_C)  # na
-    gate_strap(canvas, msw_gates + min_gates, BAND_C)            # en
-    gate_strap(canvas, mpd1_gates + mpd2_gates, BAND_C)          # enb
+    y_gate = gate_strap(canvas, mnc_gates + mn2c_gates, BAND_N)  # na
+    gate_strap(canvas, msw_gates + min_gates, BAND_N)            # en
+    gate_strap(canvas, mpd1_gates + mpd2_gates, BAND_N)          # enb
     for x in (xn + 4.5, xn + 14.3, xn + 20.8):
         canvas.via(1, x, y_gate)
     stub("ibias", msw[1] - 0.5, msw[1] + 0.5, LOW + 0.6)
@@ -166,13 +188,13 @@ def draw(layout):
     # XMN1 and XMN2 interdigitated ABBA in halves of 2 fingers, a 1-finger dummy at each end.
     at = 0
     for ng in (1, 2, 2, 2, 2, 1):
-        canvas.device("nmosHV", {"w": f"{4 * ng}u", "l": "2u", "ng": ng}, xn + 2.38 * at, ROW_A)
+        canvas.device("nmosHV", {"w": f"{4 * ng}u", "l": "2u", "ng": ng}, xn + 2.38 * at, ROW_N)
         at += ng
     strips, gates = fingers(xn, 2.0, 10)
-    top = ROW_A + 4.0
-    strap(canvas, [strips[i] for i in (0, 1, 3, 5, 7, 9, 10)], ROW_A, RAIL_MID + 1.1)
-    lane(canvas, [strips[2], strips[8]], xn, xn + 24.1, ROW_A + 1.0)    # nc
-    lane(canvas, [strips[4], strips[6]], xn, xn + 24.1, ROW_A + 3.0)    # nd
+    top = ROW_N + 4.0
+    strap(canvas, [strips[i] for i in (0, 1, 3, 5, 7, 9, 10)], ROW_N, RAIL_MID + 1.1)
+    lane(canvas, [strips[2], strips[8]], xn, xn + 24.1, ROW_N + 1.0)    # nc
+    lane(canvas, [strips[4], strips[6]], xn, xn + 24.1, ROW_N + 3.0)    # nd
     y_nb = gate_strap(canvas, gates[1:9], top)
     for k, i in ((0, 0), (9, 10)):                                      # dummy gates to vss
         gate_strap(canvas, gates[k:k + 1], top)
@@ -192,94 +214,104 @@ def draw(layout):
 
     # PMOS CASCODES AND POWER DOWN
     xp = X_PMOS
-    canvas.device("pmosHV", {"w": "1u", "l": "0.4u", "ng": 1}, xp + 1.0, BAND_C - 1.0)     # XMIP
-    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 4.0, BAND_C - 0.5)   # XMPD4
-    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 7.0, BAND_C - 0.5)   # XMPD3
-    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 11.0, BAND_C - 5.0)     # XMPC
-    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 19.0, BAND_C - 5.0)     # XM8C
-    canvas.device("pmosHV", {"w": "120u", "l": "1u", "ng": 24}, xp + 27.0, BAND_C - 5.0)   # XM7C
+    canvas.device("pmosHV", {"w": "1u", "l": "0.4u", "ng": 1}, xp + 1.0, BAND_P - 1.0)     # XMIP
+    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 4.0, BAND_P - 0.5)   # XMPD4
+    canvas.device("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1}, xp + 7.0, BAND_P - 0.5)   # XMPD3
+    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 11.0, BAND_P - 5.0)     # XMPC
+    canvas.device("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, xp + 19.0, BAND_P - 5.0)     # XM8C
+    canvas.device("pmosHV", {"w": "120u", "l": "1u", "ng": 24}, xp + 27.0, BAND_P - 5.0)   # XM7C
     mip, mip_gates = fingers(xp + 1.0, 0.4, 1)
     mpd4, mpd4_gates = fingers(xp + 4.0, 0.4, 1)
     mpd3, mpd3_gates = fingers(xp + 7.0, 0.4, 1)
     mpc, mpc_gates = fingers(xp + 11.0, 1.0, 4)
     m8c, m8c_gates = fingers(xp + 19.0, 1.0, 4)
     m7c, m7c_gates = fingers(xp + 27.0, 1.0, 24)
-    lane(canvas, mpc[1::2], xp + 11.0, xp + 16.82, PMOS_LOW)     # pb
-    lane(canvas, mpc[0::2], xp + 11.0, xp + 16.82, PMOS_HIGH)    # np
-    lane(canvas, m8c[1::2], xp + 19.0, xp + 24.82, PMOS_LOW)     # rzg
-    lane(canvas, m8c[0::2], xp + 19.0, xp + 24.82, PMOS_HIGH)    # n8
-    lane(canvas, m7c[1::2], xp + 27.0, xp + 60.42, PMOS_LOW)     # out
-    lane(canvas, m7c[0::2], xp + 27.0, xp + 60.42, PMOS_HIGH)    # n7
-    strap(canvas, [mip[0], mpd4[0], mpd3[0]], BAND_C - 0.5, RAIL_LOW + 1.1)
-    strap(canvas, [mip[1], mpd4[1], mpd3[1]], BAND_C - 0.5, LOW)
+    x_pb = xp + 25.9                                            # pb spine, over active gates in every row
+    spine = {"np": xp + 13.9, "n8": xp + 21.9, "n7": xp + 40.0, "tail": X_TAIL}
+    lane(canvas, mpc[1::2], xp + 11.0, x_pb + 0.5, DRAIN, 1.0)           # pb
+    lane(canvas, mpc[0::2], xp + 11.0, xp + 16.82, SOURCE, 1.0)          # np
+    lane(canvas, m8c[1::2], xp + 19.0, X_RZG + 0.5, PASS, 1.0)           # rzg, under XM7C
+    lane(canvas, m8c[0::2], xp + 19.0, xp + 24.82, SOURCE, 1.0)          # n8
+    lane(canvas, m7c[1::2], xp + 27.0, X_OUT + 0.5, DRAIN, 1.0)          # out
+    lane(canvas, m7c[0::2], xp + 27.0, xp + 60.42, SOURCE, 1.0)          # n7
+    strap(canvas, [mip[0], mpd4[0], mpd3[0]], BAND_P - 0.5, RAIL_BAND + 1.1)
+    strap(canvas, [mip[1], mpd4[1], mpd3[1]], BAND_P - 0.5, LOW_P)
     for x in (mip[1], mpd4[1], mpd3[1]):
-        canvas.via(1, x, LOW)
-    gate_strap(canvas, mip_gates + mpd4_gates + mpd3_gates, BAND_C)   # en
-    gate_strap(canvas, mpc_gates + m8c_gates + m7c_gates, BAND_C)     # pcas
+        canvas.via(1, x, LOW_P)
+    y_band = gate_strap(canvas, mip_gates + mpd4_gates + mpd3_gates, BAND_P)   # en
+    gate_strap(canvas, mpc_gates + m8c_gates + m7c_gates, BAND_P)              # pcas
     for x in (xp + 3.05, xp + 17.9):
-        canvas.via(1, x, y_gate)
-    stub("rzg", xp + 21.4, xp + 22.4, PMOS_LOW + 0.6)
-    stub("out", xp + 43.25, xp + 44.75, PMOS_LOW + 0.6)
+        canvas.via(1, x, y_band)
 
     # PMOS CURRENT SOURCE ARRAY
-    # Units of 30u/2u with 6 fingers: XM7 and XMT common-centroid about the middle column,
-    # XM8 and XMP1 in it, a dummy unit at both ends of each row.
-    rows = {ROW_A: ["dummy", "n7", "tail", "n8", "n7", "n7", "dummy"],
-            ROW_B: ["dummy", "n7", "n7", "np", "tail", "n7", "dummy"]}
-    lanes = {ROW_A: {"n7": 0.9, "tail": 2.5, "n8": 4.1}, ROW_B: {"n7": 0.9, "np": 2.5, "tail": 4.1}}
-    spine = {"n7": xp + 40.0, "tail": xp + 66.0, "n8": xp + 21.9, "np": xp + 13.9}
-    strips, gates = fingers(X_ARRAY, 2.0, 42)
-    sources = strips[0::2] + strips[1:6] + strips[37:42]
-    for row, units in rows.items():
-        for u in range(len(units)):
-            canvas.device("pmosHV", {"w": "30u", "l": "2u", "ng": 6}, X_ARRAY + UNIT * u, row)
-        if row == ROW_A:
-            strap(canvas, sources, row, RAIL_MID + 1.1)
-        else:
-            strap(canvas, sources, row + 5.0, RAIL_TOP - 0.1)
-        for net, height in lanes[row].items():
-            columns = [u for u, name in enumerate(units) if name == net]
-            drains = [strips[6 * u + i] for u in columns for i in (1, 3, 5)]
-            left = min(X_ARRAY + UNIT * columns[0], spine[net] - 0.5)
-            right = max(X_ARRAY + UNIT * columns[-1] + 14.58, spine[net] + 0.5)
+    # Three rows of four 30u/2u units with 6 fingers. XM7 and XMT share one centroid at the middle of
+    # the array, XMP1 and XM8 sit in the middle row between two dummy units, and a dummy finger ends
+    # every row. Each row has its own tie below and its own gate bar above, because the dummy units
+    # of the middle row need bars of their own.
+    rows = (("n7", "n7", "tail", "n7"), ("dummy", "np", "n8", "dummy"), ("n7", "tail", "n7", "n7"))
+    heights = ({"n7": 1.5, "tail": 3.5}, {"np": 1.5, "n8": 3.5}, {"n7": 1.5, "tail": 3.5})
+    strips, gates = fingers(X_ARRAY, 2.0, 26)
+    pins = {net: [] for net in spine}
+    bars = []
+    for rail, units, lanes in zip(RAILS, rows, heights):
+        row = rail + ROW_UP
+        for x in (X_ARRAY, X_ARRAY + FINGER * 25):
+            canvas.device("pmosHV", {"w": "5u", "l": "2u", "ng": 1}, x, row)
+        for slot in range(4):
+            canvas.device("pmosHV", {"w": "30u", "l": "2u", "ng": 6}, X_ARRAY + FINGER * (1 + 6 * slot), row)
+        kinds = ["dummy"] + ["dummy" if name == "dummy" else "unit" for name in units for _ in range(6)]
+        kinds.append("dummy")
+        tied = [strips[i] for i in range(27) if i % 2 or i in (0, 26) or units[(i - 2) // 6] == "dummy"]
+        strap(canvas, tied, row, rail + 1.1)
+        for net, height in lanes.items():
+            columns = [slot for slot, name in enumerate(units) if name == net]
+            drains = [strips[2 + 6 * slot + 2 * k] for slot in columns for k in range(3)]
+            left = min(X_ARRAY + FINGER * (1 + 6 * columns[0]), spine[net] - 0.5)
+            right = max(X_ARRAY + FINGER * (1 + 6 * columns[-1]) + 14.58, spine[net] + 0.5)
             lane(canvas, drains, left, right, row + height, 1.0)
-    y_pb = gate_strap(canvas, gates[6:36], ROW_A + 5.0)
-    for k, i in ((0, 0), (36, 42)):                                    # dummy gates to vdd
-        gate_strap(canvas, gates[k:k + 6], ROW_A + 5.0)
-        end = middle(gates[k]) if k == 0 else middle(gates[k + 5])
-        canvas.rect("metal1", min(strips[i], end) - 0.08, y_pb - 0.13, max(strips[i], end) + 0.08, y_pb + 0.13)
-        strap(canvas, [strips[i]], RAIL_MID + 1.1, RAIL_TOP - 0.1)
-    canvas.via(1, xp + 16.62, y_pb)
+            pins[net].append((spine[net], row + height))
+        for kind, first, last in segments(kinds):
+            y = gate_strap(canvas, gates[first:last + 1], row + 5.0)
+            if kind == "unit":
+                canvas.via(1, x_pb, y)
+                bars.append((x_pb, y))
+                continue
+            outer, end = (0, first) if first == 0 else (26, last)                # dummy gates to vdd
+            strap(canvas, [strips[outer]], row + 5.0, y + 0.13)
+            x = middle(gates[end])
+            canvas.rect("metal1", min(strips[outer], x) - 0.08, y - 0.13, max(strips[outer], x) + 0.08, y + 0.13)
 
     # N-WELL TIES
-    right = X_ARRAY + UNIT * 7 + 2.0
-    for y in (RAIL_LOW, RAIL_MID, RAIL_TOP):
-        tap_row(canvas, "ntap1", xp, right, y)
-    canvas.rect("metal1", right - 1.0, RAIL_LOW - 0.1, right, RAIL_TOP + 1.1)
+    right = X_ARRAY + FINGER * 26 + 0.3
+    for y in (RAIL_BAND,) + RAILS:
+        tap_row(canvas, "ntap1", xp, right, y, EDGE)
     for layer in ("nwell", "thickox"):
-        canvas.rect(layer, xp - 1.5, RAIL_LOW - 0.8, right + 1.0, RAIL_TOP + 1.8)
-    stub("vdd", xp + 70.0, xp + 74.0, RAIL_LOW + 1.1)
-    for x in (xp + 70.5, xp + 71.5, xp + 72.5, xp + 73.5):
-        canvas.via(1, x, RAIL_LOW + 0.5)
+        canvas.rect(layer, xp - 1.5, RAIL_BAND - 0.8, right + 1.1, WELL_TOP)
+    canvas.rect("metal1", X_VDD, 0.5, EDGE, RAILS[-1] + 1.1)
+    stub("vdd", X_VDD, EDGE, STUB_TOP)
+    for x in (X_VDD + 0.5, X_VDD + 1.5, X_VDD + 2.5, X_VDD + 3.5):
+        canvas.via(1, x, 1.5)
 
     # SIGNAL ROUTING
-    # Metal2 lanes reach Metal3 spines, and Metal4 buses join spines. Below STUB_TOP only the
-    # port stubs are drawn in Metal2 and above, as the channel under the region needs.
-    for net, x in (("en", xn + 9.5), ("enb", min_[1]), ("tail", spine["tail"])):
+    # Metal2 lanes reach Metal3 spines, and Metal4 buses join spines. Below STUB_TOP only the port stubs
+    # are drawn in Metal2 and above, as the channel under the region needs.
+    for net, x in (("en", xn + 9.5), ("enb", min_[1]), ("out", X_OUT), ("rzg", X_RZG), ("tail", X_TAIL)):
         stub(net, x - 0.5, x + 0.5, STUB_TOP)
     pin = STUB_TOP - 0.35
-    canvas.join("nc", [(xn + 1.0, HIGH), (xn + 1.0, ROW_A + 1.0)])
-    canvas.join("nd", [(xn + 7.0, HIGH), (xn + 7.0, ROW_A + 3.0)])
+    canvas.join("nc", [(xn + 1.0, HIGH), (xn + 1.0, ROW_N + 1.0)])
+    canvas.join("nd", [(xn + 7.0, HIGH), (xn + 7.0, ROW_N + 3.0)])
     canvas.join("na", [(ends["na"], heads[1]), (xn + 4.5, y_gate), (xn + 11.6, HIGH), (mpd1[1], LOW)])
     canvas.join("nb", [(ends["nb"], heads[1]), (xn + 2.5, LOW), (xn + 6.1, y_nb), (mpd2[1], LOW)])
-    canvas.join("en", [(xn + 9.5, pin), (xn + 14.3, y_gate), (xp + 3.05, y_gate)])
-    canvas.join("enb", [(min_[1], pin), (min_[1], LOW), (xn + 20.8, y_gate), (mip[1], LOW)])
-    canvas.join("pcas", [(ends["pcas"], heads[1]), (xn + 8.3, LOW), (mpd4[1], LOW), (xp + 17.9, y_gate)])
-    canvas.join("pb", [(ends["pb"], heads[1]), (mpd3[1], LOW), (xp + 12.3, PMOS_LOW), (xp + 16.62, y_pb)])
-    canvas.join("np", [(spine["np"], PMOS_HIGH), (spine["np"], ROW_B + 2.5)])
-    canvas.join("n8", [(spine["n8"], PMOS_HIGH), (spine["n8"], ROW_A + 4.1)])
-    canvas.join("n7", [(spine["n7"], PMOS_HIGH), (spine["n7"], ROW_A + 0.9), (spine["n7"], ROW_B + 0.9)])
-    canvas.join("tail", [(spine["tail"], pin), (spine["tail"], ROW_A + 2.5), (spine["tail"], ROW_B + 4.1)])
+    canvas.join("en", [(xn + 9.5, pin), (xn + 14.3, y_gate), (xp + 3.05, y_band)])
+    canvas.join("enb", [(min_[1], pin), (min_[1], LOW), (xn + 20.8, y_gate), (mip[1], LOW_P)])
+    canvas.join("pcas", [(ends["pcas"], heads[1]), (xn + 8.3, LOW), (mpd4[1], LOW_P), (xp + 17.9, y_band)])
+    canvas.join("pb", [(ends["pb"], heads[1]), (mpd3[1], LOW_P), (x_pb, DRAIN)] + bars)
+    canvas.join("out", [(X_OUT, pin), (X_OUT, DRAIN)])
+    canvas.join("rzg", [(X_RZG, pin), (X_RZG, PASS)])
+    canvas.join("np", [(spine["np"], SOURCE)] + pins["np"])
+    canvas.join("n8", [(spine["n8"], SOURCE)] + pins["n8"])
+    canvas.join("n7", [(spine["n7"], SOURCE)] + pins["n7"])
+    canvas.join("tail", [(X_TAIL, pin)] + pins["tail"])
     canvas.check_spines()
 
     if cell.bbox().left != 0 or cell.bbox().bottom != 0:
