@@ -5,7 +5,7 @@ import pya
 GDS = os.environ.get("CORE_GDS", "build/gds/lufmuxbuf_core.gds")
 PNG = os.environ.get("CORE_PNG", "doc/layout_core.png")
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH = 640
+WIDTH = 400
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
