@@ -115,6 +115,23 @@ def compose(config, limits):
 
 # RUNS
 
+def cell_sources(config):
+    return {cell["name"]: "extracted" if "layout" in cell else "schematic" for cell in config["cell"]}
+
+
+def bench_netlists(folder, sources):
+    """Which listed cells each bench simulated, and from which netlist, read off its cells.spice."""
+    netlists = {}
+    for bench in BENCHES:
+        found = set()
+        for cells in (folder / "spec" / bench).glob("*/cells.spice"):
+            names = set(re.findall(r"^\.subckt\s+(\S+)", cells.read_text(), re.MULTILINE | re.IGNORECASE))
+            found |= {f"{sources[name]} {name.removeprefix('lufmuxbuf_')}" for name in names if name in sources}
+        if found:
+            netlists[bench] = ", ".join(sorted(found))
+    return netlists
+
+
 def simulate(config_path, corner, folder):
     command = ["signoff", "sim", str(config_path.relative_to(ROOT)), *BENCHES,
                "--corner", corner, "-j", "2", "--out", str(folder.relative_to(ROOT))]
@@ -188,7 +205,8 @@ def render(results, config_rows, run_name):
                     missing.append(f"{row} {corner} vin={vin}")
                     continue
                 value, netlist = found
-                netlists.add(netlist)
+                by_bench = results[corner][3] if len(results[corner]) > 3 else {}
+                netlists.add(by_bench.get(figure.split(".")[0], netlist))
                 cells.append(number(value))
             label = f"{figure}" + (f" at {vin} V" if vin is not None else "")
             netlist = ", ".join(sorted(netlists)) or "none"
@@ -239,6 +257,7 @@ def main(argv=None):
         results = {}
         for corner in CORNERS:
             results[corner[0]] = simulate(config_path, corner[0], out / corner[0])
+            results[corner[0]] += (bench_netlists(out / corner[0], cell_sources(config)),)
             print(f"crossings: {corner[0]} done, signoff sim exit {results[corner[0]][2]}")
         table, missing = render(results, config_rows, run_name())
         write_doc(ROOT / arguments.doc, table)

@@ -82,3 +82,17 @@ def test_missing_value_is_reported():
     results = {corner[0]: ({}, {}, 0) for corner in crossings.CORNERS}
     _, missing = crossings.render(results, config_rows, "test")
     assert len(missing) == 10 * len(crossings.CORNERS)
+
+
+def test_bench_netlists_name_each_cell_and_its_source(tmp_path):
+    for bench, names in (("stb", ("lufmuxbuf_core", "lufmuxbuf_channel")), ("ron", ("lufmuxbuf_channel",))):
+        run = tmp_path / "spec" / bench / "x_vin_0.3"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text("".join(f".subckt {name} a b\n.ends\n" for name in names))
+    sources = {"lufmuxbuf_core": "extracted", "lufmuxbuf_channel": "schematic"}
+    netlists = crossings.bench_netlists(tmp_path, sources)
+    assert netlists == {"stb": "extracted core, schematic channel", "ron": "schematic channel"}
+
+
+def test_bench_netlists_skip_a_bench_with_no_run(tmp_path):
+    assert crossings.bench_netlists(tmp_path, {"lufmuxbuf_core": "extracted"}) == {}

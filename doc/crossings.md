@@ -13,7 +13,8 @@ run the shortest bench of each block once at those crossings, outside CI:
 benches and rows of the sign-off configuration and the locked limits, adds the corners below, and runs
 `signoff sim` on it one corner at a time. The crossing corners never enter a configuration under
 signoff/, because CI runs each of those whole. A layout key given to a cell in the sign-off configuration
-is picked up here too, and the Netlist column then says extracted.
+is picked up here too. The Netlist column names the cells that each bench simulated, read off its run
+folder, and whether each is extracted or schematic.
 
 ## Results
 

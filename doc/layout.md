@@ -1,0 +1,112 @@
+# Core layout
+
+lufmuxbuf_core (amplifier, Rz replica and bias) is drawn by layout/lufmuxbuf_core.py from the kit's
+SG13_dev PCells. `make layout` writes build/gds/lufmuxbuf_core.gds, which is never committed. The script
+joins two regions, each drawn by a script of its own:
+
+- layout/core_amp.py, the amplifier region at the bottom (73.5 x 55.5 um)
+- layout/core_bias.py, the bias region on top (73.5 x 65.0 um)
+
+Between them runs a channel of Metal3 tracks, one a shared net (tail, out, rzg, enb, vdd, vss, with 4 um
+for the supplies). Amplifier stubs rise to the tracks on Metal2 and bias stubs fall to them on Metal4, so
+stubs of the two regions never meet whatever their x. The pins out, vdd and vss are on their tracks, and
+inp, inn, ibias and en on their Metal2 stubs, all labelled in the top cell.
+
+![Core layout](layout_core.png)
+
+The plot is made by `make layout-png` (layout/png.py) from the GDS of the same commit.
+
+## Floorplan and matching
+
+| Region | Devices | Matching |
+|---|---|---|
+| amplifier, NMOS row | M6 (12 fingers), M6R (2 fingers), mirror M3 and M4 | dummy, M6, M6R, dummy as one finger array, so M6R is cut from M6's row at the same current density and orientation. M3 and M4 interdigitated ABBA with dummies at both ends |
+| amplifier, centre | Cc, XMZ, XMR | Cc is one cap_cmim, top plate on node x, bottom plate facing M6. XMZ sits beside Cc next to the M6 gate, XMR beside it in the same orientation |
+| amplifier, top | input pair XM1 and XM2 | AABBBBAA over BBAAAABB in one n-well tied to vdd, with dummies, so both halves share one centroid |
+| bias, bottom | XRB and XRP, NMOS reference, enable and power-down switches | each resistor as 8 series rppd segments of 1 x 21.625 um, snaking with Metal1 jumpers |
+| bias, PMOS well | cascodes XMPC, XM8C, XM7C, then the current-source array | see below |
+
+The PMOS current sources are one array of twelve equal slots of 30/2 um with 6 fingers, all in one
+orientation, each row ending in a one-finger dummy:
+
+```
+row C:  M7    tail  M7    M7
+row B:  dummy XMP1  M8    dummy
+row A:  M7    M7    tail  M7
+```
+
+M7 and the tail share the array's centroid, and the bias unit XMP1 and the replica's M8 sit in the middle
+row. The two dummy units have every terminal at vdd, so LVS drops them.
+
+Every NMOS lies within 20 um of a substrate tie (LU.b) and every n-well has its own tie.
+
+## Results
+
+From `signoff run signoff/lufmuxbuf_core.toml` at commit b98997a, on the extracted core:
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | match |
+| Area | 10,402 um2 (73.5 x 141.5 um) |
+| Wiring capacitance | 564.0 fF |
+| core_pm, lowest of five corners and both input ends | 61.5 deg at ff_cold, 1.3 V (limit 55 deg) |
+| Planted layout fault (via to the Rz gate left out) | caught by LVS |
+
+| Corner | core_pm at 0.3 V (deg) | core_pm at 1.3 V (deg) |
+|---|---|---|
+| tt | 66.3 | 65.7 |
+| ss_cold | 68.0 | 67.2 |
+| ss_hot | 68.6 | 68.4 |
+| ff_hot | 63.6 | 63.2 |
+| ff_cold | 62.5 | 61.5 |
+
+`make rules` at the same commit: no LU.b or wide-metal spacing violation, and the farthest N+ point is
+7.15 um from a substrate tie.
+
+## Rules of our own
+
+layout/rules.py measures LU.b and the wide-line spacing rules (Metal1 to Metal5 and TopMetal2) on the
+GDS, beside the kit's deck, and reports the worst distance or gap for each rule. A missing, garbled or
+truncated GDS, a missing cell, or a layout with no Activ or no metal stops it with exit code 2, and a
+violation gives exit code 1. tests/test_rules.py builds a small GDS for each rule, one that breaks it and
+one that keeps it.
+
+## Problems met while drawing
+
+### First floorplan twice as wide as needed
+
+The first bias region put the resistors, the NMOS reference and the PMOS array side by side in one band,
+167.5 um wide over a 73.5 um amplifier, so the core measured 167.5 x 105.1 um (17,605 um2) and was
+mostly empty.
+
+- Cause: the PMOS array was laid as two rows of seven 14.3 um slots.
+- Fix: three rows of four slots with one-finger end dummies, the cascodes in a row beneath, and the
+  resistors and the NMOS reference side by side under them. The core is now 10,402 um2.
+
+### A failed script still exits 0
+
+`klayout -zz -r` returns 0 when the script ends through SystemExit, so a script that stops with
+`sys.exit(1)` lets make carry on with an old GDS.
+
+- Fix: the scripts raise an exception (LayoutError), which makes KLayout exit non-zero, and `make layout`
+  always redraws.
+
+### No DC solution at 0 V in on the extracted core
+
+With the extracted core, input_low's DC sweep from 0.4 V down to 0 V failed at its last point at ff_cold.
+Dynamic and true gmin stepping and source stepping all failed there, and ngspice took the point from its
+transient fallback. The singular-matrix warnings named the nodes between the series rppd segments,
+which the schematic does not have.
+
+- Fix: input_low walks the input from 0.4 V to 0 V in a 40 us transient ramp and holds it for 10 us, and
+  the figure is read at the end. At ff_cold it gives 5.45 mV, against 5.67 mV from the fallback.
+
+## Notes on the extraction
+
+- The extraction puts the diffusion area of a tap row on the source of one device (an as of 457 um2 on
+  a PMOS and 80 um2 on an NMOS in the first draw). Those sources are on vdd and vss, so the junction
+  loads a supply and nothing else.
+- The offset row gives a sigma of 1.05 to 1.11 mV on the extracted core, against 1.39 to 1.49 mV on the
+  schematic. The extraction splits every finger into a device of its own, and the kit draws its width
+  and length mismatch per device. We have not split the change between the devices.
