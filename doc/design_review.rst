@@ -50,18 +50,20 @@ the cases that a circuit change could break.
        ff_hot.
      - minor
      - Every bench loads out with a cap_cmim of 2.22 pF nominal, 2.0 pF at bcs.
-     - ``stb`` at ff_cold: 61.8 deg at 1.3 V, the lowest margin of the five corners (63.5 deg at ff_hot). A
-       side-by-side run with 1.8 pF was not made.
+     - ``stb`` at ff_cold on the extracted core (``signoff run`` at commit b98997a): 61.5 deg at 1.3 V, the
+       lowest margin of the five corners (63.1 deg at ff_hot). A side-by-side run with 1.8 pF was not made.
    * - 6
      - Offset run at tt alone misses the lower gm/ID of the pair at 125 C.
      - minor
      - The offset row runs 30 samples at all five corners and both input ends.
-     - ``offset`` row: sigma 1.39 to 1.49 mV, worst at ff_hot (four corners, before ff_cold was added).
+     - ``offset`` row on the extracted core (``signoff run`` at commit b98997a): sigma 1.58 to 1.65 mV over
+       the five corners. On the schematic at the four corners of the time it was 1.39 to 1.49 mV.
    * - 7
      - pm_spread is specified after extraction.
      - minor
-     - Every row of the models configuration will simulate the extracted core once it has its layout key.
-     - Not run yet. The core is not drawn, and this stands in ``signoff/pending``.
+     - The core has its layout key in the models configuration, so every row there, pm_spread included,
+       simulates the extracted core.
+     - ``pm_spread`` row (``signoff run`` at commit b98997a): 6.9 deg over the five corners.
    * - 8
      - Slow supply ramp at ss_cold with en tied high. If the NMOS cascode gate were made by the cascoded
        mirrors themselves, zero current would be a stable state, and a bench reference with no voltage
@@ -77,8 +79,9 @@ the cases that a circuit change could break.
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed in the same way once it ran at every corner. The figures are schematic,
-from ``signoff sim`` of the named bench at the named corner, or from the named make target.
+The first circuit was reviewed in the same way once it ran at every corner. Unless a row names another
+run, the figures are from ``signoff run signoff/lufmuxbuf.toml`` at commit b98997a, on the extracted core
+with the channels still schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,23 +98,25 @@ from ``signoff sim`` of the named bench at the named corner, or from the named m
      - serious
      - stb reads top-level nodes only, and so does the stb deck that pm_spread reuses. The device prints
        moved to the stb_op bench, which has no row and runs on the schematic.
-     - ``make op`` (``signoff sim --schematic`` of stb_op at the five corners). The pm, gain and pm_spread
-       rows run stb as before.
+     - ``stb`` on the extracted core at every corner and both input ends: pm 61.5 to 68.4 deg, gain 79.6
+       to 93.0 dB, and pm_spread 6.9 deg. ``make op`` runs stb_op with ``signoff sim --schematic`` at the
+       five corners.
    * - 10
      - The notes gave ff_hot as the worst margin. With ff_cold in the limits the worst is fast and cold.
      - minor
      - ``make fixed-rz`` runs the five corners, for the product and the fixed-resistor variant. The design
        notes give the new comparison.
-     - ``make fixed-rz``: worst 61.8 deg at ff_cold with tracking, 61.4 deg at ff_hot with the fixed rppd.
-       Spread 7.1 deg against 9.7 deg.
+     - ``make fixed-rz`` on the schematic at commit 2372348: worst 61.8 deg at ff_cold with tracking,
+       61.4 deg at ff_hot with the fixed rppd, spread 7.1 deg against 9.7 deg. On the extracted core the
+       worst is 61.5 deg at ff_cold.
    * - 11
      - en rises with no channel selected. The open bus drifts towards vdd at ff_hot, out follows it to 3.5 V,
        and the first select must pull out down by 3.2 V. The ADC's first conversion after enable is a normal
        case, and the settle row did not cover it.
      - serious
      - None needed in the circuit: it settles within the settle row's 500 ns. A row of our own holds it.
-     - ``first_select`` (row ``first_select``, every corner, both input ends): 282 ns at ff_hot with the
-       input at 0.3 V, 250 ns at ss_hot, 174 ns at ff_cold.
+     - ``first_select`` (row ``first_select``, every corner, both input ends): 283 ns at ff_hot with the
+       input at 0.3 V, 227 ns at ss_hot, 169 ns at ff_cold.
    * - 12
      - The settling time was taken from the new select's edge, but the old channel opens at the break,
        20 ns earlier, and kicks the bus.
@@ -119,34 +124,39 @@ from ``signoff sim`` of the named bench at the named corner, or from the named m
      - measure/settle.py times each switch from the falling edge of the old select. A select with no break
        before it (the first after enable) is timed from its own edge. Its tests hold known answers in both
        directions.
-     - ``settle`` (row ``settle``): 209 ns at ss_hot, against 189 ns from the select edge.
-       tests/test_settle.py.
+     - ``settle`` (row ``settle``): 209 ns at ss_hot. Timed from the select edge on the schematic, it was
+       189 ns. tests/test_settle.py.
    * - 13
      - input_low found its operating point at 0 V in only through ngspice's transient fallback at ff_cold,
-       with the wire loads in the core, so a node could be left unsettled.
+       so a node could be left unsettled.
      - minor
-     - The DC sweep starts at 0.4 V and walks down to 0 V, so every point starts from a solved one.
-     - ``input_low`` (row ``input_zero``) at ff_cold converges by gmin stepping with the old wire loads in
-       place, and the note is gone from ``signoff run``. 5.44 mV at ff_cold.
+     - A DC sweep from 0.4 V down to 0 V was enough on the schematic, but on the extracted core its last
+       point failed again at ff_cold. The bench now ramps the input from 0.4 V to 0 V in a 40 us transient
+       and reads out after 10 us at 0 V.
+     - ``input_low`` (row ``input_zero``): 5.45 mV at ff_cold and 15.5 mV at ss_hot, and signoff prints no
+       fallback note. doc/layout.md gives the failed sweep.
    * - 14
      - An off channel whose input is at 0 V (a rail that is off) has no reverse gate-source bias on its
        NMOS switch. Three such channels leak 1.2 to 1.8 nA at ff_hot, against 0.06 nA at the range ends.
      - minor
      - None: 0 V is outside the input range and the leak row's limit. The leak bench prints it as
        leak_zero_na so that the datasheet can state it.
-     - ``leak`` at ff_hot: leak_zero_na 1.21 nA with the bus at 0.3 V and 1.81 nA at 1.3 V.
+     - ``leak`` at ff_hot (schematic channels): leak_zero_na 1.21 nA with the bus at 0.3 V and 1.81 nA at
+       1.3 V.
    * - 15
      - The locked corners pair slow transistors with the low supply, fast ones with the high supply, and
        the passives with the transistors. The other pairings were not run.
      - minor
      - ``make crossings`` runs the shortest bench of each block there, outside CI.
-     - ``make crossings`` (see the Crossings notes): every row met, lowest margin 61.9 deg at ff, 2.7 V, -40 C.
+     - ``make crossings`` at commit eed4733, with the extracted core (see the Crossings notes): every row
+       met, lowest margin 61.5 deg at ff, 2.7 V, -40 C.
 
 Checked and found sound
 -----------------------
 
 The plan's own list of checked budgets (bus RC, slew, linear settling, offset area, leakage, supply
 current, Cc area, two selects high, CPU time) was not recomputed by hand. The rows that follow from it were
-run instead, and ``signoff run --only spec`` met every binding row on the schematic at the four corners
-(settling 189 ns worst at ss_hot, leakage 0.060 nA at ff_hot, supply current 110 uA at tt). Two selects high
-and an input at vdd were not run.
+run instead. ``signoff run --only spec`` met every binding row on the schematic at the four corners of the
+time (settling 189 ns worst at ss_hot, timed from the select edge, leakage 0.060 nA at ff_hot, supply
+current 110 uA at tt), and ``signoff run`` at commit b98997a meets them on the extracted core at the five
+corners. Two selects high and an input at vdd were not run.

@@ -29,35 +29,67 @@ phase margin holds at the hot, slow corner.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/lufmuxbuf.toml
---only spec` at the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C) and ff_hot
-(3.6 V, 125 C). The worst column is the worst corner and input end.
+The buffer core (amplifier, Rz replica and bias) is drawn and extracted, and every row simulates its
+extracted netlist. The channels and the top level are still schematic, with their estimated wire loads.
+The figures below are from `signoff run signoff/lufmuxbuf.toml` at commit b98997a, over the five corners
+of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C), ff_hot (3.6 V, 125 C) and
+ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at bcs for ff. Typical is the worse input
+end at tt, and the worst column gives the worst corner and input end.
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Follower phase margin | at least 55 deg, extracted | 65.8 deg | 63.3 deg (ff_hot, 1.3 V) | schematic |
-| Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | schematic |
-| Settling to 1 mV, 0.3 to 1.3 V switch | at most 500 ns | 164 ns | 189 ns (ss_hot) | schematic |
-| Offset sigma, 30 samples | at most 3 mV | 1.46 mV | 1.49 mV (ff_hot, 0.3 V) | schematic |
-| Leakage from three off channels | at most 2 nA at ff_hot | | 0.060 nA (ff_hot, 0.3 V) | schematic |
-| Supply current, reference included | at most 300 uA at tt | 110 uA | | schematic |
-| Channel scan error | at most 10 mV | 0.020 mV | 0.029 mV (ff_hot) | schematic |
+| Follower phase margin | at least 55 deg, extracted | 65.7 deg | 61.5 deg (ff_cold, 1.3 V) | extracted core |
+| Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | extracted core |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 185 ns | 209 ns (ss_hot) | extracted core |
+| Offset sigma, 30 samples | at most 3 mV | 1.64 mV | 1.65 mV (ss_hot, 1.3 V) | extracted core |
+| Leakage from three off channels | at most 2 nA at ff_hot | | 0.060 nA (ff_hot, 0.3 V) | extracted core |
+| Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted core |
+| Channel scan error | at most 10 mV | 0.019 mV | 0.029 mV (ff_hot) | extracted core |
 | Model against transistors | at most 15% | | | not built |
-| Phase-margin spread (stretch) | at most 10 deg, extracted | | 5.4 deg | schematic |
-| VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.5 dB | 62.7 dB (ss_hot, 1.3 V) | schematic |
+| Phase-margin spread (stretch) | at most 10 deg, extracted | | 6.9 deg | extracted core |
+| VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted core |
 
-Rows of our own hold the design review's cases (doc/design_review.rst): out with 0 V in (8.2 mV at tt,
-15.5 mV at ss_hot, limit 300 mV), power-down current (9.9 nA at ff_hot, limit 1 uA), start-up on a 100 us
-supply ramp (0.016 mV error, limit 10 mV) and a sampled ADC capacitor (0.029 mV error, limit 1 mV).
+"Extracted core" means the extracted core with the schematic channels around it, which signoff reports
+as "met on the schematic" because one cell is still a schematic.
 
-A fixed rppd of the same typical value (`make fixed-rz`) gives 61.2 to 70.9 deg, so in this sizing
-the tracking device narrows the spread from 9.7 to 5.4 deg and lifts ff_hot by 2 deg. The fixed resistor
-does not collapse at ss_hot here, and doc/design_notes.md gives the reason.
+Rows of our own hold the design review's cases (doc/design_review.rst), in the same run:
+
+| Row | Limit | Worst |
+|---|---|---|
+| Output with the selected input at 0 V | at most 300 mV | 15.5 mV (ss_hot) |
+| Settling of the first select after en rises with no channel selected | at most 500 ns | 283 ns (ff_hot, 0.3 V) |
+| Supply current with en low | at most 1 uA | 7.3 nA (ff_hot) |
+| Output error after a 100 us supply ramp | at most 10 mV | 0.016 mV (ff_hot) |
+| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.029 mV (ff_hot, 1.3 V) |
+
+The leak bench also prints the leakage of three off channels whose inputs are at 0 V, a rail that is off:
+1.21 nA with the bus at 0.3 V and 1.81 nA at 1.3 V, at ff_hot. That case is outside the input range and
+has no limit.
+
+The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml` at commit b98997a, ends in
+SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.5 deg (ff_cold, 1.3 V, limit 55 deg) on
+the core alone closed as a follower, and the planted layout fault caught by LVS. `make crossings` runs the
+shortest bench of each block at the pairings of process, supply, temperature and passives that the
+locked corners leave out (doc/crossings.md).
+
+The worst margin is at fast process and cold, where the unity-gain frequency is highest. On the schematic,
+`make fixed-rz` at commit 2372348 compares the tracking device with a fixed rppd of its typical 3.0 kOhm.
+The lowest margin is 61.8 deg (ff_cold) with tracking and 61.4 deg (ff_hot) with the fixed rppd, and the
+spread over the five corners is 7.1 deg against 9.7 deg. In this sizing the fixed resistor does not
+collapse at the hot, slow corner, so what tracking buys is 2.4 deg at ff_hot and the narrower spread.
+doc/design_notes.md gives the reason.
+
+![Core layout](doc/layout_core.png)
+
+The core layout, 73.5 x 141.5 um (10,402 um2) with 564.0 fF of extracted wiring capacitance, from the
+same run of the core's configuration. The plot is made by `make layout-png` (layout/png.py).
+doc/layout.md gives the floorplan and the matching.
 
 ![Channel scan at tt](doc/scan_tt.png)
 
-The plot is from `make scan`. Note that out follows the floating bus between en rising and the first
-select, which is harmless because the ADC samples only a selected channel.
+The scan plot is from `make scan` on the schematic of the time before the core was drawn. Note that out
+follows the floating bus between en rising and the first select, which is harmless because the ADC
+samples only a selected channel.
 
 ## Getting started
 
@@ -68,16 +100,28 @@ On a fresh machine of this project's kind, as root:
 | `bash .ci/setup && make scan` | installs the packages, runs the channel scan at tt and writes doc/scan_tt.png |
 | `bash .ci/run` | installs the packages and runs the tests as CI does (`make check`) |
 
-`make check` builds the gm/ID tables, runs the sizing script and the unit tests, then `signoff run` on
-every configuration in signoff/ and prints signoff/pending. Other targets: `make sizing`, `make channel`
-(on-resistance and leakage of a channel) and `make review` (the design review runs).
+`make check` builds the gm/ID tables, runs the sizing script and the unit tests, draws the core
+(build/gds/lufmuxbuf_core.gds), runs our own layout rules on it, then `signoff run` on every configuration
+in signoff/, and prints signoff/pending. Other targets:
 
-The project needs these tools from the machine image: ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT,
-and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that list is
-printed at the end of every CI run.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core with KLayout from the kit's PCells |
+| `make rules` | LU.b and wide-metal spacing on the core's GDS (layout/rules.py) |
+| `make layout-png` | writes doc/layout_core.png from the GDS |
+| `make op` | operating point of the follower's devices at the five corners, on the schematic |
+| `make fixed-rz` | phase margin with the tracking device and with a fixed rppd, on the schematic |
+| `make crossings` | the shortest bench of each block at the pairings outside the locked corners, into doc/crossings.md |
+| `make channel` | on-resistance and leakage of a channel |
+| `make review` | the design review runs |
 
-lufmuxbuf has no synthesised logic. The only gates are each channel's NAND and inverter, drawn as
+The project needs these tools from the machine image: ngspice 45, KLayout 0.30, the IHP SG13G2 PDK
+under $PDK_ROOT, and `signoff`, the project's sign-off command, which also runs the kit's DRC deck, Magic
+and Netgen. The klayout Python package for the rule check comes from requirements.txt. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, and that list is printed at the end of every CI run.
+
+lufmuxbuf has no synthesised logic. The only gates are each channel's NAND and inverter, built from
 sg13_hv transistors in the channel cell. The OpenROAD flow, the Icarus reset test and the logic fault
 therefore do not apply.
 
@@ -86,15 +130,17 @@ therefore do not apply.
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
-| benches/ | ngspice decks for every row, the pm_spread command and the scan plot |
+| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot and our own rule check |
+| benches/ | ngspice decks for every row, the pm_spread command, the crossings run and the scan plot |
 | measure/ | Tian loop-gain and settling-time measurement, used as post scripts |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
-| doc/ | design review, design notes and the channel's sizing |
+| doc/ | design review, design notes, the channel's sizing, the core layout and the crossings |
 
 ## Status
 
-The whole circuit works on transistors at every corner on the schematic, and every binding row is met
-there. Not built yet, as signoff/pending lists: the Verilog-A model and its bench, the layout of the core
-and its extracted runs, the layout and model faults, and the datasheet.
+The core is drawn, clean in DRC and LVS, and every binding row is met on its extracted netlist at the five
+corners, with the channels still schematic. Two faults are planted and caught: one in the channel circuit
+and one in the core layout. Not built yet, as signoff/pending lists: the Verilog-A model, its bench and
+the model row, the long channel-scan records on the model, the model fault, and the datasheet.

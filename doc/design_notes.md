@@ -67,6 +67,7 @@ since). Rz*gm6 comes from the stb_op bench, and for the fixed variant it uses th
 | ff_cold | 62.8 / 61.8 | 62.7 / 62.6 | 2.26 / 2.18 | 2.43 / 2.46 |
 
 The lowest margin of the tracking device is at ff_cold with the input at 1.3 V (61.8 deg), not at ff_hot.
+On the extracted core it is 61.5 deg there (`signoff run signoff/lufmuxbuf.toml` at commit b98997a).
 The unity-gain frequency is highest there, 15.5 MHz against 11 MHz at ff_hot. Rz*gm6 stays inside its
 bounds at ff_cold and the fixed resistor does as well as the tracking device (62.6 deg), so the loss does
 not come from the nulling resistor. We have not yet split it between the output pole and the poles of

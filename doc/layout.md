@@ -107,6 +107,12 @@ which the schematic does not have.
 - The extraction puts the diffusion area of a tap row on the source of one device (an as of 457 um2 on
   a PMOS and 80 um2 on an NMOS in the first draw). Those sources are on vdd and vss, so the junction
   loads a supply and nothing else.
-- The offset row gives a sigma of 1.05 to 1.11 mV on the extracted core, against 1.39 to 1.49 mV on the
-  schematic. The extraction splits every finger into a device of its own, and the kit draws its width
-  and length mismatch per device. We have not split the change between the devices.
+- The offset row's sigma of 30 samples moves with the drawing even where the amplifier region is not
+  touched: 1.39 to 1.49 mV on the schematic, 1.05 to 1.11 mV on the extraction of the first bias region,
+  and 1.58 to 1.65 mV on the present one (`signoff run signoff/lufmuxbuf.toml` at commit b98997a). The
+  extraction splits every finger into a device of its own, and each device takes its own draws in
+  netlist order, so a new drawing deals the fixed seed's numbers out to other devices. A 30-sample
+  estimate of a sigma has a spread of about 13%. A hand estimate from the kit's mismatch parameters
+  (delvto of the pair and the mirror, with the length mismatch averaged over the split fingers) gives
+  about 1.3 mV, so we read the moves as sampling. We have not run a larger sample to confirm it. Every
+  figure is under the 3 mV limit.
