@@ -66,7 +66,7 @@ The leak bench also prints the leakage of three off channels whose inputs are at
 1.21 nA with the bus at 0.3 V and 1.81 nA at 1.3 V, at ff_hot. That case is outside the input range and
 has no limit.
 
-The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml` at commit b98997a, ends in
+The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml` at commit b96f741, ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.5 deg (ff_cold, 1.3 V, limit 55 deg) on
 the core alone closed as a follower, and the planted layout fault caught by LVS. `make crossings` runs the
 shortest bench of each block at the pairings of process, supply, temperature and passives that the

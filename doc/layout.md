@@ -42,7 +42,7 @@ Every NMOS lies within 20 um of a substrate tie (LU.b) and every n-well has its 
 
 ## Results
 
-From `signoff run signoff/lufmuxbuf_core.toml` at commit b98997a, on the extracted core:
+From `signoff run signoff/lufmuxbuf_core.toml` at commit b96f741, on the extracted core:
 
 | Check | Result |
 |---|---|
