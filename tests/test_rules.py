@@ -101,22 +101,16 @@ def test_nplus_without_any_tie_fails(tmp_path):
 
 # WIDE-METAL SPACING
 
-@pytest.mark.parametrize("gap, violations", [(0.25, 0), (0.23, 1), (0.21, 1)])
-def test_metal2_beside_a_1_um_line(tmp_path, gap, violations):
-    result = metal_case(tmp_path, [(METAL2, 0, 0, 1, 5), (METAL2, 1 + gap, 0, 1.2 + gap, 5)])
+@pytest.mark.parametrize("layer, rule, gap, violations", [
+    (METAL2, "m2_e", 0.25, 0), (METAL2, "m2_e", 0.23, 1), (METAL2, "m2_e", 0.21, 1),
+    (METAL1, "m1_e", 0.23, 0), (METAL1, "m1_e", 0.21, 1),
+])
+def test_metal_beside_a_1_um_line(tmp_path, layer, rule, gap, violations):
+    result = metal_case(tmp_path, [(layer, 0, 0, 1, 5), (layer, 1 + gap, 0, 1.2 + gap, 5)])
     values = figures(result)
     assert result.returncode == (1 if violations else 0)
-    assert values["m2_e_violations"] == violations
-    assert values["m2_e_min_gap_um"] == pytest.approx(gap, abs=0.001)
-
-
-@pytest.mark.parametrize("gap, violations", [(0.23, 0), (0.21, 1)])
-def test_metal1_beside_a_1_um_line(tmp_path, gap, violations):
-    result = metal_case(tmp_path, [(METAL1, 0, 0, 1, 5), (METAL1, 1 + gap, 0, 1.2 + gap, 5)])
-    values = figures(result)
-    assert result.returncode == (1 if violations else 0)
-    assert values["m1_e_violations"] == violations
-    assert values["m1_e_min_gap_um"] == pytest.approx(gap, abs=0.001)
+    assert values[f"{rule}_violations"] == violations
+    assert values[f"{rule}_min_gap_um"] == pytest.approx(gap, abs=0.001)
 
 
 def test_two_wide_lines_count_once(tmp_path):
