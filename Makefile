@@ -39,7 +39,8 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: sizing test layout rules signoff
+# rules draws the core before it reads the GDS
+check: sizing test rules signoff
 
 # TYPICAL CHANNEL SCAN
 scan:

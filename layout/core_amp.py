@@ -1,13 +1,17 @@
 import os
+import sys
+
 import pya
 
-LIB = "SG13_dev"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 
-ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+LIB = kit.LIBRARY
 
-CUT, CUT_PITCH, PAD = 0.19, 0.41, 0.40     # Via1 to Via4
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (
+    kit.LAYERS[name] for name in ("activ", "poly", "cont", "psd", "nwell", "thickox"))
+METAL = {level: kit.LAYERS[f"metal{level}"] for level in range(1, 6)} | {6: kit.LAYERS["topmetal1"]}
+
 STRIP = 0.30                               # widened source and drain strips
 BAR = 0.50                                 # poly gate bar
 TRUNK = 0.50                               # Metal3 signal trunk
@@ -22,8 +26,7 @@ class Sheet:
         self.pcells = {}
 
     def rect(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(*layer)).insert(box.to_itype(self.layout.dbu))
+        kit.rect(self.cell, layer, x1, y1, x2, y2)
 
     def put(self, pcell, x, y, **params):
         key = (pcell, tuple(sorted(params.items())))
@@ -32,16 +35,7 @@ class Sheet:
         self.cell.insert(pya.DCellInstArray(self.pcells[key].cell_index(), pya.DTrans(x, y)))
 
     def via(self, x, y, bottom, top, columns=1, rows=1):
-        wide = max(PAD, (columns - 1) * CUT_PITCH + CUT + 0.1)
-        tall = max(PAD, (rows - 1) * CUT_PITCH + CUT + 0.1)
-        for level in range(bottom, top + 1):
-            self.rect(METAL[level], x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
-        for level in range(bottom, top):
-            for column in range(columns):
-                for row in range(rows):
-                    cx = x + (column - (columns - 1) / 2) * CUT_PITCH
-                    cy = y + (row - (rows - 1) / 2) * CUT_PITCH
-                    self.rect(VIA[level], cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        kit.via(self.cell, x, y, bottom, top, columns, rows)
 
     def strip(self, x, y1, y2, layer=1, width=STRIP):
         self.rect(METAL[layer], x - width / 2, y1, x + width / 2, y2)

@@ -1,13 +1,11 @@
 import os
+import sys
 
 import pya
 
-LIBRARY = "SG13_dev"
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "nwell": (31, 0), "thickox": (44, 0),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
 PORTS = ["ibias", "en", "tail", "out", "rzg", "enb", "vdd", "vss"]
 
 # FLOORPLAN IN UM
@@ -38,26 +36,20 @@ X_VDD, EDGE = 69.5, 73.5                           # vdd strap along the right e
 class Canvas:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.spines = []
 
     def rect(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.index[layer]).insert(box)
+        kit.rect(self.cell, kit.LAYERS[layer], x1, y1, x2, y2)
 
     def device(self, pcell, params, x, y):
-        variant = self.layout.create_cell(pcell, LIBRARY, params)
+        variant = self.layout.create_cell(pcell, kit.LIBRARY, params)
         if variant is None:
-            raise RuntimeError(f"no PCell {pcell} in {LIBRARY}: run under klayout with KLAYOUT_PATH set to the kit")
+            raise RuntimeError(f"no PCell {pcell} in {kit.LIBRARY}: run under klayout with KLAYOUT_PATH set to the kit")
         self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
 
     def via(self, level, x, y):
         # two by two cuts, because the pads of one cut stay under the minimum metal area
-        for layer in (f"metal{level}", f"metal{level + 1}"):
-            self.rect(layer, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-        for dx in (-0.205, 0.205):
-            for dy in (-0.205, 0.205):
-                self.rect(f"via{level}", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+        kit.via(self.cell, x, y, level, level + 1, 2, 2)
 
     def join(self, net, pins):
         """Metal3 spine up from every Metal2 pin, the spines joined on the net's Metal4 bus."""

@@ -7,6 +7,8 @@ joins two regions, each drawn by a script of its own:
 - layout/core_amp.py, the amplifier region at the bottom (73.5 x 55.5 um)
 - layout/core_bias.py, the bias region on top (73.5 x 65.0 um)
 
+Both regions take the kit's layer numbers and their via stacks from layout/kit.py.
+
 Between them runs a channel of Metal3 tracks, one a shared net (tail, out, rzg, enb, vdd, vss, with 4 um
 for the supplies). Amplifier stubs rise to the tracks on Metal2 and bias stubs fall to them on Metal4, so
 stubs of the two regions never meet whatever their x. The pins out, vdd and vss are on their tracks, and
@@ -77,12 +79,13 @@ one that keeps it.
 ### First floorplan twice as wide as needed
 
 The first bias region put the resistors, the NMOS reference and the PMOS array side by side in one band,
-167.5 um wide over a 73.5 um amplifier, so the core measured 167.5 x 105.1 um (17,605 um2) and was
-mostly empty.
+167.5 um wide over a 73.5 um amplifier, so the core measured 167.5 x 105.1 um (17,605 um2 in
+`signoff run signoff/lufmuxbuf_core.toml` at commit 51b5ab9) and was mostly empty.
 
 - Cause: the PMOS array was laid as two rows of seven 14.3 um slots.
 - Fix: three rows of four slots with one-finger end dummies, the cascodes in a row beneath, and the
-  resistors and the NMOS reference side by side under them. The core is now 10,402 um2.
+  resistors and the NMOS reference side by side under them. The core is now 10,402 um2 (run named under
+  Results).
 
 ### A failed script still exits 0
 
@@ -100,13 +103,12 @@ transient fallback. The singular-matrix warnings named the nodes between the ser
 which the schematic does not have.
 
 - Fix: input_low walks the input from 0.4 V to 0 V in a 40 us transient ramp and holds it for 10 us, and
-  the figure is read at the end. At ff_cold it gives 5.45 mV, against 5.67 mV from the fallback.
+  the figure is read at the end. At ff_cold it gives 5.45 mV (`signoff run signoff/lufmuxbuf.toml` at
+  commit b98997a), against 5.67 mV from the fallback in the same run at commit 51b5ab9, both on the
+  extracted core.
 
 ## Notes on the extraction
 
-- The extraction puts the diffusion area of a tap row on the source of one device (an as of 457 um2 on
-  a PMOS and 80 um2 on an NMOS in the first draw). Those sources are on vdd and vss, so the junction
-  loads a supply and nothing else.
 - The offset row's sigma of 30 samples moves with the drawing even where the amplifier region is not
   touched: 1.39 to 1.49 mV on the schematic, 1.05 to 1.11 mV on the extraction of the first bias region,
   and 1.58 to 1.65 mV on the present one (`signoff run signoff/lufmuxbuf.toml` at commit b98997a). The
