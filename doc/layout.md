@@ -110,8 +110,9 @@ which the schematic does not have.
 ## Notes on the extraction
 
 - The offset row's sigma of 30 samples moves with the drawing even where the amplifier region is not
-  touched: 1.39 to 1.49 mV on the schematic, 1.05 to 1.11 mV on the extraction of the first bias region,
-  and 1.58 to 1.65 mV on the present one (`signoff run signoff/lufmuxbuf.toml` at commit b98997a). The
+  touched: 1.39 to 1.49 mV on the schematic at the four corners of the time (`signoff run --only spec`
+  before the core was drawn), then 1.05 to 1.11 mV on the extraction of the first bias region and 1.58
+  to 1.65 mV on the present one (`signoff run signoff/lufmuxbuf.toml` at commits 51b5ab9 and b98997a). The
   extraction splits every finger into a device of its own, and each device takes its own draws in
   netlist order, so a new drawing deals the fixed seed's numbers out to other devices. A 30-sample
   estimate of a sigma has a spread of about 13%. A hand estimate from the kit's mismatch parameters
