@@ -6,7 +6,7 @@ SIM := signoff sim signoff/lufmuxbuf.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing test layout rules layout-png signoff check scan channel review op fixed-rz crossings clean
+.PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings clean
 
 all: gmid
 
@@ -20,6 +20,13 @@ build/gmid/.done: sizing/gmid_sweep.py
 sizing: gmid
 	$(PYTHON) sizing/size_lufmuxbuf.py --tables build/gmid --circuits circuits
 
+# VERILOG-A MODEL
+model: build/models/lufmuxbuf.osdi
+
+build/models/lufmuxbuf.osdi: models/lufmuxbuf.va
+	mkdir -p $(@D)
+	openvaf -o $@ $<
+
 # CORE LAYOUT
 # Always redrawn, so a patched script in a copy of the tree never meets an older GDS.
 layout:
@@ -32,7 +39,7 @@ layout-png: layout
 	$(KLAYOUT) -r layout/png.py
 
 # TESTS AND SIGN-OFF
-test: gmid
+test: gmid model
 	$(PYTHON) -m pytest -q tests
 
 signoff:

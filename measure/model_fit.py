@@ -1,0 +1,250 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import MeasureError  # noqa: E402
+
+BAND_FLOOR = 0.1  # |T| at which the loop fit band ends
+FEWEST_LOOP_POINTS = 8
+REWEIGHT_PASSES = 8
+SMALLEST_STEP = 0.1  # V
+DIRECTIONS = ("rise", "fall")
+
+
+# INPUT CHECKS
+
+def real_vector(values, name, fewest=2):
+    try:
+        vector = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric")
+    if vector.ndim != 1:
+        raise MeasureError(f"{name} is not a one-dimensional list")
+    if len(vector) < fewest:
+        raise MeasureError(f"{name} has {len(vector)} points, fewer than {fewest}")
+    if not np.all(np.isfinite(vector)):
+        raise MeasureError(f"{name} contains nan or inf")
+    return vector
+
+
+def complex_vector(values, name, fewest=2):
+    try:
+        vector = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric")
+    if vector.ndim != 1:
+        raise MeasureError(f"{name} is not a one-dimensional list")
+    if len(vector) < fewest:
+        raise MeasureError(f"{name} has {len(vector)} points, fewer than {fewest}")
+    if not np.all(np.isfinite(vector)):
+        raise MeasureError(f"{name} contains nan or inf")
+    return vector
+
+
+def same_length(first, second, names):
+    if len(first) != len(second):
+        raise MeasureError(f"{names[0]} has {len(first)} points and {names[1]} has {len(second)}")
+
+
+def increasing_frequency(frequency):
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+
+
+def finite_number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number")
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
+# LOOP GAIN
+
+def loop_band(frequency, loop):
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain at {frequency[0]:g} Hz is {magnitude[0]:.3g}, not above 1")
+    if np.real(loop[0]) <= 0:
+        raise MeasureError(f"loop gain at {frequency[0]:g} Hz has a negative real part, so it is not negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"loop gain never falls through 1 up to {frequency[-1]:g} Hz")
+    crossing = below[0]
+    floor = np.nonzero((magnitude <= BAND_FLOOR) & (np.arange(len(loop)) >= crossing))[0]
+    end = floor[0] + 1 if len(floor) else len(loop)
+    if end < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the fit band holds {end} points, fewer than {FEWEST_LOOP_POINTS}")
+    return frequency[crossing], slice(0, end)
+
+
+def rational_fit(s, loop):
+    # N(s) = b0 + b1 s and D(s) = 1 + a1 s + a2 s^2, linear in the unknowns once multiplied out.
+    # The weights make the error relative to |T| and, after the first pass, divide out the last D.
+    previous = np.ones_like(s)
+    for _ in range(REWEIGHT_PASSES + 1):
+        weight = 1 / np.abs(previous * loop)
+        columns = np.column_stack([np.ones_like(s), s, -loop * s, -loop * s * s]) * weight[:, None]
+        target = loop * weight
+        matrix = np.vstack([columns.real, columns.imag])
+        right = np.concatenate([target.real, target.imag])
+        scale = np.linalg.norm(matrix, axis=0)
+        if np.any(scale == 0):
+            raise MeasureError("loop fit matrix has an empty column")
+        solution, _, rank, _ = np.linalg.lstsq(matrix / scale, right, rcond=None)
+        if rank < 4:
+            raise MeasureError("loop fit is rank deficient")
+        b0, b1, a1, a2 = solution / scale
+        previous = 1 + a1 * s + a2 * s * s
+    return b0, b1, a1, a2
+
+
+def loop_fit(frequency, loop):
+    frequency = real_vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    loop = complex_vector(loop, "loop gain", FEWEST_LOOP_POINTS)
+    same_length(frequency, loop, ("frequency", "loop gain"))
+    increasing_frequency(frequency)
+
+    # s is normalised to the unity crossover to keep the columns of one size
+    crossover, band = loop_band(frequency, loop)
+    reference = 2 * math.pi * crossover
+    s = 1j * 2 * math.pi * frequency[band] / reference
+    b0, b1, a1, a2 = rational_fit(s, loop[band])
+
+    if not (a1 > 0 and a2 > 0):
+        raise MeasureError(f"loop fit poles are not in the left half plane (a1 {a1:.3g}, a2 {a2:.3g})")
+    discriminant = a1 * a1 - 4 * a2
+    if discriminant < 0:
+        raise MeasureError("loop fit poles are complex")
+    root = math.sqrt(discriminant)
+    fast = (a1 + root) / (2 * a2)
+    slow = 2 / (a1 + root)
+    if not b0 > 1:
+        raise MeasureError(f"loop fit a0 {b0:.3g} is not above 1")
+    if b1 == 0:
+        raise MeasureError("loop fit has no finite zero")
+
+    fit = {
+        "a0": float(b0),
+        "fp1": float(slow) * reference / (2 * math.pi),
+        "fp2": fast * reference / (2 * math.pi),
+        "fz": b0 / b1 * reference / (2 * math.pi),
+    }
+    for name, value in fit.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"loop fit {name} is not finite")
+    return fit
+
+
+# SLEW RATE
+
+def first_crossing(time, value, level, direction, after):
+    beyond = ((value - level) * direction >= 0) & (time >= after)
+    indices = np.nonzero(beyond)[0]
+    if len(indices) == 0 or indices[0] == 0:
+        return None
+    index = indices[0]
+    if time[index - 1] < after or value[index] == level:
+        return time[index]
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def slew_rate(time, out, start, end):
+    time = real_vector(time, "time")
+    out = real_vector(out, "out")
+    same_length(time, out, ("time", "out"))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    start = finite_number(start, "start")
+    end = finite_number(end, "end")
+    if not (time[0] <= start < end <= time[-1]):
+        raise MeasureError(f"window {start:g} to {end:g} s is not inside the record")
+
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_out = np.concatenate(([np.interp(start, time, out)], out[inside], [np.interp(end, time, out)]))
+    low, high = window_out[0], window_out[-1]
+    step = high - low
+    if abs(step) < SMALLEST_STEP:
+        raise MeasureError(f"step of {step * 1e3:.3f} mV is under {SMALLEST_STEP * 1e3:.0f} mV")
+
+    direction = 1.0 if step > 0 else -1.0
+    early = first_crossing(window_time, window_out, low + 0.2 * step, direction, start)
+    if early is None:
+        raise MeasureError("out never crosses 20 % of the step")
+    late = first_crossing(window_time, window_out, low + 0.8 * step, direction, early)
+    if late is None:
+        raise MeasureError("out never crosses 80 % of the step")
+    if late <= early:
+        raise MeasureError("the 80 % crossing is not after the 20 % crossing")
+    return 0.6 * abs(step) / (late - early)
+
+
+# OFFSET, ON-RESISTANCE AND CAPACITANCE
+
+def offset(vin, vout, a0):
+    a0 = finite_number(a0, "a0")
+    if a0 <= 1:
+        raise MeasureError(f"a0 {a0:g} is not above 1")
+    try:
+        vin = np.asarray(vin, dtype=float)
+        vout = np.asarray(vout, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("vin or vout is not numeric")
+    if vin.shape != vout.shape:
+        raise MeasureError("vin and vout have different shapes")
+    if vin.size == 0 or not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("vin or vout is empty or not finite")
+    vos = vout * (1 + 1 / a0) - vin
+    return float(vos) if vos.ndim == 0 else vos
+
+
+def ron_fit(vin, ron):
+    vin = real_vector(vin, "vin", 3)
+    ron = real_vector(ron, "ron", 3)
+    same_length(vin, ron, ("vin", "ron"))
+    if np.any(ron <= 0):
+        raise MeasureError("ron has a value that is not positive")
+    if len(np.unique(vin)) < 3:
+        raise MeasureError("vin has fewer than 3 distinct values")
+    ron2, ron1, ron0 = np.polyfit(vin, ron, 2)
+    return float(ron0), float(ron1), float(ron2)
+
+
+def capacitance(frequency, admittance):
+    frequency = real_vector(frequency, "frequency", 1)
+    admittance = complex_vector(admittance, "admittance", 1)
+    same_length(frequency, admittance, ("frequency", "admittance"))
+    if np.any(frequency <= 0):
+        raise MeasureError("frequency is not positive")
+    value = float(np.mean(admittance.imag / (2 * math.pi * frequency)))
+    if not value > 0:
+        raise MeasureError(f"capacitance {value:.3g} F is not positive")
+    return value
+
+
+# MODEL AGAINST TRANSISTORS
+
+def settle_error_pct(model, transistor):
+    if set(model) != set(transistor):
+        raise MeasureError(f"model has {sorted(model)} and transistors have {sorted(transistor)}")
+    for direction in DIRECTIONS:
+        if direction not in model:
+            raise MeasureError(f"settling time for {direction} is missing")
+    if set(model) != set(DIRECTIONS):
+        raise MeasureError(f"unknown directions {sorted(set(model) - set(DIRECTIONS))}")
+
+    errors = []
+    for direction in DIRECTIONS:
+        model_ns = finite_number(model[direction], f"model {direction}")
+        transistor_ns = finite_number(transistor[direction], f"transistor {direction}")
+        if model_ns <= 0 or transistor_ns <= 0:
+            raise MeasureError(f"settling time for {direction} is not positive")
+        errors.append(abs(model_ns - transistor_ns) / transistor_ns * 100)
+    return max(errors)

@@ -1,0 +1,118 @@
+// Behavioural model of the four-channel buffered multiplexer lufmuxbuf.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss);
+    inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss;
+    electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss;
+    electrical bus, slope, first, second;
+
+    // FOLLOWER
+    parameter real a0 = 1e4 from (1:inf);                  // V/V
+    parameter real fp1 = 1e3 from (0:inf);                 // Hz
+    parameter real fp2 = 30e6 from (0:inf);                // Hz
+    parameter real fz = 60e6 from (-inf:inf) exclude 0;    // Hz, negative for a right-half-plane zero
+    parameter real sr_rise = 10e6 from (0:inf);            // V/s
+    parameter real sr_fall = 10e6 from (0:inf);            // V/s
+    parameter real vos = 0 from [-0.1:0.1];                // V
+
+    // CHANNELS
+    parameter real ron0 = 500 from [-1e6:1e6];             // Ohm
+    parameter real ron1 = 0 from [-1e6:1e6];               // Ohm/V
+    parameter real ron2 = 0 from [-1e6:1e6];               // Ohm/V^2
+    parameter real ileak_low = 0 from [-1e-6:1e-6];        // A, bus at 0.3 V
+    parameter real ileak_high = 0 from [-1e-6:1e-6];       // A, bus at 1.3 V
+    parameter real cbus = 100e-15 from (0:1e-9);           // F
+
+    // SUPPLY AND PINS
+    parameter real iq = 100e-6 from [0:1);                 // A
+    parameter real rbias = 100e3 from (0:inf);             // Ohm
+    parameter real vlogic = 0.05 from (0:inf);             // V
+
+    real enabled, on0, on1, on2, on3, leak;
+    real wp1, wp2, wz, error, drive, rate, unclipped;
+
+    analog function real logistic;
+        input x;
+        real x;
+        logistic = 0.5*(1 + tanh(0.5*x));
+    endfunction
+
+    analog function real on_resistance;
+        input v, r0, r1, r2;
+        real v, r0, r1, r2, raw;
+        begin
+            raw = r0 + r1*v + r2*v*v;
+            on_resistance = 0.5*(raw + 1 + sqrt((raw - 1)*(raw - 1) + 1e-2));   // smooth floor at 1 Ohm
+        end
+    endfunction
+
+    // Inverse of the slew clip x/(1 + x^4)^(1/4), which is linear to 1.5 % at half the limit.
+    // Past 0.999 of the limit it goes on as a straight line of slope 995, so it is defined
+    // for every rate that Newton may try.
+    analog function real unclip;
+        input rate, limit;
+        real rate, limit, ratio, knee, excess;
+        begin
+            ratio = rate/limit;
+            knee = 0.999;
+            if (abs(ratio) < knee)
+                unclip = rate/sqrt(sqrt(1 - ratio*ratio*ratio*ratio));
+            else begin
+                excess = abs(ratio) - knee;
+                unclip = (ratio > 0 ? 1 : -1)*limit*(knee/sqrt(sqrt(1 - pow(knee, 4)))
+                    + excess/pow(1 - pow(knee, 4), 1.25));
+            end
+        end
+    endfunction
+
+    analog begin
+        // SELECT AND ENABLE
+        enabled = logistic((V(en, vss) - 0.5*V(vdd, vss))/vlogic);
+        on0 = enabled*logistic((V(sel0, vss) - 0.5*V(vdd, vss))/vlogic);
+        on1 = enabled*logistic((V(sel1, vss) - 0.5*V(vdd, vss))/vlogic);
+        on2 = enabled*logistic((V(sel2, vss) - 0.5*V(vdd, vss))/vlogic);
+        on3 = enabled*logistic((V(sel3, vss) - 0.5*V(vdd, vss))/vlogic);
+
+        // CHANNELS
+        I(in0, bus) <+ on0*V(in0, bus)/on_resistance(V(in0, vss), ron0, ron1, ron2);
+        I(in1, bus) <+ on1*V(in1, bus)/on_resistance(V(in1, vss), ron0, ron1, ron2);
+        I(in2, bus) <+ on2*V(in2, bus)/on_resistance(V(in2, vss), ron0, ron1, ron2);
+        I(in3, bus) <+ on3*V(in3, bus)/on_resistance(V(in3, vss), ron0, ron1, ron2);
+
+        // BUS
+        // gmin keeps the bus defined at DC when every channel is open.
+        leak = ileak_low + (ileak_high - ileak_low)*(V(bus, vss) - 0.3);
+        I(vss, bus) <+ (4 - on0 - on1 - on2 - on3)*leak;
+        I(bus, vss) <+ cbus*ddt(V(bus, vss)) + $simparam("gmin", 1e-12)*V(bus, vss);
+
+        // FIRST STAGE
+        // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
+        // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
+        // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
+        // of the rest of the circuit. With en low the first stage decays at wp2.
+        wp1 = `M_TWO_PI*fp1;
+        wp2 = `M_TWO_PI*fp2;
+        wz = `M_TWO_PI*fz;
+        error = V(bus, vss) + vos - V(out, vss);
+        drive = enabled*wp1*(a0*error - V(first)) - (1 - enabled)*wp2*V(first);
+        rate = 1e6*V(slope);
+        if (rate > 0)
+            unclipped = unclip(rate, sr_rise);
+        else
+            unclipped = unclip(rate, sr_fall);
+        I(slope) <+ 1e-3*(V(slope) - 1e-6*ddt(V(first)));
+        I(first) <+ 1e-3*(unclipped - drive)/wp1;
+
+        // SECOND STAGE AND ZERO
+        I(second) <+ 1e-3*(ddt(V(second))/wp2 + V(second) - V(first) - rate/wz);
+
+        // OUTPUT
+        I(out, vss) <+ V(out, vss) - enabled*V(second);        // 1 Ohm behind the source
+
+        // SUPPLY AND BIAS PIN
+        I(vdd, vss) <+ enabled*iq;
+        I(ibias, vss) <+ V(ibias, vss)/rbias;
+    end
+endmodule

@@ -1,0 +1,304 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VA = ROOT / "models" / "lufmuxbuf.va"
+sys.path.insert(0, str(ROOT / "measure"))
+import model_deck  # noqa: E402
+import model_fit  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+FREQUENCY = np.logspace(0, 9, 451)
+LOOP = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6}
+
+
+# HELPERS
+
+def loop_gain(frequency, a0, fp1, fp2, fz, fp3=None):
+    s = 2j * np.pi * frequency
+    gain = a0 * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+    if fp3 is not None:
+        gain = gain / (1 + s / (2 * np.pi * fp3))
+    return gain
+
+
+def crossover(frequency, gain):
+    return frequency[np.nonzero(np.abs(gain) < 1)[0][0]]
+
+
+def ramp(slope, low, high, start=1e-6, step=1e-9, end=3e-6):
+    time = np.arange(0, end + step / 2, step)
+    rising = slope if high > low else -slope
+    out = np.clip(low + rising * (time - start), min(low, high), max(low, high))
+    return time, np.where(time < start, low, out)
+
+
+# LOOP FIT
+
+@pytest.mark.parametrize("fz", [60e6, -60e6])
+def test_loop_fit_two_poles_and_zero(fz):
+    expected = dict(LOOP, fz=fz)
+    fit = model_fit.loop_fit(FREQUENCY, loop_gain(FREQUENCY, **expected))
+    assert set(fit) == {"a0", "fp1", "fp2", "fz"}
+    for name, value in expected.items():
+        assert fit[name] == pytest.approx(value, rel=0.02), name
+
+
+@pytest.mark.parametrize("name", ["a0", "fp1", "fp2", "fz"])
+@pytest.mark.parametrize("fz", [60e6, -60e6])
+def test_loop_fit_third_pole(fz, name):
+    expected = dict(LOOP, fz=fz)
+    third = 10 * crossover(FREQUENCY, loop_gain(FREQUENCY, **expected))
+    fit = model_fit.loop_fit(FREQUENCY, loop_gain(FREQUENCY, **expected, fp3=third))
+    assert fit[name] == pytest.approx(expected[name], rel=0.10)
+
+
+@pytest.mark.parametrize("fz", [60e6, -60e6])
+def test_loop_fit_third_pole_response(fz):
+    # fp2 and fz absorb the third pole, but the fitted loop still follows the true one
+    # up to twice the crossover, which is what sets settling
+    expected = dict(LOOP, fz=fz)
+    third = 10 * crossover(FREQUENCY, loop_gain(FREQUENCY, **expected))
+    true = loop_gain(FREQUENCY, **expected, fp3=third)
+    fitted = loop_gain(FREQUENCY, **model_fit.loop_fit(FREQUENCY, true))
+    band = FREQUENCY <= 2 * crossover(FREQUENCY, true)
+    assert np.max(np.abs(fitted[band] / true[band] - 1)) < 0.10
+    assert crossover(FREQUENCY, fitted) == pytest.approx(crossover(FREQUENCY, true), rel=0.02)
+
+
+def test_loop_fit_swapped_zero_is_caught():
+    fit = model_fit.loop_fit(FREQUENCY, loop_gain(FREQUENCY, **LOOP, fz=-60e6))
+    assert fit["fz"] < 0
+    assert fit["fz"] != pytest.approx(60e6, rel=0.10)
+
+
+def test_loop_fit_nan():
+    gain = loop_gain(FREQUENCY, **LOOP, fz=60e6)
+    gain[100] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        model_fit.loop_fit(FREQUENCY, gain)
+
+
+def test_loop_fit_decreasing_frequency():
+    gain = loop_gain(FREQUENCY, **LOOP, fz=60e6)
+    with pytest.raises(MeasureError, match="increasing"):
+        model_fit.loop_fit(FREQUENCY[::-1], gain[::-1])
+
+
+def test_loop_fit_flat_response():
+    with pytest.raises(MeasureError, match="never falls through 1"):
+        model_fit.loop_fit(FREQUENCY, np.full(len(FREQUENCY), 1000.0 + 0j))
+
+
+@pytest.mark.parametrize("frequency, gain, message", [
+    (FREQUENCY[:5], loop_gain(FREQUENCY[:5], **LOOP, fz=60e6), "fewer than"),
+    (FREQUENCY, loop_gain(FREQUENCY, **LOOP, fz=60e6)[:-1], "points"),
+    (FREQUENCY, -loop_gain(FREQUENCY, **LOOP, fz=60e6), "not negative feedback"),
+    (FREQUENCY, loop_gain(FREQUENCY, **LOOP, fz=60e6) / 1e5, "not above 1"),
+    (FREQUENCY, 1000 / (1 + 2j * FREQUENCY / 1e6 - (FREQUENCY / 1e5) ** 2), "complex"),
+    (FREQUENCY, "garbled", "not numeric"),
+])
+def test_loop_fit_bad_input(frequency, gain, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.loop_fit(frequency, gain)
+
+
+# SLEW RATE
+
+@pytest.mark.parametrize("low, high", [(0.3, 1.3), (1.3, 0.3)])
+def test_slew_rate_ramp(low, high):
+    time, out = ramp(8e6, low, high)
+    measured = model_fit.slew_rate(time, out, 0.5e-6, 2.9e-6)
+    assert measured == pytest.approx(8e6, rel=0.01)
+    assert not measured == pytest.approx(16e6, rel=0.01)
+    assert not measured == pytest.approx(4e6, rel=0.01)
+
+
+def test_slew_rate_ignores_samples_outside_the_window():
+    time, out = ramp(8e6, 0.3, 1.3)
+    out = np.where(time > 2.95e-6, 0.0, out)
+    assert model_fit.slew_rate(time, out, 0.5e-6, 2.9e-6) == pytest.approx(8e6, rel=0.01)
+
+
+def test_slew_rate_step_too_small():
+    time, out = ramp(8e6, 0.3, 1.3)
+    with pytest.raises(MeasureError, match="under 100 mV"):
+        model_fit.slew_rate(time, out, 0.5e-6, 1.01e-6)
+
+
+@pytest.mark.parametrize("window", [(0.5e-6, 4e-6), (2e-6, 1e-6), (-1e-6, 2e-6)])
+def test_slew_rate_window_outside(window):
+    time, out = ramp(8e6, 0.3, 1.3)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        model_fit.slew_rate(time, out, *window)
+
+
+def test_slew_rate_garbled():
+    time, out = ramp(8e6, 0.3, 1.3)
+    with pytest.raises(MeasureError, match="not increasing"):
+        model_fit.slew_rate(time[::-1], out, 0.5e-6, 2.9e-6)
+    with pytest.raises(MeasureError, match="points"):
+        model_fit.slew_rate(time, out[:-1], 0.5e-6, 2.9e-6)
+    out[1500] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        model_fit.slew_rate(time, out, 0.5e-6, 2.9e-6)
+
+
+# OFFSET, ON-RESISTANCE AND CAPACITANCE
+
+def test_offset_exact():
+    a0, vos, vin = 5000.0, 2.5e-3, 0.8
+    vout = (vin + vos) * a0 / (1 + a0)
+    assert model_fit.offset(vin, vout, a0) == pytest.approx(vos, abs=1e-12)
+    ends = model_fit.offset([0.3, 1.3], [(0.3 + vos) * a0 / (1 + a0), (1.3 + vos) * a0 / (1 + a0)], a0)
+    assert ends == pytest.approx([vos, vos], abs=1e-12)
+
+
+@pytest.mark.parametrize("vin, vout, a0, message", [
+    (0.8, 0.8, 1.0, "not above 1"),
+    (0.8, 0.8, math.nan, "not finite"),
+    (0.8, math.nan, 5000, "not finite"),
+    ([0.3, 1.3], [0.3], 5000, "different shapes"),
+    ("garbled", 0.8, 5000, "not numeric"),
+])
+def test_offset_bad_input(vin, vout, a0, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.offset(vin, vout, a0)
+
+
+def test_ron_fit_exact():
+    vin = np.linspace(0.3, 1.3, 6)
+    ron = 420.0 + 350.0 * vin - 90.0 * vin**2
+    assert model_fit.ron_fit(vin, ron) == pytest.approx((420.0, 350.0, -90.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("vin, ron, message", [
+    ([0.3, 1.3], [500.0, 600.0], "fewer than 3"),
+    ([0.3, 0.8, 1.3], [500.0, 0.0, 600.0], "not positive"),
+    ([0.3, 0.8, 1.3], [500.0, -5.0, 600.0], "not positive"),
+    ([0.3, 0.8, 1.3], [500.0, math.nan, 600.0], "nan"),
+    ([0.3, 0.3, 1.3], [500.0, 500.0, 600.0], "distinct"),
+    ([0.3, 0.8, 1.3, 1.5], [500.0, 550.0, 600.0], "points"),
+])
+def test_ron_fit_bad_input(vin, ron, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.ron_fit(vin, ron)
+
+
+def test_capacitance_exact():
+    frequency = np.logspace(3, 6, 7)
+    admittance = 1e-9 + 2j * np.pi * frequency * 140e-15
+    assert model_fit.capacitance(frequency, admittance) == pytest.approx(140e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, admittance, message", [
+    ([1e3, 1e4], [-2j * np.pi * 1e3 * 1e-13, -2j * np.pi * 1e4 * 1e-13], "not positive"),
+    ([0.0, 1e4], [1j, 1j], "not positive"),
+    ([1e3, 1e4], [1j], "points"),
+    ([1e3, 1e4], [1j, complex(math.nan, 1)], "nan"),
+    ([], [], "fewer than 1"),
+])
+def test_capacitance_bad_input(frequency, admittance, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.capacitance(frequency, admittance)
+
+
+# SETTLING AGREEMENT
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ({"rise": 230.0, "fall": 190.0}, {"rise": 200.0, "fall": 200.0}, 15.0),
+    ({"rise": 195.0, "fall": 260.0}, {"rise": 200.0, "fall": 200.0}, 30.0),
+    ({"fall": 150.0, "rise": 210.0}, {"rise": 200.0, "fall": 200.0}, 25.0),
+])
+def test_settle_error_worst_direction(model, transistor, expected):
+    assert model_fit.settle_error_pct(model, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistor, message", [
+    ({"rise": 200.0}, {"rise": 200.0, "fall": 200.0}, "model has"),
+    ({"rise": 200.0}, {"rise": 200.0}, "fall is missing"),
+    ({"rise": 200.0, "fall": 200.0, "other": 1.0}, {"rise": 200.0, "fall": 200.0, "other": 1.0}, "unknown"),
+    ({"rise": 200.0, "fall": 0.0}, {"rise": 200.0, "fall": 200.0}, "not positive"),
+    ({"rise": 200.0, "fall": 200.0}, {"rise": -200.0, "fall": 200.0}, "not positive"),
+    ({"rise": 200.0, "fall": math.nan}, {"rise": 200.0, "fall": 200.0}, "not finite"),
+])
+def test_settle_error_bad_input(model, transistor, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.settle_error_pct(model, transistor)
+
+
+# DECK LINES
+
+PARAMETERS = {"a0": 5000, "fp1": 2e3, "fp2": 25e6, "fz": -60e6, "cbus": 1.234567891e-13}
+
+
+def test_declared_parameters():
+    names = model_deck.declared_parameters(VA)
+    assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
+            "ileak_low", "ileak_high", "cbus", "iq", "rbias", "vlogic"} == set(names)
+
+
+def test_declared_parameters_none(tmp_path):
+    path = tmp_path / "empty.va"
+    path.write_text("module empty(a);\n// parameter real hidden = 1;\nendmodule\n")
+    with pytest.raises(MeasureError, match="no parameter"):
+        model_deck.declared_parameters(path)
+    with pytest.raises(MeasureError, match="missing"):
+        model_deck.declared_parameters(tmp_path / "absent.va")
+
+
+def test_model_card():
+    card = model_deck.model_card(PARAMETERS, VA)
+    fields = card.split()
+    assert fields[:3] == [".model", "lufmuxbuf_model", "lufmuxbuf_va"]
+    values = dict(field.split("=") for field in fields[3:])
+    assert set(values) == set(PARAMETERS)
+    assert float(values["cbus"]) == PARAMETERS["cbus"]
+    assert float(values["fz"]) == -60e6
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({"fp3": 1e8}, "fp3 is not declared"),
+    ({"a0": math.inf}, "not finite"),
+    ({"a0": math.nan}, "not finite"),
+    ({"a0": "5000"}, "not a number"),
+    ({"a0": True}, "not a number"),
+])
+def test_model_card_bad(parameters, message):
+    with pytest.raises(MeasureError, match=message):
+        model_deck.model_card(parameters, VA)
+
+
+def test_instance_line():
+    line = model_deck.instance_line(list(model_deck.PORTS[:-1]) + ["0"])
+    assert line.split() == ["N1", *model_deck.PORTS[:-1], "0", "lufmuxbuf_model"]
+    with pytest.raises(MeasureError, match="12 nodes"):
+        model_deck.instance_line(model_deck.PORTS[:-1])
+    with pytest.raises(MeasureError, match="start with N"):
+        model_deck.instance_line(model_deck.PORTS, name="X1")
+
+
+UNRECOGNIZED = "Warning: Model issue on line 17 : .model lufmuxbuf_model lufmuxbuf_va a0=5000.0 fp3 ...\n" \
+    "  unrecognized parameter (fp3) - ignored\n"
+
+
+@pytest.mark.parametrize("text", [
+    UNRECOGNIZED,
+    "Error: parameter fp2: value=-1e+07 is out of bounds\n",
+    "Error on line 3 :\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1.25e-22: trouble with node out\n",
+    "Error: no such vector v(bus)\n",
+    "warning, singular matrix:  check node bus\n",
+    "Unknown model type lufmuxbuf_va - ignored\n",
+])
+def test_check_log_raises(text):
+    with pytest.raises(MeasureError):
+        model_deck.check_log("Circuit: model\n" + text + "Note: Simulation executed from .control section\n")
+
+
+def test_check_log_clean():
+    model_deck.check_log("Circuit: model\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 31\n")
