@@ -94,5 +94,23 @@ fixed-rz:
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
+# LONG CHANNEL SCAN ON THE MODEL
+# MODEL_RUN is the folder in which signoff sim writes the model bench's run of each corner.
+MODEL_RUN := build/signoff/lufmuxbuf.sim.model/spec/model
+MODEL_SCAN := build/model_scan
+SCAN_SWITCHES := 10000
+SCAN_SEED := 1
+
+.PHONY: model-scan
+model-scan: model
+	for corner in $(CORNERS); do \
+	  $(SIM) model --corner $$corner || exit 1; \
+	  $(PYTHON) benches/model_scan.py --parameters $(MODEL_RUN)/$$corner/model_parameters.json \
+	    --corner $$corner --osdi build/models/lufmuxbuf.osdi --out $(MODEL_SCAN)/$$corner \
+	    --switches $(SCAN_SWITCHES) --seed $(SCAN_SEED) || exit 1; \
+	done
+	$(PYTHON) benches/model_scan_table.py $(foreach corner,$(CORNERS),$(MODEL_SCAN)/$(corner)/model_scan.json) \
+	  --doc doc/model_scan.md
+
 clean:
 	rm -rf build
