@@ -71,7 +71,7 @@ def draw_level(generator):
 
 
 def scan_order(switches, seed):
-    """Channel and source level of every selection; entry 0 is selected ahead of the first switch."""
+    """Channel and source level of every selection, entry 0 being the one selected ahead of the first switch."""
     if switches < 1:
         raise ScanError("at least one switch is needed")
     generator = random.Random(seed)
