@@ -24,5 +24,13 @@ echo "ron_03_ohm = $&ron_03"
 echo "ron_07_ohm = $&ron_07"
 echo "ron_13_ohm = $&ron_13"
 echo "ron_max_ohm = $&ron_max"
+
+* CURVE FOR THE DATASHEET
+* A second, finer sweep, so the figures above keep their six points.
+set wr_singlescale
+set wr_vecnames
+dc Vin 0.3 1.3 0.01
+let ron_curve = 0.01/abs(i(Vin))
+wrdata ron.dat ron_curve
 .endc
 .end
