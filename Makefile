@@ -6,7 +6,8 @@ SIM := signoff sim signoff/lufmuxbuf.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing test layout rules layout-png signoff check scan channel review op fixed-rz crossings clean
+.PHONY: all gmid sizing test layout rules layout-png signoff check scan channel review op fixed-rz crossings \
+        datasheet-plots datasheet-figures clean
 
 all: gmid
 
@@ -93,6 +94,27 @@ fixed-rz:
 # The corners live in benches/crossings.py and never in a configuration under signoff/.
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
+
+# DATASHEET CURVES
+# Each corner runs into its own folder, because signoff sim empties its default folder on every call.
+RUNS := build/datasheet/runs
+PLOTS := MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) measure/plots.py
+MODEL_RUN := build/signoff/lufmuxbuf.sim.model/spec/model/tt
+
+datasheet-plots: layout fixed-rz
+	for corner in $(CORNERS); do \
+	  $(SIM) stb --corner $$corner --at vin=0.8 -j 1 --out $(RUNS)/stb/$$corner || exit 1; \
+	  $(SIM) ron --corner $$corner -j 1 --out $(RUNS)/ron/$$corner || exit 1; \
+	done
+	$(PLOTS) loop-gain $(RUNS)/stb doc/loop_gain.png
+	$(PLOTS) pm-tracking build/fixed_rz_tracking.txt build/fixed_rz.txt doc/pm_tracking.png
+	$(PLOTS) ron $(RUNS)/ron doc/ron.png
+	@test -d $(MODEL_RUN) || { echo "datasheet-plots: $(MODEL_RUN) is missing, run the model bench at tt first" >&2; exit 1; }
+	$(PLOTS) model-switch $(MODEL_RUN) doc/model_switch.png
+
+# DATASHEET FIGURES BEYOND THE ROWS
+datasheet-figures: layout
+	$(PYTHON) measure/datasheet_figures.py --runs $(RUNS) --out build/datasheet
 
 clean:
 	rm -rf build

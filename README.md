@@ -131,12 +131,12 @@ therefore do not apply.
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
 | layout/ | the core's layout scripts (join, amplifier region, bias region), the plot and our own rule check |
-| benches/ | ngspice decks for every row, the pm_spread command, the crossings run and the scan plot |
-| measure/ | Tian loop-gain and settling-time measurement, used as post scripts |
+| benches/ | ngspice decks for every row and for the kick, the pm_spread command, the crossings run and the scan plot |
+| measure/ | Tian loop-gain, settling-time and kick measurement, used as post scripts, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
-| doc/ | design review, design notes, the channel's sizing, the core layout and the crossings |
+| doc/ | design review, design notes, the channel's sizing, the core layout, the crossings and the generated datasheet curves |
 
 ## Status
 
