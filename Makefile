@@ -109,7 +109,7 @@ datasheet-plots: layout fixed-rz
 	$(PLOTS) loop-gain $(RUNS)/stb doc/loop_gain.png
 	$(PLOTS) pm-tracking build/fixed_rz_tracking.txt build/fixed_rz.txt doc/pm_tracking.png
 	$(PLOTS) ron $(RUNS)/ron doc/ron.png
-	@test -d $(MODEL_RUN) || { echo "datasheet-plots: $(MODEL_RUN) is missing, run the model bench at tt first" >&2; exit 1; }
+	@test -d $(MODEL_RUN) || { echo "datasheet-plots: no model run at tt in $(MODEL_RUN)" >&2; exit 1; }
 	$(PLOTS) model-switch $(MODEL_RUN) doc/model_switch.png
 
 # DATASHEET FIGURES BEYOND THE ROWS
