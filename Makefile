@@ -6,7 +6,8 @@ SIM := signoff sim signoff/lufmuxbuf.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings clean
+.PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings \
+        model-runs model-scan datasheet-plots datasheet-figures clean
 
 all: gmid
 
@@ -101,23 +102,47 @@ fixed-rz:
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
+# MODEL BENCH AT EVERY CORNER
+# Each corner runs into its own folder, because signoff sim empties its default folder on every call.
+RUNS := build/datasheet/runs
+MODEL_RUN = $(RUNS)/model/$(1)/spec/model/$(1)
+
+model-runs: model layout
+	for corner in $(CORNERS); do \
+	  $(SIM) model --corner $$corner -j 1 --out $(RUNS)/model/$$corner || exit 1; \
+	done
+
 # LONG CHANNEL SCAN ON THE MODEL
-# MODEL_RUN is the folder in which signoff sim writes the model bench's run of each corner.
-MODEL_RUN := build/signoff/lufmuxbuf.sim.model/spec/model
 MODEL_SCAN := build/model_scan
 SCAN_SWITCHES := 10000
 SCAN_SEED := 1
 
-.PHONY: model-scan
-model-scan: model
+model-scan: model-runs
 	for corner in $(CORNERS); do \
-	  $(SIM) model --corner $$corner || exit 1; \
-	  $(PYTHON) benches/model_scan.py --parameters $(MODEL_RUN)/$$corner/model_parameters.json \
+	  $(PYTHON) benches/model_scan.py --parameters $(call MODEL_RUN,$$corner)/model_parameters.json \
 	    --corner $$corner --osdi build/models/lufmuxbuf.osdi --out $(MODEL_SCAN)/$$corner \
 	    --switches $(SCAN_SWITCHES) --seed $(SCAN_SEED) || exit 1; \
 	done
 	$(PYTHON) benches/model_scan_table.py $(foreach corner,$(CORNERS),$(MODEL_SCAN)/$(corner)/model_scan.json) \
 	  --doc doc/model_scan.md
+
+# DATASHEET CURVES
+PLOTS := MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) measure/plots.py
+
+datasheet-plots: layout fixed-rz
+	for corner in $(CORNERS); do \
+	  $(SIM) stb --corner $$corner --at vin=0.8 -j 1 --out $(RUNS)/stb/$$corner || exit 1; \
+	  $(SIM) ron --corner $$corner -j 1 --out $(RUNS)/ron/$$corner || exit 1; \
+	done
+	$(PLOTS) loop-gain $(RUNS)/stb doc/loop_gain.png
+	$(PLOTS) pm-tracking build/fixed_rz_tracking.txt build/fixed_rz.txt doc/pm_tracking.png
+	$(PLOTS) ron $(RUNS)/ron doc/ron.png
+	@test -d $(call MODEL_RUN,tt) || { echo "datasheet-plots: no model run at tt, run make model-runs" >&2; exit 1; }
+	$(PLOTS) model-switch $(call MODEL_RUN,tt) doc/model_switch.png
+
+# DATASHEET FIGURES BEYOND THE ROWS
+datasheet-figures: layout
+	$(PYTHON) measure/datasheet_figures.py --runs $(RUNS) --out build/datasheet
 
 clean:
 	rm -rf build

@@ -131,13 +131,13 @@ therefore do not apply.
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
 | layout/ | the core's layout scripts (join, amplifier region, bias region), the plot and our own rule check |
-| benches/ | ngspice decks for every row, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
+| benches/ | ngspice decks for every row and for the kick, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
 | models/ | the Verilog-A model of the top level, compiled by `make model` |
-| measure/ | Tian loop-gain and settling-time measurement, used as post scripts, and the model's deck helpers and fits |
+| measure/ | Tian loop-gain, settling-time and kick measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
-| doc/ | design review, design notes, the channel's sizing, the core layout, the crossings, the model and the channel scan on the model |
+| doc/ | design review, design notes, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
 
 ## Status
 
