@@ -43,7 +43,7 @@ layout-png: layout
 test: gmid model
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -24,6 +24,8 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
     parameter real ileak_low = 0 from [-1e-6:1e-6];        // A, bus at 0.3 V
     parameter real ileak_high = 0 from [-1e-6:1e-6];       // A, bus at 1.3 V
     parameter real cbus = 100e-15 from (0:1e-9);           // F
+    parameter real qkick_low = 0 from [-1e-12:1e-12];      // C, into the bus as a channel opens, bus at 0.3 V
+    parameter real qkick_high = 0 from [-1e-12:1e-12];     // C, the same with the bus at 1.3 V
 
     // SUPPLY AND PINS
     parameter real iq = 100e-6 from [0:1);                 // A
@@ -37,6 +39,12 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
         input x;
         real x;
         logistic = 0.5*(1 + tanh(0.5*x));
+    endfunction
+
+    analog function real kick;
+        input v, low, high;
+        real v, low, high;
+        kick = low + (high - low)*(v - 0.3);
     endfunction
 
     analog function real on_resistance;
@@ -87,16 +95,30 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
         I(vss, bus) <+ (4 - on0 - on1 - on2 - on3)*leak;
         I(bus, vss) <+ cbus*ddt(V(bus, vss)) + $simparam("gmin", 1e-12)*V(bus, vss);
 
-        // FIRST STAGE
-        // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
-        // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
-        // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
-        // of the rest of the circuit. With en low the first stage decays at wp2.
+        // CHARGE FROM THE SWITCH EDGES
+        // A channel that opens leaves its kick on the bus, and takes it back as it closes. The
+        // charge is that of the channel's own input level.
+        I(vss, bus) <+ -kick(V(in0, vss), qkick_low, qkick_high)*ddt(on0);
+        I(vss, bus) <+ -kick(V(in1, vss), qkick_low, qkick_high)*ddt(on1);
+        I(vss, bus) <+ -kick(V(in2, vss), qkick_low, qkick_high)*ddt(on2);
+        I(vss, bus) <+ -kick(V(in3, vss), qkick_low, qkick_high)*ddt(on3);
+
+        // ZERO AND SECOND POLE
+        // They act on the error ahead of the integrator, so that the output itself is the node
+        // that slews, as in the Miller amplifier. Placed after the integrator, the output lagged
+        // it by the slew rate over wp2 at the end of a slew and undershot by twice as much.
         wp1 = `M_TWO_PI*fp1;
         wp2 = `M_TWO_PI*fp2;
         wz = `M_TWO_PI*fz;
         error = V(bus, vss) + vos - V(out, vss);
-        drive = enabled*wp1*(a0*error - V(first)) - (1 - enabled)*wp2*V(first);
+        I(second) <+ 1e-3*(ddt(V(second))/wp2 + V(second) - error - ddt(error)/wz);
+
+        // FIRST POLE AND SLEW LIMIT
+        // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
+        // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
+        // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
+        // of the rest of the circuit. With en low the integrator decays at wp2.
+        drive = enabled*wp1*(a0*V(second) - V(first)) - (1 - enabled)*wp2*V(first);
         rate = 1e6*V(slope);
         if (rate > 0)
             unclipped = unclip(rate, sr_rise);
@@ -105,11 +127,8 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
         I(slope) <+ 1e-3*(V(slope) - 1e-6*ddt(V(first)));
         I(first) <+ 1e-3*(unclipped - drive)/wp1;
 
-        // SECOND STAGE AND ZERO
-        I(second) <+ 1e-3*(ddt(V(second))/wp2 + V(second) - V(first) - rate/wz);
-
         // OUTPUT
-        I(out, vss) <+ V(out, vss) - enabled*V(second);        // 1 Ohm behind the source
+        I(out, vss) <+ V(out, vss) - enabled*V(first);        // 1 Ohm behind the source
 
         // SUPPLY AND BIAS PIN
         I(vdd, vss) <+ enabled*iq;

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+import model_deck  # noqa: E402
+import model_fit  # noqa: E402
+import settle  # noqa: E402
+import tian  # noqa: E402
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+VA = ROOT / "models" / "lufmuxbuf.va"
+OSDI = ROOT / "build" / "models" / "lufmuxbuf.osdi"
+BENCHES = ROOT / "benches"
+TOP_LEVEL = ROOT / "circuits" / "lufmuxbuf.spice"
+LISTED_CELLS = ("circuits/lufmuxbuf_channel.spice", "circuits/lufmuxbuf_core.spice")
+DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf"
+DUT_NODES = DUT_LINE.split()[1:-1]
+
+LOOP_INPUT = 0.8        # V, the middle of the 0.3 to 1.3 V switch
+LEAK_INPUTS = (0.3, 1.3)
+KICK_INPUTS = (0.3, 1.3)
+OFF_CHANNELS = 3        # in the leak bench
+BAND = 1e-3             # V, 0.1% of the 1 V switch
+SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
+
+
+# DECKS FROM THE BENCH FILES
+
+def compose(source, header, netlist, params=None, replace=None):
+    """A bench deck with signoff's header and cells in place of the project's cell files."""
+    lines = source.read_text().splitlines()
+    body = []
+    dropped = 0
+    for line in lines[1:]:
+        if line.lower().startswith(".include circuits/"):
+            name = line.split()[1]
+            if name in LISTED_CELLS:
+                dropped += 1
+                continue
+            if name != "circuits/lufmuxbuf.spice":
+                raise MeasureError(f"{source}: unexpected include {name}")
+            line = f".include {TOP_LEVEL}"
+        body.append(line)
+    if dropped == 0:
+        raise MeasureError(f"{source}: includes none of the listed cells")
+
+    if replace:
+        for old, new in replace.items():
+            hits = [index for index, line in enumerate(body) if line.split(";")[0].strip() == old]
+            if len(hits) != 1:
+                raise MeasureError(f"{source}: {len(hits)} lines read '{old}', expected one")
+            body[hits[0]] = new
+
+    text = [lines[0], header]
+    for name, value in (params or {}).items():
+        text.append(f".param {name}={value}")
+    text.append(f".include {netlist}")
+    return "\n".join(text + body) + "\n"
+
+
+def transistor_log(log):
+    """The log with the singular-matrix warnings that dynamic gmin stepping went on to resolve taken out."""
+    # The extracted bias resistor is split into rppd segments, and the first operating-point
+    # iteration warns on a node between two of them before gmin stepping converges.
+    warnings = len(re.findall(r"^Warning: singular matrix", log, flags=re.MULTILINE))
+    resolved = len(re.findall(r"^Note: Dynamic gmin stepping completed", log, flags=re.MULTILINE))
+    if warnings > resolved:
+        raise MeasureError("a singular matrix was not resolved by gmin stepping")
+    return re.sub(r"^Warning: singular matrix.*$", "", log, flags=re.MULTILINE)
+
+
+def run(folder, name, deck, model=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {path} (exit {result.returncode})")
+    model_deck.check_log(log if model else transistor_log(log))
+    return log
+
+
+def echoed(log, name):
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"{len(values)} lines print {name}, expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {values[0]} is not a number")
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# PARAMETERS FROM THE BLOCKS
+
+def loop_parameters(folder, header, netlist):
+    run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT}))
+    return model_fit.loop_fit(*tian.loop_gain(str(folder)))
+
+
+def slew_parameters(folder, header, netlist):
+    run(folder, "slew", compose(BENCHES / "model" / "slew.sp", header, netlist))
+    names, data = wrdata.read(str(folder / "slew.dat"))
+    if names[:2] != ["time", "v(out)"]:
+        raise MeasureError(f"{folder / 'slew.dat'}: columns are {names}")
+    time, out = data[:, 0], data[:, 1]
+    return {f"sr_{direction}": model_fit.slew_rate(time, out, start, end)
+            for direction, (start, end) in SLEW_WINDOWS.items()}
+
+
+def op_parameters(folder, header, netlist, a0):
+    log = run(folder, "op", compose(BENCHES / "model" / "op.sp", header, netlist, {"vin": LOOP_INPUT}))
+    out = echoed(log, "op_out_v")
+    vin = echoed(log, "op_in_v")
+    supply = echoed(log, "op_supply_a")
+    if supply <= 0:
+        raise MeasureError(f"supply current {supply:g} A does not flow into the IP")
+    return {"vos": model_fit.offset(vin, out, a0), "iq": supply}
+
+
+def channel_parameters(folder, header, netlist):
+    log = run(folder, "ron", compose(BENCHES / "ron.sp", header, netlist))
+    points = {0.3: "ron_03_ohm", 0.7: "ron_07_ohm", 1.3: "ron_13_ohm"}
+    ron0, ron1, ron2 = model_fit.ron_fit(list(points), [echoed(log, name) for name in points.values()])
+    parameters = {"ron0": ron0, "ron1": ron1, "ron2": ron2}
+
+    # i(Vbus) is the current that the off channels push into the bus
+    for vin, key in zip(LEAK_INPUTS, ("ileak_low", "ileak_high")):
+        log = run(folder / f"leak_{vin}", "leak", compose(BENCHES / "leak.sp", header, netlist, {"vin": vin}))
+        parameters[key] = echoed(log, "bus_high") / OFF_CHANNELS
+    return parameters
+
+
+def bus_parameters(folder, header, netlist):
+    run(folder, "cbus", compose(BENCHES / "model" / "cbus.sp", header, netlist, {"vin": LOOP_INPUT}))
+    columns, data = tian.read_wrdata(str(folder / "cbus.dat"))
+    frequency = tian.frequency_column(str(folder / "cbus.dat"), columns, data)
+    bus = tian.complex_column(str(folder / "cbus.dat"), columns, data, "v(bus)")
+    cbus = model_fit.capacitance(frequency, 1.0 / bus)
+
+    # the model puts the charge on cbus, so it gives back the same step
+    parameters = {"cbus": cbus}
+    for vin, key in zip(KICK_INPUTS, ("qkick_low", "qkick_high")):
+        log = run(folder / f"kick_{vin}", "kick", compose(BENCHES / "model" / "kick.sp", header, netlist, {"vin": vin}))
+        parameters[key] = cbus * echoed(log, "kick_bus_v")
+    return parameters
+
+
+# SWITCH ON TRANSISTORS AND MODEL
+
+def settle_times(folder):
+    results = settle.measure(str(folder), BAND)
+    times = {}
+    for direction, sign in (("rise", 1), ("fall", -1)):
+        durations = [duration for duration, step in results if step * sign > 0]
+        if len(durations) != 1:
+            raise MeasureError(f"{folder}: {len(durations)} {direction} switches, expected one")
+        times[direction] = durations[0] * 1e9
+    return times
+
+
+def model_deck_text(header, netlist, parameters):
+    instance = model_deck.instance_line(DUT_NODES)
+    card = model_deck.model_card(parameters, str(VA))
+    # signoff's own .spiceinit loads the compiled model, from the [spice] osdi key
+    return compose(BENCHES / "settle.sp", header, netlist, replace={DUT_LINE: instance + "\n" + card})
+
+
+# OUTPUT
+
+PRINTED = (
+    ("a0", "a0", 1.0),
+    ("fp1", "fp1_hz", 1.0),
+    ("fp2", "fp2_mhz", 1e-6),
+    ("fz", "fz_mhz", 1e-6),
+    ("sr_rise", "sr_rise_v_per_us", 1e-6),
+    ("sr_fall", "sr_fall_v_per_us", 1e-6),
+    ("vos", "vos_mv", 1e3),
+    ("iq", "iq_ua", 1e6),
+    ("ron0", "ron0_ohm", 1.0),
+    ("ron1", "ron1_ohm_per_v", 1.0),
+    ("ron2", "ron2_ohm_per_v2", 1.0),
+    ("ileak_low", "ileak_low_pa", 1e12),
+    ("ileak_high", "ileak_high_pa", 1e12),
+    ("cbus", "cbus_ff", 1e15),
+    ("qkick_low", "qkick_low_fc", 1e15),
+    ("qkick_high", "qkick_high_fc", 1e15),
+)
+
+
+def main():
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+            if not os.environ.get(name):
+                raise MeasureError(f"{name} is not set")
+        if not OSDI.is_file():
+            raise MeasureError(f"{OSDI} is missing (make model)")
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+
+        parameters = loop_parameters(folder / "stb", header, netlist)
+        parameters.update(slew_parameters(folder / "slew", header, netlist))
+        parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"]))
+        parameters.update(channel_parameters(folder / "channel", header, netlist))
+        parameters.update(bus_parameters(folder / "cbus", header, netlist))
+
+        run(folder / "transistor", "settle", compose(BENCHES / "settle.sp", header, netlist))
+        transistor = settle_times(folder / "transistor")
+        run(folder / "model", "settle", model_deck_text(header, netlist, parameters), model=True)
+        model = settle_times(folder / "model")
+        error = model_fit.settle_error_pct(model, transistor)
+
+        record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": parameters,
+                  "settle_ns": {"transistor": transistor, "model": model}, "settle_error_pct": error}
+        (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    for key, name, scale in PRINTED:
+        print(f"{name} = {parameters[key] * scale:.6g}")
+    for direction in ("rise", "fall"):
+        print(f"settle_transistor_{direction}_ns = {transistor[direction]:.6g}")
+        print(f"settle_model_{direction}_ns = {model[direction]:.6g}")
+    print(f"settle_error_pct = {error:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+lufmuxbuf bus capacitance with the follower closed
+.include circuits/lufmuxbuf_core.spice
+.include circuits/lufmuxbuf_channel.spice
+
+Vdd vdd 0 {vdd}
+Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
+
+* FOUR CHANNELS ON THE BUS, CH0 AT VIN
+Vs0 s0 0 {vin}
+Vs1 s1 0 0.8
+Rs0 s0 in0 10k
+Rs1 s1 in1 10k
+Rs2 s1 in2 10k
+Rs3 s1 in3 10k
+Ven end 0 {vdd}
+Ren end en 1k
+Rsel0 end sel0 1k
+Rsel1 0 sel1 1k
+Rsel2 0 sel2 1k
+Rsel3 0 sel3 1k
+Xch0 in0 bus sel0 en vdd 0 lufmuxbuf_channel
+Xch1 in1 bus sel1 en vdd 0 lufmuxbuf_channel
+Xch2 in2 bus sel2 en vdd 0 lufmuxbuf_channel
+Xch3 in3 bus sel3 en vdd 0 lufmuxbuf_channel
+XCbus bus 0 cparasitic c=40f                      ; as in the top level
+
+* FOLLOWER CLOSED, AC CURRENT INTO THE BUS
+Xcore bus out out ibias en vdd 0 lufmuxbuf_core
+XCout out 0 cparasitic c=20f                      ; as in the top level
+XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
+Iinject 0 bus dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1meg 3meg
+wrdata cbus.dat v(bus)
+.endc
+.end
