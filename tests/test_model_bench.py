@@ -1,0 +1,376 @@
+import importlib.util
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+sys.path.insert(0, str(ROOT / "measure"))
+import model_deck  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+HEADER = "* tt\n.param vdd=3.3\nset num_threads=1"
+NETLIST = "/tmp/signoff/netlists/cells.spice"
+SETTLE_COLUMNS = ["time", "v(out)", "v(sel0)", "v(sel1)"]
+LOW, HIGH = 0.3, 1.3
+BREAK = 20e-9
+FOLLOWER = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6, "fz": 60e6, "sr_rise": 5e6, "sr_fall": 3e6,
+            "ron0": 100.0, "ron1": 0.0, "ron2": 0.0, "cbus": 100e-15}
+
+
+# HELPERS
+
+@pytest.fixture(scope="module")
+def osdi():
+    assert bench.OSDI.is_file(), f"{bench.OSDI} is missing, run make model"
+    assert bench.OSDI.stat().st_mtime >= bench.VA.stat().st_mtime, f"{bench.OSDI} is older than {bench.VA}"
+    return bench.OSDI
+
+
+def write_deck(folder, lines):
+    path = folder / "deck.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def subckt_ports():
+    for line in (ROOT / "circuits" / "lufmuxbuf.spice").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "lufmuxbuf"]:
+            return fields[2:]
+    raise AssertionError("no .subckt lufmuxbuf line in circuits/lufmuxbuf.spice")
+
+
+def write_settle(folder, switches, end, first_high=True):
+    # Each switch is (time, channel, tau). The old select falls BREAK before the new one
+    # rises, and out relaxes from the new edge towards the level of the new channel.
+    time = np.arange(0, end + 0.05e-9, 0.1e-9)
+    levels = [LOW, HIGH]
+    selects = [np.full_like(time, 3.3 if first_high else 0.0), np.zeros_like(time)]
+    out = np.full_like(time, HIGH if not first_high else LOW)
+    previous = 0
+    for edge, channel, tau in switches:
+        selects[previous][time >= edge - BREAK] = 0.0
+        selects[channel][time >= edge] = 3.3
+        after = time >= edge
+        start = out[after][0]
+        out[after] = levels[channel] + (start - levels[channel]) * np.exp(-(time[after] - edge) / tau)
+        previous = channel
+    with open(folder / "settle.dat", "w") as handle:
+        handle.write(" " + "".join(f"{name:<18}" for name in SETTLE_COLUMNS) + "\n")
+        for row in np.column_stack([time, out, *selects]):
+            handle.write(" " + "".join(f"{value: .10e}  " for value in row) + "\n")
+
+
+def settling_ns(tau, gap=BREAK, step=1.0):
+    return (gap + tau * math.log(step / bench.BAND)) * 1e9
+
+
+def model_test_deck(osdi, card):
+    return "\n".join([
+        "model loaded through pre_osdi",
+        "Vdd vdd 0 3.3",
+        "Ven en 0 3.3",
+        "Vibias ibias 0 1.2",
+        "Vsel0 sel0 0 3.3",
+        "Vsel1 sel1 0 0",
+        "Vsel2 sel2 0 0",
+        "Vsel3 sel3 0 0",
+        "Vin0 in0 0 0.8",
+        "Vin1 in1 0 0.3",
+        "Vin2 in2 0 0.3",
+        "Vin3 in3 0 0.3",
+        model_deck.instance_line(bench.DUT_NODES),
+        card,
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "op",
+        "print v(out)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# COMPOSE
+
+def test_compose_drops_cells_and_places_header(tmp_path):
+    source = write_deck(tmp_path, [
+        "composed deck",
+        ".include circuits/lufmuxbuf.spice",
+        ".include circuits/lufmuxbuf_channel.spice",
+        ".INCLUDE circuits/lufmuxbuf_core.spice",
+        "Vdd vdd 0 {vdd}",
+        bench.DUT_LINE,
+        ".end",
+    ])
+    text = bench.compose(source, HEADER, NETLIST, {"vin": 0.8})
+    assert text.splitlines() == [
+        "composed deck",
+        *HEADER.splitlines(),
+        ".param vin=0.8",
+        f".include {NETLIST}",
+        f".include {bench.TOP_LEVEL}",
+        "Vdd vdd 0 {vdd}",
+        bench.DUT_LINE,
+        ".end",
+    ]
+    assert bench.TOP_LEVEL.is_absolute() and bench.TOP_LEVEL.is_file()
+
+
+def test_compose_replaces_one_line(tmp_path):
+    source = write_deck(tmp_path, ["replaced line", ".include circuits/lufmuxbuf_channel.spice",
+                                   "Rload out 0 10k           ; load", ".end"])
+    text = bench.compose(source, HEADER, NETLIST, replace={"Rload out 0 10k": "Rload out 0 20k"})
+    assert "Rload out 0 20k" in text.splitlines()
+    assert "10k" not in text
+
+
+def test_compose_without_listed_cell(tmp_path):
+    source = write_deck(tmp_path, ["no cell", ".include circuits/lufmuxbuf.spice", ".end"])
+    with pytest.raises(MeasureError, match="includes none of the listed cells"):
+        bench.compose(source, HEADER, NETLIST)
+
+
+def test_compose_unexpected_include(tmp_path):
+    source = write_deck(tmp_path, ["stray cell", ".include circuits/lufmuxbuf_channel.spice",
+                                   ".include circuits/lufmuxbuf_amp.spice", ".end"])
+    with pytest.raises(MeasureError, match="unexpected include circuits/lufmuxbuf_amp.spice"):
+        bench.compose(source, HEADER, NETLIST)
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_compose_replace_needs_exactly_one_line(tmp_path, copies):
+    source = write_deck(tmp_path, ["replace count", ".include circuits/lufmuxbuf_channel.spice",
+                                   *["Rload out 0 10k"] * copies, "Vdd vdd 0 {vdd}", ".end"])
+    with pytest.raises(MeasureError, match=f"{copies} lines read"):
+        bench.compose(source, HEADER, NETLIST, replace={"Rload out 0 10k": "Rload out 0 20k"})
+
+
+@pytest.mark.parametrize("deck, names", [
+    ("stb.sp", []),
+    ("model/slew.sp", []),
+    ("model/op.sp", ["op_out_v", "op_in_v", "op_supply_a"]),
+    ("ron.sp", ["ron_03_ohm", "ron_07_ohm", "ron_13_ohm"]),
+    ("leak.sp", ["bus_high"]),
+    ("model/cbus.sp", []),
+    ("model/kick.sp", ["kick_bus_v"]),
+    ("settle.sp", []),
+])
+def test_bench_decks_compose(deck, names):
+    source = bench.BENCHES / deck
+    text = bench.compose(source, HEADER, NETLIST, {"vin": 0.8})
+    assert not re.search(r"^\.include circuits/", text, flags=re.M | re.I)
+
+    # every figure that the bench reads back is printed by its deck
+    for name in names:
+        assert re.search(rf'^(echo "{name} = |meas \w+ {name} )', source.read_text(), flags=re.M), name
+
+
+# NGSPICE LOGS
+
+GMIN_START = "Note: Starting dynamic gmin stepping"
+GMIN_DONE = "Note: Dynamic gmin stepping completed"
+SINGULAR = "Warning: singular matrix:  check nodes xdut.xcore.net_2_2_103_155 and xdut.xcore.net_0_2_81_1"
+
+
+def test_transistor_log_resolved_warnings():
+    log = "\n".join(["Note: Simulation executed from .control section", SINGULAR, "", GMIN_START, GMIN_DONE,
+                     SINGULAR, GMIN_START, GMIN_DONE, "settle_ns = 185"]) + "\n"
+    cleaned = bench.transistor_log(log)
+    assert "singular matrix" not in cleaned
+    assert cleaned.count(GMIN_DONE) == 2
+    assert "settle_ns = 185" in cleaned
+    model_deck.check_log(cleaned)
+
+
+def test_transistor_log_unresolved_warning():
+    log = "\n".join([SINGULAR, GMIN_START, GMIN_DONE, SINGULAR]) + "\n"
+    with pytest.raises(MeasureError, match="not resolved"):
+        bench.transistor_log(log)
+
+
+# The bench compares counts only. Gmin stepping also completes in runs that gave no warning
+# (the stb log of the model bench at ss_hot has two completions and no warning), so a warning
+# after the last completion goes through.
+@pytest.mark.xfail(strict=True, reason="transistor_log counts warnings and completions without their order")
+def test_transistor_log_warning_after_last_completion():
+    log = "\n".join([GMIN_START, GMIN_DONE, GMIN_START, GMIN_DONE, SINGULAR]) + "\n"
+    with pytest.raises(MeasureError, match="not resolved"):
+        bench.transistor_log(log)
+
+
+def test_echoed_once():
+    log = "op_out_v2 = 5\nop_out_v = 0.7998\nop_in_v = 0.8\n"
+    assert bench.echoed(log, "op_out_v") == pytest.approx(0.7998, rel=1e-12)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("op_out_v = 0.7998\nop_out_v = 0.7998\n", "2 lines print"),
+    ("op_in_v = 0.8\n", "0 lines print"),
+    ("op_out_v = nan\n", "not finite"),
+    ("op_out_v = inf\n", "not finite"),
+    ("op_out_v = 0.8V\n", "not a number"),
+    ("op_out_v = $&out_v\n", "not a number"),
+])
+def test_echoed_bad(log, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        bench.echoed(log, "op_out_v")
+
+
+# SETTLING TIMES
+
+def test_settle_times_rise_and_fall(tmp_path):
+    write_settle(tmp_path, [(500e-9, 1, 30e-9), (1500e-9, 0, 20e-9)], 2500e-9)
+    times = bench.settle_times(tmp_path)
+    assert set(times) == {"rise", "fall"}
+    assert times["rise"] == pytest.approx(settling_ns(30e-9), rel=0.01)
+    assert times["fall"] == pytest.approx(settling_ns(20e-9), rel=0.01)
+
+
+def test_settle_times_two_rises(tmp_path):
+    write_settle(tmp_path, [(500e-9, 1, 30e-9), (1500e-9, 0, 20e-9), (2500e-9, 1, 30e-9)], 3500e-9)
+    with pytest.raises(MeasureError, match="2 rise switches"):
+        bench.settle_times(tmp_path)
+
+
+def test_settle_times_fall_only(tmp_path):
+    # no select is high at the start, so the only edge selects channel 0 and out falls
+    write_settle(tmp_path, [(300e-9, 0, 20e-9)], 1000e-9, first_high=False)
+    with pytest.raises(MeasureError, match="0 rise switches"):
+        bench.settle_times(tmp_path)
+
+
+def test_settle_times_no_switch(tmp_path):
+    write_settle(tmp_path, [], 1000e-9)
+    with pytest.raises(MeasureError, match="no rising select edge"):
+        bench.settle_times(tmp_path)
+
+
+# MODEL DECK
+
+def test_model_deck_undeclared_parameter():
+    with pytest.raises(MeasureError, match="fp3 is not declared"):
+        bench.model_deck_text(HEADER, NETLIST, dict(FOLLOWER, fp3=1e8))
+
+
+def test_model_deck_instance_order():
+    text = bench.model_deck_text(HEADER, NETLIST, FOLLOWER)
+    lines = text.splitlines()
+    instances = [line for line in lines if line.startswith("N")]
+    assert len(instances) == 1
+    fields = instances[0].split()
+    assert fields[-1] == model_deck.MODEL_NAME
+    nodes = fields[1:-1]
+    assert len(nodes) == 13
+    assert nodes == ["0" if port == "vss" else port for port in subckt_ports()]
+    assert bench.DUT_LINE not in lines
+
+    card = lines[lines.index(instances[0]) + 1].split()
+    assert card[:3] == [".model", model_deck.MODEL_NAME, model_deck.module_name(str(bench.VA))]
+
+
+def test_model_ports_follow_subckt():
+    source = model_deck.read_source(str(bench.VA))
+    match = re.search(r"^\s*module\s+\w+\s*\(([^)]*)\)", source, flags=re.M)
+    assert match, "no module port list"
+    assert [port.strip() for port in match.group(1).split(",")] == subckt_ports()
+
+
+def test_instance_line_twelve_nodes():
+    with pytest.raises(MeasureError, match="12 nodes"):
+        model_deck.instance_line(bench.DUT_NODES[:12])
+
+
+# MODEL RUNS
+
+def test_run_model_deck(tmp_path, osdi):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    card = model_deck.model_card(FOLLOWER, str(bench.VA))
+    log = bench.run(tmp_path / "run", "plain", model_test_deck(osdi, card), model=True)
+    assert bench.echoed(log, "v(out)") == pytest.approx(0.8 * 5000 / 5001, abs=1e-4)
+
+
+def test_run_misspelled_parameter(tmp_path, osdi):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    card = model_deck.model_card(FOLLOWER, str(bench.VA)) + " sr_rsie=5e6"
+    with pytest.raises(MeasureError, match="unrecognized"):
+        bench.run(tmp_path / "run", "misspelled", model_test_deck(osdi, card), model=True)
+    assert (tmp_path / "run" / "misspelled.log").is_file()
+
+
+def test_run_missing_osdi(tmp_path, osdi):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    card = model_deck.model_card(FOLLOWER, str(bench.VA))
+    with pytest.raises(MeasureError, match="ngspice"):
+        bench.run(tmp_path / "run", "no_osdi", model_test_deck(tmp_path / "missing.osdi", card), model=True)
+
+
+# COMMAND
+
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+
+
+@pytest.mark.parametrize("missing", ENVIRONMENT)
+def test_main_without_environment(tmp_path, monkeypatch, capsys, missing):
+    for name in ENVIRONMENT:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.delenv(missing)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"model: error: {missing} is not set" in captured.err
+
+
+def test_main_empty_header_variable(tmp_path, monkeypatch, capsys):
+    for name in ENVIRONMENT:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_HEADER", "")
+    assert bench.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_main_missing_osdi(tmp_path, monkeypatch, capsys):
+    for name in ENVIRONMENT:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setattr(bench, "OSDI", tmp_path / "missing.osdi")
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "missing.osdi is missing" in captured.err
+
+
+def test_main_missing_header_file(tmp_path, monkeypatch, capsys):
+    # the header is read before the first simulation, so no ngspice runs here
+    for name in ENVIRONMENT:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    compiled = tmp_path / "lufmuxbuf.osdi"
+    compiled.write_bytes(b"")
+    monkeypatch.setattr(bench, "OSDI", compiled)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "model: error:" in captured.err
+    assert not any(tmp_path.glob("signoff_dir/**/*.sp"))
+
+
+# PRINTED FIGURES
+
+def test_printed_covers_model_parameters():
+    declared = model_deck.declared_parameters(str(bench.VA))
+    source = model_deck.read_source(str(bench.VA))
+    assert len(re.findall(r"\bparameter\b", source)) == len(declared), "a declaration the parser misses"
+
+    keys = [key for key, _, _ in bench.PRINTED]
+    names = [name for _, name, _ in bench.PRINTED]
+    assert len(set(keys)) == len(keys)
+    assert len(set(names)) == len(names)
+    assert set(keys) == set(declared) - {"rbias", "vlogic"}
