@@ -70,10 +70,18 @@ def compose(source, header, netlist, params=None, replace=None):
 def transistor_log(log):
     """The log with the singular-matrix warnings that dynamic gmin stepping went on to resolve taken out."""
     # The extracted bias resistor is split into rppd segments, and the first operating-point
-    # iteration warns on a node between two of them before gmin stepping converges.
-    warnings = len(re.findall(r"^Warning: singular matrix", log, flags=re.MULTILINE))
-    resolved = len(re.findall(r"^Note: Dynamic gmin stepping completed", log, flags=re.MULTILINE))
-    if warnings > resolved:
+    # iteration warns on a node between two of them before gmin stepping converges. Gmin stepping
+    # also completes in runs with no warning, so each warning needs a completion of its own
+    # before the next warning or the end of the log.
+    pending = False
+    for line in log.splitlines():
+        if line.startswith("Warning: singular matrix"):
+            if pending:
+                break
+            pending = True
+        elif line.startswith("Note: Dynamic gmin stepping completed"):
+            pending = False
+    if pending:
         raise MeasureError("a singular matrix was not resolved by gmin stepping")
     return re.sub(r"^Warning: singular matrix.*$", "", log, flags=re.MULTILINE)
 

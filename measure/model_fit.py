@@ -104,29 +104,6 @@ def rational_fit(s, loop):
     return b0, b1, a1, a2
 
 
-def high_fit(s, loop, a0, slow):
-    # With a0 and the dominant pole held, K(s) = T(s)(1 + s/p1)/a0 = (1 + s/z)/(1 + s/p2), linear in
-    # 1/z and 1/p2 once multiplied out. The weights make the error that of the closed loop
-    # T/(1 + T), which is what settling sees. Weighted by |T| alone, the poles beyond the
-    # crossover pulled the transistors' fitted phase margin about 1.5 deg low and the model's
-    # 0.1% settling up to 16% away.
-    shape = loop * (1 + s / slow) / a0
-    closed = 1 / np.abs(1 + loop)
-    previous = np.ones_like(s)
-    for _ in range(REWEIGHT_PASSES + 1):
-        weight = closed / np.abs(previous * shape)
-        columns = np.column_stack([s, -shape * s]) * weight[:, None]
-        target = (shape - 1) * weight
-        matrix = np.vstack([columns.real, columns.imag])
-        right = np.concatenate([target.real, target.imag])
-        solution, _, rank, _ = np.linalg.lstsq(matrix, right, rcond=None)
-        if rank < 2:
-            raise MeasureError("loop fit above the crossover is rank deficient")
-        zero_time, pole_time = solution
-        previous = 1 + pole_time * s
-    return zero_time, pole_time
-
-
 def loop_fit(frequency, loop):
     frequency = real_vector(frequency, "frequency", FEWEST_LOOP_POINTS)
     loop = complex_vector(loop, "loop gain", FEWEST_LOOP_POINTS)
@@ -152,17 +129,11 @@ def loop_fit(frequency, loop):
     if b1 == 0:
         raise MeasureError("loop fit has no finite zero")
 
-    zero_time, pole_time = high_fit(s, loop[band], b0, slow)
-    if not pole_time > 0:
-        raise MeasureError("loop fit second pole is not in the left half plane")
-    if zero_time == 0:
-        raise MeasureError("loop fit has no finite zero")
-
     fit = {
         "a0": float(b0),
         "fp1": float(slow) * reference / (2 * math.pi),
-        "fp2": reference / pole_time / (2 * math.pi),
-        "fz": reference / zero_time / (2 * math.pi),
+        "fp2": fast * reference / (2 * math.pi),
+        "fz": b0 / b1 * reference / (2 * math.pi),
     }
     for name, value in fit.items():
         if not math.isfinite(value):

@@ -198,12 +198,16 @@ def test_transistor_log_unresolved_warning():
         bench.transistor_log(log)
 
 
-# The bench compares counts only. Gmin stepping also completes in runs that gave no warning
-# (the stb log of the model bench at ss_hot has two completions and no warning), so a warning
-# after the last completion goes through.
-@pytest.mark.xfail(strict=True, reason="transistor_log counts warnings and completions without their order")
+# Gmin stepping also completes in runs that gave no warning (the stb log of the model bench at
+# ss_hot has two completions and no warning), so counts alone would pass this log.
 def test_transistor_log_warning_after_last_completion():
     log = "\n".join([GMIN_START, GMIN_DONE, GMIN_START, GMIN_DONE, SINGULAR]) + "\n"
+    with pytest.raises(MeasureError, match="not resolved"):
+        bench.transistor_log(log)
+
+
+def test_transistor_log_two_warnings_one_completion():
+    log = "\n".join([SINGULAR, SINGULAR, GMIN_START, GMIN_DONE, GMIN_START, GMIN_DONE]) + "\n"
     with pytest.raises(MeasureError, match="not resolved"):
         bench.transistor_log(log)
 
