@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 .PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings \
-        model-runs model-scan datasheet-plots datasheet-figures clean
+        model-runs model-scan datasheet-plots datasheet-table datasheet-figures clean
 
 all: gmid
 
@@ -51,17 +51,17 @@ signoff: model
 check: sizing test rules signoff
 
 # TYPICAL CHANNEL SCAN
-scan:
+scan: model
 	$(SIM) scan --corner tt
 	$(PYTHON) benches/plot_scan.py build/signoff/lufmuxbuf.sim.scan/spec/scan/tt/scan.dat doc/scan_tt.png
 
 # CHANNEL ON-RESISTANCE AND LEAKAGE
-channel:
+channel: model
 	for corner in $(CORNERS); do $(SIM) ron --corner $$corner || exit 1; done
 	$(SIM) leak --corner ff_hot --at vin=0.3,1.3
 
 # DESIGN REVIEW RUNS
-review:
+review: model
 	mkdir -p build/review
 	$(SIM) stb --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_ss_hot.txt
 	$(SIM) stb_op --schematic --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_op_ss_hot.txt
@@ -76,7 +76,7 @@ review:
 
 # FOLLOWER OPERATING POINT
 # stb_op reads device internals by instance name, which only the schematic keeps.
-op:
+op: model
 	mkdir -p build
 	for corner in $(CORNERS); do \
 	  $(SIM) stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
@@ -85,10 +85,10 @@ op:
 # FIXED NULLING RESISTOR FOR COMPARISON
 # The variant runs in a copy of the tracked files, so the product tree is never patched. Both run on the
 # schematic, because the patch changes the schematic and not the drawn core.
-fixed-rz:
+fixed-rz: model
 	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
-	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch
+	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch && $(MAKE) --no-print-directory model
 	for corner in $(CORNERS); do \
 	  $(SIM) stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee build/fixed_rz_tracking.txt
@@ -99,7 +99,7 @@ fixed-rz:
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 # The corners live in benches/crossings.py and never in a configuration under signoff/.
-crossings:
+crossings: model
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
 # MODEL BENCH AT EVERY CORNER
@@ -125,6 +125,7 @@ model-scan: model-runs
 	done
 	$(PYTHON) benches/model_scan_table.py $(foreach corner,$(CORNERS),$(MODEL_SCAN)/$(corner)/model_scan.json) \
 	  --doc doc/model_scan.md
+	$(PLOTS) model-scan $(MODEL_SCAN) doc/model_scan.png
 
 # DATASHEET CURVES
 PLOTS := MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) measure/plots.py
@@ -139,6 +140,10 @@ datasheet-plots: layout fixed-rz
 	$(PLOTS) ron $(RUNS)/ron doc/ron.png
 	@test -d $(call MODEL_RUN,tt) || { echo "datasheet-plots: no model run at tt, run make model-runs" >&2; exit 1; }
 	$(PLOTS) model-switch $(call MODEL_RUN,tt) doc/model_switch.png
+
+# DATASHEET TABLE FROM THE LAST SIGNOFF RUN
+datasheet-table:
+	$(PYTHON) measure/spec_table.py --run build/signoff/lufmuxbuf --doc doc/datasheet.md
 
 # DATASHEET FIGURES BEYOND THE ROWS
 datasheet-figures: layout

@@ -105,8 +105,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
 
         // ZERO AND SECOND POLE
         // They act on the error ahead of the integrator, so that the output itself is the node
-        // that slews, as in the Miller amplifier. Placed after the integrator, the output lagged
-        // it by the slew rate over wp2 at the end of a slew and undershot by twice as much.
+        // that slews, as in the Miller amplifier, and does not trail the slewing node by sr/wp2.
         wp1 = `M_TWO_PI*fp1;
         wp2 = `M_TWO_PI*fp2;
         wz = `M_TWO_PI*fz;
