@@ -107,8 +107,9 @@ Verilog-A model on the parameters fitted at the same corner laid over it (`make 
 
 ![Channel scan on the model](model_scan.png)
 
-Settling times of 10,000 channel switches a corner on the model (`make model-scan`). doc/model_scan.md
-has the table.
+Settling times of 10,000 channel switches a corner on the model (`make model-scan`), none of them over
+the 500 ns dwell. doc/model_scan.md has the table. The model's rise settles 4 to 10% earlier than the
+transistors' rise (doc/model.md), so the longest of these times read a little short.
 
 ![Phase margin, tracking and fixed nulling resistor](pm_tracking.png)
 
