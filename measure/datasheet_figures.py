@@ -129,14 +129,19 @@ def netlist(point):
         raise FigureError(f"{point}: cells.spice or run.sp is missing")
     if not re.search(r"^\.include\s+cells\.spice\s*$", deck.read_text(), re.MULTILINE):
         raise FigureError(f"{deck}: does not include cells.spice")
+    text = cell_netlists(cells)
+    if not text:
+        raise FigureError(f"{cells}: names no lufmuxbuf cell")
+    return text
+
+
+def cell_netlists(cells):
     parts = []
     for line in cells.read_text().splitlines():
         match = re.match(r"^\*\s+lufmuxbuf_(\w+)(.*)$", line)
         if match:
             kind = "extracted" if "extracted" in match.group(2) else "schematic"
             parts.append(f"{kind} {match.group(1)}")
-    if not parts:
-        raise FigureError(f"{cells}: names no lufmuxbuf cell")
     return ", ".join(sorted(parts))
 
 

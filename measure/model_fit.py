@@ -16,32 +16,18 @@ DIRECTIONS = ("rise", "fall")
 
 # INPUT CHECKS
 
-def real_vector(values, name, fewest=2):
+def vector(values, name, fewest=2, kind=float):
     try:
-        vector = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError):
         raise MeasureError(f"{name} is not numeric")
-    if vector.ndim != 1:
+    if array.ndim != 1:
         raise MeasureError(f"{name} is not a one-dimensional list")
-    if len(vector) < fewest:
-        raise MeasureError(f"{name} has {len(vector)} points, fewer than {fewest}")
-    if not np.all(np.isfinite(vector)):
+    if len(array) < fewest:
+        raise MeasureError(f"{name} has {len(array)} points, fewer than {fewest}")
+    if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name} contains nan or inf")
-    return vector
-
-
-def complex_vector(values, name, fewest=2):
-    try:
-        vector = np.asarray(values, dtype=complex)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not numeric")
-    if vector.ndim != 1:
-        raise MeasureError(f"{name} is not a one-dimensional list")
-    if len(vector) < fewest:
-        raise MeasureError(f"{name} has {len(vector)} points, fewer than {fewest}")
-    if not np.all(np.isfinite(vector)):
-        raise MeasureError(f"{name} contains nan or inf")
-    return vector
+    return array
 
 
 def same_length(first, second, names):
@@ -105,8 +91,8 @@ def rational_fit(s, loop):
 
 
 def loop_fit(frequency, loop):
-    frequency = real_vector(frequency, "frequency", FEWEST_LOOP_POINTS)
-    loop = complex_vector(loop, "loop gain", FEWEST_LOOP_POINTS)
+    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
     same_length(frequency, loop, ("frequency", "loop gain"))
     increasing_frequency(frequency)
 
@@ -156,8 +142,8 @@ def first_crossing(time, value, level, direction, after):
 
 
 def slew_rate(time, out, start, end):
-    time = real_vector(time, "time")
-    out = real_vector(out, "out")
+    time = vector(time, "time")
+    out = vector(out, "out")
     same_length(time, out, ("time", "out"))
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
@@ -206,8 +192,8 @@ def offset(vin, vout, a0):
 
 
 def ron_fit(vin, ron):
-    vin = real_vector(vin, "vin", 3)
-    ron = real_vector(ron, "ron", 3)
+    vin = vector(vin, "vin", 3)
+    ron = vector(ron, "ron", 3)
     same_length(vin, ron, ("vin", "ron"))
     if np.any(ron <= 0):
         raise MeasureError("ron has a value that is not positive")
@@ -218,8 +204,8 @@ def ron_fit(vin, ron):
 
 
 def capacitance(frequency, admittance):
-    frequency = real_vector(frequency, "frequency", 1)
-    admittance = complex_vector(admittance, "admittance", 1)
+    frequency = vector(frequency, "frequency", 1)
+    admittance = vector(admittance, "admittance", 1, complex)
     same_length(frequency, admittance, ("frequency", "admittance"))
     if np.any(frequency <= 0):
         raise MeasureError("frequency is not positive")
