@@ -8,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+from revision import RevisionError, revision  # noqa: E402
 CONFIG = ROOT / "signoff" / "lufmuxbuf.toml"
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
 BEGIN = "<!-- crossings table begin -->"
@@ -232,10 +234,7 @@ def write_doc(path, table):
 
 
 def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "no commit"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit, changed = revision(ROOT, ("circuits", "benches", "signoff"))
     state = " with uncommitted changes to circuits, benches or signoff" if changed else ""
     return f"`make crossings` (`signoff sim` of {', '.join(BENCHES)}, one corner at a time) at commit {commit}{state}"
 
@@ -264,7 +263,7 @@ def main(argv=None):
         print(table)
         if missing:
             raise CrossingError("no value for " + ", ".join(missing))
-    except (CrossingError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (CrossingError, RevisionError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
     return 0

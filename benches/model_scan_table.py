@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+from revision import RevisionError, revision  # noqa: E402
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
 SETTLING = (("p50", "50%"), ("p90", "90%"), ("p99", "99%"), ("p99_9", "99.9%"), ("max", "max"))
 SHARED = ("switches", "seed", "gap_ns", "dwell_ns", "band_mv", "chunk")
@@ -43,13 +44,8 @@ def read_summaries(paths, corners):
 
 
 def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0 or not commit.stdout.strip():
-        raise TableError("git rev-parse found no commit")
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if status.returncode != 0:
-        raise TableError("git status failed")
-    return commit.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
+    commit, changed = revision(ROOT)
+    return commit + ("-dirty" if changed else "")
 
 
 def settle_text(value, dwell):
@@ -110,7 +106,7 @@ def main(argv=None):
         text = render(summaries, corners, run_name())
         Path(arguments.doc).write_text(text)
         print(text, end="")
-    except (TableError, OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+    except (TableError, RevisionError, OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         print(f"model_scan_table: error: {error}", file=sys.stderr)
         return 1
     return 0

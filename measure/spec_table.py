@@ -3,7 +3,6 @@ import argparse
 import csv
 import hashlib
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 from datasheet_figures import cell_netlists  # noqa: E402
+from revision import RevisionError, revision  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lufmuxbuf.toml"
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
@@ -112,14 +112,10 @@ def check_inputs(run):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or not head.stdout.strip():
-        raise TableError("git rev-parse found no commit")
-    status = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
-                            text=True)
-    if status.returncode != 0 or status.stdout.strip():
+    head, changed = revision(ROOT, SOURCES)
+    if changed:
         raise TableError(f"uncommitted changes in {', '.join(SOURCES)}")
-    return head.stdout.strip()
+    return head
 
 
 # TABLE
@@ -165,7 +161,7 @@ def main(argv=None):
         start = text.index(BEGIN)
         stop = text.index(END) + len(END)
         arguments.doc.write_text(text[:start] + table + text[stop:])
-    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (TableError, RevisionError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"spec_table: error: {error}", file=sys.stderr)
         return 1
     return 0
