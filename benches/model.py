@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import model_deck  # noqa: E402
+from decks import compose  # noqa: E402
 import model_fit  # noqa: E402
 import settle  # noqa: E402
 import tian  # noqa: E402
@@ -20,8 +21,6 @@ from wrdata import MeasureError  # noqa: E402
 VA = ROOT / "models" / "lufmuxbuf.va"
 OSDI = ROOT / "build" / "models" / "lufmuxbuf.osdi"
 BENCHES = ROOT / "benches"
-TOP_LEVEL = ROOT / "circuits" / "lufmuxbuf.spice"
-LISTED_CELLS = ("circuits/lufmuxbuf_channel.spice", "circuits/lufmuxbuf_core.spice")
 DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf"
 DUT_NODES = DUT_LINE.split()[1:-1]
 
@@ -33,39 +32,7 @@ BAND = 1e-3             # V, 0.1% of the 1 V switch
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
 
 
-# DECKS FROM THE BENCH FILES
-
-def compose(source, header, netlist, params=None, replace=None):
-    """A bench deck with signoff's header and cells in place of the project's cell files."""
-    lines = source.read_text().splitlines()
-    body = []
-    dropped = 0
-    for line in lines[1:]:
-        if line.lower().startswith(".include circuits/"):
-            name = line.split()[1]
-            if name in LISTED_CELLS:
-                dropped += 1
-                continue
-            if name != "circuits/lufmuxbuf.spice":
-                raise MeasureError(f"{source}: unexpected include {name}")
-            line = f".include {TOP_LEVEL}"
-        body.append(line)
-    if dropped == 0:
-        raise MeasureError(f"{source}: includes none of the listed cells")
-
-    if replace:
-        for old, new in replace.items():
-            hits = [index for index, line in enumerate(body) if line.split(";")[0].strip() == old]
-            if len(hits) != 1:
-                raise MeasureError(f"{source}: {len(hits)} lines read '{old}', expected one")
-            body[hits[0]] = new
-
-    text = [lines[0], header]
-    for name, value in (params or {}).items():
-        text.append(f".param {name}={value}")
-    text.append(f".include {netlist}")
-    return "\n".join(text + body) + "\n"
-
+# RUNS
 
 def transistor_log(log):
     """The log with the singular-matrix warnings that dynamic gmin stepping went on to resolve taken out."""

@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import tian  # noqa: E402
+from decks import compose  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
 DECK = ROOT / "benches" / "stb.sp"
@@ -52,18 +54,10 @@ def spread(figures):
 
 # ONE STB RUN
 
-def deck_body():
-    lines = DECK.read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include circuits/")]
-    if len(body) != len(lines) - 3:
-        raise SpreadError(f"{DECK} does not include exactly the two circuit files")
-    return "\n".join(body)
-
-
-def run_stb(folder, header, netlist, body, vin):
+def run_stb(folder, header, netlist, vin):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "stb.sp"
-    deck.write_text(f"lufmuxbuf stb for the spread\n{header}\n.param vin={vin}\n.include {netlist}\n{body}\n")
+    deck.write_text(compose(DECK, header, netlist, {"vin": vin}))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -83,17 +77,16 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         corners = tomllib.loads(LIMITS.read_text())["corner"]
-        body = deck_body()
 
         figures = {}
         for corner in corners:
             for vin in INPUTS:
                 folder = Path(os.environ["SIGNOFF_DIR"]) / f"{corner['name']}_vin{vin}"
-                margin = run_stb(folder, header_for(header, corner), netlist, body, vin)
+                margin = run_stb(folder, header_for(header, corner), netlist, vin)
                 figures[(corner["name"], vin)] = margin
                 print(f"pm_{corner['name']}_{round(vin * 10):02d}_deg = {margin:.4g}")
         print(f"spread_deg = {spread(figures):.4g}")
-    except (SpreadError, OSError, KeyError) as error:
+    except (SpreadError, MeasureError, OSError, KeyError) as error:
         print(f"pm_spread: error: {error}", file=sys.stderr)
         return 1
     return 0

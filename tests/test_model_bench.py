@@ -14,6 +14,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 sys.path.insert(0, str(ROOT / "measure"))
+import decks  # noqa: E402
 import model_deck  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
@@ -118,12 +119,12 @@ def test_compose_drops_cells_and_places_header(tmp_path):
         *HEADER.splitlines(),
         ".param vin=0.8",
         f".include {NETLIST}",
-        f".include {bench.TOP_LEVEL}",
+        f".include {decks.TOP_LEVEL}",
         "Vdd vdd 0 {vdd}",
         bench.DUT_LINE,
         ".end",
     ]
-    assert bench.TOP_LEVEL.is_absolute() and bench.TOP_LEVEL.is_file()
+    assert decks.TOP_LEVEL.is_absolute() and decks.TOP_LEVEL.is_file()
 
 
 def test_compose_replaces_one_line(tmp_path):

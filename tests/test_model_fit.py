@@ -82,6 +82,15 @@ def test_loop_fit_swapped_zero_is_caught():
     assert fit["fz"] != pytest.approx(60e6, rel=0.10)
 
 
+def test_loop_fit_loses_the_low_frequency_gain(monkeypatch):
+    # coefficients of a loop that matches near the crossover with a0 of 3 instead of 5000
+    gain = loop_gain(FREQUENCY, **LOOP, fz=60e6)
+    true = model_fit.rational_fit
+    monkeypatch.setattr(model_fit, "rational_fit", lambda s, loop: (3.0,) + tuple(true(s, loop)[1:]))
+    with pytest.raises(MeasureError, match="at 1 Hz against"):
+        model_fit.loop_fit(FREQUENCY, gain)
+
+
 def test_loop_fit_nan():
     gain = loop_gain(FREQUENCY, **LOOP, fz=60e6)
     gain[100] = np.nan
