@@ -111,22 +111,14 @@ def main(argv=None):
     parser.add_argument("--band-mv", type=float, default=1.0)
     arguments = parser.parse_args(argv)
     try:
-        if not arguments.folder:
-            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-        if not os.path.isdir(arguments.folder):
-            raise MeasureError(f"{arguments.folder}: not a folder")
+        wrdata.run_folder(arguments.folder)
         if not arguments.band_mv > 0:
             raise MeasureError("--band-mv must be positive")
         figures = measure(arguments.folder, arguments.band_mv * 1e-3)
     except MeasureError as error:
         print(f"kick: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"kick: error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.print_figures("kick", figures)
 
 
 if __name__ == "__main__":

@@ -130,10 +130,7 @@ def main(argv=None):
     parser.add_argument("--band-mv", type=float, default=1.0)
     arguments = parser.parse_args(argv)
     try:
-        if not arguments.folder:
-            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-        if not os.path.isdir(arguments.folder):
-            raise MeasureError(f"{arguments.folder}: not a folder")
+        wrdata.run_folder(arguments.folder)
         if not arguments.band_mv > 0:
             raise MeasureError("--band-mv must be positive")
         results = measure(arguments.folder, arguments.band_mv * 1e-3)

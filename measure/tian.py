@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import sys
 
@@ -118,20 +117,12 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     try:
-        if not arguments.folder:
-            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-        if not os.path.isdir(arguments.folder):
-            raise MeasureError(f"{arguments.folder}: not a folder")
+        wrdata.run_folder(arguments.folder)
         figures = margins(*loop_gain(arguments.folder))
     except MeasureError as error:
         print(f"tian: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"tian: error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.print_figures("tian", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -37,3 +38,22 @@ def read(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data contains nan or inf")
     return names, data
+
+
+def run_folder(folder):
+    """The run folder of a post script, given or from SIGNOFF_DIR."""
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: not a folder")
+    return folder
+
+
+def print_figures(script, figures):
+    """Prints name = value lines, or fails on the first value that is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{script}: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
