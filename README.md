@@ -83,7 +83,7 @@ the shortest bench of each block at the pairings of process, supply, temperature
 locked corners leave out (doc/crossings.md).
 
 The worst margin is at fast process and cold, where the unity-gain frequency is highest. On the schematic,
-`make fixed-rz` (run by `make datasheet-plots` on the sources of commit 6843568) compares the tracking
+`make fixed-rz` (run by `make datasheet-plots` on the circuits, layout and benches of commit 6843568) compares the tracking
 device with a fixed rppd of its typical 3.0 kOhm. The lowest margin is 61.8 deg (ff_cold) with tracking
 and 61.4 deg (ff_hot) with the fixed rppd, and the spread over the five corners is 7.1 deg against
 9.7 deg. In this sizing the fixed resistor does not collapse at the hot, slow corner, so what tracking

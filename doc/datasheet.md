@@ -5,7 +5,8 @@ temperature diodes in the 0.3 to 1.3 V range) and drives the 2 pF sampling capac
 ADC on IHP SG13G2. Four sg13_hv transmission gates share one bus into a two-stage Miller follower. The
 follower's nulling resistor is an sg13_hv NMOS in triode whose gate is set by a scaled replica of the
 second stage, so the resistor follows 1/gm of the output device over process, supply and temperature.
-The IP runs from one 2.7 to 3.6 V supply and a 10 uA reference current, and draws about 110 uA.
+The IP runs from one 2.7 to 3.6 V supply and a 10 uA reference current, and draws 110 uA at tt
+(supply current row below, extracted core).
 
 ```
  in0 --[ch0]--+
@@ -45,16 +46,20 @@ The IP runs from one 2.7 to 3.6 V supply and a 10 uA reference current, and draw
 
 In normal operation en is held high and exactly one select is high. The selects must be driven break
 before make, with the old select falling at least 20 ns before the new one rises, because the IP does not
-make the break itself. 20 ns is the gap used in every testbench. The output then settles to 1 mV within 209 ns of the break at the worst corner, so the ADC can
-sample 500 ns after the break, one channel every 520 ns.
+make the break itself. 20 ns is the gap used in every testbench. The output then settles to 1 mV within
+209 ns of the break at the worst corner (ss_hot), so the ADC can sample 500 ns after the break, one
+channel every 520 ns.
 
 The opening channel leaves its charge on the bus. With both inputs at the same level the output moves by
 up to 207 mV during the break and is back within 1 mV 97 ns after it (kick bench below), well inside the
 settling time of a full-range switch.
 
 After en rises, the bias starts and the output follows the floating bus until the first select. The first
-select after en settles within 283 ns of its edge at the worst corner. With en low every channel is open,
-out is held at vss, and the supply current is under 10 nA.
+select after en settles within 283 ns of its edge at the worst corner (ff_hot, 0.3 V). With en low every
+channel is open, out is held at vss, and the supply current is under 10 nA (7.3 nA at ff_hot).
+
+These figures are from the table below (settling, first select, power-down) and from the kick bench
+under "Figures beyond the specification", all on the extracted core with schematic channels.
 
 Two selects high at once short two inputs through two channels and 20 kOhm of source resistance. This
 case was not simulated.
@@ -98,23 +103,26 @@ Every curve is drawn by measure/plots.py from the runs named under it (`make dat
 ![Loop gain at the five corners](loop_gain.png)
 
 Loop gain of the follower at 0.8 V by Tian's double injection, on the extracted core at the five corners
-(`signoff sim signoff/lufmuxbuf.toml stb --corner C --at vin=0.8`).
+(`signoff sim signoff/lufmuxbuf.toml stb --corner C --at vin=0.8`, run by `make datasheet-plots` on the circuits,
+layout and benches of commit 6843568).
 
 ![Channel switch, transistors and model](model_switch.png)
 
 A 0.3 to 1.3 V channel switch and back at tt, on the extracted core and schematic channels, with the
-Verilog-A model on the parameters fitted at the same corner laid over it (`make model-runs`).
+Verilog-A model on the parameters fitted at the same corner laid over it (`make model-runs` on the circuits,
+layout and benches of commit 6843568).
 
 ![Channel scan on the model](model_scan.png)
 
-Settling times of 10,000 channel switches a corner on the model (`make model-scan`), none of them over
+Settling times of 10,000 channel switches a corner on the model (`make model-scan` at commit fb86a09), none of them over
 the 500 ns dwell. doc/model_scan.md has the table. The model's rise settles 4 to 10% earlier than the
 transistors' rise (doc/model.md), so the longest of these times read a little short.
 
 ![Phase margin, tracking and fixed nulling resistor](pm_tracking.png)
 
 Phase margin at every corner and both input ends with the tracking triode device and with a fixed rppd
-of its typical value, on the schematic (`make fixed-rz`). The lowest margin is 61.8 deg (ff_cold) with
+of its typical value, on the schematic (`make fixed-rz`, run by `make datasheet-plots` on the circuits, layout and benches of
+commit 6843568). The lowest margin is 61.8 deg (ff_cold) with
 tracking and 61.4 deg (ff_hot) with the fixed rppd, and the spread over the corners is 7.1 deg against
 9.7 deg. In this sizing the fixed resistor does not fail at the hot, slow corner, so tracking buys the
 narrower spread and lifts the lowest margin at ff_hot from 61.4 to 63.5 deg.
@@ -122,15 +130,16 @@ narrower spread and lifts the lowest margin at ff_hot from 61.4 to 63.5 deg.
 ![On-resistance over the input range](ron.png)
 
 On-resistance of one channel over the input range at the five corners, on the schematic channel (ron
-bench).
+bench, run by `make datasheet-plots` on the circuits, layout and benches of commit 6843568).
 
 ![Core layout](layout_core.png)
 
-The core layout, 73.5 x 141.5 um (10,402 um2), from `make layout-png`. doc/layout.md gives the floorplan.
+The core layout from `make layout-png`. Its area is 10,402 um2 (73.5 x 141.5 um) in the core's
+`signoff run` of the same `make signoff` as the table. doc/layout.md gives the floorplan.
 
 ## Figures beyond the specification
 
-From `make datasheet-figures` on the sources of commit 6843568, one `signoff sim` of one bench at one
+From `make datasheet-figures` on the circuits, layout and benches of commit 6843568, one `signoff sim` of one bench at one
 corner at a time. The channel is a schematic in every run, and the core is extracted wherever it takes
 part.
 

@@ -84,10 +84,12 @@ the model), in ns:
 | ff_hot | 193.8 | 173.6 | 137.8 | 136.8 | 10.5% |
 | ff_cold | 176.1 | 160.2 | 119.0 | 133.6 | 12.2% |
 
-We reached this form in three steps, each run at tt with `signoff sim signoff/lufmuxbuf.toml model`:
+We reached this form in three steps, each run at tt with `signoff sim signoff/lufmuxbuf.toml model` on the
+extracted core. Steps 1 and 2 ran on uncommitted states of the model after commit 28dd725, and step 3 is
+the model of commit bae0ade.
 
 1. The first model had no charge from the switch edges. On the transistors the opening channel pulls
-   the bus down by about 0.28 V at 0.3 V (tt), so the rise starts lower and the fall starts early. The
+   the bus down by about 0.28 V at 0.3 V (tt, the bench's kick deck), so the rise starts lower and the fall starts early. The
    rise settled 13% early and the fall 24% late, and settle_error_pct was 24%.
 2. With the kick charge taken at the bus level, the model's switch followed the transistors' within a
    few nanoseconds to the end of the slew. The error fell to 15.9%, with the fall still late. Taking the
@@ -99,7 +101,8 @@ The model's rise settles early at every corner, and its fall settles late at fou
 transistors' rise ends with a 29.0 mV overshoot and their fall with 0.7 mV of undershoot, while the
 model ends them with 7.4 mV and 7.9 mV. The slew rates of the two switches agree within 1%. The asymmetry is a large-signal effect of the
 first stage, which the two-pole form cannot carry. With the earlier form of step 2, these changes at tt
-did not remove it:
+did not remove it. Each was a throw-away run of the model's settle deck from the tt run folder, with
+the model or its parameters changed by hand, and none was kept:
 
 - ending the loop fit's band at |T| of 0.5, 0.3 or 0.03 (fitted phase margin 65.6, 65.2 and 71.6 deg
   against 65.8 deg on the transistors, fall 143.7 to 144.7 ns);
@@ -111,6 +114,28 @@ did not remove it:
 Weighting the whole loop fit by the closed-loop error brought the fall to 132 ns, but only by loosening
 a0 and fp1. On a synthetic loop with a third pole it returned an a0 of 3 instead of 5000, so we did not
 keep it.
+
+## Problems met
+
+- The first slew clip acted on the rate directly. Every operating point then failed dynamic and true gmin
+  stepping and converged only by source stepping. The clip is now written as its inverse on an internal
+  rate node, so the DC solution is linear.
+- ngspice's wrdata prints 9 significant digits by default. In a long scan record two time points below
+  1 ps apart printed the same, and the settling measurement stopped on a time that did not increase. The
+  scan decks set numdgt to 12 (signoff's own runs use 10, which is enough for their few microseconds).
+- The extracted bias resistor is split into rppd segments, and the first operating-point iteration warns
+  of a singular matrix on a node between two of them before gmin stepping converges. The model bench
+  accepts such a warning only when a completed gmin stepping follows it. Its first version compared
+  counts of warnings and completions, which passed a warning after the last completion, and a test now
+  holds the order.
+- With the replica diode four times too wide on the schematic (a variant we tried for the fault and
+  did not keep), the nulling resistor grows and the phase margin rises to 76 to 86 deg (stb at tt and
+  ss_hot). The loop fit then returned an a0 of 2.4 that still matched the band's upper end, and the bench
+  stopped only on vos out of bounds. The fit now also has to hold the gain at its lowest frequency within
+  20%.
+- After the configuration began handing the compiled model to signoff, `make fixed-rz` failed in its
+  patched copy of the tree, which had no compiled model. The copy now runs `make model`, and every target
+  that calls `signoff sim` depends on `model`.
 
 ## Left out
 
