@@ -9,7 +9,7 @@ from wrdata import MeasureError  # noqa: E402
 
 BAND_FLOOR = 0.1  # |T| at which the loop fit band ends
 FEWEST_LOOP_POINTS = 8
-LOW_GAIN_TOLERANCE = 0.2  # relative, at the lowest frequency
+LOW_GAIN_FACTOR = 2.0  # at the lowest frequency
 REWEIGHT_PASSES = 8
 SMALLEST_STEP = 0.1  # V
 DIRECTIONS = ("rise", "fall")
@@ -116,8 +116,10 @@ def loop_fit(frequency, loop):
 
     # A loop with a zero well below the crossover can drive the fit to a small a0 and a high fp1
     # that still match the band's upper end, so the fit must also hold the gain at its lowest point.
+    # The bound is a factor, not a few percent: with the replica diode fault at ff_hot an honest fit
+    # lands 20% under, and that fault must reach the model row as a figure.
     lowest = abs((b0 + b1 * s[0]) / (1 + a1 * s[0] + a2 * s[0] * s[0]))
-    if abs(lowest / abs(loop[0]) - 1) > LOW_GAIN_TOLERANCE:
+    if not 1 / LOW_GAIN_FACTOR <= lowest / abs(loop[0]) <= LOW_GAIN_FACTOR:
         raise MeasureError(f"loop fit gives {lowest:.4g} at {frequency[0]:g} Hz against {abs(loop[0]):.4g}")
     if b1 == 0:
         raise MeasureError("loop fit has no finite zero")
