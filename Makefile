@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 .PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings \
-        model-runs model-scan datasheet-plots datasheet-table datasheet-figures clean
+        model-runs model-scan datasheet-plots datasheet-table datasheet-figures rz-sweep clean
 
 all: gmid
 
@@ -96,6 +96,16 @@ fixed-rz: model
 	  signoff sim signoff/lufmuxbuf.toml stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	  signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee ../fixed_rz.txt
+
+# RZ DEVICE WIDTH SWEEP
+# Every width runs in its own copy of the tracked files under build/rz_sweep, so the product tree is never
+# patched. Settling is held against the 14 um device that was set from the bound (CL+Cc)/Cc.
+RZ_REFERENCE_UM := 14
+RZ_SWEEP_NOTE ?=
+
+rz-sweep:
+	$(PYTHON) benches/rz_sweep.py --widths 7:16 --reference $(RZ_REFERENCE_UM) -j 2 --out build/rz_sweep \
+	  --doc doc/rz_sweep.md --note "$(RZ_SWEEP_NOTE)"
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 # The corners live in benches/crossings.py and never in a configuration under signoff/.
