@@ -23,8 +23,8 @@ MODE_NAMES = {0: "nominal (lp low)", 1: "low power (lp high)"}
 DIRECTIONS = ("rise", "fall")
 SPREAD_LIMIT_DEG = 10.0
 
-# The settle deck gives the same figure on every run, so this is not noise. It is two of the transient's
-# largest steps (1 ns), the scale on which the 1 mV crossing is resolved.
+# The settle deck gives the same figure on every run, and a step four times finer moves it by less than
+# 0.5 ns, so a growth beyond 2 ns is the circuit and not the measurement.
 SETTLE_TOLERANCE_NS = 2.0
 
 
@@ -234,8 +234,8 @@ def render(results, best, verdicts, reference_um, commit, dirty, command, minute
         f"under {SPREAD_LIMIT_DEG:g} deg in each mode and whose settling at ss_hot and ff_cold, in each "
         f"mode, is within {SETTLE_TOLERANCE_NS:g} ns of the {reference_um:g} um device. Settling is the "
         f"slower of the two directions, as in the settle row. The same deck gives the same figure on every "
-        f"run, so the tolerance is not noise. It is two of the transient's largest steps (1 ns), the scale "
-        f"on which the 1 mV crossing is resolved.",
+        f"run, and a transient step four times finer moves it by less than 0.5 ns (doc/design_notes.md), "
+        f"so a growth beyond {SETTLE_TOLERANCE_NS:g} ns comes from the circuit.",
         "",
         "| W um | Worst pm over both modes, deg | Verdict |",
         "|---|---|---|",
@@ -244,13 +244,19 @@ def render(results, best, verdicts, reference_um, commit, dirty, command, minute
         reasons = verdicts[result.width_um]
         verdict = "chosen" if result is best else ("kept" if not reasons else "; ".join(reasons))
         lines.append(f"| {result.width_um:g} | {worst_overall(result):.1f} | {verdict} |")
-    lines += [
-        "",
-        f"XMZ is set to W {best.width_um:g} um: worst margin {worst(best, 0):.1f} deg in the nominal mode and "
-        f"{worst(best, 1):.1f} deg in the low-power mode, against {worst(results_at(results, reference_um), 0):.1f} "
-        f"and {worst(results_at(results, reference_um), 1):.1f} deg at {reference_um:g} um.",
-        "",
-    ]
+    reference = results_at(results, reference_um)
+    margins = f"{worst(best, 0):.1f} deg in the nominal mode and {worst(best, 1):.1f} deg in the low-power mode"
+    if best is reference:
+        choice = (f"XMZ stays at W {best.width_um:g} um, the reference width, with a worst margin of {margins}. "
+                  f"Every width with a higher worst margin is rejected above.")
+    else:
+        choice = (f"XMZ is set to W {best.width_um:g} um, with a worst margin of {margins}, against "
+                  f"{worst(reference, 0):.1f} and {worst(reference, 1):.1f} deg at {reference_um:g} um.")
+    unbounded, _ = choose(results, reference_um, tolerance=math.inf)
+    if unbounded is not best:
+        choice += (f" On the margin and the spread alone the choice would be W {unbounded.width_um:g} um "
+                   f"({worst_overall(unbounded):.1f} deg over both modes), so settling sets the width.")
+    lines += ["", choice, ""]
     return "\n".join(lines)
 
 
