@@ -15,6 +15,7 @@ from revision import RevisionError, revision  # noqa: E402
 
 CONFIG = "signoff/lufmuxbuf.toml"
 AMP = Path("circuits/lufmuxbuf_amp.spice")
+SOURCES = ("circuits", "benches", "measure", "models", "signoff", "Makefile")  # what the copies simulate
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 SETTLE_CORNERS = ("ss_hot", "ff_cold")
 INPUTS = (0.3, 1.3)
@@ -324,7 +325,7 @@ def main(argv=None):
     try:
         first, last = (int(part) for part in args.widths.split(":"))
         widths = [float(width) for width in range(first, last + 1)]
-        commit, dirty = revision(ROOT)
+        commit, dirty = revision(ROOT, SOURCES)
         start = time.monotonic()
         args.out.mkdir(parents=True, exist_ok=True)
         results = []
