@@ -60,7 +60,7 @@ M6_VDSAT_V = 0.2
 PAIR_GM_ID = 15.0
 UNIT_GM_ID = {"XMP1": 8.5, "XMN1": 10.0}  # PMOS units trade gm/ID for width
 DIODE_GM_ID = 8.0
-RZ_GM6_TARGET = 2.0
+RZ_WIDTH_UM = 14.0  # measured optimum from make rz-sweep (doc/rz_sweep.md), not the bound (CL+Cc)/Cc
 RZBIAS_RATIO = 6
 DIFFERS = 0.15
 RZ_PROBE_V = 0.005
@@ -394,10 +394,8 @@ def size(kit, devices):
     gate_r = settle(lambda vgs: at_gm_id("XMR", DIODE_GM_ID, vgs, gate6r, "vgs_v"), 1.0, "XMR diode")
     widths["XMR"] = devices["XMR"].current_a / at_gm_id("XMR", DIODE_GM_ID, gate_r, gate6r)
 
-    # Rz device from Rz*gm6 = sqrt(n beta6 betaR) / betaZ
-    ratio6 = widths["XM6"] / six.l_um
-    ratio_r = widths["XMR"] / devices["XMR"].l_um
-    widths["XMZ"] = devices["XMZ"].l_um * math.sqrt(RZBIAS_RATIO * ratio6 * ratio_r) / RZ_GM6_TARGET
+    # Rz device from the width sweep
+    widths["XMZ"] = RZ_WIDTH_UM
     return widths
 
 
@@ -554,9 +552,9 @@ def print_rz(kit, devices, work):
     six = devices["XM6"]
     beta = {name: devices[name].w_um / devices[name].l_um for name in ("XM6", "XMR", "XMZ")}
     law = math.sqrt(RZBIAS_RATIO * beta["XM6"] * beta["XMR"]) / beta["XMZ"]
-    print(f"strong-inversion law with the circuit's W/L: Rz*gm6 {law:.2f}, "
-          f"W(XMZ) for {RZ_GM6_TARGET} is {devices['XMZ'].w_um * law / RZ_GM6_TARGET:.2f} um")
-    print("moderate inversion bends the law, so XMZ is set from the ngspice figure at tt 27 below")
+    print(f"strong-inversion law with the circuit's W/L: Rz*gm6 {law:.2f}")
+    print(f"XMZ is sized at W {RZ_WIDTH_UM:g} um, the width chosen by make rz-sweep from the margin, spread and "
+          "settling at every corner in both modes")
     for corner in CORNERS:
         _, nodes = operating_point(kit, devices, corner, VIN_MID_V)
         gm6 = kit.value(NMOS, corner, "gm_per_um_s", six.l_um, VIN_MID_V, 0.0,
