@@ -121,6 +121,7 @@ in signoff/, and prints signoff/pending. Other targets:
 | `make layout-png` | writes doc/layout_core.png from the GDS |
 | `make op` | operating point of the follower's devices at the five corners, on the schematic |
 | `make fixed-rz` | phase margin with the tracking device and with a fixed rppd, on the schematic |
+| `make rz-sweep` | the Rz device's width from 7 to 16 um at the five corners in both modes, on the schematic, into doc/rz_sweep.md |
 | `make crossings` | the shortest bench of each block at the pairings outside the locked corners, into doc/crossings.md |
 | `make channel` | on-resistance and leakage of a channel |
 | `make review` | the design review runs |
@@ -153,7 +154,7 @@ therefore do not apply.
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
-| doc/ | design review, design notes, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
+| doc/ | design review, design notes, the Rz width sweep, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
 
 ## Status
 

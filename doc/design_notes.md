@@ -80,3 +80,37 @@ best-case rppd is lowest and the fixed variant is 2.4 deg worse, and with it the
 9.7 deg over the five corners. The worst margin moves only from 61.4 deg (fixed, ff_hot) to 61.8 deg
 (tracking, ff_cold). The margin of the fixed variant would move further with a reference that follows
 temperature or with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
+
+## Nulling resistor centred on the bound
+
+The Rz device was sized for Rz*gm6 of 2.0 to 2.3, just below the pole-cancelling bound (CL+Cc)/Cc, and no
+run measured the margin above 2.3. The bound leaves out the gate load of M6 and the mirror pole, and both
+move the margin's optimum up. `make rz-sweep` (doc/rz_sweep.md, schematic, sources of commit ca0a759, with
+the low-power mode given by a bench reference of 2.5 uA in place of the lp pin) stepped XMZ from 7 to
+16 um. The worst margin over the five corners rises steadily as the device narrows:
+
+| W um | Rz*gm6 at tt, 0.3 V, nominal | Worst pm, nominal | Worst pm, low power | Slower settling, nominal ss_hot / ff_cold |
+|---|---|---|---|---|
+| 14 | 2.16 | 61.8 deg | 66.4 deg | 209.2 / 164.5 ns |
+| 9 | 3.33 | 70.1 deg | 75.1 deg | 209.0 / 174.3 ns |
+| 8 | 3.74 | 72.1 deg | 77.9 deg | 189.3 / 173.2 ns |
+
+The worst margin stays at ff_cold in the nominal mode, so the loss noted above at ff_cold does follow the
+zero after all. At 7 um (Rz*gm6 4.26) the nominal spread reaches 10.7 deg. Every width narrower than
+14 um settles slower at ff_cold or ss_hot in one of the modes, by 3.2 ns (13 um, low power, ss_hot) up to
+12.8 ns (9 um, low power, ss_hot), which we read as the doublet that a zero below p2 leaves. The wider 15 and 16 um lose margin and
+settle 12.4 and 15.4 ns slower at ff_cold in the nominal mode. With settling
+held within 2 ns of the 14 um device, the sweep keeps 14 um.
+
+The 2 ns tolerance was checked against the measurement itself. The settle deck with its transient step
+four times finer (`tran 0.1n 4.03u 0 0.25n`, in copies at 13 and 14 um, `signoff sim
+signoff/lufmuxbuf.toml settle --schematic --corner ss_hot,ff_cold --at lp=0,1 -j 2`) moved the slower
+settling time by at most 0.4 ns, and the same deck gives the same figure on every run.
+
+- Cause: the width came from the bound, and the ratio was never measured above 2.3.
+- Fix: the width is chosen by the recorded sweep at every corner in both modes, and the sizing script
+  takes it from there. The choice is still 14 um, because the margin that a narrower device buys (up to
+  10.3 deg at 8 um) costs 3 to 13 ns of settling. The circuit and the drawn core are unchanged.
+
+Note that in the low-power mode the settling at ss_hot is 609.8 ns at 14 um. That is inside the mode's
+1 us budget, but above the 500 ns of the specification's settle row, which holds for the nominal mode.
