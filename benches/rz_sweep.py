@@ -289,12 +289,13 @@ def simulate(folder, cores, log):
 
 
 def check_width(folder, width_um):
-    netlist = folder / "build/runs/stb/netlists/lufmuxbuf_core.schematic.spice"
-    if not netlist.is_file():
-        raise SweepError(f"{netlist} is missing")
-    found = [match.group(2) for match in XMZ_LINE.finditer(netlist.read_text())]
-    if found != [f"{width_um:g}u"]:
-        raise SweepError(f"{netlist}: XMZ width {found}, expected {width_um:g}u")
+    for bench in ("stb", "stb_op", "settle"):
+        netlist = folder / f"build/runs/{bench}/netlists/lufmuxbuf_core.schematic.spice"
+        if not netlist.is_file():
+            raise SweepError(f"{netlist} is missing")
+        found = [match.group(2) for match in XMZ_LINE.finditer(netlist.read_text())]
+        if found != [f"{width_um:g}u"]:
+            raise SweepError(f"{netlist}: XMZ width {found}, expected {width_um:g}u")
 
 
 def sweep_width(root, out, width_um, cores):

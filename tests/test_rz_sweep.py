@@ -211,3 +211,25 @@ def test_unknown_run_folder_fails(tmp_path):
     (tmp_path / "stb_op/spec/stb_op/tt_vin_0.3").mkdir()
     with pytest.raises(rz_sweep.SweepError, match="not understood"):
         rz_sweep.read_result(9, tmp_path)
+
+
+# WIDTH THAT SIGNOFF SIMULATED
+def write_netlists(folder, width):
+    for bench in ("stb", "stb_op", "settle"):
+        netlist = folder / f"build/runs/{bench}/netlists/lufmuxbuf_core.schematic.spice"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(rz_sweep.set_width(AMP_TEXT, width))
+
+
+def test_simulated_width_known_answer(tmp_path):
+    write_netlists(tmp_path, 9)
+    rz_sweep.check_width(tmp_path, 9)
+    with pytest.raises(rz_sweep.SweepError, match="expected 10u"):
+        rz_sweep.check_width(tmp_path, 10)
+
+
+def test_simulated_netlist_missing_fails(tmp_path):
+    write_netlists(tmp_path, 9)
+    (tmp_path / "build/runs/settle/netlists/lufmuxbuf_core.schematic.spice").unlink()
+    with pytest.raises(rz_sweep.SweepError, match="missing"):
+        rz_sweep.check_width(tmp_path, 9)
