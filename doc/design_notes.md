@@ -85,7 +85,7 @@ temperature or with a sheet-resistance corner beyond the kit's bcs and wcs, whic
 
 The Rz device was sized for Rz*gm6 of 2.0 to 2.3, just below the pole-cancelling bound (CL+Cc)/Cc, and no
 run measured the margin above 2.3. The bound leaves out the gate load of M6 and the mirror pole, and both
-move the margin's optimum up. `make rz-sweep` (doc/rz_sweep.md, schematic, sources of commit ca0a759, with
+move the margin's optimum up. `make rz-sweep` (doc/rz_sweep.md, schematic, sources of commit c1ad4ac, with
 the low-power mode given by a bench reference of 2.5 uA in place of the lp pin) stepped XMZ from 7 to
 16 um. The worst margin over the five corners rises steadily as the device narrows:
 
