@@ -40,7 +40,7 @@ layout-png: layout
 	$(KLAYOUT) -r layout/png.py
 
 # TESTS AND SIGN-OFF
-test: gmid model
+test: gmid model layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: model

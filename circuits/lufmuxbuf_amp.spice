@@ -16,6 +16,16 @@ XM7C out pcas n7 vdd sg13_hv_pmos w=120u l=1u ng=24   ; cascode at gm/ID 9.5, wi
 XCC x out cap_cmim w=34.6u l=34.6u                    ; 1.8 pF, 20 uA slews it at 11 V/us
 XMZ x rzg n1 vss sg13_hv_nmos w=14u l=1u              ; triode, Rz*gm6 2.0 to 2.3 over the corners
 
+* DUMMIES
+* The layout abuts one dummy finger at each end of the pair rows and of the mirror, so each shares a
+* terminal with its group and LVS keeps it. Gates sit on the rail that holds them off.
+XMDP1 tail vdd vdd vdd sg13_hv_pmos w=8u l=1u         ; pair, lower row, left
+XMDP2 tail vdd vdd vdd sg13_hv_pmos w=8u l=1u         ; pair, lower row, right
+XMDP3 tail vdd vdd vdd sg13_hv_pmos w=8u l=1u         ; pair, upper row, left
+XMDP4 tail vdd vdd vdd sg13_hv_pmos w=8u l=1u         ; pair, upper row, right
+XMDN1 nm vss vss vss sg13_hv_nmos w=12u l=2u          ; mirror, left
+XMDN2 nm vss vss vss sg13_hv_nmos w=12u l=2u          ; mirror, right
+
 * POWER DOWN
 XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; minimum, holds the M6 gate low, never high
 XMPD2 nm enb vss vss sg13_hv_nmos w=0.5u l=0.45u      ; minimum, off in operation

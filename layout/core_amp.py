@@ -81,11 +81,11 @@ def draw(layout):
 
     # NMOS ROW
     # dummy, M6, M6R, dummy as one array, so M6R is cut from M6's fingers
-    s.put("ptap1", 2.6, tie_low, w="53.7u", l="1u")
-    s.put("ptap1", 2.6, tie_high, w="53.7u", l="1u")
-    s.rect(METAL[1], 2.6, tie_low + 0.03, 56.3, tie_low + 0.97)
-    s.rect(METAL[1], 2.6, tie_high + 0.03, 56.3, tie_high + 0.97)
-    s.rect(TGO, 2.7, 1.45, 56.2, 14.9)
+    s.put("ptap1", 2.6, tie_low, w="54.7u", l="1u")
+    s.put("ptap1", 2.6, tie_high, w="54.7u", l="1u")
+    s.rect(METAL[1], 2.6, tie_low + 0.03, 57.3, tie_low + 0.97)
+    s.rect(METAL[1], 2.6, tie_high + 0.03, 57.3, tie_high + 0.97)
+    s.rect(TGO, 2.7, 1.45, 57.2, 14.9)
 
     strips, gates = s.fingers(nmos, 3.0, row_y, row_w, row_l, 16)
     sources = [strips[i] for i in range(17) if i in (0, 16) or i % 2 == 1]
@@ -104,26 +104,27 @@ def draw(layout):
     s.strip(replica, row_top, yn1)                                        # M6R diode
     s.bar(gates[15] - 1.0, strips[16] + 0.2, row_bar, [strips[16]])
 
-    # mirror ABBA: XM3 outside, XM4 inside, common source strips
-    mirror, mgates = s.fingers(nmos, 42.38, row_y, row_w, row_l, 4)     # nm vss n1 vss nm
+    # mirror ABBA between two dummies on one active: dummy, XM3, XM4, XM4, XM3, dummy
+    # Each dummy shares its inner strip with an XM3 drain, so the schematic lists it (nm to vss, gate off).
+    mirror_x = 42.08
+    dummy, dgates = s.fingers(nmos, mirror_x, row_y, row_w, row_l, 6)  # vss nm vss n1 vss nm vss
+    mirror, mgates = dummy[1:6], dgates[1:5]
     for x in mirror[1::2]:
         s.strip(x, 0.5, row_top)
     for x in mirror[0::2]:
         s.strip(x, row_y, row_top)
-    s.bar(mirror[0] - 0.2, mirror[4] + 0.2, row_bar, [mirror[0]] + mgates + [mirror[4]],
+    s.bar(mgates[0] - 1.0, mgates[3] + 1.0, row_bar, mgates,
           m1=[(mirror[0], mgates[1]), (mgates[2], mirror[4])])
     s.strip(mirror[0], row_top, yn1)                                      # XM3 diode
     s.strip(mirror[4], row_top, yn1)
     s.strip(mirror[2], row_top, 14.7)                                     # n1 crosses the bar uncontacted
 
-    dummy, dgates = s.fingers(nmos, 53.2, row_y, row_w, row_l, 1)
-    for x in dummy:
-        s.strip(x, 0.5, row_top)
-    s.strip(dummy[1], row_top, 15.8)
-    s.bar(dgates[0] - 1.0, dummy[1] + 0.2, row_bar, [dummy[1]])
+    for outer, gate in ((dummy[0], dgates[0]), (dummy[6], dgates[5])):  # dummy gates to both ties
+        s.strip(outer, 0.5, 15.8)
+        s.bar(min(outer - 0.2, gate - 1.0), max(outer + 0.2, gate + 1.0), row_bar, [outer])
 
     # n1 over the M6 gate bar to the XM4 drain
-    s.track(yn1, gates[1] - 0.2, 47.5, width=0.5)
+    s.track(yn1, gates[1] - 0.2, mirror[2] + 0.2, width=0.5)
     for x in drains:
         s.via(x, yn1, 1, 2)
     s.via(mirror[2], yn1, 1, 2)
@@ -226,14 +227,12 @@ def draw(layout):
             s.strip(xs, min(yc, yl) - 0.25, max(yc, yl) + 0.25)
             s.via(xs, yl, 1, 2)
 
-        # dummies with every terminal on vdd
-        for x0 in (50.0, 64.26):
+        # dummies abutted at the finger pitch, each sharing the end tail strip, gate and far strip on vdd
+        for x0 in (pair_x - 1.38, pair_x + 8 * 1.38):
             ds, dg = s.fingers(pmos, x0, y, 8.0, 1.0, 1)
             outer = ds[0] if x0 < pair_x else ds[1]
-            inner = ds[0] + ds[1] - outer
             s.bar(min(outer - 0.2, dg[0] - 0.5), max(outer + 0.2, dg[0] + 0.5), ybar, [outer])
             s.strip(outer, 30.0, 52.5)
-            s.strip(inner, 30.0 if y == pair_low else y, y + 8.0 if y == pair_low else 52.5)
 
     for net, yl in line.items():
         s.track(yl, pair_x, trunk[net] + 0.25, width=0.4)
