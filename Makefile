@@ -1,3 +1,10 @@
+# PYTHON
+# .ci/setup installs the packages into build/venv, because the distribution's pip refuses a system-wide
+# install. The venv goes first on PATH, since signoff runs the post scripts as python3 from PATH.
+VENV := $(CURDIR)/build/venv
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -43,7 +50,7 @@ layout-png: layout
 test: gmid model layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: model
+signoff: model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -51,17 +58,17 @@ signoff: model
 check: sizing test rules signoff
 
 # TYPICAL CHANNEL SCAN
-scan: model
+scan: model layout
 	$(SIM) scan --corner tt
 	$(PYTHON) benches/plot_scan.py build/signoff/lufmuxbuf.sim.scan/spec/scan/tt/scan.dat doc/scan_tt.png
 
 # CHANNEL ON-RESISTANCE AND LEAKAGE
-channel: model
+channel: model layout
 	for corner in $(CORNERS); do $(SIM) ron --corner $$corner || exit 1; done
 	$(SIM) leak --corner ff_hot --at vin=0.3,1.3
 
 # DESIGN REVIEW RUNS
-review: model
+review: model layout
 	mkdir -p build/review
 	$(SIM) stb --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_ss_hot.txt
 	$(SIM) stb_op --schematic --corner ss_hot --at vin=0.3,1.3 | tee build/review/stb_op_ss_hot.txt
@@ -76,7 +83,7 @@ review: model
 
 # FOLLOWER OPERATING POINT
 # stb_op reads device internals by instance name, which only the schematic keeps.
-op: model
+op: model layout
 	mkdir -p build
 	for corner in $(CORNERS); do \
 	  $(SIM) stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
@@ -85,10 +92,10 @@ op: model
 # FIXED NULLING RESISTOR FOR COMPARISON
 # The variant runs in a copy of the tracked files, so the product tree is never patched. Both run on the
 # schematic, because the patch changes the schematic and not the drawn core.
-fixed-rz: model
+fixed-rz: model layout
 	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
-	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch && $(MAKE) --no-print-directory model
+	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch && $(MAKE) --no-print-directory model layout
 	for corner in $(CORNERS); do \
 	  $(SIM) stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
 	done | tee build/fixed_rz_tracking.txt
@@ -99,7 +106,7 @@ fixed-rz: model
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 # The corners live in benches/crossings.py and never in a configuration under signoff/.
-crossings: model
+crossings: model layout
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
 # MODEL BENCH AT EVERY CORNER
@@ -149,5 +156,6 @@ datasheet-table:
 datasheet-figures: layout
 	$(PYTHON) measure/datasheet_figures.py --runs $(RUNS) --out build/datasheet
 
+# the venv of .ci/setup stays
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true

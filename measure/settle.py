@@ -104,17 +104,17 @@ def settle_edge(time, out, start, end, band):
     return settled - start, step
 
 
-def measure(folder, band):
+def measure(folder, band, edges=SELECTS):
     path = os.path.join(folder, DATA_FILE)
     columns = read_wrdata(path)
-    for name in ("time", OUT) + SELECTS:
+    for name in ("time", OUT) + tuple(edges):
         if name not in columns:
             raise MeasureError(f"{path}: column {name} is missing")
     time = columns["time"]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
 
-    rising, falling = select_edges(time, [columns[name] for name in SELECTS])
+    rising, falling = select_edges(time, [columns[name] for name in edges])
     if not rising:
         raise MeasureError(f"{path}: no rising select edge")
 
@@ -128,12 +128,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling time of out after each channel switch, from the break")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--band-mv", type=float, default=1.0)
+    parser.add_argument("--edge", action="append", dest="edges",
+                        help="a column whose rising edges start the windows, once for each (default: the two selects)")
     arguments = parser.parse_args(argv)
     try:
         wrdata.run_folder(arguments.folder)
         if not arguments.band_mv > 0:
             raise MeasureError("--band-mv must be positive")
-        results = measure(arguments.folder, arguments.band_mv * 1e-3)
+        results = measure(arguments.folder, arguments.band_mv * 1e-3, [name.lower() for name in arguments.edges or SELECTS])
     except MeasureError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1

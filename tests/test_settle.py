@@ -270,3 +270,33 @@ def test_bad_band(tmp_path):
 
 def test_no_folder():
     assert_fails(run_script(), "SIGNOFF_DIR is not set")
+
+
+# EN EDGE
+
+def en_rising(folder, edge, tau, end, names=("time", "v(out)", "v(en)")):
+    # sel0 is high throughout, en rises at edge and out overshoots before it settles at LOW
+    time = np.arange(0, end + 0.05e-9, 0.1e-9)
+    en = np.where(time >= edge, 3.3, 0.0)
+    after = np.clip(time - edge, 0, None) / tau
+    out = np.where(time >= edge, LOW * (1 - np.exp(-after)) + 0.5 * after * np.exp(-after), 0.0)
+    columns = {"time": time, "v(out)": out, "v(en)": en, "v(sel0)": np.full_like(time, 3.3)}
+    write_columns(folder / "settle.dat", names, [columns[name] for name in names])
+
+
+def test_timed_from_the_en_edge(tmp_path):
+    en_rising(tmp_path, 200e-9, 30e-9, 1500e-9)
+    measured = figures(run_script(tmp_path, "--edge", "v(en)"))
+    assert len(measured["settle_ns"]) == 1
+    # out - LOW = (0.5 t/tau - LOW) exp(-t/tau) falls to 1 mV at t = 8.25 tau
+    assert measured["settle_ns"][0] == pytest.approx(8.249 * 30, rel=0.01)
+
+
+def test_en_edge_column_missing(tmp_path):
+    en_rising(tmp_path, 200e-9, 30e-9, 1500e-9, names=("time", "v(out)", "v(sel0)"))
+    assert_fails(run_script(tmp_path, "--edge", "v(en)"), "column v(en) is missing")
+
+
+def test_select_high_throughout_has_no_edge(tmp_path):
+    en_rising(tmp_path, 200e-9, 30e-9, 1500e-9, names=("time", "v(out)", "v(sel0)"))
+    assert_fails(run_script(tmp_path, "--edge", "v(sel0)"), "no rising select edge")

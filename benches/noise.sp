@@ -1,0 +1,38 @@
+lufmuxbuf output noise of the closed follower
+.include circuits/lufmuxbuf.spice
+.include circuits/lufmuxbuf_channel.spice
+.param lp=0
+
+Vdd vdd 0 {vdd}
+Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
+
+* CH0 SELECTED AT 0.8 V
+Vs0 s0 0 dc 0.8 ac 1
+Vs1 s1 0 0.8
+Rs0 s0 in0 10k
+Rs1 s1 in1 10k
+Rs2 s1 in2 10k
+Rs3 s1 in3 10k
+Ven end 0 {vdd}
+Ren end en 1k
+Rsel0 end sel0 1k
+Rsel1 0 sel1 1k
+Rsel2 0 sel2 1k
+Rsel3 0 sel3 1k
+
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
+
+* KLU gives wrong .noise results in ngspice 45, so this deck solves with Sparse.
+.options klu=0
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(out) Vs0 dec 20 1k 100meg 1
+setplot noise1
+write noise_spectrum.raw all
+setplot noise2
+write noise_total.raw all
+.endc
+.end

@@ -68,9 +68,11 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 
 Both planted circuit faults are caught in the same run. The channel's NMOS gate driven by the wrong
 phase fails the channel scan at tt (700 mV). The replica diode drawn 1 um wide instead of 4 um, in the
-schematic and the layout, moves the fitted zero and second pole down (fz from -109 to -74 MHz and fp2
-from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade) and fails the
-model row (21.5% at ss_hot).
+schematic and the layout, moves the fitted zero and second pole towards the crossover (fz from -109 to
+-74 MHz and fp2 from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade,
+extracted core) and fails the model row (21.5% at ss_hot). A negative fz is a right-half-plane zero in
+the model's convention. The two-pole fit absorbs the lag of the mirror pole into it, so the fitted zero
+is not the nulling resistor's own left-half-plane zero.
 
 The Verilog-A model (doc/model.md) takes its parameters from the extracted core and the channels at
 each corner and settles within 7.6 to 14.1% of the transistors. On it, `make model-scan` runs 10,000

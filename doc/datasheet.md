@@ -194,10 +194,13 @@ Supply rejection at 100 kHz (psrr bench, extracted core): 62.8 dB at the worst c
 
 ## Model
 
-A Verilog-A model of the whole IP (models/lufmuxbuf.va) carries the two poles, the zero of the tracking
-nulling resistor, the slew rates, the offset, the on-resistance, the off channels' leakage and the
+A Verilog-A model of the whole IP (models/lufmuxbuf.va) carries two poles and one fitted zero, the slew
+rates, the offset, the on-resistance, the off channels' leakage and the
 charge that an opening channel leaves on the bus. The model bench fits its parameters to the extracted
-core and the channels at each corner and compares the 0.1% settling of the same switch. doc/model.md
+core and the channels at each corner and compares the 0.1% settling of the same switch. The fitted zero
+at tt is a right-half-plane zero (fz = -109 MHz, model bench at tt on the sources of commit bae0ade,
+extracted core), because the two-pole fit absorbs the lag of the mirror pole. It is not the
+left-half-plane zero of the tracking nulling resistor. doc/model.md
 gives the equations, the fits and the agreement, and doc/model_scan.md the long channel scans run on it.
 
 ## Not run

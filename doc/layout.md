@@ -22,9 +22,9 @@ The plot is made by `make layout-png` (layout/png.py) from the GDS of the same c
 
 | Region | Devices | Matching |
 |---|---|---|
-| amplifier, NMOS row | M6 (12 fingers), M6R (2 fingers), mirror M3 and M4 | dummy, M6, M6R, dummy as one finger array, so M6R is cut from M6's row at the same current density and orientation. M3 and M4 interdigitated ABBA with dummies at both ends |
+| amplifier, NMOS row | M6 (12 fingers), M6R (2 fingers), mirror M3 and M4 | dummy, M6, M6R, dummy as one finger array, so M6R is cut from M6's row at the same current density and orientation. M3 and M4 interdigitated ABBA on an active of their own, with a one-finger dummy abutted at each end |
 | amplifier, centre | Cc, XMZ, XMR | Cc is one cap_cmim, top plate on node x, bottom plate facing M6. XMZ sits beside Cc next to the M6 gate, XMR beside it in the same orientation |
-| amplifier, top | input pair XM1 and XM2 | AABBBBAA over BBAAAABB in one n-well tied to vdd, with dummies, so both halves share one centroid |
+| amplifier, top | input pair XM1 and XM2 | AABBBBAA over BBAAAABB in one n-well tied to vdd, so both halves share one centroid. Each row ends in a one-finger dummy abutted at each end |
 | bias, bottom | XRB and XRP, NMOS reference, enable and power-down switches | each resistor as 8 series rppd segments of 1 x 21.625 um, snaking with Metal1 jumpers |
 | bias, PMOS well | cascodes XMPC, XM8C, XM7C, then the current-source array | see below |
 
@@ -42,26 +42,52 @@ row. The two dummy units have every terminal at vdd, so LVS drops them.
 
 Every NMOS lies within 20 um of a substrate tie (LU.b) and every n-well has its own tie.
 
+### Dummies
+
+Every matched group ends in a one-finger dummy at each side, on the group's own active and at its finger
+pitch, so the outer fingers of the group see the same active edge and stress as the inner ones. The
+kit's HV model has its stress parameters off and the extraction writes no sa or sb, so no simulation
+shows an offset from a missing dummy. The drawing is checked instead.
+
+| Group | Fingers, dummies included | Dummy terminals |
+|---|---|---|
+| dummy, M6, M6R, dummy | 16 of 12/2 um | every terminal on vss, dropped by LVS |
+| mirror XM3 and XM4 | 6 of 12/2 um | gate, source and bulk on vss, drain on the XM3 drain strip (nm) |
+| input pair, each of the two rows | 10 of 8/1 um | gate, source and bulk on vdd, drain on the end tail strip |
+| NMOS reference XMN1 and XMN2 | 10 of 4/2 um | every terminal on vss, dropped by LVS |
+| PMOS current-source array, each of the three rows | 26 of 5/2 um | every terminal on vdd, dropped by LVS |
+
+A dummy abutted at the end of the mirror or the pair shares its inner strip with a drain of the group,
+because ABBA puts XM3's drain and the pair's tail on the outer strips. Those six dummies are therefore
+in the schematic (XMDN1, XMDN2 and XMDP1 to XMDP4 in circuits/lufmuxbuf_amp.spice), held off by their
+gates, and LVS matches them.
+
+layout/matching.py reads the GDS and, for each group in its table, finds the fingers in the group's
+window, checks their count, size and pitch, and checks that they all lie on one continuous active that
+ends one source or drain strip past the end fingers. The bias region's groups are in the same table.
+tests/test_layout_matching.py runs it on build/gds/lufmuxbuf_core.gds (`make test` draws the core
+first) and on small layouts of its own, one of which puts a dummy on an island of its own and must fail.
+
 ## Results
 
-From `signoff run signoff/lufmuxbuf_core.toml` at commit b96f741, on the extracted core:
+From `signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871, on the extracted core:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
 | Area | 10,402 um2 (73.5 x 141.5 um) |
-| Wiring capacitance | 564.0 fF |
-| core_pm, lowest of five corners and both input ends | 61.5 deg at ff_cold, 1.3 V (limit 55 deg) |
+| Wiring capacitance | 564.3 fF |
+| core_pm, lowest of five corners and both input ends | 61.4 deg at ff_cold, 1.3 V (limit 55 deg) |
 | Planted layout fault (via to the Rz gate left out) | caught by LVS |
 
 | Corner | core_pm at 0.3 V (deg) | core_pm at 1.3 V (deg) |
 |---|---|---|
-| tt | 66.3 | 65.7 |
-| ss_cold | 68.0 | 67.2 |
-| ss_hot | 68.6 | 68.4 |
-| ff_hot | 63.6 | 63.2 |
-| ff_cold | 62.5 | 61.5 |
+| tt | 66.2 | 65.7 |
+| ss_cold | 67.9 | 67.2 |
+| ss_hot | 68.5 | 68.4 |
+| ff_hot | 63.5 | 63.1 |
+| ff_cold | 62.4 | 61.4 |
 
 `make rules` at the same commit: no LU.b or wide-metal spacing violation, and the farthest N+ point is
 7.15 um from a substrate tie.
@@ -106,6 +132,18 @@ which the schematic does not have.
   the figure is read at the end. At ff_cold it gives 5.45 mV (`signoff run signoff/lufmuxbuf.toml` at
   commit b98997a), against 5.67 mV from the fallback in the same run at commit 51b5ab9, both on the
   extracted core.
+
+### Mirror and pair dummies on islands of their own
+
+The first drawing placed the mirror's only dummy 0.7 um to the right of the mirror on an active of its
+own, with the M6 row 1.0 um to its left, so the mirror's active ended at XM3's outer drains and XM3 alone
+had the active edge. The input pair's dummies sat 0.62 um off each row in the same way. The doc claimed
+dummies at both ends.
+
+- Cause: the dummies were drawn with every terminal on the rail, so LVS would drop them, and an
+  abutted dummy must share a strip with a drain of the group.
+- Fix: one-finger dummies abutted at the pitch on each group's own active, listed in the schematic
+  with their gates off, and layout/matching.py to check every group in the GDS.
 
 ## Notes on the extraction
 

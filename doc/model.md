@@ -13,7 +13,11 @@ The follower closes unity feedback around
     A(s) = a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)),   w = 2 pi f
 
 with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. A negative fz is
-a right-half-plane zero. The error first passes the zero and the second pole, and then an integrator
+a right-half-plane zero. The fit at tt gives fz = -109 MHz (model bench at tt on the sources of commit
+bae0ade, extracted core), a right-half-plane zero. The loop's third pole, from the mirror, adds lag near
+the crossover that two poles cannot carry, and the fit takes it up as a right-half-plane zero, which also
+lags. The fitted zero is therefore not the left-half-plane zero that the nulling resistor places to
+cancel the second pole. A third pole in the model is later work. The error first passes the zero and the second pole, and then an integrator
 with the dominant pole and the DC gain. The integrator's rate is clipped by `x/(1 + x^4)^(1/4)` at
 sr_rise going up and sr_fall going down, and the output is the integrator itself, behind 1 Ohm. A large
 step therefore ramps the output at those rates, as the Miller capacitor makes the real output ramp, and a
