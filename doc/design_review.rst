@@ -150,6 +150,50 @@ with the channels still schematic.
      - ``make crossings`` runs the shortest bench of each block there, outside CI.
      - ``make crossings`` at commit eed4733, with the extracted core (see the Crossings notes): every row
        met, lowest margin 61.5 deg at ff, 2.7 V, -40 C.
+   * - 16
+     - The mirror's only dummy sat on an active of its own, so XM3's outer fingers alone had the active
+       edge, and the pair's dummies sat off their rows. No simulation can see it, because the kit's HV model
+       has its stress parameters off and the extraction writes no sa or sb.
+     - serious
+     - One-finger dummies abutted at the pitch on each group's own active, gates off, in the schematic.
+     - tests/test_layout_matching.py (layout/matching.py on the drawn GDS, and a dummy on its own island
+       that must fail), and LVS in ``signoff run signoff/lufmuxbuf_core.toml -j 2`` at commit 8f7b871.
+   * - 17
+     - The power-down bench instantiated the core only, without the four channels and the floating bus.
+     - minor
+     - The bench runs the whole IP with every input at 0.3 V, 1.3 V and vdd through 10 kOhm, sel0 high and
+       then low.
+     - ``powerdown`` (row ``powerdown``): 9.2 nA at ff_hot and 0.64 nA at ss_cold (extracted core, schematic
+       channels, ``signoff sim`` at commit 3fa1f6d).
+   * - 18
+     - en rising with a select already high was in no row. From 0.3 V, out overshoots to 0.81 V at ss_cold.
+     - minor
+     - None needed in the circuit. A row of our own holds it, timed from the en edge.
+     - ``en_select`` (row ``en_select``, every corner, both input ends): 339 ns at ss_cold with the input
+       at 1.3 V and 313 ns at 0.3 V, peak 0.81 V (``signoff sim`` at commit 3fa1f6d).
+   * - 19
+     - With en high and no select, out follows the floating bus up to about vdd at the hot corners, while
+       the pin table gave 0.3 to 1.3 V.
+     - minor
+     - The pin tables of the README and the datasheet state the idle range and name the run.
+     - ``first_select`` at every corner (out_before_v).
+   * - 20
+     - The model's fitted zero at tt (-109 MHz) is a right-half-plane zero in the model's convention, and the
+       README and the datasheet called it the nulling resistor's zero.
+     - minor
+     - The text now says that the two-pole fit absorbs the lag of the mirror pole into it.
+     - Reading.
+   * - 21
+     - Noise was measured nowhere. The output noise is comparable to a 12-bit ADC's quantisation noise
+       over 1 V.
+     - minor
+     - A row of our own, with the largest contributors printed and a zero rppd contribution an error.
+     - ``noise`` (row ``noise``): 161 uV rms at ff_hot, 135 uV at tt (``signoff sim`` at commit 3fa1f6d).
+   * - 22
+     - ``bash .ci/setup && make scan`` failed on a fresh clone with no GDS.
+     - serious
+     - Every target that simulates the configuration draws the core, and .ci/run runs the command first.
+     - A fresh clone of commit 3fa1f6d, empty HOME, system PATH.
 
 Checked and found sound
 -----------------------

@@ -24,7 +24,7 @@ phase margin holds at the hot, slow corner.
 | sel0 to sel3 | input | 0 or vdd | one-hot select, high closes the channel |
 | en | input | 0 or vdd | high biases the buffer and lets sel act, low opens every channel and holds out at vss |
 | ibias | input | about 1.2 V | 10 uA reference current into the chip |
-| out | output | 0.3 to 1.3 V | buffer output, 2 pF load |
+| out | output | 0.3 to 1.3 V | buffer output, 2 pF load. With en high and no select, out follows the floating bus, 0.67 to 3.49 V over the corners (first_select bench, under the scan plot) |
 | vdd, vss | supply | 2.7 to 3.6 V, 0 V | one supply |
 
 ## Results
@@ -62,11 +62,22 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 |---|---|---|
 | Output with the selected input at 0 V | at most 300 mV | 15.5 mV (ss_hot) |
 | Settling of the first select after en rises with no channel selected | at most 500 ns | 283 ns (ff_hot, 0.3 V) |
-| Supply current with en low | at most 1 uA | 7.3 nA (ff_hot) |
 | Output error after a 100 us supply ramp | at most 10 mV | 0.016 mV (ff_hot) |
 | Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.029 mV (ff_hot, 1.3 V) |
 
-Both planted circuit faults are caught in the same run. The channel's NMOS gate driven by the wrong
+The mirror's and the input pair's dummies were redrawn after that run (commit 8f7b871), so the
+figures above are from the earlier drawing. The core's own configuration was run again on the new one
+(below), and the models configuration was not. The rows below were added or moved to the whole IP
+since, and each was run with `signoff sim signoff/lufmuxbuf.toml BENCH --corner CORNER -j 2` at every
+corner of the row at commit 3fa1f6d (extracted core with the redrawn dummies, schematic channels):
+
+| Row | Limit | Typical | Worst |
+|---|---|---|---|
+| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd, sel0 high and low | at most 1 uA | | 9.2 nA (ff_hot), 0.64 nA at ss_cold |
+| Settling to 1 mV after en rises with sel0 already high, from the en edge | at most 500 ns | 299 ns (1.3 V) | 339 ns (ss_cold, 1.3 V) |
+| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 135 uV | 161 uV (ff_hot) |
+
+Both planted circuit faults are caught in the same run as the first table. The channel's NMOS gate driven by the wrong
 phase fails the channel scan at tt (700 mV). The replica diode drawn 1 um wide instead of 4 um, in the
 schematic and the layout, moves the fitted zero and second pole towards the crossover (fz from -109 to
 -74 MHz and fp2 from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade,
@@ -78,9 +89,11 @@ The Verilog-A model (doc/model.md) takes its parameters from the extracted core 
 each corner and settles within 7.6 to 14.1% of the transistors. On it, `make model-scan` runs 10,000
 channel switches a corner (doc/model_scan.md).
 
-The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml` in the same `make signoff`, ends
-in SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.5 deg (ff_cold, 1.3 V, limit 55 deg)
-on the core alone closed as a follower, and the planted layout fault caught by LVS. `make crossings` runs
+The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871 with the
+redrawn dummies, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.4 deg
+(ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted layout fault
+caught by LVS. Every matched group ends in a dummy on its own active, which layout/matching.py checks
+in the GDS (doc/layout.md). `make crossings` runs
 the shortest bench of each block at the pairings of process, supply, temperature and passives that the
 locked corners leave out (doc/crossings.md).
 
@@ -93,8 +106,8 @@ buys is the narrower spread and 2.1 deg at ff_hot. doc/design_notes.md gives the
 
 ![Core layout](doc/layout_core.png)
 
-The core layout, 73.5 x 141.5 um (10,402 um2) with 564.0 fF of extracted wiring capacitance, from the
-core's run in the same `make signoff`. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
+The core layout, 73.5 x 141.5 um (10,402 um2) with 564.3 fF of extracted wiring capacitance, from
+`signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
 gives the floorplan and the matching.
 
 ![Channel scan at tt](doc/scan_tt.png)
@@ -103,17 +116,35 @@ The scan plot is from `make scan` on the schematic of the time before the core w
 follows the floating bus between en rising and the first select, which is harmless because the ADC
 samples only a selected channel.
 
+With en high and no select high, out follows the floating bus and is not in the 0.3 to 1.3 V range.
+20 us after en rises, out rests at the levels below (out_before_v of `signoff sim signoff/lufmuxbuf.toml
+first_select --corner CORNER --at vin=0.3,1.3 -j 1` at commit 3fa1f6d, extracted core, schematic channels,
+with ch0's input at 0.3 V or 1.3 V and the others at 0.8 V). The idle range is 0.67 to 3.49 V, which at
+ff_hot is 0.11 V below vdd.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| out with no select, ch0 input 0.3 V (V) | 1.20 | 0.67 | 2.52 | 3.49 | 2.06 |
+| out with no select, ch0 input 1.3 V (V) | 1.23 | 0.90 | 2.52 | 3.49 | 2.08 |
+
 ## Getting started
 
-On a fresh machine of this project's kind, as root:
+On a fresh machine of this project's kind, as root, with the system's own PATH
+(/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) or any PATH that holds it:
 
 | Command | What it does |
 |---|---|
 | `bash .ci/setup && make scan` | installs the packages, runs the channel scan at tt and writes doc/scan_tt.png |
-| `bash .ci/run` | installs the packages and runs the tests as CI does (`make check`) |
+| `bash .ci/run` | installs the packages and runs the tests as CI does (the command above, then `make check`) |
 
-`make check` builds the gm/ID tables, runs the sizing script and the unit tests, draws the core
-(build/gds/lufmuxbuf_core.gds), runs our own layout rules on it, then `signoff run` on every configuration
+.ci/setup installs make, patch and python3-venv with apt, makes a venv from the distribution's python3
+in build/venv and installs requirements.txt into it, because the distribution's pip refuses a
+system-wide install (externally-managed-environment). The Makefile puts build/venv/bin first on PATH
+when it exists, so make and the post scripts that signoff runs as `python3` use the venv. `make clean`
+keeps the venv. Every target that simulates the configuration draws the core first.
+
+`make check` builds the gm/ID tables, runs the sizing script, draws the core
+(build/gds/lufmuxbuf_core.gds), runs the unit tests, which read that GDS too, runs our own layout rules on it, then `signoff run` on every configuration
 in signoff/, and prints signoff/pending. Other targets:
 
 | Target | What it does |
@@ -134,8 +165,9 @@ in signoff/, and prints signoff/pending. Other targets:
 | `make datasheet-table` | the datasheet's table of every row, from the last `make signoff` |
 
 The project needs these tools from the machine image: ngspice 45, OpenVAF, KLayout 0.30, the IHP SG13G2 PDK
-under $PDK_ROOT, and `signoff`, the project's sign-off command, which also runs the kit's DRC deck, Magic
-and Netgen. The klayout Python package for the rule check comes from requirements.txt. Only a last line
+under $PDK_ROOT (/opt/pdk by default), and `signoff`, the project's sign-off command, which also runs the
+kit's DRC deck, Magic and Netgen. ngspice, openvaf, klayout, signoff, magic and netgen are all in
+/usr/local/bin, on the system PATH, and .ci/setup stops with the name of any that is missing. The klayout Python package for the rule check comes from requirements.txt. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, and that list is printed at the end of every CI run.
 
@@ -148,10 +180,10 @@ therefore do not apply.
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
-| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot and our own rule check |
+| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot, our own rule check and the dummy check of the matched groups |
 | benches/ | ngspice decks for every row and for the kick, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
 | models/ | the Verilog-A model of the top level, compiled by `make model` |
-| measure/ | Tian loop-gain, settling-time and kick measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
+| measure/ | Tian loop-gain, settling-time, kick and noise measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
@@ -163,6 +195,10 @@ Every row of the specification is met at the five corners, on the extracted core
 channels, and both configurations end in SIGNOFF PASS (`make signoff` on the sources of commit f318268).
 signoff/pending is empty. Three faults are planted and caught: one in the channel circuit, one in the
 core layout, and the replica diode off its ratio, which the model row catches.
+
+The rows added since (en_select, noise, and powerdown on the whole IP) are met at every corner of
+their own, in the `signoff sim` runs named under Results. The models configuration has not been run
+as a whole since the dummies were redrawn.
 
 The model row has the least margin: 14.1% at tt against 15%. doc/model.md describes the large-signal
 asymmetry at the end of a slew that the model does not carry.

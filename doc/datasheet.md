@@ -27,7 +27,7 @@ The IP runs from one 2.7 to 3.6 V supply and a 10 uA reference current, and draw
 | sel0 to sel3 | input | 0 or vdd | one-hot select, high closes the channel |
 | en | input | 0 or vdd | high biases the buffer and lets the selects act, low opens every channel and holds out at vss |
 | ibias | input | about 1.2 V | 10 uA reference current into the IP |
-| out | output | 0.3 to 1.3 V | buffer output |
+| out | output | 0.3 to 1.3 V | buffer output. With en high and no select it follows the floating bus (0.67 to 3.49 V over the corners, see "Use of en and the selects") |
 | vdd, vss | supply | 2.7 to 3.6 V, 0 V | one supply |
 
 ## Operating conditions
@@ -55,11 +55,29 @@ up to 207 mV during the break and is back within 1 mV 97 ns after it (kick bench
 settling time of a full-range switch.
 
 After en rises, the bias starts and the output follows the floating bus until the first select. The first
-select after en settles within 283 ns of its edge at the worst corner (ff_hot, 0.3 V). With en low every
-channel is open, out is held at vss, and the supply current is under 10 nA (7.3 nA at ff_hot).
+select after en settles within 283 ns of its edge at the worst corner (ff_hot, 0.3 V).
 
-These figures are from the table below (settling, first select, power-down) and from the kick bench
-under "Figures beyond the specification", all on the extracted core with schematic channels.
+With en high and no select high, out follows the floating bus and is not in the 0.3 to 1.3 V range.
+20 us after en rises, out rests at the levels below (out_before_v of `signoff sim signoff/lufmuxbuf.toml
+first_select --corner CORNER --at vin=0.3,1.3 -j 1` at commit 3fa1f6d, extracted core, schematic channels,
+with ch0's input at 0.3 V or 1.3 V and the others at 0.8 V). The idle range is 0.67 to 3.49 V, which at
+ff_hot is 0.11 V below vdd.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| out with no select, ch0 input 0.3 V (V) | 1.20 | 0.67 | 2.52 | 3.49 | 2.06 |
+| out with no select, ch0 input 1.3 V (V) | 1.23 | 0.90 | 2.52 | 3.49 | 2.08 |
+
+When en rises with a select already high, the output settles to 1 mV within 339 ns of the en edge at the
+worst corner (ss_cold, 1.3 V). On the way it overshoots, to 0.81 V from an input at 0.3 V at ss_cold
+(en_select bench below).
+
+With en low every channel is open, out is held at vss, and the whole IP draws under 10 nA (9.2 nA at
+ff_hot, powerdown bench below).
+
+These figures are from the table below (settling, first select) and from the kick, en_select and
+powerdown benches under "Figures beyond the specification", all on the extracted core with schematic
+channels.
 
 Two selects high at once short two inputs through two channels and 20 kOhm of source resistance. This
 case was not simulated.
@@ -182,8 +200,40 @@ Settling to 1 mV of the first select after en rises (first_select bench, extract
 | 0.3 V | 105 | 67 | 227 | 283 | 169 |
 | 1.3 V | 50 | 87 | 180 | 206 | 94 |
 
-Supply current with en low (powerdown bench, extracted core): 0.6 nA at ss_cold and 7.3 nA at ff_hot,
-the larger of the buffer input at 0.3 V, 1.3 V and vdd.
+The same bench on the redrawn dummies (`signoff sim signoff/lufmuxbuf.toml first_select --corner CORNER
+--at vin=0.3,1.3 -j 1` at commit 3fa1f6d, extracted core) gives 105 and 50 ns at tt, 67 and 87 ns at
+ss_cold, 246 and 179 ns at ss_hot, 283 and 205 ns at ff_hot and 169 and 94 ns at ff_cold, for 0.3 V and
+1.3 V.
+
+The figures below, up to the start-up paragraph, are from `signoff sim signoff/lufmuxbuf.toml BENCH
+--corner CORNER -j 2` at commit 3fa1f6d, on the extracted core with the redrawn dummies and schematic
+channels.
+
+Supply current of the whole IP with en low (powerdown bench): 0.64 nA at ss_cold and 9.2 nA at ff_hot,
+the largest with every input at 0.3 V, 1.3 V and vdd through 10 kOhm, sel0 high and then low.
+
+Settling to 1 mV after en rises with sel0 already high, from the en edge (en_select bench), and the peak
+of out on the way:
+
+| Figure | Input | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Settling (ns) | 0.3 V | 274 | 313 | 308 | 285 | 259 |
+| Settling (ns) | 1.3 V | 299 | 339 | 328 | 271 | 297 |
+| Peak of out (V) | 0.3 V | 0.72 | 0.81 | 0.68 | 0.62 | 0.76 |
+| Peak of out (V) | 1.3 V | 1.46 | 1.53 | 1.42 | 1.39 | 1.49 |
+
+Output noise with ch0 selected at 0.8 V through 10 kOhm and the 2.22 pF load (noise bench, `.noise`
+solved with Sparse), integrated from 1 kHz to 100 MHz, and the input-referred density at 100 kHz:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Integrated output noise (uV rms) | 135 | 116 | 146 | 161 | 128 |
+| Input-referred density at 100 kHz (nV/rtHz) | 25.7 | 21.9 | 32.2 | 30.9 | 21.2 |
+| Share of the rppd devices (%) | 0.46 | 0.47 | 0.48 | 0.44 | 0.46 |
+
+The five largest contributors at tt are the 10 kOhm source resistor of the testbench (19.0%), the Rz
+device XMZ (12.1%), two fingers of the mirror device XM4 (5.1% each) and one finger of XM3 (4.7%). The
+extraction renumbers the devices, so they are named here by their nets.
 
 Start-up on a slow supply (startup bench, extracted core): after a 100 us ramp of vdd with en tied high
 and a reference that falls to zero as ibias nears vdd, the output is within 0.016 mV of its final value

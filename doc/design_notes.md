@@ -80,3 +80,54 @@ best-case rppd is lowest and the fixed variant is 2.4 deg worse, and with it the
 9.7 deg over the five corners. The worst margin moves only from 61.4 deg (fixed, ff_hot) to 61.8 deg
 (tracking, ff_cold). The margin of the fixed variant would move further with a reference that follows
 temperature or with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
+
+## Mirror and pair dummies off their own active
+
+The mirror XM3/XM4 had one dummy, on an active of its own 0.7 um to the right, and the M6 row 1.0 um to
+its left, so XM3's outer fingers alone had the active edge. The input pair's dummies sat 0.62 um off
+each row. The kit's HV model has its stress parameters off and the extraction writes no sa or sb, so no
+corner or mismatch sample could show the systematic offset.
+
+- Cause: the dummies had every terminal on a rail so that LVS would drop them, which an abutted dummy
+  can't have, because ABBA puts XM3's drains and the pair's tail on the outer strips.
+- Fix: one-finger dummies abutted at the pitch on each group's own active, gates off, listed in the
+  schematic (XMDN1, XMDN2, XMDP1 to XMDP4), and layout/matching.py, which checks every matched group
+  in the GDS. `signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871 passes with them
+  (core_pm 61.4 deg at ff_cold, 1.3 V, extracted).
+
+## Noise analysis under KLU
+
+ngspice 45 solves with KLU by default here, and a `noise` analysis then stops with "Noise simulation is
+not (yet) supported with 'option KLU'" and writes no vectors.
+
+- Fix: benches/noise.sp sets `.options klu=0`, and the log reads "Using SPARSE 1.3 as Direct Linear
+  Solver".
+
+## Noise of OSDI devices by device
+
+In the integrated-noise plot, the vector of an OSDI device as a whole (a kit MOS or the rppd's r3_cmc
+element) is not the sum of its noise sources. For the Rz device at tt it read 589 uV against 46.8 uV
+from its sources, while the sources of every device add up to onoise_total exactly.
+
+- Fix: measure/noise.py ranks devices by the root sum of squares of their own sources, and fails when
+  the sources do not add up to onoise_total within 5%.
+
+## Setup with the distribution's Python
+
+With only the system directories on PATH, python3 is Debian's, and `pip install` in .ci/setup stopped
+with "externally-managed-environment".
+
+- Fix: .ci/setup makes a venv from /usr/bin/python3 in build/venv (python3-venv from apt) and installs
+  requirements.txt there. The Makefile puts the venv first on PATH, because signoff runs post scripts
+  as `python3` from PATH.
+
+## README's first command on a fresh clone
+
+`bash .ci/setup && make scan` stopped with "layout of lufmuxbuf_core: there is no file
+build/gds/lufmuxbuf_core.gds", because scan, channel, review, op, fixed-rz and crossings depended on the
+model only, while the configuration simulates the drawn core. CI never met it, since `make check` draws
+the core first.
+
+- Fix: each of those targets and `make signoff` depend on `layout`, and .ci/run runs the README's first
+  command before `make check`. On a fresh clone of commit 3fa1f6d with an empty HOME and the system PATH,
+  the command ran to the end.
