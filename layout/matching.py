@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 ACTIV, POLY = (1, 0), (5, 0)
-TOLERANCE = 0.005                          # um, one grid step of rounding
+TOLERANCE = 0.005                          # um
 
 
 @dataclass(frozen=True)

@@ -83,7 +83,10 @@ schematic and the layout, moves the fitted zero and second pole towards the cros
 -74 MHz and fp2 from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade,
 extracted core) and fails the model row (21.5% at ss_hot). A negative fz is a right-half-plane zero in
 the model's convention. The two-pole fit absorbs the lag of the mirror pole into it, so the fitted zero
-is not the nulling resistor's own left-half-plane zero.
+is not the nulling resistor's own left-half-plane zero. On the redrawn dummies the patched copy still fails the model row, at
+ff_hot (17.5%) and ss_cold (15.7%), while ss_hot now gives 9.8% (`signoff sim signoff/lufmuxbuf.toml model
+--corner CORNER -j 2` on a patched copy of commit 3633ff7, extracted core, schematic channels and the
+model), and fz and fp2 at tt are -74.5 and 22.3 MHz.
 
 The Verilog-A model (doc/model.md) takes its parameters from the extracted core and the channels at
 each corner and settles within 7.6 to 14.1% of the transistors. On it, `make model-scan` runs 10,000
