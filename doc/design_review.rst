@@ -170,7 +170,7 @@ with the channels still schematic.
      - minor
      - None needed in the circuit. A row of our own holds it, timed from the en edge.
      - ``en_select`` (row ``en_select``, every corner, both input ends): 339 ns at ss_cold with the input
-       at 1.3 V and 313 ns at 0.3 V, peak 0.81 V (``signoff sim`` at commit 3fa1f6d).
+       at 1.3 V and 313 ns at 0.3 V, peak 0.81 V (``signoff sim`` at commit 3fa1f6d, extracted core).
    * - 19
      - With en high and no select, out follows the floating bus up to about vdd at the hot corners, while
        the pin table gave 0.3 to 1.3 V.

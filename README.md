@@ -68,8 +68,8 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 The mirror's and the input pair's dummies were redrawn after that run (commit 8f7b871), so the
 figures above are from the earlier drawing. The core's own configuration was run again on the new one
 (below), and the models configuration was not. The rows below were added or moved to the whole IP
-since, and each was run with `signoff sim signoff/lufmuxbuf.toml BENCH --corner CORNER -j 2` at every
-corner of the row at commit 3fa1f6d (extracted core with the redrawn dummies, schematic channels):
+since, and each was run with `signoff sim signoff/lufmuxbuf.toml BENCH --corner CORNER -j 2` (en_select
+with `--at vin=0.3,1.3 -j 1`) at every corner of the row at commit 3fa1f6d (extracted core with the redrawn dummies, schematic channels):
 
 | Row | Limit | Typical | Worst |
 |---|---|---|---|

@@ -206,7 +206,7 @@ ss_cold, 246 and 179 ns at ss_hot, 283 and 205 ns at ff_hot and 169 and 94 ns at
 1.3 V.
 
 The figures below, up to the start-up paragraph, are from `signoff sim signoff/lufmuxbuf.toml BENCH
---corner CORNER -j 2` at commit 3fa1f6d, on the extracted core with the redrawn dummies and schematic
+--corner CORNER -j 2` (en_select with `--at vin=0.3,1.3 -j 1`) at commit 3fa1f6d, on the extracted core with the redrawn dummies and schematic
 channels.
 
 Supply current of the whole IP with en low (powerdown bench): 0.64 nA at ss_cold and 9.2 nA at ff_hot,
