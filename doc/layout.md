@@ -156,4 +156,6 @@ dummies at both ends.
   estimate of a sigma has a spread of about 13%. A hand estimate from the kit's mismatch parameters
   (delvto of the pair and the mirror, with the length mismatch averaged over the split fingers) gives
   about 1.3 mV, so we read the moves as sampling. We have not run a larger sample to confirm it. Every
-  figure is under the 3 mV limit.
+  figure is under the 3 mV limit. With the six dummies of the mirror and the pair added to the schematic
+and the layout, the same row gives 1.07 to 1.13 mV (`signoff run signoff/lufmuxbuf.toml -j 2` on the
+sources of commit 28f2112), which we read the same way.
