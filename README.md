@@ -24,7 +24,7 @@ phase margin holds at the hot, slow corner.
 | sel0 to sel3 | input | 0 or vdd | one-hot select, high closes the channel |
 | en | input | 0 or vdd | high biases the buffer and lets sel act, low opens every channel and holds out at vss |
 | ibias | input | about 1.2 V | 10 uA reference current into the chip |
-| out | output | 0.3 to 1.3 V | buffer output, 2 pF load |
+| out | output | 0.3 to 1.3 V | buffer output, 2 pF load. With en high and no select, out follows the floating bus, 0.67 to 3.49 V over the corners (first_select bench, under the scan plot) |
 | vdd, vss | supply | 2.7 to 3.6 V, 0 V | one supply |
 
 ## Results
@@ -35,21 +35,21 @@ the rows. The short table below is in step with it.
 
 The buffer core (amplifier, Rz replica and bias) is drawn and extracted, and every row simulates its
 extracted netlist. The channels and the top level are still schematic, with their estimated wire loads.
-The figures below are from `signoff run signoff/lufmuxbuf.toml` on the sources of commit f318268, over the
-five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C), ff_hot
-(3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at bcs for ff.
+The figures below are from `signoff run signoff/lufmuxbuf.toml -j 2` on the sources of commit 28f2112,
+over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C),
+ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at bcs for ff.
 Typical is the worse input end at tt, and the worst column gives the worst corner and input end.
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Follower phase margin | at least 55 deg | 65.7 deg | 61.5 deg (ff_cold, 1.3 V) | extracted core |
+| Follower phase margin | at least 55 deg | 65.6 deg | 61.4 deg (ff_cold, 1.3 V) | extracted core |
 | Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | extracted core |
 | Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 185 ns | 209 ns (ss_hot) | extracted core |
-| Offset sigma, 30 samples | at most 3 mV | 1.64 mV | 1.65 mV (ss_hot, 1.3 V) | extracted core |
+| Offset sigma, 30 samples | at most 3 mV | 1.12 mV | 1.13 mV (ss_hot, 1.3 V) | extracted core |
 | Leakage from three off channels | at most 2 nA at ff_hot | | 0.060 nA (ff_hot, 0.3 V) | schematic channels |
 | Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted core |
-| Channel scan error | at most 10 mV | 0.019 mV | 0.029 mV (ff_hot) | extracted core |
-| Model against transistors, 0.1% settling | at most 15% | 14.1% | 14.1% (tt) | extracted core and the model |
+| Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted core |
+| Model against transistors, 0.1% settling | at most 15% | 14.7% | 14.7% (tt) | extracted core and the model |
 | Phase-margin spread (stretch) | at most 10 deg | | 6.9 deg | extracted core |
 | VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted core |
 
@@ -58,27 +58,37 @@ as "met on the schematic" because one cell is still a schematic.
 
 Rows of our own hold the design review's cases (doc/design_review.rst), in the same run:
 
-| Row | Limit | Worst |
-|---|---|---|
-| Output with the selected input at 0 V | at most 300 mV | 15.5 mV (ss_hot) |
-| Settling of the first select after en rises with no channel selected | at most 500 ns | 283 ns (ff_hot, 0.3 V) |
-| Supply current with en low | at most 1 uA | 7.3 nA (ff_hot) |
-| Output error after a 100 us supply ramp | at most 10 mV | 0.016 mV (ff_hot) |
-| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.029 mV (ff_hot, 1.3 V) |
+| Row | Limit | Typical | Worst |
+|---|---|---|---|
+| Output with the selected input at 0 V | at most 300 mV | 8.2 mV | 15.5 mV (ss_hot) |
+| Settling of the first select after en rises with no channel selected | at most 500 ns | 105 ns | 283 ns (ff_hot, 0.3 V) |
+| Settling after en rises with sel0 already high, from the en edge | at most 500 ns | 299 ns | 339 ns (ss_cold, 1.3 V) |
+| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 135 uV | 161 uV (ff_hot) |
+| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.2 nA (ff_hot) |
+| Output error after a 100 us supply ramp | at most 10 mV | 0.0074 mV | 0.018 mV (ff_hot) |
+| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) |
+
+The offset sigma moved from 1.65 to 1.13 mV when the mirror's and the pair's dummies were redrawn and
+listed in the schematic. The extraction gives every finger its own mismatch draws in netlist order, so
+new devices deal the fixed seed's numbers out afresh (doc/layout.md, Notes on the extraction).
 
 Both planted circuit faults are caught in the same run. The channel's NMOS gate driven by the wrong
 phase fails the channel scan at tt (700 mV). The replica diode drawn 1 um wide instead of 4 um, in the
-schematic and the layout, moves the fitted zero and second pole down (fz from -109 to -74 MHz and fp2
-from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade) and fails the
-model row (21.5% at ss_hot).
+schematic and the layout, moves the fitted zero and second pole towards the crossover (fz from -109 to
+-74.5 MHz and fp2 from 33 to 22.3 MHz at tt, model bench on patched copies of the sources of commits bae0ade
+and 3633ff7, extracted core) and fails the model row (17.5% at ff_hot and 15.7% at ss_cold in the same run).
+A negative fz is a right-half-plane zero in the model's convention. The two-pole fit absorbs the lag of
+the mirror pole into it, so the fitted zero is not the nulling resistor's own left-half-plane zero.
 
 The Verilog-A model (doc/model.md) takes its parameters from the extracted core and the channels at
-each corner and settles within 7.6 to 14.1% of the transistors. On it, `make model-scan` runs 10,000
+each corner and settles within 8.0 to 14.7% of the transistors (the run of the first table). On it, `make model-scan` runs 10,000
 channel switches a corner (doc/model_scan.md).
 
-The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml` in the same `make signoff`, ends
-in SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.5 deg (ff_cold, 1.3 V, limit 55 deg)
-on the core alone closed as a follower, and the planted layout fault caught by LVS. `make crossings` runs
+The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871 with the
+redrawn dummies, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.4 deg
+(ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted layout fault
+caught by LVS. Every matched group ends in a dummy on its own active, which layout/matching.py checks
+in the GDS (doc/layout.md). `make crossings` runs
 the shortest bench of each block at the pairings of process, supply, temperature and passives that the
 locked corners leave out (doc/crossings.md).
 
@@ -91,8 +101,8 @@ buys is the narrower spread and 2.1 deg at ff_hot. doc/design_notes.md gives the
 
 ![Core layout](doc/layout_core.png)
 
-The core layout, 73.5 x 141.5 um (10,402 um2) with 564.0 fF of extracted wiring capacitance, from the
-core's run in the same `make signoff`. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
+The core layout, 73.5 x 141.5 um (10,402 um2) with 564.3 fF of extracted wiring capacitance, from
+`signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
 gives the floorplan and the matching.
 
 ![Channel scan at tt](doc/scan_tt.png)
@@ -101,17 +111,35 @@ The scan plot is from `make scan` on the schematic of the time before the core w
 follows the floating bus between en rising and the first select, which is harmless because the ADC
 samples only a selected channel.
 
+With en high and no select high, out follows the floating bus and is not in the 0.3 to 1.3 V range.
+20 us after en rises, out rests at the levels below (out_before_v of `signoff sim signoff/lufmuxbuf.toml
+first_select --corner CORNER --at vin=0.3,1.3 -j 1` at commit 3fa1f6d, extracted core, schematic channels,
+with ch0's input at 0.3 V or 1.3 V and the others at 0.8 V). The idle range is 0.67 to 3.49 V, which at
+ff_hot is 0.11 V below vdd.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| out with no select, ch0 input 0.3 V (V) | 1.20 | 0.67 | 2.52 | 3.49 | 2.06 |
+| out with no select, ch0 input 1.3 V (V) | 1.23 | 0.90 | 2.52 | 3.49 | 2.08 |
+
 ## Getting started
 
-On a fresh machine of this project's kind, as root:
+On a fresh machine of this project's kind, as root, with the system's own PATH
+(/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) or any PATH that holds it:
 
 | Command | What it does |
 |---|---|
 | `bash .ci/setup && make scan` | installs the packages, runs the channel scan at tt and writes doc/scan_tt.png |
-| `bash .ci/run` | installs the packages and runs the tests as CI does (`make check`) |
+| `bash .ci/run` | installs the packages and runs the tests as CI does (the command above, then `make check`) |
 
-`make check` builds the gm/ID tables, runs the sizing script and the unit tests, draws the core
-(build/gds/lufmuxbuf_core.gds), runs our own layout rules on it, then `signoff run` on every configuration
+.ci/setup installs make, patch and python3-venv with apt, makes a venv from the distribution's python3
+in build/venv and installs requirements.txt into it, because the distribution's pip refuses a
+system-wide install (externally-managed-environment). The Makefile puts build/venv/bin first on PATH
+when it exists, so make and the post scripts that signoff runs as `python3` use the venv. `make clean`
+keeps the venv. Every target that simulates the configuration draws the core first.
+
+`make check` builds the gm/ID tables, runs the sizing script, draws the core
+(build/gds/lufmuxbuf_core.gds), runs the unit tests, which read that GDS too, runs our own layout rules on it, then `signoff run` on every configuration
 in signoff/, and prints signoff/pending. Other targets:
 
 | Target | What it does |
@@ -133,8 +161,9 @@ in signoff/, and prints signoff/pending. Other targets:
 | `make datasheet-table` | the datasheet's table of every row, from the last `make signoff` |
 
 The project needs these tools from the machine image: ngspice 45, OpenVAF, KLayout 0.30, the IHP SG13G2 PDK
-under $PDK_ROOT, and `signoff`, the project's sign-off command, which also runs the kit's DRC deck, Magic
-and Netgen. The klayout Python package for the rule check comes from requirements.txt. Only a last line
+under $PDK_ROOT (/opt/pdk by default), and `signoff`, the project's sign-off command, which also runs the
+kit's DRC deck, Magic and Netgen. ngspice, openvaf, klayout, signoff, magic and netgen are all in
+/usr/local/bin, on the system PATH, and .ci/setup stops with the name of any that is missing. The klayout Python package for the rule check comes from requirements.txt. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, and that list is printed at the end of every CI run.
 
@@ -147,10 +176,10 @@ therefore do not apply.
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
-| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot and our own rule check |
+| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot, our own rule check and the dummy check of the matched groups |
 | benches/ | ngspice decks for every row and for the kick, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
 | models/ | the Verilog-A model of the top level, compiled by `make model` |
-| measure/ | Tian loop-gain, settling-time and kick measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
+| measure/ | Tian loop-gain, settling-time, kick and noise measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
@@ -159,11 +188,12 @@ therefore do not apply.
 ## Status
 
 Every row of the specification is met at the five corners, on the extracted core with schematic
-channels, and both configurations end in SIGNOFF PASS (`make signoff` on the sources of commit f318268).
+channels, and both configurations end in SIGNOFF PASS (`signoff run ... -j 2` of each on the sources of
+commit 28f2112).
 signoff/pending is empty. Three faults are planted and caught: one in the channel circuit, one in the
 core layout, and the replica diode off its ratio, which the model row catches.
 
-The model row has the least margin: 14.1% at tt against 15%. doc/model.md describes the large-signal
+The model row has the least margin: 14.7% at tt against 15%. doc/model.md describes the large-signal
 asymmetry at the end of a slew that the model does not carry.
 
 Known misses of the unit tests, kept and marked as expected failures: the four cases of
