@@ -22,12 +22,13 @@ Ven end 0 PWL(0 0 100n 0 101n {vdd})
 Vsel0 sel0d 0 PWL(0 {vdd} 2.0u {vdd} 2.001u 0)
 Vsel1 sel1d 0 PWL(0 0 2.02u 0 2.021u {vdd})
 Ren end en 1k
+Rlp 0 lp 1k
 Rsel0 sel0d sel0 1k
 Rsel1 sel1d sel1 1k
 Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control

@@ -21,8 +21,9 @@ from wrdata import MeasureError  # noqa: E402
 VA = ROOT / "models" / "lufmuxbuf.va"
 OSDI = ROOT / "build" / "models" / "lufmuxbuf.osdi"
 BENCHES = ROOT / "benches"
-DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf"
-DUT_NODES = DUT_LINE.split()[1:-1]
+DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf"
+# The model has no lp port and stands for the nominal mode, so its instance leaves lp out.
+DUT_NODES = [node for node in DUT_LINE.split()[1:-1] if node != "lp"]
 
 LOOP_INPUT = 0.8        # V, the middle of the 0.3 to 1.3 V switch
 LEAK_INPUTS = (0.3, 1.3)

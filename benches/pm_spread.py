@@ -54,10 +54,22 @@ def spread(figures):
 
 # ONE STB RUN
 
-def run_stb(folder, header, netlist, vin):
+def mode():
+    """lp from the row, 0 (nominal) when the row sets none."""
+    text = os.environ.get("SIGNOFF_LP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpreadError(f"SIGNOFF_LP = {text!r} is not a number")
+    if value not in (0.0, 1.0):
+        raise SpreadError(f"SIGNOFF_LP = {text!r}, expected 0 or 1")
+    return int(value)
+
+
+def run_stb(folder, header, netlist, vin, lp=0):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "stb.sp"
-    deck.write_text(compose(DECK, header, netlist, {"vin": vin}))
+    deck.write_text(compose(DECK, header, netlist, {"vin": vin, "lp": lp}))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -77,12 +89,13 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         corners = tomllib.loads(LIMITS.read_text())["corner"]
+        lp = mode()
 
         figures = {}
         for corner in corners:
             for vin in INPUTS:
                 folder = Path(os.environ["SIGNOFF_DIR"]) / f"{corner['name']}_vin{vin}"
-                margin = run_stb(folder, header_for(header, corner), netlist, vin)
+                margin = run_stb(folder, header_for(header, corner), netlist, vin, lp)
                 figures[(corner["name"], vin)] = margin
                 print(f"pm_{corner['name']}_{round(vin * 10):02d}_deg = {margin:.4g}")
         print(f"spread_deg = {spread(figures):.4g}")

@@ -1,5 +1,6 @@
 lufmuxbuf power-down current with the buffer input held
 .include circuits/lufmuxbuf_core.spice
+.param lp=0
 
 Vdd vdd 0 {vdd}
 Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
@@ -13,8 +14,10 @@ Rbus busd bus 10k
 * EN FALLS AT 1 US
 Ven end 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Ren end en 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 
-Xcore bus out out ibias en vdd 0 lufmuxbuf_core
+Xcore bus out out ibias en lp vdd 0 lufmuxbuf_core
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control

@@ -13,12 +13,13 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 PWL(0 0 100n 0 101n {vdd})
 Ren end en 1k
+Rlp 0 lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 
 * ADC SAMPLING SWITCH AND CAPACITOR
 * Samples for 1 us in every 2 us. The capacitor is emptied in the hold phase, as a

@@ -23,12 +23,13 @@ Vsel1 sel1d 0 PWL(0 0 2.02u 0 2.021u {vdd} 3.02u {vdd} 3.021u 0)
 Vsel2 sel2d 0 PWL(0 0 3.04u 0 3.041u {vdd} 4.04u {vdd} 4.041u 0)
 Vsel3 sel3d 0 PWL(0 0 4.06u 0 4.061u {vdd} 5.06u {vdd} 5.061u 0)
 Ren end en 1k
+Rlp 0 lp 1k
 Rsel0 sel0d sel0 1k
 Rsel1 sel1d sel1 1k
 Rsel2 sel2d sel2 1k
 Rsel3 sel3d sel3 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control

@@ -1,6 +1,7 @@
 lufmuxbuf settling after a channel switch
 .include circuits/lufmuxbuf.spice
 .include circuits/lufmuxbuf_channel.spice
+.param lp=0
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -16,18 +17,21 @@ Rs1 s1 in1 10k
 Rs2 s2 in2 10k
 Rs3 s3 in3 10k
 
-* CH0 TO CH1 AT 2 US, BACK AT 3.04 US
-* sel0 starts high, so the only rising select edges are the two switches.
+* CH0 TO CH1 AT 2 US, BACK AT 4.04 US
+* sel0 starts high, so the only rising select edges are the two switches. Each dwell is 2 us, so
+* the slower low-power mode settles well inside it.
 Ven end 0 PWL(0 0 100n 0 101n {vdd})
-Vsel0 sel0d 0 PWL(0 {vdd} 2.0u {vdd} 2.001u 0 3.04u 0 3.041u {vdd})
-Vsel1 sel1d 0 PWL(0 0 2.02u 0 2.021u {vdd} 3.02u {vdd} 3.021u 0)
+Vsel0 sel0d 0 PWL(0 {vdd} 2.0u {vdd} 2.001u 0 4.04u 0 4.041u {vdd})
+Vsel1 sel1d 0 PWL(0 0 2.02u 0 2.021u {vdd} 4.02u {vdd} 4.021u 0)
 Ren end en 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 Rsel0 sel0d sel0 1k
 Rsel1 sel1d sel1 1k
 Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control
@@ -35,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sel0) v(sel1)
-tran 0.5n 4.03u 0 1n
+tran 0.5n 6.03u 0 1n
 wrdata settle.dat v(out) v(sel0) v(sel1)
 .endc
 .end

@@ -1,6 +1,7 @@
 lufmuxbuf follower loop gain with a Tian probe
 .include circuits/lufmuxbuf_core.spice
 .include circuits/lufmuxbuf_channel.spice
+.param lp=0
 
 Vdd vdd 0 {vdd}
 Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
@@ -14,6 +15,8 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 {vdd}
 Ren end en 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
@@ -25,7 +28,7 @@ Xch3 in3 bus sel3 en vdd 0 lufmuxbuf_channel
 XCbus bus 0 cparasitic c=40f                      ; as in the top level
 
 * FOLLOWER BROKEN AT INN
-Xcore bus fb out ibias en vdd 0 lufmuxbuf_core
+Xcore bus fb out ibias en lp vdd 0 lufmuxbuf_core
 XCout out 0 cparasitic c=20f                      ; as in the top level
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 Vprobe out fb dc 0 ac 0

@@ -32,8 +32,15 @@ def compose(source, header, netlist, params=None, replace=None):
                 raise MeasureError(f"{source}: {len(hits)} lines read '{old}', expected one")
             body[hits[0]] = new
 
+    # A deck's own default, such as .param lp=0, gives way to the value asked for, as in signoff.
+    params = dict(params or {})
+    for index, line in enumerate(body):
+        fields = line.split(";")[0].replace("=", " = ").split()
+        if len(fields) == 4 and fields[0].lower() == ".param" and fields[2] == "=" and fields[1] in params:
+            body[index] = f".param {fields[1]}={params.pop(fields[1])}"
+
     text = [lines[0], header]
-    for name, value in (params or {}).items():
+    for name, value in params.items():
         text.append(f".param {name}={value}")
     text.append(f".include {netlist}")
     return "\n".join(text + body) + "\n"

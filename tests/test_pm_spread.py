@@ -74,3 +74,28 @@ def test_command_without_signoff_environment_fails():
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+# MODE FROM THE ROW
+
+@pytest.mark.parametrize("text, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1)])
+def test_mode_reads_the_row(monkeypatch, text, expected):
+    monkeypatch.delenv("SIGNOFF_LP", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_LP", text)
+    assert pm_spread.mode() == expected
+
+
+@pytest.mark.parametrize("text", ["", "high", "3.3", "0.5"])
+def test_mode_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_LP", text)
+    with pytest.raises(pm_spread.SpreadError):
+        pm_spread.mode()
+
+
+def test_stb_deck_takes_the_mode():
+    deck = pm_spread.compose(pm_spread.DECK, "* header", "/cells.spice", {"vin": 0.3, "lp": 1})
+    params = [line for line in deck.splitlines() if line.startswith(".param")]
+    assert ".param lp=1" in params and ".param lp=0" not in params
+    assert ".param vin=0.3" in params
+    assert "Vlp lpd 0 {lp*vdd}" in deck.splitlines()

@@ -14,6 +14,7 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 {vdd}
 Ren end en 1k
+Rlp 0 lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
@@ -25,7 +26,7 @@ Xch3 in3 bus sel3 en vdd 0 lufmuxbuf_channel
 XCbus bus 0 cparasitic c=40f                      ; as in the top level
 
 * FOLLOWER CLOSED, AC CURRENT INTO THE BUS
-Xcore bus out out ibias en vdd 0 lufmuxbuf_core
+Xcore bus out out ibias en lp vdd 0 lufmuxbuf_core
 XCout out 0 cparasitic c=20f                      ; as in the top level
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 Iinject 0 bus dc 0 ac 1

@@ -15,12 +15,13 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 {vdd}
 Ren end en 1k
+Rlp 0 lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control
