@@ -6,7 +6,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-PORTS = ["ibias", "en", "tail", "out", "rzg", "enb", "vdd", "vss"]
+PORTS = ["ibias", "en", "lp", "tail", "out", "rzg", "enb", "vdd", "vss"]
 
 # FLOORPLAN IN UM
 # NMOS and resistors below, the PMOS well above, spines to the channel on the right
@@ -17,7 +17,10 @@ GATE_UP = 0.6                                      # gate strap above its Activ 
 LOW, HIGH = BAND_N - 3.0, BAND_N - 1.0             # Metal2 lanes over 4 um NMOS
 STUB_TOP = 3.0
 X_NMOS = 35.0
-BUS = {"na": 21.0, "nb": 22.4, "en": 23.8, "enb": 25.2, "pcas": 26.6, "pb": 28.0}
+BUS = {"nc": 19.6, "na": 21.0, "nb": 22.4, "en": 23.8, "enb": 25.2, "pcas": 26.6, "pb": 28.0, "lp": 29.6}
+RAIL_LP = 20.3                                     # substrate tie under the low-power units
+ROW_LP = 22.0                                      # Activ bottom of the low-power units
+X_SWITCH = X_NMOS + 25.0                           # XMLP, right of the enable devices
 
 RAIL_BAND = 30.0                                   # n-well tie under the PMOS band
 BAND_P = 37.4                                      # Activ top of the PMOS band
@@ -25,7 +28,9 @@ DRAIN, PASS, SOURCE = BAND_P - 4.1, BAND_P - 2.5, BAND_P - 0.9   # Metal2 lanes 
 LOW_P = BAND_P - 3.0                               # drain pads of the small PMOS
 RAILS = (39.4, 48.0, 56.6)                         # n-well tie under each array row
 ROW_UP = 2.0                                       # array row Activ above its tie
-WELL_TOP = 65.0
+WELL_TOP = 71.8                                    # over XMRS above the array
+ROW_RS = 66.0                                      # Activ bottom of XMRS
+RES_LP = 74.0                                      # bottom of the XRPL segments
 X_PMOS = 1.5
 X_ARRAY = X_PMOS + 0.5
 FINGER = 2.38                                      # pitch of the 2 um array fingers
@@ -142,7 +147,7 @@ def draw(layout):
         for k in range(7):
             x, y = 0.2 + 2.0 * (first + k), heads[k % 2]
             canvas.rect("metal1", x + 0.02, y - 0.15, x + 2.98, y + 0.15)
-    ends = {"na": 0.7, "nb": 14.7, "pb": 16.7, "pcas": 30.7}    # XRB from segment 0 to 7, XRP 8 to 15
+    ends = {"na": 0.7, "nb": 14.7, "pm": 16.7, "pcas": 30.7}    # XRB from segment 0 to 7, XRP 8 to 15
     for x in ends.values():
         canvas.via(1, x, heads[1])
 
@@ -195,11 +200,43 @@ def draw(layout):
         canvas.rect("metal1", min(strips[i], end) - 0.08, y_nb - 0.13, max(strips[i], end) + 0.08, y_nb + 0.13)
     canvas.via(1, xn + 6.1, y_nb)
 
+    # LOW-POWER REFERENCE UNITS
+    # XMN1A to XMN1C in one row of 12 fingers on their own tie, a 1-finger dummy at each end.
+    at = 0
+    for ng in (1, 4, 4, 4, 1):
+        canvas.device("nmosHV", {"w": f"{4 * ng}u", "l": "2u", "ng": ng}, xn + 2.38 * at, ROW_LP)
+        at += ng
+    lp_strips, lp_gates = fingers(xn, 2.0, 14)
+    lp_top = ROW_LP + 4.0
+    strap(canvas, [lp_strips[i] for i in range(15) if i % 2 or i in (0, 14)], ROW_LP, RAIL_LP + 1.1)
+    lane(canvas, lp_strips[2:13:2], xn, xn + 33.62, ROW_LP + 1.0)     # nl
+    y_lp = gate_strap(canvas, lp_gates[1:13], lp_top)
+    for k, i in ((0, 0), (13, 14)):                                     # dummy gates to vss
+        gate_strap(canvas, lp_gates[k:k + 1], lp_top)
+        strap(canvas, [lp_strips[i]], lp_top, y_lp + 0.13)
+        end = middle(lp_gates[k])
+        canvas.rect("metal1", min(lp_strips[i], end) - 0.08, y_lp - 0.13, max(lp_strips[i], end) + 0.08, y_lp + 0.13)
+    canvas.via(1, xn + 6.1, y_lp)
+
+    # LOW-POWER SWITCH
+    xs = X_SWITCH
+    canvas.device("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, xs, BAND_N - 2.0)            # XMLP
+    mlp, mlp_gates = fingers(xs, 0.45, 1)
+    strap(canvas, mlp[1:2], BAND_N - 2.0, LOW)
+    canvas.via(1, mlp[1], LOW)
+    lane(canvas, [], xn + 23.25, mlp[1] + 0.35, LOW)                   # nc
+    canvas.via(1, mlp[0], HIGH)                                        # nl
+    y_switch = gate_strap(canvas, mlp_gates, BAND_N)                   # lp
+    x_lp = xs + 2.0
+    canvas.rect("metal1", middle(mlp_gates[0]), y_switch - 0.13, x_lp, y_switch + 0.13)
+    canvas.via(1, x_lp, y_switch)
+
     # SUBSTRATE TIES
     tap_row(canvas, "ptap1", xn - 1.0, xn + 24.5, RAIL_LOW)
     tap_row(canvas, "ptap1", xn - 1.0, xn + 24.5, RAIL_MID)
-    canvas.rect("metal1", xn - 1.5, RAIL_LOW - 0.1, xn - 0.5, RAIL_MID + 1.1)
-    canvas.rect("thickox", xn - 2.5, RAIL_LOW - 0.5, xn + 26.0, y_nb + 1.0)
+    tap_row(canvas, "ptap1", xn - 1.0, xn + 33.8, RAIL_LP)
+    canvas.rect("metal1", xn - 1.5, RAIL_LOW - 0.1, xn - 0.5, RAIL_LP + 1.1)
+    canvas.rect("thickox", xn - 2.5, RAIL_LOW - 0.5, xn + 34.5, y_lp + 1.0)
     stub("vss", xn + 0.5, xn + 4.5, RAIL_LOW + 1.1)
     for x in (xn + 1.0, xn + 2.0, xn + 3.0, xn + 4.0):
         canvas.via(1, x, RAIL_LOW + 0.5)
@@ -273,6 +310,32 @@ def draw(layout):
             x = middle(gates[end])
             canvas.rect("metal1", min(strips[outer], x) - 0.08, y - 0.13, max(strips[outer], x) + 0.08, y + 0.13)
 
+    # LOW-POWER CASCODE RESISTOR
+    # XRPL is 12 series segments of 21.625 um, both ends at the bottom, the pb end under the pb spine.
+    # XMRS shorts it with lp low from the top of the well.
+    pitch_lp = 1.5
+    x_res = x_pb - 0.25 - pitch_lp * 11
+    foot, head = RES_LP - 0.28, RES_LP + segment + 0.28
+    for i in range(12):
+        canvas.device("rppd", {"w": "0.5u", "l": f"{segment}u", "b": 0}, x_res + pitch_lp * i, RES_LP)
+    for k in range(11):
+        x, y = x_res + pitch_lp * k, (head, foot)[k % 2]
+        canvas.rect("metal1", x + 0.02, y - 0.15, x + pitch_lp + 0.48, y + 0.15)
+    x_pm = ends["pm"]
+    canvas.via(1, x_res + 0.25, foot)
+    canvas.via(1, x_pb, foot)
+    lane(canvas, [], x_res + 0.25 - 0.35, x_pm + 0.35, foot, 0.7)       # pm
+    x_rs = x_pm - 0.93
+    canvas.device("pmosHV", {"w": "4u", "l": "0.4u", "ng": 1}, x_rs, ROW_RS)                  # XMRS
+    mrs, mrs_gates = fingers(x_rs, 0.4, 1)
+    canvas.via(1, mrs[0], ROW_RS + 1.0)
+    lane(canvas, [], mrs[0] - 0.35, x_pb + 0.35, ROW_RS + 1.0, 1.0)   # pb
+    canvas.via(1, mrs[1], ROW_RS + 2.5)
+    y_rs = gate_strap(canvas, mrs_gates, ROW_RS + 4.0)                # lp
+    x_lp_top = x_rs - 3.3
+    canvas.rect("metal1", x_lp_top, y_rs - 0.13, middle(mrs_gates[0]), y_rs + 0.13)
+    canvas.via(1, x_lp_top, y_rs)
+
     # N-WELL TIES
     right = X_ARRAY + FINGER * 26 + 0.3
     for y in (RAIL_BAND,) + RAILS:
@@ -289,15 +352,19 @@ def draw(layout):
     # are drawn in Metal2 and above, as the channel under the region needs.
     for net, x in (("en", xn + 9.5), ("enb", min_[1]), ("out", X_OUT), ("rzg", X_RZG), ("tail", X_TAIL)):
         stub(net, x - 0.5, x + 0.5, STUB_TOP)
+    stub("lp", x_lp - 0.4, x_lp + 0.4, STUB_TOP)
     pin = STUB_TOP - 0.35
-    canvas.join("nc", [(xn + 1.0, HIGH), (xn + 1.0, ROW_N + 1.0)])
+    canvas.join("nc", [(xn + 1.0, HIGH), (xn + 1.0, ROW_N + 1.0), (xn + 23.6, LOW)])
+    canvas.join("nl", [(mlp[0], HIGH), (mlp[0], ROW_LP + 1.0)])
+    canvas.join("lp", [(x_lp, pin), (x_lp, y_switch), (x_lp_top, y_rs)])
+    canvas.join("pm", [(ends["pm"], heads[1]), (x_pm, foot), (mrs[1], ROW_RS + 2.5)])
     canvas.join("nd", [(xn + 7.0, HIGH), (xn + 7.0, ROW_N + 3.0)])
     canvas.join("na", [(ends["na"], heads[1]), (xn + 4.5, y_gate), (xn + 11.6, HIGH), (mpd1[1], LOW)])
-    canvas.join("nb", [(ends["nb"], heads[1]), (xn + 2.5, LOW), (xn + 6.1, y_nb), (mpd2[1], LOW)])
+    canvas.join("nb", [(ends["nb"], heads[1]), (xn + 2.5, LOW), (xn + 6.1, y_nb), (xn + 6.1, y_lp), (mpd2[1], LOW)])
     canvas.join("en", [(xn + 9.5, pin), (xn + 14.3, y_gate), (xp + 3.05, y_band)])
     canvas.join("enb", [(min_[1], pin), (min_[1], LOW), (xn + 20.8, y_gate), (mip[1], LOW_P)])
     canvas.join("pcas", [(ends["pcas"], heads[1]), (xn + 8.3, LOW), (mpd4[1], LOW_P), (xp + 17.9, y_band)])
-    canvas.join("pb", [(ends["pb"], heads[1]), (mpd3[1], LOW_P), (x_pb, DRAIN)] + bars)
+    canvas.join("pb", [(mpd3[1], LOW_P), (x_pb, DRAIN), (x_pb, ROW_RS + 1.0), (x_pb, foot)] + bars)
     canvas.join("out", [(X_OUT, pin), (X_OUT, DRAIN)])
     canvas.join("rzg", [(X_RZG, pin), (X_RZG, PASS)])
     canvas.join("np", [(spine["np"], SOURCE)] + pins["np"])

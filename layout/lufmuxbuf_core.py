@@ -31,7 +31,7 @@ POWER_TRACK = 4 * UM
 POWER_NETS = ("vdd", "vss")
 SHARED_NETS = ("tail", "out", "rzg", "enb", "vdd", "vss")
 PINS_ON_TRACKS = ("out", "vdd", "vss")
-PINS_ON_STUBS = ("inp", "inn", "ibias", "en")
+PINS_ON_STUBS = ("inp", "inn", "ibias", "en", "lp")
 
 # Via2 arrays keep 0.29 um between cuts, the space that arrays of over 3 x 3 need.
 CUT = 190
