@@ -1,0 +1,38 @@
+lufmuxbuf mode change with a channel selected
+.include circuits/lufmuxbuf.spice
+.include circuits/lufmuxbuf_channel.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Bref vdd ibias I = 10u*tanh(max(v(vdd,ibias),0)/0.05)
+
+* CH0 SELECTED AT VIN
+Vs0 s0 0 {vin}
+Vs1 s1 0 0.8
+Rs0 s0 in0 10k
+Rs1 s1 in1 10k
+Rs2 s1 in2 10k
+Rs3 s1 in3 10k
+Ven end 0 PWL(0 0 100n 0 101n {vdd})
+Ren end en 1k
+Rsel0 end sel0 1k
+Rsel1 0 sel1 1k
+Rsel2 0 sel2 1k
+Rsel3 0 sel3 1k
+
+* LP RISES AT 3 US AND FALLS AT 6 US
+Vlp lpd 0 PWL(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0)
+Rlp lpd lp 1k
+
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
+XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(lp)
+tran 0.5n 9u 0 1n
+wrdata mode.dat v(out) v(lp)
+.endc
+.end
