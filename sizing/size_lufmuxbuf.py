@@ -45,10 +45,20 @@ BUDGETS = {
     "XM8": (PMOS, 10e-6), "XM8C": (PMOS, 10e-6),
     "XMP1": (PMOS, 10e-6), "XMPC": (PMOS, 10e-6),
     "XMN1": (NMOS, 10e-6), "XMN2": (NMOS, 10e-6), "XMNC": (NMOS, 10e-6), "XMN2C": (NMOS, 10e-6),
+    "XMN1A": (NMOS, 0.0), "XMN1B": (NMOS, 0.0), "XMN1C": (NMOS, 0.0),
     "XMR": (NMOS, 10e-6),
     "XMZ": (NMOS, 0.0),
+    "XMLP": (NMOS, 0.0), "XMRS": (PMOS, 0.0),
 }
-TRIODE = {"XMZ"}
+TRIODE = {"XMZ", "XMLP", "XMRS"}
+
+# LOW-POWER MODE
+# lp high puts XMN1A to XMN1C beside XMN1, so the reference splits four ways and every mirror copies
+# a quarter. XMNC still carries the whole reference. XRPL keeps the cascode drop at 0.45 V.
+MODES = ("nominal", "low power")
+LP_DIVIDE = 4
+LP_UNITS = ("XMN1A", "XMN1B", "XMN1C")
+WHOLE_REFERENCE = ("XMNC",)
 
 CASCODE_DROP_V = 0.45        # 45 kOhm rppd at 10 uA, nominal
 MARGIN_V = 0.1
@@ -85,6 +95,23 @@ class Device:
     @property
     def density(self):
         return self.current_a / self.w_um
+
+
+def in_mode(devices, mode):
+    """Copies of the devices with the currents of one mode."""
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode!r}")
+    if mode == "nominal":
+        return dict(devices)
+    scaled = {}
+    for name, device in devices.items():
+        current = device.current_a
+        if name in LP_UNITS:
+            current = devices["XMN1"].current_a / LP_DIVIDE
+        elif name not in WHOLE_REFERENCE:
+            current = current / LP_DIVIDE
+        scaled[name] = Device(device.name, device.model, device.w_um, device.l_um, device.ng, current, device.where)
+    return scaled
 
 
 # CIRCUIT PARSER
@@ -380,6 +407,10 @@ def size(kit, devices):
         widths[name] = units * widths["XMPC"]
     widths["XMN2"] = widths["XMN1"]
     widths["XMN2C"] = widths["XMNC"]
+    for name in LP_UNITS:
+        widths[name] = widths["XMN1"]
+    widths["XMLP"] = devices["XMLP"].w_um
+    widths["XMRS"] = devices["XMRS"].w_um
 
     # input pair at vin 0.8 V, body at vdd
     drain = diode_at_density(devices["XM3"], 0.0)
@@ -423,6 +454,17 @@ def m6_headroom(kit, devices, corner, out=VIN_LOW_V):
     six = devices["XM6"]
     vdsat = kit.value(NMOS, corner, "vdsat_v", six.l_um, out, 0.0, id_per_um=six.density)
     return out - (vdsat + MARGIN_V), f"V_DS {out:.3f}, vdsat {vdsat:.3f}"
+
+
+def reference_headroom(kit, devices, corner):
+    """The tighter of the two cascoded reference units, XMP1 and XMN1."""
+    margins = []
+    for unit, cascode, model in (("XMP1", "XMPC", PMOS), ("XMN1", "XMNC", NMOS)):
+        vds, _ = unit_drain(kit, devices, corner, unit, cascode)
+        device = devices[unit]
+        vdsat = kit.value(model, corner, "vdsat_v", device.l_um, vds, 0.0, id_per_um=device.density)
+        margins.append((vds - (vdsat + MARGIN_V), f"{unit} V_DS {vds:.3f}, vdsat {vdsat:.3f}"))
+    return min(margins)
 
 
 def rzbias_headroom(kit, devices, corner):
@@ -503,6 +545,8 @@ def print_devices(kit, devices):
     for corner in CORNERS:
         bias, nodes = operating_point(kit, devices, corner, VIN_MID_V)
         for name, device in devices.items():
+            if name not in bias:                # the low-power units and switches
+                continue
             vds, vsb = bias[name]
             if name in TRIODE:
                 vgs = nodes["rzg"] - nodes["gate6"]
@@ -522,25 +566,29 @@ def print_devices(kit, devices):
     print()
 
 
-def print_headroom(kit, devices):
-    print(f"HEADROOM (margin in V, {MARGIN_V} V above vdsat; ss corners at 2.7 V are the budget)")
-    rows = [
-        ("tail, vin 1.3 V", tail_headroom),
-        ("pair, vin 0.3 V", pair_headroom),
-        ("M6, out 0.3 V", m6_headroom),
-        ("rzbias stack", rzbias_headroom),
-    ]
+HEADROOM_ROWS = (
+    ("tail, vin 1.3 V", tail_headroom),
+    ("pair, vin 0.3 V", pair_headroom),
+    ("M6, out 0.3 V", m6_headroom),
+    ("rzbias stack", rzbias_headroom),
+    ("reference units", reference_headroom),
+)
+
+
+def print_headroom(kit, devices, mode="nominal"):
+    print(f"HEADROOM, {mode} mode (margin in V, {MARGIN_V} V above vdsat; ss corners at 2.7 V are the budget)")
+    biased = in_mode(devices, mode)
     missed = []
-    for label, check in rows:
+    for label, check in HEADROOM_ROWS:
         for corner in HEADROOM_CORNERS:
             kit.extrapolated = kit.below_sweep = False
-            margin, detail = check(kit, devices, corner)
+            margin, detail = check(kit, biased, corner)
             budget = corner.vdd == 2.7 and corner.process == "ss"
             state = "met" if margin >= 0 else "missed"
             if not budget:
                 state += " (information)"
             elif margin < 0:
-                missed.append(f"{label} at {corner.name}")
+                missed.append(f"{label} at {corner.name}, {mode} mode")
             note = notes(kit)
             print(f"{label:16} {corner.name:7} vdd {corner.vdd:.1f}  margin {margin:+.3f}  {state:20} "
                   f"{detail}{note}")
@@ -580,7 +628,7 @@ def main(argv=None):
         widths = size(kit, devices)
         print_sizing(devices, widths)
         print_devices(kit, devices)
-        missed = print_headroom(kit, devices)
+        missed = [row for mode in MODES for row in print_headroom(kit, devices, mode)]
         print_rz(kit, devices, args.work)
     except (OSError, ValueError, KeyError, SweepError) as error:
         print(f"size_lufmuxbuf: {error}", file=sys.stderr)
@@ -589,7 +637,7 @@ def main(argv=None):
     if missed:
         print("missed: " + "; ".join(missed))
     else:
-        print("every headroom budget met at ss -40 and ss 125")
+        print("every headroom budget met at ss -40 and ss 125 in both modes")
     return 0
 
 
