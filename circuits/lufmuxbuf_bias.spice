@@ -9,7 +9,7 @@ XMSW ibias en na vss sg13_hv_nmos w=4u l=0.45u         ; series switch, under 20
 * The cascode gate comes from ibias itself, through the resistor, so no current loop has to
 * start the bias.
 XRB na nb vss rppd w=1u l=173u                         ; 45 kOhm, 0.45 V puts the unit 0.1 V past vdsat
-XMNC nb na nc vss sg13_hv_nmos w=8u l=1u ng=2          ; cascode, gm/ID 10.7
+XMNC nb na nc vss sg13_hv_nmos w=8u l=0.45u ng=2       ; cascode, gm/ID 16, shortest L so XMN1 keeps 0.1 V past vdsat at 2.5 uA
 XMN1 nc nb vss vss sg13_hv_nmos w=16u l=2u ng=4        ; 10 uA unit, gm/ID 10
 
 * LOW-POWER UNITS
@@ -22,7 +22,7 @@ XMLP nc lp nl vss sg13_hv_nmos w=2u l=0.45u            ; triode, under 5 mV at 7
 
 * NMOS OUTPUT TO PMOS REFERENCE
 XMN2 nd nb vss vss sg13_hv_nmos w=16u l=2u ng=4        ; copy of the unit
-XMN2C pcas na nd vss sg13_hv_nmos w=8u l=1u ng=2       ; cascode
+XMN2C pcas na nd vss sg13_hv_nmos w=8u l=0.45u ng=2     ; cascode, as XMNC
 
 * PMOS REFERENCE
 XRP pm pcas vss rppd w=1u l=173u                       ; 45 kOhm, same drop as the NMOS side

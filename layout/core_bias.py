@@ -153,13 +153,13 @@ def draw(layout):
 
     # NMOS CASCODES, SWITCH AND ENABLE
     xn = X_NMOS
-    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn, BAND_N - 4.0)           # XMNC
-    canvas.device("nmosHV", {"w": "8u", "l": "1u", "ng": 2}, xn + 6.0, BAND_N - 4.0)     # XMN2C
+    canvas.device("nmosHV", {"w": "8u", "l": "0.45u", "ng": 2}, xn, BAND_N - 4.0)        # XMNC
+    canvas.device("nmosHV", {"w": "8u", "l": "0.45u", "ng": 2}, xn + 6.0, BAND_N - 4.0)  # XMN2C
     canvas.device("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, xn + 12.0, BAND_N - 4.0)  # XMSW
     for dx in (15.5, 18.5, 21.5):                                                        # XMIN, XMPD1, XMPD2
         canvas.device("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, xn + dx, BAND_N - 0.5)
-    mnc, mnc_gates = fingers(xn, 1.0, 2)
-    mn2c, mn2c_gates = fingers(xn + 6.0, 1.0, 2)
+    mnc, mnc_gates = fingers(xn, 0.45, 2)
+    mn2c, mn2c_gates = fingers(xn + 6.0, 0.45, 2)
     msw, msw_gates = fingers(xn + 12.0, 0.45, 1)
     min_, min_gates = fingers(xn + 15.5, 0.45, 1)
     mpd1, mpd1_gates = fingers(xn + 18.5, 0.45, 1)
