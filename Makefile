@@ -84,17 +84,22 @@ op: model
 
 # FIXED NULLING RESISTOR FOR COMPARISON
 # The variant runs in a copy of the tracked files, so the product tree is never patched. Both run on the
-# schematic, because the patch changes the schematic and not the drawn core.
+# schematic, because the patch changes the schematic and not the drawn core. The rppd's value lives in the
+# patch alone, and the plot reads it from there.
+FIXED_RZ_PATCH := benches/variants/fixed_rz.patch
+MODES := --at vin=0.3,1.3 --at lp=0,1
+
 fixed-rz: model
 	rm -rf build/fixed_rz && mkdir -p build/fixed_rz
 	git ls-files | tar cf - -T - | tar xf - -C build/fixed_rz
-	cd build/fixed_rz && patch -p1 < benches/variants/fixed_rz.patch && $(MAKE) --no-print-directory model
+	cd build/fixed_rz && patch -p1 < $(FIXED_RZ_PATCH) && $(MAKE) --no-print-directory model
 	for corner in $(CORNERS); do \
-	  $(SIM) stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	  $(SIM) stb --schematic --corner $$corner $(MODES) -j 2 || exit 1; \
+	  $(SIM) stb_op --schematic --corner $$corner $(MODES) -j 2 || exit 1; \
 	done | tee build/fixed_rz_tracking.txt
 	cd build/fixed_rz && for corner in $(CORNERS); do \
-	  signoff sim signoff/lufmuxbuf.toml stb --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
-	  signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner $$corner --at vin=0.3,1.3 || exit 1; \
+	  signoff sim signoff/lufmuxbuf.toml stb --schematic --corner $$corner $(MODES) -j 2 || exit 1; \
+	  signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner $$corner $(MODES) -j 2 || exit 1; \
 	done | tee ../fixed_rz.txt
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
@@ -136,7 +141,7 @@ datasheet-plots: layout fixed-rz
 	  $(SIM) ron --corner $$corner -j 1 --out $(RUNS)/ron/$$corner || exit 1; \
 	done
 	$(PLOTS) loop-gain $(RUNS)/stb doc/loop_gain.png
-	$(PLOTS) pm-tracking build/fixed_rz_tracking.txt build/fixed_rz.txt doc/pm_tracking.png
+	$(PLOTS) pm-tracking build/fixed_rz_tracking.txt build/fixed_rz.txt doc/pm_tracking.png --patch $(FIXED_RZ_PATCH)
 	$(PLOTS) ron $(RUNS)/ron doc/ron.png
 	@test -d $(call MODEL_RUN,tt) || { echo "datasheet-plots: no model run at tt, run make model-runs" >&2; exit 1; }
 	$(PLOTS) model-switch $(call MODEL_RUN,tt) doc/model_switch.png

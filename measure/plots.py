@@ -112,7 +112,11 @@ def loop_gain(runs, target):
     save(figure, target)
 
 
+MODES = {"0": "nominal", "1": "low power"}
+
+
 def stb_lines(path):
+    """Phase margin by (corner, mode, vin) from the printed lines of signoff sim stb."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: file is missing (make fixed-rz writes it)")
@@ -121,42 +125,67 @@ def stb_lines(path):
         summary = re.match(r"^Not a sign-off\. (.*)$", line)
         if summary and not re.search(r"Schematic of [^;]*lufmuxbuf_core", summary.group(1)):
             raise PlotError(f"{path}: a run did not simulate the core's schematic: {line}")
-        match = re.match(r"^stb (\S+) vin=([0-9.]+): (.*)$", line)
+        match = re.match(r"^stb (\S+) lp=([0-9.]+) vin=([0-9.]+): (.*)$", line)
         if not match:
+            if re.match(r"^stb \S+ vin=", line):
+                raise PlotError(f"{path}: no lp in '{line}'")
             continue
-        corner, vin, rest = match.groups()
+        corner, lp, vin, rest = match.groups()
+        mode = f"{float(lp):g}"
+        if mode not in MODES:
+            raise PlotError(f"{path}: lp={lp} in '{line}' is neither 0 nor 1")
         values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", rest))
         if "pm_deg" not in values:
             raise PlotError(f"{path}: no pm_deg in '{line}'")
-        if (corner, vin) in found:
-            raise PlotError(f"{path}: {corner} at {vin} V is there twice")
-        found[(corner, vin)] = float(values["pm_deg"])
-    missing = [f"{corner} {vin} V" for corner in corner_names() for vin in INPUTS if (corner, vin) not in found]
+        key = (corner, mode, vin)
+        if key in found:
+            raise PlotError(f"{path}: {corner} lp={mode} at {vin} V is there twice")
+        found[key] = float(values["pm_deg"])
+    missing = [f"{corner} lp={mode} {vin} V" for corner in corner_names() for mode in MODES for vin in INPUTS
+               if (corner, mode, vin) not in found]
     if missing:
         raise PlotError(f"{path}: no phase margin for {', '.join(missing)}")
     return found
 
 
-def pm_tracking(tracking_path, fixed_path, target):
+def patch_resistance(path):
+    """The fixed rppd's typical value in kOhm, from the comment on the line that the patch adds."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: file is missing")
+    values = re.findall(r"^\+X\w+ .*rppd .*;\s*fixed ([0-9.]+) kOhm at typical", path.read_text(), flags=re.M)
+    if len(values) != 1:
+        raise PlotError(f"{path}: {len(values)} added rppd lines give a typical value, expected one")
+    return float(values[0])
+
+
+def pm_tracking(tracking_path, fixed_path, target, patch):
     tracking = stb_lines(tracking_path)
     fixed = stb_lines(fixed_path)
+    kohm = patch_resistance(patch)
     corners = corner_names()
     points = [(corner, vin) for corner in corners for vin in INPUTS]
     place = np.arange(len(points))
     width = 0.38
-
-    figure, axis = plot.subplots(figsize=SIZE)
-    axis.bar(place - width / 2, [tracking[point] for point in points], width, label="tracking triode MOS")
-    axis.bar(place + width / 2, [fixed[point] for point in points], width, label="fixed rppd, 3.0 kOhm at tt")
     limit = row_limit("pm", "min")
-    axis.axhline(limit, color="red", linewidth=0.8, linestyle="--", label=f"limit, {limit:g} deg")
-    axis.set_xticks(place)
-    axis.set_xticklabels([f"{corner}\n{vin} V" for corner, vin in points], fontsize=6)
-    axis.set_ylabel("phase margin (deg)", fontsize=8)
-    axis.set_ylim(50, 75)
-    axis.tick_params(axis="y", labelsize=7)
-    axis.legend(fontsize=6, loc="upper right", ncol=3)
-    axis.set_title("Phase margin with each nulling resistor, schematic", fontsize=9)
+    values = list(tracking.values()) + list(fixed.values())
+    bottom = min(limit, min(values)) - 5
+
+    figure, axes = plot.subplots(1, 2, figsize=(2 * SIZE[0], SIZE[1]), sharey=True)
+    for axis, (mode, label) in zip(axes, MODES.items()):
+        axis.bar(place - width / 2, [tracking[(corner, mode, vin)] for corner, vin in points], width,
+                 label="tracking triode MOS")
+        axis.bar(place + width / 2, [fixed[(corner, mode, vin)] for corner, vin in points], width,
+                 label=f"fixed rppd, {kohm:g} kOhm at tt")
+        axis.axhline(limit, color="red", linewidth=0.8, linestyle="--", label=f"limit, {limit:g} deg")
+        axis.set_xticks(place)
+        axis.set_xticklabels([f"{corner}\n{vin} V" for corner, vin in points], fontsize=6)
+        axis.set_ylim(bottom, max(values) + 5)
+        axis.tick_params(axis="y", labelsize=7)
+        axis.set_title(f"{label} mode (lp={mode})", fontsize=9)
+    axes[0].set_ylabel("phase margin (deg)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="lower left", ncol=3)
+    figure.suptitle("Phase margin with each nulling resistor, schematic", fontsize=9)
     save(figure, target)
 
 
@@ -294,6 +323,7 @@ def main(argv=None):
     command.add_argument("tracking")
     command.add_argument("fixed")
     command.add_argument("target")
+    command.add_argument("--patch", required=True, help="the fixed-rz patch, which holds the rppd's value")
     command = commands.add_parser("ron")
     command.add_argument("runs")
     command.add_argument("target")
@@ -310,7 +340,7 @@ def main(argv=None):
         if arguments.command == "loop-gain":
             loop_gain(arguments.runs, arguments.target)
         elif arguments.command == "pm-tracking":
-            pm_tracking(arguments.tracking, arguments.fixed, arguments.target)
+            pm_tracking(arguments.tracking, arguments.fixed, arguments.target, arguments.patch)
         elif arguments.command == "ron":
             ron(arguments.runs, arguments.target)
         elif arguments.command == "model-switch":
