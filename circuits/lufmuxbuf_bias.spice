@@ -36,4 +36,7 @@ XMPD1 na enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operati
 XMPD2 nb enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operation
 XMPD3 pb en vdd vdd sg13_hv_pmos w=0.5u l=0.4u         ; minimum, off in operation
 XMPD4 pcas en vdd vdd sg13_hv_pmos w=0.5u l=0.4u       ; minimum, off in operation
+* With en low and lp low the units and XMLP are all off, and nl would float with no DC path, which
+* stops the operating point from converging at the cold corners.
+XMPD5 nl enb vss vss sg13_hv_nmos w=0.5u l=0.45u       ; minimum, off in operation
 .ends lufmuxbuf_bias

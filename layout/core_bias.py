@@ -164,6 +164,7 @@ def draw(layout):
     min_, min_gates = fingers(xn + 15.5, 0.45, 1)
     mpd1, mpd1_gates = fingers(xn + 18.5, 0.45, 1)
     mpd2, mpd2_gates = fingers(xn + 21.5, 0.45, 1)
+    mpd5, mpd5_gates = fingers(X_SWITCH - 1.8, 0.45, 1)
     lane(canvas, mnc[1:2], xn, xn + 3.06, LOW)                  # nb
     lane(canvas, mnc[0::2], xn, xn + 3.06, HIGH)                # nc
     lane(canvas, mn2c[1:2], xn + 6.0, xn + 9.06, LOW)           # pcas
@@ -176,7 +177,7 @@ def draw(layout):
         canvas.via(1, x, LOW)
     y_gate = gate_strap(canvas, mnc_gates + mn2c_gates, BAND_N)  # na
     gate_strap(canvas, msw_gates + min_gates, BAND_N)            # en
-    gate_strap(canvas, mpd1_gates + mpd2_gates, BAND_N)          # enb
+    gate_strap(canvas, mpd1_gates + mpd2_gates + mpd5_gates, BAND_N)  # enb
     for x in (xn + 4.5, xn + 14.3, xn + 20.8):
         canvas.via(1, x, y_gate)
     stub("ibias", msw[1] - 0.5, msw[1] + 0.5, LOW + 0.6)
@@ -218,10 +219,13 @@ def draw(layout):
         canvas.rect("metal1", min(lp_strips[i], end) - 0.08, y_lp - 0.13, max(lp_strips[i], end) + 0.08, y_lp + 0.13)
     canvas.via(1, xn + 6.1, y_lp)
 
-    # LOW-POWER SWITCH
+    # LOW-POWER SWITCH AND ITS POWER DOWN
     xs = X_SWITCH
     canvas.device("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, xs, BAND_N - 2.0)            # XMLP
+    canvas.device("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, xs - 1.8, BAND_N - 0.5)    # XMPD5
     mlp, mlp_gates = fingers(xs, 0.45, 1)
+    strap(canvas, mpd5[0:1], BAND_N - 0.5, RAIL_LOW + 1.1)
+    canvas.rect("metal1", mpd5[1] - 0.08, BAND_N - 0.4, mlp[0] + 0.08, BAND_N - 0.1)   # nl
     strap(canvas, mlp[1:2], BAND_N - 2.0, LOW)
     canvas.via(1, mlp[1], LOW)
     lane(canvas, [], xn + 23.25, mlp[1] + 0.35, LOW)                   # nc

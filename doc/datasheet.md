@@ -26,6 +26,7 @@ The IP runs from one 2.7 to 3.6 V supply and a 10 uA reference current, and draw
 | in0 to in3 | input | 0.3 to 1.3 V | channel inputs, from a source of up to 10 kOhm |
 | sel0 to sel3 | input | 0 or vdd | one-hot select, high closes the channel |
 | en | input | 0 or vdd | high biases the buffer and lets the selects act, low opens every channel and holds out at vss |
+| lp | input | 0 or vdd | high selects the low-power mode, every bias current a quarter of nominal |
 | ibias | input | about 1.2 V | 10 uA reference current into the IP |
 | out | output | 0.3 to 1.3 V | buffer output |
 | vdd, vss | supply | 2.7 to 3.6 V, 0 V | one supply |

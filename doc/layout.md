@@ -5,14 +5,14 @@ SG13_dev PCells. `make layout` writes build/gds/lufmuxbuf_core.gds, which is nev
 joins two regions, each drawn by a script of its own:
 
 - layout/core_amp.py, the amplifier region at the bottom (73.5 x 55.5 um)
-- layout/core_bias.py, the bias region on top (73.5 x 65.0 um)
+- layout/core_bias.py, the bias region on top (73.5 x 96.3 um)
 
 Both regions take the kit's layer numbers and their via stacks from layout/kit.py.
 
 Between them runs a channel of Metal3 tracks, one a shared net (tail, out, rzg, enb, vdd, vss, with 4 um
 for the supplies). Amplifier stubs rise to the tracks on Metal2 and bias stubs fall to them on Metal4, so
 stubs of the two regions never meet whatever their x. The pins out, vdd and vss are on their tracks, and
-inp, inn, ibias and en on their Metal2 stubs, all labelled in the top cell.
+inp, inn, ibias, en and lp on their Metal2 stubs, all labelled in the top cell.
 
 ![Core layout](layout_core.png)
 
@@ -26,7 +26,10 @@ The plot is made by `make layout-png` (layout/png.py) from the GDS of the same c
 | amplifier, centre | Cc, XMZ, XMR | Cc is one cap_cmim, top plate on node x, bottom plate facing M6. XMZ sits beside Cc next to the M6 gate, XMR beside it in the same orientation |
 | amplifier, top | input pair XM1 and XM2 | AABBBBAA over BBAAAABB in one n-well tied to vdd, with dummies, so both halves share one centroid |
 | bias, bottom | XRB and XRP, NMOS reference, enable and power-down switches | each resistor as 8 series rppd segments of 1 x 21.625 um, snaking with Metal1 jumpers |
+| bias, above the NMOS reference | low-power units XMN1A to XMN1C on their own substrate tie | one row of 12 fingers of 4/2 um, as XMN1, with a one-finger dummy at each end, gates to vss |
+| bias, NMOS band | low-power switch XMLP beside the power-down switches | |
 | bias, PMOS well | cascodes XMPC, XM8C, XM7C, then the current-source array | see below |
+| bias, top | XRPL and its switch XMRS | XRPL as 12 series rppd segments of 0.5 x 21.625 um above the well, XMRS in the top of the well under it |
 
 The PMOS current sources are one array of twelve equal slots of 30/2 um with 6 fingers, all in one
 orientation, each row ending in a one-finger dummy:
@@ -44,14 +47,14 @@ Every NMOS lies within 20 um of a substrate tie (LU.b) and every n-well has its 
 
 ## Results
 
-From `signoff run signoff/lufmuxbuf_core.toml` at commit b96f741, on the extracted core:
+From `signoff run signoff/lufmuxbuf_core.toml` at commit 24f2ae7, on the extracted core with lp low:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| Area | 10,402 um2 (73.5 x 141.5 um) |
-| Wiring capacitance | 564.0 fF |
+| Area | 12,698 um2 (73.5 x 172.8 um) |
+| Wiring capacitance | 651.9 fF |
 | core_pm, lowest of five corners and both input ends | 61.5 deg at ff_cold, 1.3 V (limit 55 deg) |
 | Planted layout fault (via to the Rz gate left out) | caught by LVS |
 
@@ -61,7 +64,11 @@ From `signoff run signoff/lufmuxbuf_core.toml` at commit b96f741, on the extract
 | ss_cold | 68.0 | 67.2 |
 | ss_hot | 68.6 | 68.4 |
 | ff_hot | 63.6 | 63.2 |
-| ff_cold | 62.5 | 61.5 |
+| ff_cold | 62.4 | 61.5 |
+
+The low-power mode added 2,296 um2, most of it XRPL above the well and the row of XMN1A to XMN1C.
+The margins above are within 0.1 deg of those before the mode (commit b96f741), so the new devices
+load no node of the loop.
 
 `make rules` at the same commit: no LU.b or wide-metal spacing violation, and the farthest N+ point is
 7.15 um from a substrate tie.
