@@ -80,3 +80,60 @@ best-case rppd is lowest and the fixed variant is 2.4 deg worse, and with it the
 9.7 deg over the five corners. The worst margin moves only from 61.4 deg (fixed, ff_hot) to 61.8 deg
 (tracking, ff_cold). The margin of the fixed variant would move further with a reference that follows
 temperature or with a sheet-resistance corner beyond the kit's bcs and wcs, which we have not run.
+
+## Low-power mode
+
+With lp high the bias block divides the reference by four before the mirrors. XMN1A to XMN1C, equal to
+XMN1, are switched in beside it by XMLP in their common drain, so the 10 uA into ibias splits four ways
+and XMN2 copies a quarter to the PMOS reference. The tail, the M6 load and the replica stack follow, and
+Cc is unchanged. XMLP sits in the drain, so the units' gates stay on nb in both modes and no gate charge
+moves when lp changes. The failures below were met on the way.
+
+### PMOS cascode headroom at a quarter current
+
+The first cut switched only the NMOS units. At 2.5 uA the 45 kOhm XRP drops 0.11 V instead of 0.45 V,
+which leaves the PMOS units no room under the cascodes. stb_op at tt with lp high gave XMP1 at 0.029 V
+and the M7 load at 0.028 V below vdsat (`signoff sim signoff/lufmuxbuf.toml stb_op --schematic --corner
+tt --at vin=0.3,1.3 --at lp=0,1`, schematic, on that first cut, which was not committed).
+
+- Cause: the cascode gate drop scales with the current through XRP.
+- Fix: XRPL, 135 kOhm of rppd 0.5 um wide, in series with XRP, shorted by the PMOS XMRS while lp is low.
+  The drop stays 0.45 V in both modes, and the same command on commit e998858 gives 0.200 V and 0.202 V
+  above vdsat at tt with lp high.
+
+### NMOS reference unit at ss_hot with lp high
+
+`make sizing` on commit 90f26d2 gave XMN1 at V_DS 0.223 V against vdsat 0.163 V at ss 125 with lp high,
+0.040 V short of the 0.1 V margin. XMNC carries the whole 10 uA in both modes, so its V_GS stays while
+the unit's falls with its current.
+
+- Cause: V_DS(XMN1) is the XRB drop plus V_GS(XMN1) minus V_GS(XMNC), and only the middle term falls.
+- Fix: XMNC and XMN2C at L 0.45 um instead of 1 um, which lowers V_GS(XMNC). `make sizing` then meets
+  every headroom budget at ss -40 and ss 125 in both modes (XMN1 at +0.004 V, the tightest). XMNC's own
+  V_DS shrinks to 0.21 V at ff 125 against vdsat 0.18 V, which the diode loop tolerates.
+
+### Floating node in power down
+
+The first whole run with the mode drawn (`signoff run signoff/lufmuxbuf.toml` on commit 24f2ae7, extracted
+core) failed the model row at ss_cold: the settle deck starts with en low, and its operating point failed
+gmin and source stepping and came from ngspice's transient fallback, which the model bench refuses. The
+other corners, and the same corner with lp high, converged. A 1 GOhm resistor from nl to vss, tried on a
+copy of that deck, let gmin stepping converge.
+
+- Cause: with en low and lp low the units and XMLP are all off, so nl has no DC path.
+- Fix: XMPD5, a minimum NMOS on enb like the other power-down switches, holds nl at vss with en low.
+
+### Mode-change measure
+
+The first measure of the lp_switch bench ended each window at the next lp edge and failed at tt with
+"out never comes back within the band" (`signoff sim signoff/lufmuxbuf.toml lp_switch --corner tt --at
+vin=0.3,1.3`, extracted core, on the tree of commit f6ab295 with the new bench and measure added, before
+commit 8ae6703 took them in with the fix). out starts to move on the 1 ns ramp of lp, before lp
+crosses its midpoint, so the last point of each window was already off.
+
+- Fix: each window ends 10 ns before the next lp edge (GUARD in measure/mode_change.py), and a test case
+  with out moving before the crossing keeps it.
+
+The settle bench's dwell was lengthened from 1 us to 2 us in both modes, so that the slower low-power
+settling (651 ns at ss_hot, `signoff sim signoff/lufmuxbuf.toml settle --schematic --corner ss_hot --at
+lp=1` on commit e998858, schematic) ends well inside the window that measure/settle.py reads.
