@@ -137,3 +137,24 @@ crosses its midpoint, so the last point of each window was already off.
 The settle bench's dwell was lengthened from 1 us to 2 us in both modes, so that the slower low-power
 settling (651 ns at ss_hot, `signoff sim signoff/lufmuxbuf.toml settle --schematic --corner ss_hot --at
 lp=1` on commit e998858, schematic) ends well inside the window that measure/settle.py reads.
+
+### Tracking against a fixed resistor in both modes
+
+`make fixed-rz` now runs both modes. The figures below are from that target on commit 2812fc5, on the
+schematic, with the fixed rppd at the 3.0 kOhm of the patch. Rz*gm6 comes from stb_op.
+
+| Corner | Tracking, lp low (0.3 / 1.3 V) | Fixed, lp low | Tracking, lp high | Fixed, lp high | Rz*gm6 lp high, tracking | Rz*gm6 lp high, fixed |
+|---|---|---|---|---|---|---|
+| tt | 66.6 / 66.0 | 66.8 / 67.0 | 71.2 / 70.9 | 60.2 / 60.9 | 2.08 / 2.01 | 0.82 / 0.84 |
+| ss_cold | 68.3 / 67.5 | 71.0 / 71.2 | 73.2 / 72.8 | 61.8 / 62.6 | 2.29 / 2.20 | 0.93 / 0.95 |
+| ss_hot | 68.9 / 68.7 | 68.5 / 68.9 | 72.1 / 72.2 | 61.8 / 62.8 | 1.87 / 1.83 | 0.65 / 0.66 |
+| ff_hot | 63.9 / 63.5 | 61.4 / 61.5 | 68.2 / 68.1 | 57.5 / 58.1 | 1.85 / 1.80 | 0.67 / 0.68 |
+| ff_cold | 62.8 / 61.8 | 62.7 / 62.6 | 68.5 / 68.0 | 56.8 / 57.3 | 2.26 / 2.17 | 0.97 / 0.99 |
+
+Phase margin in deg. With lp low the table matches the one above within 0.1 deg. With lp high gm6 falls
+2.5 to 2.7 times (0.22 to 0.33 mS in stb_op), the tracking device's Rz*gm6 stays at 1.8 to 2.3, and the
+fixed rppd drops to 0.65 to 0.99, at or below 1/gm6. Its zero then no longer helps, and the fixed variant
+loses 10 to 11 deg at every corner, down to 56.8 deg at ff_cold, 1.8 deg above the limit, against 68.0 deg
+with tracking. The spread over the corners with lp high is 5.2 deg with tracking and 6.0 deg fixed. The
+rppd's value sits in the patch alone, and the plot reads it from there, so a width chosen later by a sweep
+changes only the patch.
