@@ -67,11 +67,36 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 | Output error after a 100 us supply ramp | at most 10 mV | 0.016 mV (ff_hot) |
 | Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.029 mV (ff_hot, 1.3 V) |
 
-Both planted circuit faults are caught in the same run. The channel's NMOS gate driven by the wrong
+### Low-power mode
+
+With lp high the bias block divides the 10 uA reference by four before the mirrors: three more reference
+units share it with the first, and a switched rppd keeps the PMOS cascode drop at 0.45 V. The tail, the
+M6 load, the cascodes and the Rz replica all run at a quarter, Cc is unchanged, and the tracking Rz follows
+gm6 down. These rows of our own hold lp high at every corner, from `signoff run signoff/lufmuxbuf.toml` on
+the sources of commit aee36f3, extracted core with schematic channels:
+
+| Row | Limit | Typical (tt) | Worst |
+|---|---|---|---|
+| Follower phase margin, lp high | at least 55 deg | 70.3 deg | 67.4 deg (ff_cold, 1.3 V) |
+| Open-loop DC gain, lp high | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, lp high, from the break | at most 1000 ns | 557 ns | 652 ns (ss_hot) |
+| Offset sigma, 30 samples, lp high | at most 3 mV | 1.84 mV | 1.89 mV (ss_hot, 1.3 V) |
+| Supply current, reference included, lp high | at most 40 uA at tt | 35.3 uA | |
+| Output back within 1 mV after lp rises or falls, from the lp edge | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) |
+| Phase-margin spread, lp high (stretch) | at most 10 deg | | 5.2 deg |
+
+The mode trades about a third of the supply current (35.3 against 110.4 uA at tt in the same run) for
+about three times the settling time. `make fixed-rz` shows what the tracking device buys here: with lp
+high a fixed rppd of the nominal mode's typical 3.0 kOhm sits at 0.65 to 0.99 times 1/gm6 and gives 56.8
+to 62.8 deg on the schematic, against 68.0 to 73.2 deg with tracking (doc/design_notes.md).
+
+Every planted circuit fault is caught in the same run. The channel's NMOS gate driven by the wrong
 phase fails the channel scan at tt (700 mV). The replica diode drawn 1 um wide instead of 4 um, in the
 schematic and the layout, moves the fitted zero and second pole down (fz from -109 to -74 MHz and fp2
 from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade) and fails the
-model row (21.5% at ss_hot).
+model row (21.5% at ss_hot). The low-power switch with its gate on the enable complement instead of lp
+never closes, so lp high leaves every bias current nominal and fails the low-power supply row at tt
+(110.2 uA against 40 uA, run of commit aee36f3).
 
 The Verilog-A model (doc/model.md) takes its parameters from the extracted core and the channels at
 each corner and settles within 7.6 to 14.1% of the transistors. On it, `make model-scan` runs 10,000
@@ -92,9 +117,9 @@ buys is the narrower spread and 2.1 deg at ff_hot. doc/design_notes.md gives the
 
 ![Core layout](doc/layout_core.png)
 
-The core layout, 73.5 x 141.5 um (10,402 um2) with 564.0 fF of extracted wiring capacitance, from the
-core's run in the same `make signoff`. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
-gives the floorplan and the matching.
+The core layout, 73.5 x 172.8 um (12,698 um2) with 652.7 fF of extracted wiring capacitance, from
+`signoff run signoff/lufmuxbuf_core.toml` on commit aee36f3 (doc/layout.md). The plot is made by
+`make layout-png` (layout/png.py). doc/layout.md gives the floorplan and the matching.
 
 ![Channel scan at tt](doc/scan_tt.png)
 

@@ -121,12 +121,29 @@ transistors' rise (doc/model.md), so the longest of these times read a little sh
 
 ![Phase margin, tracking and fixed nulling resistor](pm_tracking.png)
 
-Phase margin at every corner and both input ends with the tracking triode device and with a fixed rppd
-of its typical value, on the schematic (`make fixed-rz`, run by `make datasheet-plots` on the circuits, layout and benches of
-commit 6843568). The lowest margin is 61.8 deg (ff_cold) with
-tracking and 61.4 deg (ff_hot) with the fixed rppd, and the spread over the corners is 7.1 deg against
-9.7 deg. In this sizing the fixed resistor does not fail at the hot, slow corner, so tracking buys the
-narrower spread and lifts the lowest margin at ff_hot from 61.4 to 63.5 deg.
+Phase margin at every corner and both input ends, in each mode, with the tracking triode device and with
+a fixed rppd of its typical value in the nominal mode, on the schematic (`make fixed-rz` on commit
+2812fc5). With lp low the lowest margin is 61.8 deg (ff_cold) with tracking and 61.4 deg (ff_hot) with
+the fixed rppd, and the spread over the corners is 7.1 deg against 9.7 deg. With lp high gm6 falls 2.5 to
+2.7 times and the fixed rppd drops to 0.65 to 0.99 times 1/gm6, so it loses 10 to 11 deg at every corner
+(56.8 deg at ff_cold), while the tracking device holds 68.0 to 73.2 deg.
+
+## Low-power mode
+
+lp high selects the low-power mode, in which every bias current is a quarter of nominal. It may be
+changed with a channel selected: out leaves its level by up to 45 mV and is back within 1 mV 407 ns after
+the lp edge at the worst corner (ss_hot, 1.3 V). Figures from `signoff run signoff/lufmuxbuf.toml` on the
+sources of commit aee36f3, extracted core with schematic channels:
+
+| Figure, lp high | Limit | tt | Worst |
+|---|---|---|---|
+| Follower phase margin | at least 55 deg | 70.3 deg | 67.4 deg (ff_cold, 1.3 V) |
+| Open-loop DC gain | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 1000 ns | 557 ns | 652 ns (ss_hot) |
+| Offset sigma, 30 samples | at most 3 mV | 1.84 mV | 1.89 mV (ss_hot, 1.3 V) |
+| Supply current, reference included | at most 40 uA | 35.3 uA | |
+| Output back within 1 mV after an lp edge | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) |
+| Phase-margin spread over the corners | at most 10 deg | | 5.2 deg |
 
 ![On-resistance over the input range](ron.png)
 

@@ -47,14 +47,14 @@ Every NMOS lies within 20 um of a substrate tie (LU.b) and every n-well has its 
 
 ## Results
 
-From `signoff run signoff/lufmuxbuf_core.toml` at commit 24f2ae7, on the extracted core with lp low:
+From `signoff run signoff/lufmuxbuf_core.toml` at commit aee36f3, on the extracted core with lp low:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
 | Area | 12,698 um2 (73.5 x 172.8 um) |
-| Wiring capacitance | 651.9 fF |
+| Wiring capacitance | 652.7 fF |
 | core_pm, lowest of five corners and both input ends | 61.5 deg at ff_cold, 1.3 V (limit 55 deg) |
 | Planted layout fault (via to the Rz gate left out) | caught by LVS |
 
