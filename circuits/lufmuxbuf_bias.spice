@@ -15,10 +15,10 @@ XMN1 nc nb vss vss sg13_hv_nmos w=16u l=2u ng=4        ; 10 uA unit, gm/ID 10
 * LOW-POWER UNITS
 * With lp high the three units share the reference with XMN1, so every mirror copies 2.5 uA.
 * The drain switch leaves the units' gates on nb, where their gate charge stays in both modes.
-XMN1A nl nb vss vss sg13_hv_nmos w=16u l=2u ng=4       ; equal to XMN1, gm/ID 14 at 2.5 uA
+XMN1A nl nb vss vss sg13_hv_nmos w=16u l=2u ng=4       ; equal to XMN1, gm/ID 16 at 2.5 uA
 XMN1B nl nb vss vss sg13_hv_nmos w=16u l=2u ng=4       ; equal to XMN1
 XMN1C nl nb vss vss sg13_hv_nmos w=16u l=2u ng=4       ; equal to XMN1
-XMLP nc lp nl vss sg13_hv_nmos w=2u l=0.45u            ; triode, under 5 mV at 7.5 uA and 2.7 V
+XMLP nc lp nl vss sg13_hv_nmos w=2u l=0.45u            ; triode, 6 mV at 7.5 uA at ss_cold
 
 * NMOS OUTPUT TO PMOS REFERENCE
 XMN2 nd nb vss vss sg13_hv_nmos w=16u l=2u ng=4        ; copy of the unit
@@ -27,7 +27,7 @@ XMN2C pcas na nd vss sg13_hv_nmos w=8u l=0.45u ng=2     ; cascode, as XMNC
 * PMOS REFERENCE
 XRP pm pcas vss rppd w=1u l=173u                       ; 45 kOhm, same drop as the NMOS side
 XRPL pb pm vss rppd w=0.5u l=259.5u                    ; 135 kOhm, keeps the 0.45 V drop at 2.5 uA
-XMRS pm lp pb vdd sg13_hv_pmos w=4u l=0.4u             ; shorts XRPL with lp low, 0.6 kOhm at 2.7 V
+XMRS pm lp pb vdd sg13_hv_pmos w=4u l=0.4u             ; shorts XRPL with lp low, 3.4 kOhm at ss_cold
 XMPC pb pcas np vdd sg13_hv_pmos w=20u l=1u ng=4       ; cascode at gm/ID 9.5
 XMP1 np pb vdd vdd sg13_hv_pmos w=30u l=2u ng=6        ; 10 uA unit, gm/ID 8.2
 
