@@ -1,6 +1,7 @@
 lufmuxbuf power-down current of the whole IP with every input held
 .include circuits/lufmuxbuf.spice
 .include circuits/lufmuxbuf_channel.spice
+.param lp=0
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -23,8 +24,10 @@ Rsel0 sel0d sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 
-Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf
+Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
 .control
