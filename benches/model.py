@@ -21,7 +21,7 @@ from wrdata import MeasureError  # noqa: E402
 VA = ROOT / "models" / "lufmuxbuf.va"
 OSDI = ROOT / "build" / "models" / "lufmuxbuf.osdi"
 BENCHES = ROOT / "benches"
-DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en ibias out vdd 0 lufmuxbuf"
+DUT_LINE = "Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf"
 DUT_NODES = DUT_LINE.split()[1:-1]
 
 LOOP_INPUT = 0.8        # V, the middle of the 0.3 to 1.3 V switch
@@ -30,6 +30,7 @@ KICK_INPUTS = (0.3, 1.3)
 OFF_CHANNELS = 3        # in the leak bench
 BAND = 1e-3             # V, 0.1% of the 1 V switch
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
+MODES = {0: "", 1: "_lp"}  # lp level and the suffix of its follower parameters
 
 
 # RUNS
@@ -81,13 +82,13 @@ def echoed(log, name):
 
 # PARAMETERS FROM THE BLOCKS
 
-def loop_parameters(folder, header, netlist):
-    run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT}))
+def loop_parameters(folder, header, netlist, lp=0):
+    run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}))
     return model_fit.loop_fit(*tian.loop_gain(str(folder)))
 
 
-def slew_parameters(folder, header, netlist):
-    run(folder, "slew", compose(BENCHES / "model" / "slew.sp", header, netlist))
+def slew_parameters(folder, header, netlist, lp=0):
+    run(folder, "slew", compose(BENCHES / "model" / "slew.sp", header, netlist, {"lp": lp}))
     names, data = wrdata.read(str(folder / "slew.dat"))
     if names[:2] != ["time", "v(out)"]:
         raise MeasureError(f"{folder / 'slew.dat'}: columns are {names}")
@@ -96,8 +97,8 @@ def slew_parameters(folder, header, netlist):
             for direction, (start, end) in SLEW_WINDOWS.items()}
 
 
-def op_parameters(folder, header, netlist, a0):
-    log = run(folder, "op", compose(BENCHES / "model" / "op.sp", header, netlist, {"vin": LOOP_INPUT}))
+def op_parameters(folder, header, netlist, a0, lp=0):
+    log = run(folder, "op", compose(BENCHES / "model" / "op.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}))
     out = echoed(log, "op_out_v")
     vin = echoed(log, "op_in_v")
     supply = echoed(log, "op_supply_a")
@@ -147,11 +148,29 @@ def settle_times(folder):
     return times
 
 
-def model_deck_text(header, netlist, parameters):
+def follower_parameters(folder, header, netlist, lp):
+    parameters = loop_parameters(folder / "stb", header, netlist, lp)
+    parameters.update(slew_parameters(folder / "slew", header, netlist, lp))
+    parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"], lp))
+    return {key + MODES[lp]: value for key, value in parameters.items()}
+
+
+def mode_from(environment):
+    text = environment.get("SIGNOFF_LP", "0")
+    try:
+        lp = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is not a number")
+    if lp not in MODES:
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is neither 0 nor 1")
+    return int(lp)
+
+
+def model_deck_text(header, netlist, parameters, lp=0):
     instance = model_deck.instance_line(DUT_NODES)
     card = model_deck.model_card(parameters, str(VA))
     # signoff's own .spiceinit loads the compiled model, from the [spice] osdi key
-    return compose(BENCHES / "settle.sp", header, netlist, replace={DUT_LINE: instance + "\n" + card})
+    return compose(BENCHES / "settle.sp", header, netlist, {"lp": lp}, replace={DUT_LINE: instance + "\n" + card})
 
 
 # OUTPUT
@@ -174,6 +193,16 @@ PRINTED = (
     ("qkick_low", "qkick_low_fc", 1e15),
     ("qkick_high", "qkick_high_fc", 1e15),
 )
+PRINTED += (
+    ("a0_lp", "a0_lp", 1.0),
+    ("fp1_lp", "fp1_lp_hz", 1.0),
+    ("fp2_lp", "fp2_lp_mhz", 1e-6),
+    ("fz_lp", "fz_lp_mhz", 1e-6),
+    ("sr_rise_lp", "sr_rise_lp_v_per_us", 1e-6),
+    ("sr_fall_lp", "sr_fall_lp_v_per_us", 1e-6),
+    ("vos_lp", "vos_lp_mv", 1e3),
+    ("iq_lp", "iq_lp_ua", 1e6),
+)
 
 
 def main():
@@ -187,19 +216,21 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
 
-        parameters = loop_parameters(folder / "stb", header, netlist)
-        parameters.update(slew_parameters(folder / "slew", header, netlist))
-        parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"]))
+        # Both modes are fitted in every run, so that the model card is whole in either.
+        lp = mode_from(os.environ)
+        parameters = {}
+        for mode in MODES:
+            parameters.update(follower_parameters(folder / f"lp{mode}", header, netlist, mode))
         parameters.update(channel_parameters(folder / "channel", header, netlist))
         parameters.update(bus_parameters(folder / "cbus", header, netlist))
 
-        run(folder / "transistor", "settle", compose(BENCHES / "settle.sp", header, netlist))
+        run(folder / "transistor", "settle", compose(BENCHES / "settle.sp", header, netlist, {"lp": lp}))
         transistor = settle_times(folder / "transistor")
-        run(folder / "model", "settle", model_deck_text(header, netlist, parameters), model=True)
+        run(folder / "model", "settle", model_deck_text(header, netlist, parameters, lp), model=True)
         model = settle_times(folder / "model")
         error = model_fit.settle_error_pct(model, transistor)
 
-        record = {"corner": os.environ["SIGNOFF_CORNER"], "parameters": parameters,
+        record = {"corner": os.environ["SIGNOFF_CORNER"], "lp": lp, "parameters": parameters,
                   "settle_ns": {"transistor": transistor, "model": model}, "settle_error_pct": error}
         (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
     except (MeasureError, OSError, KeyError, ValueError) as error:

@@ -48,7 +48,7 @@ BAND = 1e-3
 SOURCE_RESISTANCE = "10k"
 DRIVE_RESISTANCE = "1k"
 LOAD = "XCload out 0 cap_cmim w=38.47u l=38.47u"
-NODES = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "ibias", "out", "vdd", "0")
+NODES = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "0", "ibias", "out", "vdd", "0")
 SELECTS = tuple(f"v(sel{channel})" for channel in range(CHANNELS))
 SOURCES = tuple(f"v(s{channel})" for channel in range(CHANNELS))
 COLUMNS = ("v(out)",) + SOURCES + SELECTS

@@ -32,8 +32,12 @@ def compose(source, header, netlist, params=None, replace=None):
                 raise MeasureError(f"{source}: {len(hits)} lines read '{old}', expected one")
             body[hits[0]] = new
 
-    text = [lines[0], header]
-    for name, value in (params or {}).items():
-        text.append(f".param {name}={value}")
-    text.append(f".include {netlist}")
-    return "\n".join(text + body) + "\n"
+    # The values go in again ahead of .end, as signoff's own do, so that they override a
+    # default that the deck sets with its own .param line.
+    values = [f".param {name}={value}" for name, value in (params or {}).items()]
+    if values:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        if len(ends) != 1:
+            raise MeasureError(f"{source}: {len(ends)} .end lines, expected one")
+        body[ends[0]:ends[0]] = values
+    return "\n".join([lines[0], header, *values, f".include {netlist}", *body]) + "\n"

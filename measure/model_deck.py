@@ -7,7 +7,7 @@ from numbers import Real
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError  # noqa: E402
 
-PORTS = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "ibias", "out", "vdd", "vss")
+PORTS = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "lp", "ibias", "out", "vdd", "vss")
 MODEL_NAME = "lufmuxbuf_model"
 INSTANCE_NAME = "N1"
 

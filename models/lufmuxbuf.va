@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss);
-    inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss;
-    electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, vdd, vss;
+module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
+    inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
+    electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical bus, slope, first, second;
 
     // FOLLOWER
@@ -16,6 +16,15 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
     parameter real sr_rise = 10e6 from (0:inf);            // V/s
     parameter real sr_fall = 10e6 from (0:inf);            // V/s
     parameter real vos = 0 from [-0.1:0.1];                // V
+
+    // FOLLOWER WITH LP HIGH
+    parameter real a0_lp = 1e4 from (1:inf);               // V/V
+    parameter real fp1_lp = 1e3 from (0:inf);              // Hz
+    parameter real fp2_lp = 10e6 from (0:inf);             // Hz
+    parameter real fz_lp = 20e6 from (-inf:inf) exclude 0; // Hz, negative for a right-half-plane zero
+    parameter real sr_rise_lp = 2.5e6 from (0:inf);        // V/s
+    parameter real sr_fall_lp = 2.5e6 from (0:inf);        // V/s
+    parameter real vos_lp = 0 from [-0.1:0.1];             // V
 
     // CHANNELS
     parameter real ron0 = 500 from [-1e6:1e6];             // Ohm
@@ -29,11 +38,13 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
 
     // SUPPLY AND PINS
     parameter real iq = 100e-6 from [0:1);                 // A
+    parameter real iq_lp = 25e-6 from [0:1);               // A, lp high
     parameter real rbias = 100e3 from (0:inf);             // Ohm
     parameter real vlogic = 0.05 from (0:inf);             // V
 
-    real enabled, on0, on1, on2, on3, leak;
-    real wp1, wp2, wz, error, drive, rate, unclipped;
+    real enabled, low_power, on0, on1, on2, on3, leak;
+    real gain, wp1, tp2, tz, rise, fall, offset, supply;
+    real error, drive, rate, unclipped;
 
     analog function real logistic;
         input x;
@@ -78,6 +89,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
     analog begin
         // SELECT AND ENABLE
         enabled = logistic((V(en, vss) - 0.5*V(vdd, vss))/vlogic);
+        low_power = logistic((V(lp, vss) - 0.5*V(vdd, vss))/vlogic);
         on0 = enabled*logistic((V(sel0, vss) - 0.5*V(vdd, vss))/vlogic);
         on1 = enabled*logistic((V(sel1, vss) - 0.5*V(vdd, vss))/vlogic);
         on2 = enabled*logistic((V(sel2, vss) - 0.5*V(vdd, vss))/vlogic);
@@ -103,26 +115,36 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
         I(vss, bus) <+ -kick(V(in2, vss), qkick_low, qkick_high)*ddt(on2);
         I(vss, bus) <+ -kick(V(in3, vss), qkick_low, qkick_high)*ddt(on3);
 
+        // MODE
+        // lp moves each follower parameter between its two fitted values. The zero and the second
+        // pole move as time constants, so a zero that changes sign between the modes never passes
+        // through an infinite frequency.
+        gain = a0 + low_power*(a0_lp - a0);
+        wp1 = `M_TWO_PI*(fp1 + low_power*(fp1_lp - fp1));
+        tp2 = (1 - low_power)/(`M_TWO_PI*fp2) + low_power/(`M_TWO_PI*fp2_lp);
+        tz = (1 - low_power)/(`M_TWO_PI*fz) + low_power/(`M_TWO_PI*fz_lp);
+        rise = sr_rise + low_power*(sr_rise_lp - sr_rise);
+        fall = sr_fall + low_power*(sr_fall_lp - sr_fall);
+        offset = vos + low_power*(vos_lp - vos);
+        supply = iq + low_power*(iq_lp - iq);
+
         // ZERO AND SECOND POLE
         // They act on the error ahead of the integrator, so that the output itself is the node
-        // that slews, as in the Miller amplifier, and does not trail the slewing node by sr/wp2.
-        wp1 = `M_TWO_PI*fp1;
-        wp2 = `M_TWO_PI*fp2;
-        wz = `M_TWO_PI*fz;
-        error = V(bus, vss) + vos - V(out, vss);
-        I(second) <+ 1e-3*(ddt(V(second))/wp2 + V(second) - error - ddt(error)/wz);
+        // that slews, as in the Miller amplifier, and does not trail the slewing node by sr*tp2.
+        error = V(bus, vss) + offset - V(out, vss);
+        I(second) <+ 1e-3*(tp2*ddt(V(second)) + V(second) - error - tz*ddt(error));
 
         // FIRST POLE AND SLEW LIMIT
         // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
         // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
         // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
-        // of the rest of the circuit. With en low the integrator decays at wp2.
-        drive = enabled*wp1*(a0*V(second) - V(first)) - (1 - enabled)*wp2*V(first);
+        // of the rest of the circuit. With en low the integrator decays at the second pole.
+        drive = enabled*wp1*(gain*V(second) - V(first)) - (1 - enabled)*V(first)/tp2;
         rate = 1e6*V(slope);
         if (rate > 0)
-            unclipped = unclip(rate, sr_rise);
+            unclipped = unclip(rate, rise);
         else
-            unclipped = unclip(rate, sr_fall);
+            unclipped = unclip(rate, fall);
         I(slope) <+ 1e-3*(V(slope) - 1e-6*ddt(V(first)));
         I(first) <+ 1e-3*(unclipped - drive)/wp1;
 
@@ -130,7 +152,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, ibias, out, 
         I(out, vss) <+ V(out, vss) - enabled*V(first);        // 1 Ohm behind the source
 
         // SUPPLY AND BIAS PIN
-        I(vdd, vss) <+ enabled*iq;
+        I(vdd, vss) <+ enabled*supply;
         I(ibias, vss) <+ V(ibias, vss)/rbias;
     end
 endmodule

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -15,11 +16,12 @@ import model_fit  # noqa: E402
 import wrdata  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
-NODES = ["in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "ibias", "out", "vdd", "0"]
+NODES = ["in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "lp", "ibias", "out", "vdd", "0"]
 FOLLOWER = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6, "fz": 60e6, "sr_rise": 5e6, "sr_fall": 3e6,
             "ron0": 100.0, "ron1": 0.0, "ron2": 0.0, "cbus": 100e-15}
 SUPPLY = """Vdd vdd 0 3.3
 Ven en 0 3.3
+Vlp lp 0 0
 Vibias ibias 0 1.2
 """
 
@@ -151,6 +153,39 @@ def test_enable(tmp_path, osdi):
     assert np.max(np.abs(supply[low])) < 1e-12
     assert out[high] == pytest.approx(0.8 * 5000 / 5001, abs=1e-4)
     assert -supply[high] == pytest.approx(110e-6, rel=1e-6)
+
+
+# LOW-POWER MODE
+
+LOW_POWER = {"a0_lp": 2000.0, "fp1_lp": 1e3, "fp2_lp": 8e6, "fz_lp": -60e6, "sr_rise_lp": 1e6,
+             "sr_fall_lp": 2e6, "vos_lp": -3e-3, "iq_lp": 30e-6}
+
+
+@pytest.mark.parametrize("lp", [0.0, 3.3])
+def test_low_power_mode(tmp_path, osdi, lp):
+    # each mode takes its own set, with unequal values in the two sets and a zero of the other sign
+    parameters = dict(FOLLOWER, vos=2e-3, iq=110e-6, **LOW_POWER)
+    suffix = "_lp" if lp else ""
+    mode = {name: parameters[name + suffix] for name in ("a0", "fp1", "fp2", "fz", "vos", "iq")}
+    sources = selects({0}) + "Vin0 in0 0 dc 0.8 ac 1\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
+    text = deck(osdi, "low-power mode of the model", sources, parameters,
+                "op\nprint v(out) i(vdd)\nac dec 20 1k 100meg\nwrdata ac.dat v(out)\n")
+    log = run(tmp_path, text.replace("Vlp lp 0 0", f"Vlp lp 0 {lp}"))
+    model_deck.check_log(log)
+
+    out = float(re.search(r"^v\(out\)\s*=\s*(\S+)", log, flags=re.M).group(1))
+    supply = float(re.search(r"^i\(vdd\)\s*=\s*(\S+)", log, flags=re.M).group(1))
+    assert out == pytest.approx((0.8 + mode["vos"]) * mode["a0"] / (1 + mode["a0"]), abs=1e-5)
+    assert -supply == pytest.approx(mode["iq"], rel=1e-6)
+
+    names, data = wrdata.read(tmp_path / "ac.dat")
+    frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    loop = follower_loop(frequency, **{name: mode[name] for name in ("a0", "fp1", "fp2", "fz")})
+    channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
+    expected = loop / (1 + loop) * channel
+    for target in (1e6, 10e6, 30e6):
+        index = np.argmin(np.abs(frequency - target))
+        assert abs(response[index] / expected[index] - 1) < 0.01, f"{frequency[index]:g} Hz"
 
 
 # PARAMETER CHECKS

@@ -2,6 +2,7 @@ import importlib.util
 import math
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -80,6 +81,7 @@ def model_test_deck(osdi, card):
         "model loaded through pre_osdi",
         "Vdd vdd 0 3.3",
         "Ven en 0 3.3",
+        "Vlp lp 0 0",
         "Vibias ibias 0 1.2",
         "Vsel0 sel0 0 3.3",
         "Vsel1 sel1 0 0",
@@ -122,9 +124,28 @@ def test_compose_drops_cells_and_places_header(tmp_path):
         f".include {decks.TOP_LEVEL}",
         "Vdd vdd 0 {vdd}",
         bench.DUT_LINE,
+        ".param vin=0.8",
         ".end",
     ]
     assert decks.TOP_LEVEL.is_absolute() and decks.TOP_LEVEL.is_file()
+
+
+def test_compose_overrides_the_deck_default(tmp_path):
+    source = write_deck(tmp_path, ["deck default", ".include circuits/lufmuxbuf_channel.spice",
+                                   ".param lp=0", "Vlp lp 0 {lp}", "Rlp lp 0 1k",
+                                   ".control", "op", "print v(lp)", ".endc", ".end"])
+    text = bench.compose(source, "", NETLIST, {"lp": 1})
+    text = text.replace(f".include {NETLIST}", "")
+    (tmp_path / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^v\(lp\)\s*=\s*1\.0+e\+00", result.stdout, flags=re.M), result.stdout
+
+
+def test_compose_needs_one_end(tmp_path):
+    source = write_deck(tmp_path, ["no end", ".include circuits/lufmuxbuf_channel.spice", "R1 a 0 1k"])
+    with pytest.raises(MeasureError, match=".end lines"):
+        bench.compose(source, HEADER, NETLIST, {"vin": 0.8})
 
 
 def test_compose_replaces_one_line(tmp_path):
@@ -275,7 +296,7 @@ def test_model_deck_instance_order():
     fields = instances[0].split()
     assert fields[-1] == model_deck.MODEL_NAME
     nodes = fields[1:-1]
-    assert len(nodes) == 13
+    assert len(nodes) == 14
     assert nodes == ["0" if port == "vss" else port for port in subckt_ports()]
     assert bench.DUT_LINE not in lines
 
@@ -290,9 +311,9 @@ def test_model_ports_follow_subckt():
     assert [port.strip() for port in match.group(1).split(",")] == subckt_ports()
 
 
-def test_instance_line_twelve_nodes():
-    with pytest.raises(MeasureError, match="12 nodes"):
-        model_deck.instance_line(bench.DUT_NODES[:12])
+def test_instance_line_thirteen_nodes():
+    with pytest.raises(MeasureError, match="13 nodes"):
+        model_deck.instance_line(bench.DUT_NODES[:13])
 
 
 # MODEL RUNS
@@ -379,3 +400,26 @@ def test_printed_covers_model_parameters():
     assert len(set(keys)) == len(keys)
     assert len(set(names)) == len(names)
     assert set(keys) == set(declared) - {"rbias", "vlogic"}
+
+
+# MODE
+
+@pytest.mark.parametrize("environment, lp", [({}, 0), ({"SIGNOFF_LP": "0"}, 0), ({"SIGNOFF_LP": "1"}, 1),
+                                             ({"SIGNOFF_LP": "1.0"}, 1)])
+def test_mode_from_environment(environment, lp):
+    assert bench.mode_from(environment) == lp
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "high", ""])
+def test_mode_from_garbled(text):
+    with pytest.raises(MeasureError, match="SIGNOFF_LP"):
+        bench.mode_from({"SIGNOFF_LP": text})
+
+
+def test_follower_parameters_take_the_mode_suffix(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "loop_parameters", lambda folder, header, netlist, lp: {"a0": 1e4 / (1 + lp)})
+    monkeypatch.setattr(bench, "slew_parameters", lambda folder, header, netlist, lp: {"sr_rise": 1e7 / (1 + 3 * lp)})
+    monkeypatch.setattr(bench, "op_parameters", lambda folder, header, netlist, a0, lp: {"vos": a0 * 1e-7})
+    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 0) == {"a0": 1e4, "sr_rise": 1e7, "vos": 1e-3}
+    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 1) == {"a0_lp": 5e3, "sr_rise_lp": 2.5e6,
+                                                                        "vos_lp": 5e-4}
