@@ -28,6 +28,7 @@ GROUPS = [
     Group("input pair, lower row", "core_amp", (49.5, 30.5, 67.0, 40.0), 10, 8.0, 1.0),
     Group("input pair, upper row", "core_amp", (49.5, 42.0, 67.0, 51.0), 10, 8.0, 1.0),
     Group("NMOS reference mirror XMN1 and XMN2", "core_bias", (34.5, 14.0, 60.0, 19.0), 10, 4.0, 2.0),
+    Group("low-power reference units XMN1A to XMN1C", "core_bias", (34.5, 21.5, 72.0, 26.5), 14, 4.0, 2.0),
     Group("PMOS current-source array, row A", "core_bias", (1.5, 41.0, 65.0, 46.7), 26, 5.0, 2.0),
     Group("PMOS current-source array, row B", "core_bias", (1.5, 49.6, 65.0, 55.3), 26, 5.0, 2.0),
     Group("PMOS current-source array, row C", "core_bias", (1.5, 58.2, 65.0, 63.9), 26, 5.0, 2.0),

@@ -58,6 +58,7 @@ shows an offset from a missing dummy. The drawing is checked instead.
 | mirror XM3 and XM4 | 6 of 12/2 um | gate, source and bulk on vss, drain on the XM3 drain strip (nm) |
 | input pair, each of the two rows | 10 of 8/1 um | gate, source and bulk on vdd, drain on the end tail strip |
 | NMOS reference XMN1 and XMN2 | 10 of 4/2 um | every terminal on vss, dropped by LVS |
+| low-power units XMN1A to XMN1C | 14 of 4/2 um | every terminal on vss, dropped by LVS |
 | PMOS current-source array, each of the three rows | 26 of 5/2 um | every terminal on vdd, dropped by LVS |
 
 A dummy abutted at the end of the mirror or the pair shares its inner strip with a drain of the group,
