@@ -254,7 +254,8 @@ PARAMETERS = {"a0": 5000, "fp1": 2e3, "fp2": 25e6, "fz": -60e6, "cbus": 1.234567
 def test_declared_parameters():
     names = model_deck.declared_parameters(VA)
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
-            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic"} == set(names)
+            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
+            "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
@@ -291,7 +292,7 @@ def test_model_card_bad(parameters, message):
 def test_instance_line():
     line = model_deck.instance_line(list(model_deck.PORTS[:-1]) + ["0"])
     assert line.split() == ["N1", *model_deck.PORTS[:-1], "0", "lufmuxbuf_model"]
-    with pytest.raises(MeasureError, match="12 nodes"):
+    with pytest.raises(MeasureError, match="13 nodes"):
         model_deck.instance_line(model_deck.PORTS[:-1])
     with pytest.raises(MeasureError, match="start with N"):
         model_deck.instance_line(model_deck.PORTS, name="X1")

@@ -189,7 +189,7 @@ def test_deck_refuses_a_short_instance():
     channels, levels = scan.scan_order(5, 1)
     plan = scan.chunk_plan(channels, levels, 0, 5)
     instance = "N1 " + " ".join(scan.NODES[:-1]) + " lufmuxbuf_model"
-    with pytest.raises(scan.ScanError, match="12 nodes"):
+    with pytest.raises(scan.ScanError, match="13 nodes"):
         scan.chunk_deck(plan, CORNERS[0], "/kit/cornerCAP.lib", ".model m lufmuxbuf_va", instance, "/x.osdi", "t")
 
 

@@ -1,6 +1,7 @@
 lufmuxbuf operating point for the model offset and supply current
 .include circuits/lufmuxbuf.spice
 .include circuits/lufmuxbuf_channel.spice
+.param lp=0
 
 * SUPPLY AND REFERENCE
 * Vsupply carries the IP's own supply current, the reference is fed beside it.
@@ -17,7 +18,8 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 {vdd}
 Ren end en 1k
-Rlp 0 lp 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k

@@ -1,6 +1,7 @@
 lufmuxbuf slew rate from a full-range step at the selected input
 .include circuits/lufmuxbuf.spice
 .include circuits/lufmuxbuf_channel.spice
+.param lp=0
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -15,7 +16,8 @@ Rs2 s1 in2 10k
 Rs3 s1 in3 10k
 Ven end 0 {vdd}
 Ren end en 1k
-Rlp 0 lp 1k
+Vlp lpd 0 {lp*vdd}
+Rlp lpd lp 1k
 Rsel0 end sel0 1k
 Rsel1 0 sel1 1k
 Rsel2 0 sel2 1k
