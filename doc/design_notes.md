@@ -109,11 +109,17 @@ settling time by at most 0.4 ns, and the same deck gives the same figure on ever
 
 - Cause: the width came from the bound, and the ratio was never measured above 2.3.
 - Fix: the width is chosen by the recorded sweep at every corner in both modes, and the sizing script
-  takes it from there. The choice is still 14 um, because the margin that a narrower device buys (up to
-  10.3 deg at 8 um) costs 3 to 13 ns of settling. The circuit and the drawn core are unchanged.
+  takes it from there. On the stand-in reference the choice stayed 14 um, because every narrower width
+  settled 3 to 13 ns slower somewhere. `make rz-sweep` on the IP's own low-power mode (doc/rz_sweep.md,
+  sources of commit ce01583, schematic) gives a different low-power column, and there 13 um settles
+  within 1.3 ns of 14 um in both modes while it gains 1.3 deg in each (62.9 against 61.6 deg nominal,
+  69.0 against 67.7 deg low power). XMZ is now W 13 um (Rz*gm6 2.32 at tt), and the core is redrawn
+  with it. A narrower device buys up to 10 deg more margin (8 um) for 5 to 10 ns more settling at
+  ff_cold, which the sweep's rule does not allow.
 
-Note that in the low-power mode the settling at ss_hot is 609.8 ns at 14 um. That is inside the mode's
-1 us budget, but above the 500 ns of the specification's settle row, which holds for the nominal mode.
+Note that in the low-power mode the settling at ss_hot is about 655 ns (same sweep). That is inside the
+mode's 1 us budget, but above the 500 ns of the specification's settle row, which holds for the nominal
+mode.
 
 ## Mirror and pair dummies off their own active
 

@@ -40,6 +40,13 @@ and the buffer input draws no current. With en high, iq flows from vdd to vss. W
 is pulled to vss, the integrator decays to zero at wp2, and no supply current flows. The ibias pin is
 rbias to vss. Every select and enable level is taken against vss.
 
+The lp pin selects between two sets of follower parameters. With `low = logistic((V(lp) - V(vdd)/2) /
+vlogic)`, a0, fp1, the slew rates, vos and iq move linearly from their own value to their `_lp` value,
+and the second pole and the zero move as time constants, `tp2 = (1 - low)/wp2 + low/wp2_lp` and the same
+for the zero. A zero whose sign differs between the two sets therefore never passes through an infinite
+frequency. The channel, bus and kick parameters are the same in both modes, because the low-power mode
+only scales the bias of the buffer.
+
 ## Parameters
 
 The model bench (`model` in signoff/lufmuxbuf.toml, benches/model.py) takes every parameter at each
@@ -55,6 +62,7 @@ corner from simulations of the extracted core and the schematic channels at that
 | ileak_low, ileak_high | A | current into the bus from one open channel | leak bench at 0.3 V and 1.3 V, en high, a third of the three channels' current |
 | cbus | F | bus capacitance | mean of Im(Y)/(2 pi f) from 1 to 3 MHz at the bus, follower closed (benches/model/cbus.sp) |
 | qkick_low, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3 V and 1.3 V, times cbus (benches/model/kick.sp) |
+| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp | as above | the same with lp high | the same benches with lp high |
 | rbias | Ohm | load of the ibias pin | default 100 kOhm, not fitted |
 | vlogic | V | smoothing of the select and enable thresholds | default 0.05 V, not fitted |
 
@@ -67,7 +75,7 @@ stops with an error when the poles come out complex or in the right half plane.
 
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
-any name that the source does not declare, `instance_line` refuses anything but 13 nodes, and
+any name that the source does not declare, `instance_line` refuses anything but 14 nodes, and
 `check_log` fails on the warnings and errors that ngspice lets through with exit code 0. A 1 mV
 settling run needs a step of at most 1 ns (tmax 1n).
 
@@ -119,6 +127,35 @@ Weighting the whole loop fit by the closed-loop error brought the fall to 132 ns
 a0 and fp1. On a synthetic loop with a third pole it returned an a0 of 3 instead of 5000, so we did not
 keep it.
 
+## Low-power mode
+
+The bench fits both parameter sets in every run, so the model card is whole in either mode, and compares
+the switch in the mode of its row: the specification's model row with lp low, and the row `model_lp` of our
+own with lp high (`SIGNOFF_LP`, which signoff sets from the row). At tt, from `signoff sim
+signoff/lufmuxbuf.toml model --corner tt --at lp=0,1 -j 2` on the sources of commit ff89fc3 with the slew
+and operating-point decks taking lp (extracted core, schematic channels), the lp-high set is a0_lp = 45,251,
+fp1_lp = 102 Hz, fp2_lp = 15.4 MHz, fz_lp = -59.2 MHz, sr_rise_lp = 2.59 V/us, sr_fall_lp = 2.76 V/us and
+iq_lp = 25.3 uA. The fall agrees (439 ns on the model against 433 ns), but the rise settles early (465
+against 558 ns), which gives 16.5% against the 15% of the row.
+
+The waveforms show where the rise is lost. The channel that opens pulls the bus down, and the output
+falls by about 50 mV during the 20 ns break on both. The model then turns round at once and ramps at
+sr_rise_lp, while the transistors take about 50 ns to reach their full slew rate after the turn, which
+costs about 25 ns. After the slew the transistors overshoot by 12 mV and ring back into the band, where
+the model comes in at 0.9 mV. Neither the turn nor the overshoot is in the two-pole form.
+
+Three changes were tried on the model deck of that run, each with ngspice on the same transistor times:
+
+| Attempt | Rise / fall on the model (ns) | Error |
+|---|---|---|
+| The fitted lp-high set | 465.4 / 439.5 | 16.54% |
+| Loop refitted at vin 1.3 V, the end level of the rise (a0_lp 57,526, fp1_lp 80 Hz, fp2_lp 15.2 MHz, fz_lp -60.4 MHz) | 465.6 / 441.2 | 16.51% |
+| sr_rise_lp taken from the transistors' own settle step, 2.58 V/us | 467.2 / 439.6 | 16.22% |
+
+None reaches 15%, because the loss is large-signal. The row stands in signoff/pending with its figure. The
+turn-round after a slew and the ringing after a rising slew need a large-signal mechanism in the model and
+the mirror pole as a third pole, which are later work.
+
 ## Problems met
 
 - The first slew clip acted on the rate directly. Every operating point then failed dynamic and true gmin
@@ -141,6 +178,11 @@ keep it.
 - After the configuration began handing the compiled model to signoff, `make fixed-rz` failed in its
   patched copy of the tree, which had no compiled model. The copy now runs `make model`, and every target
   that calls `signoff sim` depends on `model`.
+
+- The slew and operating-point decks first tied lp low, so the lp-high set took the nominal slew rates
+  and supply current (sr_rise_lp 10.2 V/us, iq_lp 100 uA) and the model rose in 239 ns against 558 ns on
+  the transistors at tt. Cause: only the decks that serve both modes had the lp source. Fix: both decks
+  take `.param lp=0` and the lp source, and the bench sets lp for each set.
 
 ## Left out
 
