@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from settle import FINAL_WINDOW, SHORTEST_WINDOW, SMALLEST_SWING, crossings, interpolate_time, read_wrdata, window_samples  # noqa: E402
+from settle import FINAL_WINDOW, SMALLEST_SWING, crossings, final_level, interpolate_time, read_wrdata, window_samples  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 DATA_FILE = "mode.dat"
@@ -34,11 +34,7 @@ def mode_edges(time, mode):
 
 def recovery(time, out, start, end, band):
     """Time from start until out stays within band of its level at the end of the window."""
-    if end - start < SHORTEST_WINDOW:
-        raise MeasureError(f"window at {start * 1e9:.3f} ns is {(end - start) * 1e9:.3f} ns long, shorter than 50 ns")
-    final_time, final_out = window_samples(time, out, end - FINAL_WINDOW, end)
-    final = np.sum(np.diff(final_time) * (final_out[1:] + final_out[:-1])) / (2 * FINAL_WINDOW)
-
+    final = final_level(time, out, start, end)
     window_time, window_out = window_samples(time, out, start, end)
     error = window_out - final
     peak = float(np.max(np.abs(error)))

@@ -81,12 +81,16 @@ def window_samples(time, out, start, end):
     return window_time, window_out
 
 
-def settle_edge(time, out, start, end, band):
+def final_level(time, out, start, end):
+    """Mean of out over the last FINAL_WINDOW of a window that must be at least SHORTEST_WINDOW long."""
     if end - start < SHORTEST_WINDOW:
         raise MeasureError(f"window at {start * 1e9:.3f} ns is {(end - start) * 1e9:.3f} ns long, shorter than 50 ns")
-
     final_time, final_out = window_samples(time, out, end - FINAL_WINDOW, end)
-    final = np.sum(np.diff(final_time) * (final_out[1:] + final_out[:-1])) / (2 * FINAL_WINDOW)
+    return np.sum(np.diff(final_time) * (final_out[1:] + final_out[:-1])) / (2 * FINAL_WINDOW)
+
+
+def settle_edge(time, out, start, end, band):
+    final = final_level(time, out, start, end)
 
     window_time, window_out = window_samples(time, out, start, end)
     error = window_out - final
