@@ -251,7 +251,7 @@ def render(results, best, verdicts, reference_um, commit, dirty, command, minute
         choice = (f"XMZ stays at W {best.width_um:g} um, the reference width, with a worst margin of {margins}. "
                   f"Every width with a higher worst margin is rejected above.")
     else:
-        choice = (f"XMZ is set to W {best.width_um:g} um, with a worst margin of {margins}, against "
+        choice = (f"The rule chooses W {best.width_um:g} um, with a worst margin of {margins}, against "
                   f"{worst(reference, 0):.1f} and {worst(reference, 1):.1f} deg at {reference_um:g} um.")
     unbounded, _ = choose(results, reference_um, tolerance=math.inf)
     if unbounded is not best:

@@ -14,7 +14,7 @@ XM7C out pcas n7 vdd sg13_hv_pmos w=120u l=1u ng=24   ; cascode at gm/ID 9.5, wi
 
 * COMPENSATION
 XCC x out cap_cmim w=34.6u l=34.6u                    ; 1.8 pF, 20 uA slews it at 11 V/us
-XMZ x rzg n1 vss sg13_hv_nmos w=13u l=1u              ; triode, Rz*gm6 2.3 at tt, width from make rz-sweep
+XMZ x rzg n1 vss sg13_hv_nmos w=14u l=1u              ; triode, Rz*gm6 2.1 at tt, kept for the model row (doc/design_notes.md)
 
 * DUMMIES
 * The layout abuts one dummy finger at each end of the pair rows and of the mirror, so each shares a

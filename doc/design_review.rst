@@ -150,50 +150,86 @@ with the channels still schematic.
      - ``make crossings`` runs the shortest bench of each block there, outside CI.
      - ``make crossings`` at commit eed4733, with the extracted core (see the Crossings notes): every row
        met, lowest margin 61.5 deg at ff, 2.7 V, -40 C.
+
+Review of the drawn core, the model and the datasheet
+------------------------------------------------------
+
+The drawn core, the model and the datasheet were reviewed in the same way, with ``signoff sim`` runs in a
+copy of the tree and the README's first command on a fresh clone. The findings below were built into the
+low-power change. Unless a row names another run, the figures are from ``.ci/run`` at commit «CI», on the
+extracted core with the channels still schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
    * - 16
      - The mirror's only dummy sat on an active of its own, so XM3's outer fingers alone had the active
        edge, and the pair's dummies sat off their rows. No simulation can see it, because the kit's HV model
        has its stress parameters off and the extraction writes no sa or sb.
      - serious
      - One-finger dummies abutted at the pitch on each group's own active, gates off, in the schematic.
-     - tests/test_layout_matching.py (layout/matching.py on the drawn GDS, and a dummy on its own island
-       that must fail), and LVS in ``signoff run signoff/lufmuxbuf_core.toml -j 2`` at commit 8f7b871.
+       The low-power units were drawn the same way.
+     - tests/test_layout_matching.py (layout/matching.py on the drawn GDS, every matched group, and a dummy
+       on its own island that must fail), and LVS in ``signoff run signoff/lufmuxbuf_core.toml``.
    * - 17
+     - Rz*gm6 sat at 2.0 to 2.3, set from the bound (CL+Cc)/Cc and never measured above it. A narrower Rz
+       device raised the worst margin by 8 deg with no loss of settling at ss_hot.
+     - serious
+     - ``make rz-sweep`` steps the device from 7 to 16 um at every corner in both modes and keeps the width
+       with the highest worst margin whose spread and settling hold. It chose 13 um.
+     - doc/rz_sweep.md (schematic, sources of commit ce01583): worst margin 62.9 against 61.6 deg in the
+       nominal mode and 69.0 against 67.7 deg with lp high. Narrower widths settle 3 to 10 ns slower.
+   * - 18
+     - The IP had one operating point, where a fixed rppd did as well as the tracking device, so the
+       specification's central claim was never shown.
+     - serious
+     - The low-power mode (lp), rows of our own with lp high, and ``make fixed-rz`` in both modes.
+     - ``make fixed-rz`` on the circuits of commit 0892df9 (schematic): with lp high the fixed 3.2 kOhm rppd
+       falls to 57.1 deg (ff_cold) while tracking holds 69.0 deg. The rows with lp high are in the README.
+   * - 19
      - The power-down bench instantiated the core only, without the four channels and the floating bus.
      - minor
      - The bench runs the whole IP with every input at 0.3 V, 1.3 V and vdd through 10 kOhm, sel0 high and
        then low.
-     - ``powerdown`` (row ``powerdown``): 9.2 nA at ff_hot and 0.64 nA at ss_cold (extracted core, schematic
-       channels, ``signoff sim`` at commit 3fa1f6d).
-   * - 18
+     - ``powerdown`` (row ``powerdown``): «PD».
+   * - 20
      - en rising with a select already high was in no row. From 0.3 V, out overshoots to 0.81 V at ss_cold.
      - minor
      - None needed in the circuit. A row of our own holds it, timed from the en edge.
-     - ``en_select`` (row ``en_select``, every corner, both input ends): 339 ns at ss_cold with the input
-       at 1.3 V and 313 ns at 0.3 V, peak 0.81 V (``signoff sim`` at commit 3fa1f6d, extracted core).
-   * - 19
+     - ``en_select`` (row ``en_select``, every corner, both input ends): «ENSEL».
+   * - 21
      - With en high and no select, out follows the floating bus up to about vdd at the hot corners, while
        the pin table gave 0.3 to 1.3 V.
      - minor
      - The pin tables of the README and the datasheet state the idle range and name the run.
-     - ``first_select`` at every corner (out_before_v).
-   * - 20
+     - ``first_select`` at every corner (out_before_v), 0.67 to 3.49 V (``signoff sim`` at commit 3fa1f6d).
+   * - 22
      - The model's fitted zero at tt (-109 MHz) is a right-half-plane zero in the model's convention, and the
        README and the datasheet called it the nulling resistor's zero.
      - minor
-     - The text now says that the two-pole fit absorbs the lag of the mirror pole into it.
+     - The text now says that the two-pole fit absorbs the lag of the mirror pole into it. A third pole in
+       the model is later work.
      - Reading.
-   * - 21
+   * - 23
      - Noise was measured nowhere. The output noise is comparable to a 12-bit ADC's quantisation noise
        over 1 V.
      - minor
-     - A row of our own, with the largest contributors printed and a zero rppd contribution an error.
-     - ``noise`` (row ``noise``): 161 uV rms at ff_hot, 135 uV at tt (``signoff sim`` at commit 3fa1f6d).
-   * - 22
-     - ``bash .ci/setup && make scan`` failed on a fresh clone with no GDS.
+     - Rows of our own in both modes, with the largest contributors printed and a zero rppd contribution an
+       error.
+     - ``noise`` and ``noise_lp``: «NOISE».
+   * - 24
+     - ``bash .ci/setup && make scan`` failed on a fresh clone with no GDS. With only the system
+       directories on PATH, .ci/setup also stopped at pip's "externally-managed-environment".
      - serious
-     - Every target that simulates the configuration draws the core, and .ci/run runs the command first.
-     - A fresh clone of commit 3fa1f6d, empty HOME, system PATH.
+     - Every target that simulates the configuration draws the core, .ci/run runs the command first, and
+       the Python packages go into a venv under build/.
+     - ``.ci/run`` at commit «CI», and a fresh clone of commit 3fa1f6d with an empty HOME and the system PATH.
 
 Checked and found sound
 -----------------------

@@ -156,11 +156,11 @@ def draw(layout):
     # XMZ right beside Cc for a short x, XMR next to it in the same orientation
     s.put("ptap1", 36.3, 17.3, w="1u", l="35.5u")                         # tie and vss spine
     s.rect(METAL[1], 36.33, 16.0, 37.27, 53.0)
-    zs, zg = s.fingers(nmos, 39.4, 19.5, 13.0, 1.0, 1)                    # x | XMZ | n1
+    zs, zg = s.fingers(nmos, 39.4, 18.5, 14.0, 1.0, 1)                    # x | XMZ | n1
     rs, rg = s.fingers(nmos, 42.1, 28.5, 4.0, 1.0, 1)                     # rzg | XMR | nr
     s.rect(TGO, 39.1, 17.98, 44.1, 33.4)
-    s.strip(zs[0], 19.5, 32.5)
-    s.strip(zs[1], 19.5, 32.5)
+    s.strip(zs[0], 18.5, 32.5)
+    s.strip(zs[1], 18.5, 32.5)
     s.strip(rs[0], 28.5, 33.0)
     s.strip(rs[1], 28.5, 32.5)
     yrz = s.bar(zg[0] - 0.5, rg[0] + 0.5, 32.68, [zg[0], rs[0], rg[0]], m1=[(zg[0], rg[0])])

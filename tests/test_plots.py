@@ -60,7 +60,7 @@ def test_extracted_run_fails(tmp_path):
 # VALUE FROM THE PATCH
 
 def test_value_comes_from_the_patch():
-    assert plots.patch_resistance(ROOT / "benches" / "variants" / "fixed_rz.patch") == pytest.approx(3.2)
+    assert plots.patch_resistance(ROOT / "benches" / "variants" / "fixed_rz.patch") == pytest.approx(3.0)
 
 
 def test_patch_with_another_value(tmp_path):

@@ -126,7 +126,7 @@ def test_table_names_the_choice_and_the_commit():
     assert "`make rz-sweep`" in text and "commit abc1234," in text
     assert "| 11 | 67.0 | chosen |" in text
     assert "| 9 | 68.0 | settling 250.0 ns against 200.0 ns at ss_hot lp=0;" in text
-    assert "XMZ is set to W 11 um" in text
+    assert "The rule chooses W 11 um" in text
     assert "alone the choice would be W 9 um (68.0 deg over both modes)" in text
     kept = rz_sweep.render(results[1:], *rz_sweep.choose(results[1:], 14), 14, "abc1234", False, "command", 3.2)
     assert "alone" not in kept
