@@ -181,17 +181,20 @@ extracted core with the channels still schematic.
      - Rz*gm6 sat at 2.0 to 2.3, set from the bound (CL+Cc)/Cc and never measured above it. A narrower Rz
        device raised the worst margin by 8 deg with no loss of settling at ss_hot.
      - serious
-     - ``make rz-sweep`` steps the device from 7 to 16 um at every corner in both modes and keeps the width
-       with the highest worst margin whose spread and settling hold. It chose 13 um.
-     - doc/rz_sweep.md (schematic, sources of commit ce01583): worst margin 62.9 against 61.6 deg in the
-       nominal mode and 69.0 against 67.7 deg with lp high. Narrower widths settle 3 to 10 ns slower.
+     - ``make rz-sweep`` steps the device from 7 to 16 um at every corner in both modes and picks the
+       width with the highest worst margin whose spread and settling hold. It picks 13 um, but the model
+       row fails there, so the circuit keeps 14 um (doc/design_notes.md).
+     - doc/rz_sweep.md (schematic): worst margin 62.9 against 61.6 deg in the nominal mode and 69.0
+       against 67.7 deg with lp high at 13 um. Narrower widths settle 3 to 10 ns slower. ``.ci/run`` at
+       commit 67abe42 with 13 um: model row 17.4% at ff_cold.
    * - 18
      - The IP had one operating point, where a fixed rppd did as well as the tracking device, so the
        specification's central claim was never shown.
      - serious
      - The low-power mode (lp), rows of our own with lp high, and ``make fixed-rz`` in both modes.
-     - ``make fixed-rz`` on the circuits of commit 0892df9 (schematic): with lp high the fixed 3.2 kOhm rppd
-       falls to 57.1 deg (ff_cold) while tracking holds 69.0 deg. The rows with lp high are in the README.
+     - ``make fixed-rz`` on the circuits of commit 16c2d64 (schematic): with lp high the fixed 3.0 kOhm
+       rppd falls to 56.5 deg (ff_cold) while tracking holds 67.7 deg. The rows with lp high are in the
+       README.
    * - 19
      - The power-down bench instantiated the core only, without the four channels and the floating bus.
      - minor

@@ -70,7 +70,7 @@ M6_VDSAT_V = 0.2
 PAIR_GM_ID = 15.0
 UNIT_GM_ID = {"XMP1": 8.5, "XMN1": 10.0}  # PMOS units trade gm/ID for width
 DIODE_GM_ID = 8.0
-RZ_WIDTH_UM = 14.0  # measured optimum from make rz-sweep (doc/rz_sweep.md), not the bound (CL+Cc)/Cc
+RZ_WIDTH_UM = 14.0  # make rz-sweep picks 13 um, but the model row fails there (doc/design_notes.md)
 RZBIAS_RATIO = 6
 DIFFERS = 0.15
 RZ_PROBE_V = 0.005
@@ -601,8 +601,8 @@ def print_rz(kit, devices, work):
     beta = {name: devices[name].w_um / devices[name].l_um for name in ("XM6", "XMR", "XMZ")}
     law = math.sqrt(RZBIAS_RATIO * beta["XM6"] * beta["XMR"]) / beta["XMZ"]
     print(f"strong-inversion law with the circuit's W/L: Rz*gm6 {law:.2f}")
-    print(f"XMZ is sized at W {RZ_WIDTH_UM:g} um, the width chosen by make rz-sweep from the margin, spread and "
-          "settling at every corner in both modes")
+    print(f"XMZ is sized at W {RZ_WIDTH_UM:g} um: make rz-sweep measures the margin, spread and settling at "
+          "every width, corner and mode, and the model row sets the width among those it allows")
     for corner in CORNERS:
         _, nodes = operating_point(kit, devices, corner, VIN_MID_V)
         gm6 = kit.value(NMOS, corner, "gm_per_um_s", six.l_um, VIN_MID_V, 0.0,

@@ -108,14 +108,27 @@ signoff/lufmuxbuf.toml settle --schematic --corner ss_hot,ff_cold --at lp=0,1 -j
 settling time by at most 0.4 ns, and the same deck gives the same figure on every run.
 
 - Cause: the width came from the bound, and the ratio was never measured above 2.3.
-- Fix: the width is chosen by the recorded sweep at every corner in both modes, and the sizing script
-  takes it from there. On the stand-in reference the choice stayed 14 um, because every narrower width
-  settled 3 to 13 ns slower somewhere. `make rz-sweep` on the IP's own low-power mode (doc/rz_sweep.md,
-  sources of commit ce01583, schematic) gives a different low-power column, and there 13 um settles
-  within 1.3 ns of 14 um in both modes while it gains 1.3 deg in each (62.9 against 61.6 deg nominal,
-  69.0 against 67.7 deg low power). XMZ is now W 13 um (Rz*gm6 2.32 at tt), and the core is redrawn
-  with it. A narrower device buys up to 10 deg more margin (8 um) for 5 to 10 ns more settling at
-  ff_cold, which the sweep's rule does not allow.
+- Fix: `make rz-sweep` measures the margin, spread and settling at every width, corner and mode, and
+  picks the width with the highest worst margin whose spread stays under 10 deg and whose settling stays
+  within 2 ns of the 14 um device. On the IP's own low-power mode (doc/rz_sweep.md, schematic) the rule
+  picks 13 um, which gains 1.3 deg in each mode (62.9 against 61.6 deg nominal, 69.0 against 67.7 deg low
+  power). A narrower device buys up to 10 deg more (8 um) for 5 to 10 ns more settling at ff_cold, which
+  the rule does not allow.
+
+## Nulling resistor kept at 14 um for the model row
+
+With XMZ at 13 um and the core redrawn, `.ci/run` at commit 67abe42 failed the specification's model row
+at ff_cold: the Verilog-A model settled 17.4% away from the transistors, against 15%, and the planted
+replica fault could then catch nothing. At 14 um the same bench gives 14.7% at tt and 12.7% at ff_cold
+(`signoff sim signoff/lufmuxbuf.toml model --corner tt,ff_cold -j 2`, sources of commit 16c2d64, extracted
+core).
+
+- Cause: the model's two-pole fit takes up the mirror pole's lag as a right-half-plane zero. A lower Rz
+  moves the real zero and the doublet it leaves, and the fitted form follows the transistors' small
+  signal but no longer their settling.
+- Fix: the circuit, the sizing script and the drawn core keep W 14 um (Rz*gm6 2.2 at tt), and the
+  sweep's choice stands in its table until the model carries the mirror pole as a third pole. The
+  1.3 deg are not worth a missed binding row.
 
 Note that in the low-power mode the settling at ss_hot is about 655 ns (same sweep). That is inside the
 mode's 1 us budget, but above the 500 ns of the specification's settle row, which holds for the nominal
