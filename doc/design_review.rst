@@ -156,7 +156,7 @@ Review of the drawn core, the model and the datasheet
 
 The drawn core, the model and the datasheet were reviewed in the same way, with ``signoff sim`` runs in a
 copy of the tree and the README's first command on a fresh clone. The findings below were built into the
-low-power change. Unless a row names another run, the figures are from ``.ci/run`` at commit «CI», on the
+low-power change. Unless a row names another run, the figures are from ``.ci/run`` at commit 80ba26c, on the
 extracted core with the channels still schematic.
 
 .. list-table::
@@ -200,12 +200,13 @@ extracted core with the channels still schematic.
      - minor
      - The bench runs the whole IP with every input at 0.3 V, 1.3 V and vdd through 10 kOhm, sel0 high and
        then low.
-     - ``powerdown`` (row ``powerdown``): «PD».
+     - ``powerdown`` (row ``powerdown``): 9.3 nA at ff_hot and 0.64 nA at ss_cold.
    * - 20
      - en rising with a select already high was in no row. From 0.3 V, out overshoots to 0.81 V at ss_cold.
      - minor
      - None needed in the circuit. A row of our own holds it, timed from the en edge.
-     - ``en_select`` (row ``en_select``, every corner, both input ends): «ENSEL».
+     - ``en_select`` (row ``en_select``, every corner, both input ends): 359 ns at ss_cold with the input at
+       1.3 V. The peak of 0.81 V from 0.3 V at ss_cold is from ``signoff sim`` at commit 3fa1f6d.
    * - 21
      - With en high and no select, out follows the floating bus up to about vdd at the hot corners, while
        the pin table gave 0.3 to 1.3 V.
@@ -225,14 +226,15 @@ extracted core with the channels still schematic.
      - minor
      - Rows of our own in both modes, with the largest contributors printed and a zero rppd contribution an
        error.
-     - ``noise`` and ``noise_lp``: «NOISE».
+     - ``noise`` and ``noise_lp``: 160 uV rms at ff_hot with lp low and 147 uV with lp high. The rppd
+       devices give 0.44 to 0.48% (``signoff sim`` at commit 3fa1f6d).
    * - 24
      - ``bash .ci/setup && make scan`` failed on a fresh clone with no GDS. With only the system
        directories on PATH, .ci/setup also stopped at pip's "externally-managed-environment".
      - serious
      - Every target that simulates the configuration draws the core, .ci/run runs the command first, and
        the Python packages go into a venv under build/.
-     - ``.ci/run`` at commit «CI», and a fresh clone of commit 3fa1f6d with an empty HOME and the system PATH.
+     - ``.ci/run`` at commit 80ba26c, and a fresh clone of commit 3fa1f6d with an empty HOME and the system PATH.
 
 Checked and found sound
 -----------------------

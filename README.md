@@ -4,15 +4,15 @@ lufmuxbuf is a four-channel buffered analog multiplexer for the housekeeping ADC
 chip on IHP SG13G2. It takes scaled rail, current-sense and temperature-diode voltages (0.3 to 1.3 V from
 10 kOhm) and drives the ADC's 2 pF sampling capacitor. Four sg13_hv transmission gates share one bus into
 a two-stage Miller follower. The follower's nulling resistor is an sg13_hv NMOS in triode whose gate is set
-by a scaled replica of the second stage, so Rz follows 1/gm6 over process, supply and temperature and the
-phase margin holds at the hot, slow corner.
+by a scaled replica of the second stage, so Rz follows 1/gm6 over process, supply, temperature and the
+two bias modes, and the phase margin holds wherever gm6 moves.
 
 ```
  in0 --[ch0]--+
  in1 --[ch1]--+-- bus --(+)\
  in2 --[ch2]--+            amp >--+-- out --> ADC 2 pF
  in3 --[ch3]--+     inn --(-)/    |
- sel0..3, en         |  Cc + Rz (triode NMOS)
+ sel0..3, en, lp     |  Cc + Rz (triode NMOS)
                      +------------+
  rzbias: replica of M6 sets the Rz gate
  ibias (10 uA) --> bias --> tail, load, cascode and replica currents
@@ -30,23 +30,27 @@ phase margin holds at the hot, slow corner.
 
 ## Results
 
-doc/datasheet.md is the datasheet for an integrator: pins, conditions, the use of en and the selects,
-every row of the specification with its minimum, typical and maximum, the curves, and the figures beyond
-the rows. The short table below is in step with it.
+doc/datasheet.md is the datasheet for an integrator: pins, conditions, the use of en, the selects and lp,
+every row with its minimum, typical and maximum, the curves, and the figures beyond the rows. The short
+tables below are in step with it.
 
 The buffer core (amplifier, Rz replica and bias) is drawn and extracted, and every row simulates its
-extracted netlist. The channels and the top level are still schematic, with their estimated wire loads.
-The figures below are from `signoff run signoff/lufmuxbuf.toml -j 2` on the sources of commit 28f2112,
-over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C),
-ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at bcs for ff.
-Typical is the worse input end at tt, and the worst column gives the worst corner and input end.
+extracted netlist. The channels and the top level are still schematic, with their estimated wire loads,
+which signoff reports as "met on the schematic". Unless a paragraph names another run, the figures are
+from `.ci/run` on a fresh clone of commit 80ba26c (`make check`, which runs `signoff run` on both
+configurations), over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot
+(2.7 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss
+and at bcs for ff. Typical is the worse input end at tt, and the worst column gives the worst corner and
+input end.
+
+### Nominal mode (lp low)
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Follower phase margin | at least 55 deg | 65.6 deg | 61.4 deg (ff_cold, 1.3 V) | extracted core |
+| Follower phase margin | at least 55 deg | 65.5 deg | 61.4 deg (ff_cold, 1.3 V) | extracted core |
 | Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | extracted core |
-| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 185 ns | 209 ns (ss_hot) | extracted core |
-| Offset sigma, 30 samples | at most 3 mV | 1.12 mV | 1.13 mV (ss_hot, 1.3 V) | extracted core |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 184 ns | 208 ns (ss_hot) | extracted core |
+| Offset sigma, 30 samples | at most 3 mV | 1.41 mV | 1.42 mV (ss_hot, 1.3 V) | extracted core |
 | Leakage from three off channels | at most 2 nA at ff_hot | | 0.060 nA (ff_hot, 0.3 V) | schematic channels |
 | Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted core |
 | Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted core |
@@ -54,88 +58,95 @@ Typical is the worse input end at tt, and the worst column gives the worst corne
 | Phase-margin spread (stretch) | at most 10 deg | | 6.9 deg | extracted core |
 | VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted core |
 
-"Extracted core" means the extracted core with the schematic channels around it, which signoff reports
-as "met on the schematic" because one cell is still a schematic.
-
 Rows of our own hold the design review's cases (doc/design_review.rst), in the same run:
 
-| Row | Limit | Typical | Worst |
-|---|---|---|---|
-| Output with the selected input at 0 V | at most 300 mV | 8.2 mV | 15.5 mV (ss_hot) |
-| Settling of the first select after en rises with no channel selected | at most 500 ns | 105 ns | 283 ns (ff_hot, 0.3 V) |
-| Settling after en rises with sel0 already high, from the en edge | at most 500 ns | 299 ns | 339 ns (ss_cold, 1.3 V) |
-| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 135 uV | 161 uV (ff_hot) |
-| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.2 nA (ff_hot) |
-| Output error after a 100 us supply ramp | at most 10 mV | 0.0074 mV | 0.018 mV (ff_hot) |
-| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) |
+| Row | Limit | Typical | Worst | Source |
+|---|---|---|---|---|
+| Output with the selected input at 0 V | at most 300 mV | 8.2 mV | 15.5 mV (ss_hot) | extracted core |
+| Settling of the first select after en rises with no channel selected | at most 500 ns | 105 ns | 282 ns (ff_hot, 0.3 V) | extracted core |
+| Settling after en rises with sel0 already high, from the en edge | at most 500 ns | 317 ns | 359 ns (ss_cold, 1.3 V) | extracted core |
+| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 134 uV | 160 uV (ff_hot) | extracted core |
+| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.3 nA (ff_hot) | extracted core |
+| Output error after a 100 us supply ramp | at most 10 mV | 0.0072 mV | 0.018 mV (ff_hot) | extracted core |
+| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) | extracted core |
 
 The offset sigma moved from 1.65 to 1.13 mV when the mirror's and the pair's dummies were redrawn and
-listed in the schematic. The extraction gives every finger its own mismatch draws in netlist order, so
-new devices deal the fixed seed's numbers out afresh (doc/layout.md, Notes on the extraction).
+listed in the schematic, and to 1.42 mV once the low-power units were added. The extraction gives every
+finger its own mismatch draws in netlist order, so new devices deal the fixed seed's numbers out afresh
+(doc/layout.md, Notes on the extraction).
 
-### Low-power mode
+### Low-power mode (lp high)
 
-With lp high the bias block divides the 10 uA reference by four before the mirrors: three more reference
+With lp high the bias block divides the 10 uA reference by four before the mirrors. Three more reference
 units share it with the first, and a switched rppd keeps the PMOS cascode drop at 0.45 V. The tail, the
 M6 load, the cascodes and the Rz replica all run at a quarter, Cc is unchanged, and the tracking Rz follows
-gm6 down. These rows of our own hold lp high at every corner, from `signoff run signoff/lufmuxbuf.toml` on
-the sources of commit aee36f3, extracted core with schematic channels:
+gm6 down. These rows of our own hold lp high at every corner, in the same run:
 
-| Row | Limit | Typical (tt) | Worst |
-|---|---|---|---|
-| Follower phase margin, lp high | at least 55 deg | 70.3 deg | 67.4 deg (ff_cold, 1.3 V) |
-| Open-loop DC gain, lp high | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) |
-| Settling to 1 mV after a 0.3 to 1.3 V switch, lp high, from the break | at most 1000 ns | 557 ns | 652 ns (ss_hot) |
-| Offset sigma, 30 samples, lp high | at most 3 mV | 1.84 mV | 1.89 mV (ss_hot, 1.3 V) |
-| Supply current, reference included, lp high | at most 40 uA at tt | 35.3 uA | |
-| Output back within 1 mV after lp rises or falls, from the lp edge | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) |
-| Phase-margin spread, lp high (stretch) | at most 10 deg | | 5.2 deg |
+| Row | Limit | Typical | Worst | Source |
+|---|---|---|---|---|
+| Follower phase margin | at least 55 deg | 70.2 deg | 67.3 deg (ff_cold, 1.3 V) | extracted core |
+| Open-loop DC gain | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) | extracted core |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 1000 ns | 558 ns | 652 ns (ss_hot) | extracted core |
+| Offset sigma, 30 samples | at most 3 mV | 1.45 mV | 1.48 mV (ss_hot, 1.3 V) | extracted core |
+| Supply current, reference included | at most 40 uA at tt | 35.3 uA | | extracted core |
+| Integrated output noise from 1 kHz to 100 MHz | at most 250 uV rms | 123 uV | 147 uV (ff_hot) | extracted core |
+| Output back within 1 mV after lp rises or falls, from the lp edge (lp toggled) | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) | extracted core |
+| Model against transistors, 0.1% settling | at most 15% | 16.5% | 19.2% (ss_hot), not met | extracted core and the model |
+| Phase-margin spread (stretch) | at most 10 deg | | 5.2 deg | extracted core |
 
-The mode trades about a third of the supply current (35.3 against 110.4 uA at tt in the same run) for
-about three times the settling time. `make fixed-rz` shows what the tracking device buys here: with lp
-high a fixed rppd of the nominal mode's typical 3.0 kOhm sits at 0.65 to 0.99 times 1/gm6 and gives 56.8
-to 62.8 deg on the schematic, against 68.0 to 73.2 deg with tracking (doc/design_notes.md).
+The mode trades two thirds of the supply current (35.3 against 110.4 uA at tt) for about three times the
+settling time. The model row with lp high is not met and stands in signoff/pending: the model's rise
+settles early (527 against 652 ns at ss_hot), because the two-pole form has neither the transistors' slow
+turn after a slew nor their overshoot after a rising slew. doc/model.md records the three attempts.
 
-Every planted circuit fault is caught in the same run. The channel's NMOS gate driven by the wrong
-phase fails the channel scan at tt (700 mV). The replica diode drawn 1 um wide instead of 4 um, in the
-schematic and the layout, moves the fitted zero and second pole towards the crossover (fz from -109 to
--74.5 MHz and fp2 from 33 to 22.3 MHz at tt, model bench on patched copies of the sources of commits bae0ade
-and 3633ff7, extracted core) and fails the model row (17.5% at ff_hot and 15.7% at ss_cold in the same run).
-A negative fz is a right-half-plane zero in the model's convention. The two-pole fit absorbs the lag of
-the mirror pole into it, so the fitted zero is not the nulling resistor's own left-half-plane zero.
-schematic and the layout, moves the fitted zero and second pole down (fz from -109 to -74 MHz and fp2
-from 33 to 22 MHz, model bench at tt on a patched copy of the sources of commit bae0ade) and fails the
-model row (21.5% at ss_hot). The low-power switch with its gate on the enable complement instead of lp
-never closes, so lp high leaves every bias current nominal and fails the low-power supply row at tt
-(110.2 uA against 40 uA, run of commit aee36f3).
+### Tracking against a fixed nulling resistor
 
-The Verilog-A model (doc/model.md) takes its parameters from the extracted core and the channels at
-each corner and settles within 8.0 to 14.7% of the transistors (the run of the first table). On it, `make model-scan` runs 10,000
-channel switches a corner (doc/model_scan.md).
+`make fixed-rz` runs the follower with the tracking device and with a fixed rppd of its typical value at
+tt (3.0 kOhm) in both modes, on the schematic (circuits of commit 16c2d64, doc/pm_tracking.png):
 
-The core's own configuration, `signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871 with the
-redrawn dummies, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_pm at least 61.4 deg
-(ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted layout fault
-caught by LVS. Every matched group ends in a dummy on its own active, which layout/matching.py checks
-in the GDS (doc/layout.md). `make crossings` runs
-the shortest bench of each block at the pairings of process, supply, temperature and passives that the
-locked corners leave out (doc/crossings.md).
+| Mode | Tracking, worst margin | Tracking, spread | Fixed rppd, worst margin | Fixed rppd, spread |
+|---|---|---|---|---|
+| lp low | 61.6 deg (ff_cold) | 7.1 deg | 61.2 deg (ff_hot) | 9.7 deg |
+| lp high | 67.7 deg (ff_cold) | 5.2 deg | 56.5 deg (ff_cold) | 6.1 deg |
 
-The worst margin is at fast process and cold, where the unity-gain frequency is highest. On the schematic,
-`make fixed-rz` (run by `make datasheet-plots` on the circuits, layout and benches of commit 6843568) compares the tracking
-device with a fixed rppd of its typical 3.0 kOhm. The lowest margin is 61.8 deg (ff_cold) with tracking
-and 61.4 deg (ff_hot) with the fixed rppd, and the spread over the five corners is 7.1 deg against
-9.7 deg. In this sizing the fixed resistor does not collapse at the hot, slow corner, so what tracking
-buys is the narrower spread and 2.1 deg at ff_hot. doc/design_notes.md gives the reason.
+At the nominal operating point the fixed rppd does about as well, because it is set to the tracking
+device's value there, and tracking buys only the narrower spread. With lp high gm6 falls 2.5 to 2.7
+times. The tracking device follows it and holds Rz*gm6 at 1.8 to 2.3, while the fixed rppd drops to
+0.65 to 0.99 times 1/gm6 and ends 10 to 11 deg below the tracking device at every corner.
+
+The Rz device's width comes from `make rz-sweep` (doc/rz_sweep.md, schematic): its rule picks 13 um,
+1.3 deg above 14 um in each mode, but at 13 um the specification's model row fails at ff_cold (17.4%,
+`.ci/run` at commit 67abe42), so the circuit keeps 14 um (doc/design_notes.md).
+
+### Faults, model and layout
+
+Every planted fault is caught in the same run:
+- the channel's NMOS gate driven by the wrong phase fails the channel scan at tt (700 mV);
+- the replica diode drawn 1 um wide instead of 4 um, in the schematic and the layout, fails the model row
+  (17.5% at ff_hot);
+- the low-power switch with its gate on the enable complement instead of lp never closes, so lp high
+  leaves every bias current nominal and fails the low-power supply row at tt (110.2 uA against 40 uA);
+- the via to the Rz gate left out of the core layout fails LVS in the core's configuration.
+
+The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its
+parameters come from the extracted core and the channels at each corner, and with lp low it settles
+within 8.0 to 14.7% of the transistors. A negative fitted fz is a right-half-plane zero in the model's
+convention: the two-pole fit takes up the lag of the mirror pole, so the fitted zero is not the nulling
+resistor's own left-half-plane zero. On the model, `make model-scan` runs 10,000 channel switches a
+corner (doc/model_scan.md, at commit fb86a09 with lp low).
+
+The core's own configuration ends in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_pm
+at least 61.4 deg (ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted
+layout fault caught. Every matched group ends in a dummy on its own active, which layout/matching.py
+checks in the GDS (doc/layout.md). `make crossings` runs the shortest bench of each block at the pairings
+of process, supply, temperature and passives that the locked corners leave out (doc/crossings.md, last run
+at commit eed4733, before the low-power mode).
 
 ![Core layout](doc/layout_core.png)
 
-The core layout, 73.5 x 141.5 um (10,402 um2) with 564.3 fF of extracted wiring capacitance, from
-`signoff run signoff/lufmuxbuf_core.toml -j 2` at commit 8f7b871. The plot is made by `make layout-png` (layout/png.py). doc/layout.md
-gives the floorplan and the matching.
-The core layout, 73.5 x 172.8 um (12,698 um2) with 652.7 fF of extracted wiring capacitance, from
-`signoff run signoff/lufmuxbuf_core.toml` on commit aee36f3 (doc/layout.md). The plot is made by
-`make layout-png` (layout/png.py). doc/layout.md gives the floorplan and the matching.
+The core layout, 73.5 x 172.8 um (12,698 um2) with 652.9 fF of extracted wiring capacitance, from the
+same run. The plot is made by `make layout-png` (layout/png.py). doc/layout.md gives the floorplan and
+the matching.
 
 ![Channel scan at tt](doc/scan_tt.png)
 
@@ -220,13 +231,13 @@ therefore do not apply.
 ## Status
 
 Every row of the specification is met at the five corners, on the extracted core with schematic
-channels, and both configurations end in SIGNOFF PASS (`signoff run ... -j 2` of each on the sources of
-commit 28f2112).
-signoff/pending is empty. Three faults are planted and caught: one in the channel circuit, one in the
-core layout, and the replica diode off its ratio, which the model row catches.
+channels, and so is every row of our own but one. `.ci/run` at commit 80ba26c ended with
+`SIGNOFF PASS lufmuxbuf_core` and `SIGNOFF OPEN lufmuxbuf`. The open item is the model row with lp high
+(19.2% at ss_hot against 15%), which stands in signoff/pending after three recorded attempts. Four faults
+are planted and caught.
 
-The model row has the least margin: 14.7% at tt against 15%. doc/model.md describes the large-signal
-asymmetry at the end of a slew that the model does not carry.
+The specification's model row has the least margin: 14.7% at tt against 15%. doc/model.md describes the
+large-signal asymmetry at the end of a slew that the model does not carry.
 
 Known misses of the unit tests, kept and marked as expected failures: the four cases of
 tests/test_model_fit.py in which a third pole at ten times the crossover moves the fitted fp2 and fz by

@@ -74,30 +74,31 @@ first) and on small layouts of its own, one of which puts a dummy on an island o
 
 ## Results
 
-From `signoff run signoff/lufmuxbuf_core.toml` at commit aee36f3, on the extracted core with lp low:
+From `signoff run signoff/lufmuxbuf_core.toml` in `.ci/run` on a fresh clone of commit 80ba26c, on the
+extracted core with lp low:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
 | Area | 12,698 um2 (73.5 x 172.8 um) |
-| Wiring capacitance | 652.7 fF |
-| core_pm, lowest of five corners and both input ends | 61.5 deg at ff_cold, 1.3 V (limit 55 deg) |
+| Wiring capacitance | 652.9 fF |
+| core_pm, lowest of five corners and both input ends | 61.4 deg at ff_cold, 1.3 V (limit 55 deg) |
 | Planted layout fault (via to the Rz gate left out) | caught by LVS |
 
 | Corner | core_pm at 0.3 V (deg) | core_pm at 1.3 V (deg) |
 |---|---|---|
-| tt | 66.3 | 65.7 |
-| ss_cold | 68.0 | 67.2 |
-| ss_hot | 68.6 | 68.4 |
-| ff_hot | 63.6 | 63.2 |
-| ff_cold | 62.4 | 61.5 |
+| tt | 66.2 | 65.6 |
+| ss_cold | 67.9 | 67.1 |
+| ss_hot | 68.5 | 68.3 |
+| ff_hot | 63.5 | 63.1 |
+| ff_cold | 62.3 | 61.4 |
 
 The low-power mode added 2,296 um2, most of it XRPL above the well and the row of XMN1A to XMN1C.
-The margins above are within 0.1 deg of those before the mode (commit b96f741), so the new devices
+The margins above are within 0.2 deg of those before the mode (commit b96f741), so the new devices
 load no node of the loop.
 
-`make rules` at the same commit: no LU.b or wide-metal spacing violation, and the farthest N+ point is
+`make rules` in the same run: no LU.b or wide-metal spacing violation, and the farthest N+ point is
 7.15 um from a substrate tie.
 
 ## Rules of our own
@@ -166,4 +167,5 @@ dummies at both ends.
   about 1.3 mV, so we read the moves as sampling. We have not run a larger sample to confirm it. Every
   figure is under the 3 mV limit. With the six dummies of the mirror and the pair added to the schematic
 and the layout, the same row gives 1.07 to 1.13 mV (`signoff run signoff/lufmuxbuf.toml -j 2` on the
-sources of commit 28f2112), which we read the same way.
+sources of commit 28f2112), and with the low-power units added 1.36 to 1.42 mV (`.ci/run` at commit
+80ba26c), which we read the same way.
