@@ -128,6 +128,15 @@ def segments(kinds):
     return runs
 
 
+def dummy_gates(canvas, strips, gates, top, y_bar):
+    """End fingers' gates strapped on their own and tied to the outer source strips, at vss."""
+    for k, i in ((0, 0), (len(gates) - 1, len(strips) - 1)):
+        gate_strap(canvas, gates[k:k + 1], top)
+        strap(canvas, [strips[i]], top, y_bar + 0.13)
+        end = middle(gates[k])
+        canvas.rect("metal1", min(strips[i], end) - 0.08, y_bar - 0.13, max(strips[i], end) + 0.08, y_bar + 0.13)
+
+
 def draw(layout):
     cell = layout.create_cell("core_bias")
     canvas = Canvas(layout, cell)
@@ -194,11 +203,7 @@ def draw(layout):
     lane(canvas, [strips[2], strips[8]], xn, xn + 24.1, ROW_N + 1.0)    # nc
     lane(canvas, [strips[4], strips[6]], xn, xn + 24.1, ROW_N + 3.0)    # nd
     y_nb = gate_strap(canvas, gates[1:9], top)
-    for k, i in ((0, 0), (9, 10)):                                      # dummy gates to vss
-        gate_strap(canvas, gates[k:k + 1], top)
-        strap(canvas, [strips[i]], top, y_nb + 0.13)
-        end = middle(gates[k])
-        canvas.rect("metal1", min(strips[i], end) - 0.08, y_nb - 0.13, max(strips[i], end) + 0.08, y_nb + 0.13)
+    dummy_gates(canvas, strips, gates, top, y_nb)
     canvas.via(1, xn + 6.1, y_nb)
 
     # LOW-POWER REFERENCE UNITS
@@ -212,11 +217,7 @@ def draw(layout):
     strap(canvas, [lp_strips[i] for i in range(15) if i % 2 or i in (0, 14)], ROW_LP, RAIL_LP + 1.1)
     lane(canvas, lp_strips[2:13:2], xn, xn + 33.62, ROW_LP + 1.0)     # nl
     y_lp = gate_strap(canvas, lp_gates[1:13], lp_top)
-    for k, i in ((0, 0), (13, 14)):                                     # dummy gates to vss
-        gate_strap(canvas, lp_gates[k:k + 1], lp_top)
-        strap(canvas, [lp_strips[i]], lp_top, y_lp + 0.13)
-        end = middle(lp_gates[k])
-        canvas.rect("metal1", min(lp_strips[i], end) - 0.08, y_lp - 0.13, max(lp_strips[i], end) + 0.08, y_lp + 0.13)
+    dummy_gates(canvas, lp_strips, lp_gates, lp_top, y_lp)
     canvas.via(1, xn + 6.1, y_lp)
 
     # LOW-POWER SWITCH AND ITS POWER DOWN
