@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import model_deck  # noqa: E402
-from decks import compose  # noqa: E402
+from decks import compose, lp_mode  # noqa: E402
 import model_fit  # noqa: E402
 import settle  # noqa: E402
 import tian  # noqa: E402
@@ -155,17 +155,6 @@ def follower_parameters(folder, header, netlist, lp):
     return {key + MODES[lp]: value for key, value in parameters.items()}
 
 
-def mode_from(environment):
-    text = environment.get("SIGNOFF_LP", "0")
-    try:
-        lp = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_LP = {text!r} is not a number")
-    if lp not in MODES:
-        raise MeasureError(f"SIGNOFF_LP = {text!r} is neither 0 nor 1")
-    return int(lp)
-
-
 def model_deck_text(header, netlist, parameters, lp=0):
     instance = model_deck.instance_line(DUT_NODES)
     card = model_deck.model_card(parameters, str(VA))
@@ -217,7 +206,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
 
         # Both modes are fitted in every run, so that the model card is whole in either.
-        lp = mode_from(os.environ)
+        lp = lp_mode(os.environ)
         parameters = {}
         for mode in MODES:
             parameters.update(follower_parameters(folder / f"lp{mode}", header, netlist, mode))

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import tian  # noqa: E402
-from decks import compose  # noqa: E402
+from decks import compose, lp_mode  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
@@ -54,18 +54,6 @@ def spread(figures):
 
 # ONE STB RUN
 
-def mode():
-    """lp from the row, 0 (nominal) when the row sets none."""
-    text = os.environ.get("SIGNOFF_LP", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SpreadError(f"SIGNOFF_LP = {text!r} is not a number")
-    if value not in (0.0, 1.0):
-        raise SpreadError(f"SIGNOFF_LP = {text!r}, expected 0 or 1")
-    return int(value)
-
-
 def run_stb(folder, header, netlist, vin, lp=0):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "stb.sp"
@@ -89,7 +77,7 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         corners = tomllib.loads(LIMITS.read_text())["corner"]
-        lp = mode()
+        lp = lp_mode(os.environ)
 
         figures = {}
         for corner in corners:

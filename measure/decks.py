@@ -44,3 +44,15 @@ def compose(source, header, netlist, params=None, replace=None):
         text.append(f".param {name}={value}")
     text.append(f".include {netlist}")
     return "\n".join(text + body) + "\n"
+
+
+def lp_mode(environment):
+    """lp of the row from SIGNOFF_LP, 0 (nominal) when the row sets none."""
+    text = environment.get("SIGNOFF_LP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is not a number")
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is neither 0 nor 1")
+    return int(value)

@@ -399,14 +399,14 @@ def test_printed_covers_model_parameters():
 
 @pytest.mark.parametrize("environment, lp", [({}, 0), ({"SIGNOFF_LP": "0"}, 0), ({"SIGNOFF_LP": "1"}, 1),
                                              ({"SIGNOFF_LP": "1.0"}, 1)])
-def test_mode_from_environment(environment, lp):
-    assert bench.mode_from(environment) == lp
+def test_lp_mode_from_environment(environment, lp):
+    assert decks.lp_mode(environment) == lp
 
 
-@pytest.mark.parametrize("text", ["2", "0.5", "high", ""])
-def test_mode_from_garbled(text):
+@pytest.mark.parametrize("text", ["2", "3.3", "0.5", "high", ""])
+def test_lp_mode_garbled(text):
     with pytest.raises(MeasureError, match="SIGNOFF_LP"):
-        bench.mode_from({"SIGNOFF_LP": text})
+        decks.lp_mode({"SIGNOFF_LP": text})
 
 
 def test_follower_parameters_take_the_mode_suffix(monkeypatch, tmp_path):

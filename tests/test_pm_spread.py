@@ -78,21 +78,6 @@ def test_command_without_signoff_environment_fails():
 
 # MODE FROM THE ROW
 
-@pytest.mark.parametrize("text, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1)])
-def test_mode_reads_the_row(monkeypatch, text, expected):
-    monkeypatch.delenv("SIGNOFF_LP", raising=False)
-    if text is not None:
-        monkeypatch.setenv("SIGNOFF_LP", text)
-    assert pm_spread.mode() == expected
-
-
-@pytest.mark.parametrize("text", ["", "high", "3.3", "0.5"])
-def test_mode_garbled_fails(monkeypatch, text):
-    monkeypatch.setenv("SIGNOFF_LP", text)
-    with pytest.raises(pm_spread.SpreadError):
-        pm_spread.mode()
-
-
 def test_stb_deck_takes_the_mode():
     deck = pm_spread.compose(pm_spread.DECK, "* header", "/cells.spice", {"vin": 0.3, "lp": 1})
     params = [line for line in deck.splitlines() if line.startswith(".param")]
