@@ -70,8 +70,9 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 | Output error after a 100 us supply ramp | at most 10 mV | 0.0072 mV | 0.018 mV (ff_hot) | extracted core |
 | Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) | extracted core |
 
-The offset sigma moved from 1.65 to 1.13 mV when the mirror's and the pair's dummies were redrawn and
-listed in the schematic, and to 1.42 mV once the low-power units were added. The extraction gives every
+The offset sigma moved from 1.65 mV (`make signoff` on the sources of commit f318268) to 1.13 mV
+(`signoff run` at commit 28f2112) when the mirror's and the pair's dummies were redrawn and listed in the
+schematic, and to 1.42 mV in this run once the low-power units were added, all on the extracted core. The extraction gives every
 finger its own mismatch draws in netlist order, so new devices deal the fixed seed's numbers out afresh
 (doc/layout.md, Notes on the extraction).
 
