@@ -6,65 +6,14 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-LIB = kit.LIBRARY
-
-ACTIV, POLY, CONT, PSD, NWELL, TGO = (
-    kit.LAYERS[name] for name in ("activ", "poly", "cont", "psd", "nwell", "thickox"))
-METAL = {level: kit.LAYERS[f"metal{level}"] for level in range(1, 6)} | {6: kit.LAYERS["topmetal1"]}
-
-STRIP = 0.30                               # widened source and drain strips
-BAR = 0.50                                 # poly gate bar
+PSD, NWELL, TGO = (kit.LAYERS[name] for name in ("psd", "nwell", "thickox"))
+METAL = kit.METAL
+BAR = kit.BAR
 TRUNK = 0.50                               # Metal3 signal trunk
 
 
-class Sheet:
-    """Shapes and PCell instances of one cell, placed in um."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.pcells = {}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        kit.rect(self.cell, layer, x1, y1, x2, y2)
-
-    def put(self, pcell, x, y, **params):
-        key = (pcell, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(pcell, LIB, params)
-        self.cell.insert(pya.DCellInstArray(self.pcells[key].cell_index(), pya.DTrans(x, y)))
-
-    def via(self, x, y, bottom, top, columns=1, rows=1):
-        kit.via(self.cell, x, y, bottom, top, columns, rows)
-
-    def strip(self, x, y1, y2, layer=1, width=STRIP):
-        self.rect(METAL[layer], x - width / 2, y1, x + width / 2, y2)
-
-    def track(self, y, x1, x2, layer=2, width=0.6):
-        self.rect(METAL[layer], x1, y - width / 2, x2, y + width / 2)
-
-    def fingers(self, pcell, x, y, w, l, count):
-        """Single-finger PCells that share their inner strips; returns the strip and gate x."""
-        pitch = l + 0.38
-        for i in range(count):
-            self.put(pcell, x + i * pitch, y, w=f"{w}u", l=f"{l}u", ng=1)
-        strips = [x + 0.15 + i * pitch for i in range(count + 1)]
-        gates = [x + 0.34 + l / 2 + i * pitch for i in range(count)]
-        return strips, gates
-
-    def bar(self, x1, x2, y, contacts, m1=None):
-        """Poly bar from y up with contacts; Metal1 over each contact, or over the spans in m1."""
-        yc = y + BAR / 2
-        self.rect(POLY, x1, y, x2, y + BAR)
-        for x in contacts:
-            self.rect(CONT, x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
-        for left, right in m1 if m1 is not None else [(x, x) for x in contacts]:
-            self.rect(METAL[1], left - 0.15, yc - 0.15, right + 0.15, yc + 0.15)
-        return yc
-
-
 def draw(layout):
-    s = Sheet(layout, "core_amp")
+    s = kit.Sheet(layout, "core_amp")
     nmos, pmos = "nmosHV", "pmosHV"
 
     # FLOORPLAN
