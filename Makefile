@@ -35,13 +35,15 @@ build/models/lufmuxbuf.osdi: models/lufmuxbuf.va
 	mkdir -p $(@D)
 	openvaf -o $@ $<
 
-# CORE LAYOUT
+# CORE AND CHANNEL LAYOUT
 # Always redrawn, so a patched script in a copy of the tree never meets an older GDS.
 layout:
 	$(KLAYOUT) -r layout/lufmuxbuf_core.py
+	$(KLAYOUT) -r layout/lufmuxbuf_channel.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/lufmuxbuf_core.gds --cell lufmuxbuf_core
+	$(PYTHON) layout/rules.py build/gds/lufmuxbuf_channel.gds --cell lufmuxbuf_channel
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
