@@ -12,10 +12,4 @@ XNAND_N2 stack en vss vss sg13_hv_nmos w=1u l=0.45u ; same as the upper device
 XINV_P gate_n gate_p vdd vdd sg13_hv_pmos w=2u l=0.40u ; charges the 10 um switch gate in a few ns
 XINV_N gate_n gate_p vss vss sg13_hv_nmos w=1u l=0.45u ; pulls the switch gate down within 2 ns of sel
 
-* WIRE LOADS
-XC_IN in vss cparasitic c=2f ; input route into the cell
-XC_BUS bus vss cparasitic c=3f ; stub to the shared bus
-XC_GATE_N gate_n vss cparasitic c=2f ; gate line along both NMOS fingers
-XC_GATE_P gate_p vss cparasitic c=1f ; short local net
-
 .ends lufmuxbuf_channel
