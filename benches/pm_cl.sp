@@ -26,6 +26,10 @@ Rsel3 0 sel3 1k
 Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 
+* The reading holds the pair's common-mode gain, which moves by 2% of the loop gain between two
+* operating points that both meet the default reltol, so the operating point is solved tighter.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
