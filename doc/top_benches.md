@@ -157,7 +157,7 @@ Kick when ch0 opens and ch1 closes 20 ns later:
 | kick_recover_ns (ns) | 1.3 V | schematic, fa50cfa | 77 | 65 | 77 | 86 | 81 |
 | kick_recover_ns (ns) | 1.3 V | drawn, 92b0d80 | 73 | 63 | 58 | 84 | 66 |
 
-The schematic runs at fa50cfa agree with the datasheet's table within 3 mV and 1 ns except at 1.3 V at
+The schematic runs at fa50cfa agree with the datasheet's table within 3 mV and 1.3 ns except at 1.3 V at
 ff_hot (datasheet 119 mV on out, 161 mV on the bus, 83 ns) and the recovery at 1.3 V at ff_cold
 (datasheet 71 ns). Those figures predate the low-power mode and the later core changes.
 
