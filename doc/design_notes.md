@@ -262,3 +262,15 @@ loses 10 to 11 deg at every corner, down to 56.8 deg at ff_cold, 1.8 deg above t
 with tracking. The spread over the corners with lp high is 5.2 deg with tracking and 6.0 deg fixed. The
 rppd's value sits in the patch alone, and the plot reads it from there, so a width chosen later by a sweep
 changes only the patch.
+
+## Closed-loop margin moved with the operating point
+
+On the drawn channels at tt, lp high, 1.3 V, the pm_cl bench read 70.57 deg, while the same point on the
+schematic channels read 70.90 deg and the Tian figure did not move (`signoff sim signoff/lufmuxbuf.toml
+pm_cl --corner tt --at vin=0.3,1.3 --at lp=0,1 -j 2` at commit 92b0d80, extracted core and channels).
+
+- Cause: the operating point needed source stepping there and settled 0.6 mV away on ibias, within the
+  default reltol. The closed-loop reading holds the input pair's common-mode gain, which moved enough to
+  shift the loop gain by 2% at every frequency.
+- Fix: benches/pm_cl.sp sets reltol 1e-4, and both points now read 70.90 deg. doc/top_benches.md has
+  the comparison with the Tian probe.
