@@ -15,13 +15,14 @@ TRACK = 0.30                               # Metal2 tracks, under the wide-line 
 
 # FLOORPLAN IN UM
 # vss rail, NMOS band, gate joins and tracks, PMOS row in the n-well, vdd rail
-WIDTH, HEIGHT = 8.4, 13.74
+WIDTH = 8.4
 RAIL_VSS = 1.3                             # top of the vss rail
-TIE_VSS = 0.19                             # ptap Activ, so that a mirrored neighbour's pSD stays 0.31 um away
+TIE_VSS = 0.19                             # ptap Activ bottom
 ROW_N = 2.2                                # Activ bottom of XMN
 ROW_LOGIC = 6.2                            # Activ bottom of the logic NMOS, level with the top of XMN
 ROW_P = 9.6                                # Activ bottom of the PMOS row
-TIE_VDD = 12.5                             # ntap Activ, its well and buried layer reach the top edge
+TIE_VDD = 12.5                             # ntap Activ bottom
+HEIGHT = TIE_VDD + 1.24                    # the ntap's well and buried layer end at the top edge
 WELL = ROW_P - 0.62
 BUS = 0.8                                  # Metal3 bus bar along the west edge
 X_SWITCH, X_INV, X_NAND = 1.2, 3.8, 5.4   # Activ left edges
@@ -38,11 +39,11 @@ class LayoutError(Exception):
     pass
 
 
-def gate_contact(s, x, y, top=2):
-    """Poly pad and contact on a gate join at x, y, with a via stack up to Metal<top>."""
+def gate_contact(s, x, y):
+    """Poly pad and contact on a gate join, with a via up to Metal2."""
     s.rect(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     s.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    s.via(x, y, 1, top)
+    s.via(x, y, 1, 2)
 
 
 def draw(layout):
@@ -50,7 +51,8 @@ def draw(layout):
     nmos, pmos = "nmosHV", "pmosHV"
 
     # RAILS AND TIES
-    # ties inside the edge, so that cells mirrored about x share a rail without an Activ or pSD gap rule
+    # Cells mirrored about x share a rail. The ptap keeps its pSD 0.16 um inside the bottom edge, so two of
+    # them end 0.32 um apart (pSD.b), and the ntap's well merges with the neighbour's at the top edge.
     s.put("ptap1", 0.3, TIE_VSS, w=f"{WIDTH - 0.6:.2f}u", l="1u")
     s.rect(METAL[1], 0, 0, WIDTH, RAIL_VSS)
     s.put("ntap1", 0.3, TIE_VDD, w=f"{WIDTH - 0.6:.2f}u", l="1u")
@@ -60,7 +62,7 @@ def draw(layout):
     s.rect(PSD, X_SWITCH + 0.7, ROW_P - 0.4, X_NAND + 2.09, ROW_P + 2.4)
 
     # SWITCH
-    # XMN's two fingers share the middle drain on bus; XMP above it shares the east strip on in
+    # XMN's two fingers share the middle drain on bus. XMP sits over its east strip, which carries in.
     s.put(nmos, X_SWITCH, ROW_N, w="10u", l="0.45u", ng=2)
     n_in_west, n_bus, n_in_east = (X_SWITCH + 0.15 + i * 0.83 for i in range(3))
     n_gates = [X_SWITCH + 0.565, X_SWITCH + 1.395]
@@ -89,9 +91,9 @@ def draw(layout):
     gate_contact(s, inv_gate + 0.2, Y_GATE_P)
 
     # NAND
-    # series pull-downs share the stack strip; the pull-ups' gates sit inside the pull-downs' poly
+    # The pull-ups' gates lie within the pull-downs' poly, so each pair is joined by one straight line.
     strips, gates = s.fingers(nmos, X_NAND, ROW_LOGIC, 1.0, 0.45, 2)   # gate_p | sel | stack | en | vss
-    p_strips, p_gates = s.fingers(pmos, X_NAND + 0.05, ROW_P, 0.6, 0.4, 2)   # gate_p | sel | vdd | en | gate_p
+    p_strips, _ = s.fingers(pmos, X_NAND + 0.05, ROW_P, 0.6, 0.4, 2)   # gate_p | sel | vdd | en | gate_p
     nand_out = X_NAND + 0.175
     s.strip(nand_out, ROW_LOGIC, ROW_P + 0.6, width=0.35)
     s.strip(strips[2], RAIL_VSS, ROW_LOGIC + 1)
@@ -126,8 +128,8 @@ def draw(layout):
     ports["bus"] = pya.DBox(0, 0, BUS, HEIGHT)
     ports["vss"] = pya.DBox(0, 0, WIDTH, RAIL_VSS)
     ports["vdd"] = pya.DBox(0, TIE_VDD, WIDTH, HEIGHT)
-    for net, box in ports.items():
-        s.rect(METAL[PORT_LAYERS[net]], box.left, box.bottom, box.right, box.top)
+    for net in tracks:
+        s.rect(METAL[2], ports[net].left, ports[net].bottom, ports[net].right, ports[net].top)
 
     box = s.cell.dbbox()
     if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6 or abs(box.width() - WIDTH) > 1e-6 \
