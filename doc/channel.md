@@ -20,7 +20,7 @@ Each channel is an sg13_hv transmission gate from `in` to `bus` with its own sel
 | XNAND_N1, XNAND_N2 | 1 / 0.45 | series pair |
 | XINV_P, XINV_N | 2 / 0.40, 1 / 0.45 | drive the 10 um switch gate |
 
-The wire loads are estimates: 3 fF on the bus stub, 2 fF on the input, 2 fF on the NMOS gate line and 1 fF on the PMOS gate.
+The channel is drawn (doc/layout.md, Channel cell), so its schematic carries no wire loads. Every row of signoff/lufmuxbuf.toml simulates the extracted cell, whose wiring capacitance replaces the estimates that the schematic carried before (3 fF on the bus stub, 2 fF on the input, 2 fF on the NMOS gate line and 1 fF on the PMOS gate).
 
 The inputs sit low against vdd, so the NMOS does almost all of the work. At 1.3 V and 2.7 V its overdrive is smallest, and that point sets its width. The PMOS hardly helps inside the range. Doubling its width from 4 to 8 um lowered the worst Ron at ss_hot by only 10%, and it doubled the off leakage. Doubling the NMOS width left the leakage unchanged. The PMOS is therefore kept at 1 um, where it mainly serves inputs above the range. Its drain leakage comes mostly from the gate-induced part (gate at vdd, drain at the bus). A lone 1 um PMOS at ff_hot with its drain at 0.3 V leaks 0.020 nA with the gate at vdd and 0.007 nA with the gate at 0.3 V.
 
@@ -44,7 +44,7 @@ We chose 10 um in two fingers, which keeps Ron under 1 kOhm with about 20% to sp
 
 ## Results
 
-All figures are from the schematic. The sizing runs above, the capacitance and the gate timing came from scratch decks that loaded the PDK corner files directly and were not kept. The Ron and leakage tables are repeated by `make channel` (benches/ron.sp and benches/leak.sp through `signoff sim`).
+The figures in this section are from the schematic, taken before the channel was drawn. The sizing runs above, the capacitance and the gate timing came from scratch decks that loaded the PDK corner files directly and were not kept. The Ron and leakage tables are repeated by `make channel` (benches/ron.sp and benches/leak.sp through `signoff sim`).
 
 Ron was taken from a DC sweep of the input with `sel` and `en` at vdd and `bus` held 10 mV below `in`.
 
@@ -78,9 +78,38 @@ A bus with one closed and three open channels therefore carries about 60 fF from
 
 The switch gate settles within 0.5 ns of a 1 ns `sel` edge through 1 kOhm on closing and within 1.8 ns on opening. Those times were measured at tt, ss_cold and ss_hot with the input at 1.3 V and 0.25 pF on `bus`.
 
-## Planted fault
+## Drawn channel
 
-tests/faults/channel_nmos_gate_complement.patch wires the NMOS switch gate to the NAND output instead of the inverter output. It applies cleanly to a copy of the tree with `patch -p1`. With it, an off channel conducts through the NMOS and the leakage bench reads about 2.9e5 nA at ff_hot at both ends of the range. A selected channel is left with only the narrow PMOS, and its Ron at tt rises from 162 Ohm to about 7e12 Ohm at 0.5 V.
+signoff/lufmuxbuf_channel.toml checks the drawn cell alone: DRC, LVS, extraction, one row of our own at the five corners of signoff/drawn.limits.toml, and a planted layout fault.
+
+The row holds the on-resistance at 1.3 V (ron_13_ohm of benches/ron.sp), where the NMOS overdrive is smallest. Its limit comes from the settling budget, in which the bus RC has 40 ns of the 500 ns. A 1 V step settles to 1 mV in ln(1000) = 6.9 time constants, so (10 kOhm + Ron) times the largest bus of 0.3 pF may reach 5.8 ns. That leaves 9.3 kOhm for Ron, against the budget's 0.6 kOhm. The row is therefore a bar against an open or a far too narrow switch, and the measured figures below stay the design's own check.
+
+From `signoff run signoff/lufmuxbuf_channel.toml -j 2` on commit d7c9e9e, on the extracted channel:
+
+| Corner | ron_13 (Ohm) |
+|---|---|
+| tt | 245.4 |
+| ss_cold | 459.9 |
+| ss_hot | 807.8 |
+| ff_hot | 268.7 |
+| ff_cold | 144.0 |
+
+These equal the schematic's figures above, because the extraction gives capacitance only and no wire resistance.
+
+The leakage row moved when the drawn channel replaced the schematic. `signoff sim signoff/lufmuxbuf.toml leak --corner ff_hot` on commit b7d12de gave 0.0336 nA at 0.3 V and 0.0178 nA at 1.3 V on the extracted channels, against 0.0599 and 0.0222 nA with `--schematic` in the same tree. Extracted devices carry pre_layout=0, which shortens the kit's gate overlap length by 10 nm, and with it the PMOS gate-induced drain leakage. The schematic with pre_layout=0 on XMP alone gave 0.0336 nA at 0.3 V, the same as the extraction (the same command with `--schematic` in a scratch copy of commit b7d12de).
+
+The scan and settling rows on the extracted core and channels, in the same tree:
+
+| Command | Result |
+|---|---|
+| `signoff sim signoff/lufmuxbuf.toml scan --corner tt` (commit d7c9e9e) | err_mv 0.019 mV (func_tt, limit 10 mV) |
+| `signoff sim signoff/lufmuxbuf.toml settle --corner ss_hot` (commit b7d12de) | 208.1 ns rising and 153.3 ns falling (limit 500 ns), 651.8 and 519.5 ns with lp high (limit 1000 ns) |
+
+## Planted faults
+
+tests/faults/channel_nmos_gate_complement.patch wires the NMOS switch gate to the NAND output instead of the inverter output, in both the schematic and the layout script. In the drawing, the NMOS gate bar is strapped on Metal1 to XMP's gate contact above it, in place of its via to the gate_n line, so the patched drawing still matches the patched schematic. It is built with `make layout`. With it, the channel scan at tt reads 699.98 mV against the func_tt limit of 10 mV (`signoff sim signoff/lufmuxbuf.toml scan --corner tt` in a scratch copy of commit d7c9e9e with the patch applied, on the extracted channels, after `signoff run signoff/lufmuxbuf_channel.toml --only drawn` gave DRC 0 and an LVS match there). Earlier, on the schematic, an off channel conducted through the NMOS and the leakage bench read about 2.9e5 nA at ff_hot at both ends of the range. A selected channel was left with only the narrow PMOS, and its Ron at tt rose from 162 Ohm to about 7e12 Ohm at 0.5 V.
+
+tests/faults/channel_gate_n_via.patch leaves out the via from the inverter's output strip to the gate_n line, so the NMOS switch gate floats. signoff/lufmuxbuf_channel.toml catches it by LVS (the run named above).
 
 ## Not run
 

@@ -262,3 +262,18 @@ loses 10 to 11 deg at every corner, down to 56.8 deg at ff_cold, 1.8 deg above t
 with tracking. The spread over the corners with lp high is 5.2 deg with tracking and 6.0 deg fixed. The
 rppd's value sits in the patch alone, and the plot reads it from there, so a width chosen later by a sweep
 changes only the patch.
+
+## Channel drawing
+
+### Inverter output strip off the drawing grid
+
+The first drawing of the channel failed the kit's DRC with 12 off-grid Metal1 shapes, 6 on Metal2 and 4
+on Via1, and one Via1 of the wrong size, all around the inverter's output (`signoff run
+signoff/lufmuxbuf_channel.toml --only drawn` on the uncommitted script before commit bef7df2). LVS
+matched in the same run.
+
+- Cause: the Metal1 strip that joins the inverter's two drains was centred 0.1625 um from the Activ edge,
+  halfway between the NMOS and PMOS drain strips, which lie 0.025 um apart. Its edges and the via on it
+  fell off the 5 nm grid.
+- Fix: the strip is centred at 0.165 um and stays 0.35 um wide, so it still covers both drain strips.
+  DRC then reported no error.

@@ -1,4 +1,4 @@
-# Core layout
+# Layout
 
 lufmuxbuf_core (amplifier, Rz replica and bias) is drawn by layout/lufmuxbuf_core.py from the kit's
 SG13_dev PCells. `make layout` writes build/gds/lufmuxbuf_core.gds, which is never committed. The script
@@ -169,3 +169,88 @@ dummies at both ends.
 and the layout, the same row gives 1.07 to 1.13 mV (`signoff run signoff/lufmuxbuf.toml -j 2` on the
 sources of commit 28f2112), and with the low-power units added 1.36 to 1.42 mV (`.ci/run` at commit
 80ba26c), which we read the same way.
+
+## Channel cell
+
+lufmuxbuf_channel is drawn by layout/lufmuxbuf_channel.py from the same SG13_dev PCells, with the Sheet
+helper of layout/kit.py. `make layout` writes build/gds/lufmuxbuf_channel.gds. The script's
+`draw(layout)` returns the cell, with its origin at the lower left corner, and its port boxes, so the top
+level can place four of them. Run alone, it wraps the cell in a top cell lufmuxbuf_channel and labels the
+ports there.
+
+```
+ y 13.74 +---+--------------------------------------+
+         |   |  vdd rail, ntap1                     |
+         |   |  XMP      XINV_P   XNAND_P1 XNAND_P2 |
+         | b |  gate_p line (Metal2)                |
+         | u |                          en -------->|
+         | s |  gate_n line             sel ------->|
+         |   |  XMN      XINV_N   XNAND_N1 XNAND_N2 |
+         |   |  2 x 5 um                            |
+         |   |  in -------------------------------->|
+         |   |  vss rail, ptap1                     |
+ y 0     +---+--------------------------------------+
+         x 0                                     x 8.4
+```
+
+The cell is 8.4 x 13.74 um (115.4 um2). We placed the devices as follows:
+
+- XMN sits at the west end as two 5 um fingers with the shared middle drain on bus. XMP sits over XMN's
+  east strip, which carries in straight up on Metal1 to XMP's source.
+- The NMOS band (XMN, XINV_N and the NAND pull-downs, which share their stack strip) faces the PMOS row
+  in the n-well across a 2.4 um gap. Each NMOS and PMOS gate pair of the NAND and the inverter is joined
+  by one straight poly line across the gap, and sel, en and the inverter input are contacted on it.
+- The switch gate bars face each other across the gap, and their contacts sit one above the other over
+  XMN's west finger, so the gate_n and gate_p lines run on Metal2 at two heights.
+- One ThickGateOx rectangle covers both rows, and one pSD rectangle covers the PMOS row.
+
+### Ties
+
+A ptap1 along the bottom edge ties the substrate under the vss rail (1.3 um of Metal1), and an ntap1 1 um
+wide along the top edge ties the n-well under the vdd rail. Both run the full width. The farthest N+
+point is 6.01 um from the substrate tie (`make rules` on commit d7c9e9e).
+
+### Ports
+
+| Port | Layer | Box in the cell (um) |
+|---|---|---|
+| bus | Metal3 | x 0 to 0.8, the whole height along the west edge |
+| in | Metal2 | y 3.35 to 3.65, from x 1.15 to the east edge |
+| sel | Metal2 | y 7.55 to 7.85, from x 5.965 to the east edge |
+| en | Metal2 | y 8.25 to 8.55, from x 6.795 to the east edge |
+| vss | Metal1 | y 0 to 1.3, the full width |
+| vdd | Metal1 | y 12.5 to 13.74, the full width |
+
+`draw()` gives these boxes in database units, and layout/lufmuxbuf_channel.py names each port's metal
+in PORT_LAYERS. tests/test_channel_ports.py checks the labelled GDS against this table.
+
+The cells stack in a column at a pitch of 13.74 um, every second one mirrored about x, so two neighbours
+share a vdd or a vss rail and the bus bars join into one Metal3 line down the west side. The ties are
+placed for this. The ntap1's n-well and buried layer end at the top edge and merge with the neighbour's,
+and the ptap1's pSD stops 0.16 um inside the bottom edge, so two mirrored cells leave 0.32 um between
+their pSD (pSD.b asks 0.31 um). A cell must never abut another unmirrored, which would join vdd to vss.
+
+### Results
+
+From `signoff run signoff/lufmuxbuf_channel.toml -j 2` on commit d7c9e9e, on the extracted channel:
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | match, 8 devices and 6 ports |
+| Area | 115.4 um2 (8.4 x 13.74 um) |
+| Wiring capacitance | 9.75 fF |
+| ron_13, worst of five corners | 807.8 Ohm at ss_hot (limit 9300 Ohm) |
+| Planted layout fault (via from the inverter output to the gate_n line left out) | caught by LVS |
+
+The wiring capacitance of each signal net, summed over the netlist's coupling capacitors, against the wire
+loads that the schematic carried before:
+
+| Net | Extracted (fF) | Former estimate (fF) |
+|---|---|---|
+| bus | 2.64 | 3 |
+| in | 2.57 | 2 |
+| gate_n | 2.39 | 2 |
+| gate_p | 2.60 | 1 |
+
+`make rules` on the same commit found no LU.b or wide-metal spacing violation in the channel.
