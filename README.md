@@ -34,14 +34,15 @@ doc/datasheet.md is the datasheet for an integrator: pins, conditions, the use o
 every row with its minimum, typical and maximum, the curves, and the figures beyond the rows. The short
 tables below are in step with it.
 
-The buffer core (amplifier, Rz replica and bias) is drawn and extracted, and every row simulates its
-extracted netlist. The channels and the top level are still schematic, with their estimated wire loads,
-which signoff reports as "met on the schematic". Unless a paragraph names another run, the figures are
-from `.ci/run` on a fresh clone of commit 80ba26c (`make check`, which runs `signoff run` on both
-configurations), over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot
+The buffer core (amplifier, Rz replica and bias) and the channel cell are drawn and extracted, and every
+row simulates their extracted netlists. The top level is still schematic. Unless a paragraph names another
+run, the figures are from `.ci/run` on a fresh clone of commit 80ba26c (`make check`, which runs `signoff
+run` on both configurations of the time), over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot
 (2.7 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss
 and at bcs for ff. Typical is the worse input end at tt, and the worst column gives the worst corner and
 input end.
+That run came before the channel was drawn, when the channels were schematics with estimated wire loads,
+and doc/channel.md gives the drawn channel's own figures.
 
 ### Nominal mode (lp low)
 
@@ -122,12 +123,15 @@ The Rz device's width comes from `make rz-sweep` (doc/rz_sweep.md, schematic): i
 ### Faults, model and layout
 
 Every planted fault is caught in the same run:
-- the channel's NMOS gate driven by the wrong phase fails the channel scan at tt (700 mV);
+- the channel's NMOS gate driven by the wrong phase, in the schematic and the layout, fails the channel
+  scan at tt (700 mV);
 - the replica diode drawn 1 um wide instead of 4 um, in the schematic and the layout, fails the model row
   (17.5% at ff_hot);
 - the low-power switch with its gate on the enable complement instead of lp never closes, so lp high
   leaves every bias current nominal and fails the low-power supply row at tt (110.2 uA against 40 uA);
-- the via to the Rz gate left out of the core layout fails LVS in the core's configuration.
+- the via to the Rz gate left out of the core layout fails LVS in the core's configuration;
+- the via from the inverter output to the gate_n line left out of the channel layout fails LVS in the
+  channel's configuration.
 
 The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its
 parameters come from the extracted core and the channels at each corner, and with lp low it settles
@@ -220,12 +224,12 @@ therefore do not apply.
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
-| layout/ | the core's layout scripts (join, amplifier region, bias region), the plot, our own rule check and the dummy check of the matched groups |
+| layout/ | the core's layout scripts (join, amplifier region, bias region), the channel cell, the plot, our own rule check and the dummy check of the matched groups |
 | benches/ | ngspice decks for every row and for the kick, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
 | models/ | the Verilog-A model of the top level, compiled by `make model` |
 | measure/ | Tian loop-gain, settling-time, kick and noise measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
-| signoff/ | the locked limits, the two configurations (whole circuit, drawn core) and the pending list |
+| signoff/ | the locked limits, the three configurations (whole circuit, drawn core, drawn channel) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
 | doc/ | design review, design notes, the Rz width sweep, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
 
