@@ -165,9 +165,9 @@ datasheet-plots: layout fixed-rz
 	@test -d $(call MODEL_RUN,tt) || { echo "datasheet-plots: no model run at tt, run make model-runs" >&2; exit 1; }
 	$(PLOTS) model-switch $(call MODEL_RUN,tt) doc/model_switch.png
 
-# DATASHEET TABLE FROM THE LAST SIGNOFF RUN
+# DATASHEET TABLE FROM THE LAST SIGNOFF RUN OF EACH CONFIGURATION
 datasheet-table:
-	$(PYTHON) measure/spec_table.py --run build/signoff/lufmuxbuf --doc doc/datasheet.md
+	$(PYTHON) measure/spec_table.py --doc doc/datasheet.md
 
 # DATASHEET FIGURES BEYOND THE ROWS
 datasheet-figures: layout

@@ -140,10 +140,10 @@ def netlist(point):
 def cell_netlists(cells):
     parts = []
     for line in cells.read_text().splitlines():
-        match = re.match(r"^\*\s+lufmuxbuf_(\w+)(.*)$", line)
+        match = re.match(r"^\*\s+lufmuxbuf(?:_(\w+))?(,.*)?$", line)
         if match:
-            kind = "extracted" if "extracted" in match.group(2) else "schematic"
-            parts.append(f"{kind} {match.group(1)}")
+            kind = "extracted" if "extracted" in (match.group(2) or "") else "schematic"
+            parts.append(f"{kind} {match.group(1) or 'IP'}")
     return ", ".join(sorted(parts))
 
 

@@ -93,3 +93,28 @@ def test_check_inputs_catches_a_changed_file(tmp_path):
 def test_check_inputs_without_report(tmp_path):
     with pytest.raises(TableError, match="missing"):
         spec_table.check_inputs(tmp_path)
+
+
+# CONFIGURATIONS
+
+def test_rows_of_a_configuration_with_a_locked_include():
+    kinds = [kind for kind, _ in spec_table.rows(ROOT / "signoff" / "lufmuxbuf.toml")]
+    assert kinds.count("binding") == 9 and kinds.count("stretch") == 2 and "own" in kinds
+    assert kinds.index("own") > kinds.index("stretch") > kinds.index("binding")
+
+
+def test_rows_of_a_configuration_without_locked_rows():
+    kinds = {kind for kind, _ in spec_table.rows(ROOT / "signoff" / "lufmuxbuf_channel.toml")}
+    assert kinds == {"own"}
+
+
+def test_config_of_a_run_without_configuration(tmp_path):
+    with pytest.raises(TableError, match="no configuration"):
+        spec_table.config_of(tmp_path / "lufmuxbuf_none")
+
+
+def test_source_names_the_extracted_ip(tmp_path):
+    folder = tmp_path / "spec" / "settle" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench settle\n* lufmuxbuf, extracted by Magic\n.subckt a\n")
+    assert spec_table.source(tmp_path, {"figure": "settle.settle_ns"}) == "extracted IP"
