@@ -76,9 +76,14 @@ def track_width(net):
     return POWER_TRACK if net in POWER_NETS else SIGNAL_TRACK
 
 
-def main():
-    layout = pya.Layout()
-    layout.dbu = 0.001
+def port_layers(net):
+    """Drawing, pin and text layers of a port of the core."""
+    if net in PINS_ON_TRACKS:
+        return METAL3, METAL3_PIN, METAL3_TEXT
+    return METAL2, METAL2_PIN, METAL2_TEXT
+
+
+def draw(layout):
     top = layout.create_cell("lufmuxbuf_core")
 
     # REGIONS
@@ -101,6 +106,7 @@ def main():
     metal2 = top.shapes(layer(layout, METAL2))
     metal3 = top.shapes(layer(layout, METAL3))
     metal4 = top.shapes(layer(layout, METAL4))
+    ports = {}
     y = amp_top + GAP
     for net in SHARED_NETS:
         width = track_width(net)
@@ -119,15 +125,27 @@ def main():
             metal4.insert(pya.Box(box.left, y, box.right, bias_bottom))
             via_array(top, layout, pya.Box(box.left, y, box.right, y + width), VIA3)
         if net in PINS_ON_TRACKS:
-            pin(top, layout, track, net, METAL3, METAL3_PIN, METAL3_TEXT)
+            ports[net] = [track]
         y += width + TRACK_SPACE
 
-    # PINS
+    # PORTS
     for net in PINS_ON_STUBS:
         boxes = amp_ports.get(net) or bias_ports.get(net)
         if not boxes:
-            raise LayoutError(f"pins: net {net} has no stub")
-        pin(top, layout, boxes[0], net, METAL2, METAL2_PIN, METAL2_TEXT)
+            raise LayoutError(f"ports: net {net} has no stub")
+        ports[net] = [boxes[0]]
+    return top, ports
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top, ports = draw(layout)
+
+    # PINS
+    # labelled here and not in draw, so that the macro holds the core without labels
+    for net, boxes in ports.items():
+        pin(top, layout, boxes[0], net, *port_layers(net))
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
@@ -135,4 +153,5 @@ def main():
     print(f"lufmuxbuf_core: {box.width():.2f} x {box.height():.2f} um, written to {OUTPUT}")
 
 
-main()
+if __name__ == "__main__":
+    main()
