@@ -25,11 +25,10 @@ Xch0 in0 bus sel0 en vdd 0 lufmuxbuf_channel
 Xch1 in1 bus sel1 en vdd 0 lufmuxbuf_channel
 Xch2 in2 bus sel2 en vdd 0 lufmuxbuf_channel
 Xch3 in3 bus sel3 en vdd 0 lufmuxbuf_channel
-XCbus bus 0 cparasitic c=40f                      ; as in the top level
+Xwires bus out 0 lufmuxbuf_wires                  ; the top level's wire loads
 
 * FOLLOWER BROKEN AT INN
 Xcore bus fb out ibias en lp vdd 0 lufmuxbuf_core
-XCout out 0 cparasitic c=20f                      ; as in the top level
 XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
 Vprobe out fb dc 0 ac 0
 Iprobe 0 out dc 0 ac 0
