@@ -13,7 +13,7 @@ SIM := signoff sim signoff/lufmuxbuf.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing model test layout rules layout-png signoff check scan channel review op fixed-rz crossings \
+.PHONY: all gmid sizing model test layout rules layout-png abstract lef signoff check scan channel review op fixed-rz crossings \
         model-runs model-scan datasheet-plots datasheet-table datasheet-figures rz-sweep clean
 
 all: gmid
@@ -35,24 +35,35 @@ build/models/lufmuxbuf.osdi: models/lufmuxbuf.va
 	mkdir -p $(@D)
 	openvaf -o $@ $<
 
-# CORE AND CHANNEL LAYOUT
+# LAYOUT
 # Always redrawn, so a patched script in a copy of the tree never meets an older GDS.
 layout:
 	$(KLAYOUT) -r layout/lufmuxbuf_core.py
 	$(KLAYOUT) -r layout/lufmuxbuf_channel.py
+	$(KLAYOUT) -r layout/lufmuxbuf.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/lufmuxbuf_core.gds --cell lufmuxbuf_core
 	$(PYTHON) layout/rules.py build/gds/lufmuxbuf_channel.gds --cell lufmuxbuf_channel
+	$(PYTHON) layout/rules.py build/gds/lufmuxbuf.gds --cell lufmuxbuf
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
+	$(KLAYOUT) -rd gds=build/gds/lufmuxbuf.gds -rd png=doc/layout.png -r layout/png.py
+
+# LEF ABSTRACT OF THE MACRO
+# signoff compares the committed abstract with the one in build/lef, which abstract writes from the GDS.
+abstract: layout
+	$(PYTHON) layout/lef.py build/gds/lufmuxbuf.gds build/lef/lufmuxbuf.lef
+
+lef: abstract
+	cp build/lef/lufmuxbuf.lef lef/lufmuxbuf.lef
 
 # TESTS AND SIGN-OFF
 test: gmid model layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: model layout
+signoff: model layout abstract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -2,8 +2,9 @@ import os
 
 import pya
 
-GDS = os.environ.get("CORE_GDS", "build/gds/lufmuxbuf_core.gds")
-PNG = os.environ.get("CORE_PNG", "doc/layout_core.png")
+# klayout -rd gds=FILE -rd png=FILE plots another layout; the core is the default
+GDS = globals().get("gds") or os.environ.get("CORE_GDS", "build/gds/lufmuxbuf_core.gds")
+PNG = globals().get("png") or os.environ.get("CORE_PNG", "doc/layout_core.png")
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 WIDTH = 400
 
