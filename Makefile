@@ -13,7 +13,7 @@ SIM := signoff sim signoff/lufmuxbuf.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
-.PHONY: all gmid sizing model test layout rules layout-png abstract lef signoff check scan channel review op fixed-rz crossings \
+.PHONY: all gmid sizing model test layout rules layout-png abstract lef wire-loads signoff check scan channel review op fixed-rz crossings \
         model-runs model-scan datasheet-plots datasheet-table datasheet-figures rz-sweep clean
 
 all: gmid
@@ -58,6 +58,16 @@ abstract: layout
 
 lef: abstract
 	cp build/lef/lufmuxbuf.lef lef/lufmuxbuf.lef
+
+# WIRE LOADS OF THE MACRO
+# The macro's extracted bus and out less what the leaves' own extractions put on those nets, for
+# circuits/lufmuxbuf_wires.spice.
+wire-loads: layout
+	signoff extract signoff/lufmuxbuf_core.toml lufmuxbuf_core
+	signoff extract signoff/lufmuxbuf_channel.toml lufmuxbuf_channel
+	signoff extract signoff/lufmuxbuf_top.toml lufmuxbuf
+	$(PYTHON) measure/wire_loads.py --top build/extracted/lufmuxbuf.spice --core build/extracted/lufmuxbuf_core.spice \
+	  --channel build/extracted/lufmuxbuf_channel.spice
 
 # TESTS AND SIGN-OFF
 test: gmid model layout
