@@ -35,7 +35,9 @@ every row with its minimum, typical and maximum, the curves, and the figures bey
 tables below are in step with it.
 
 The buffer core (amplifier, Rz replica and bias) and the channel cell are drawn and extracted, and every
-row simulates their extracted netlists. The top level is still schematic. Unless a paragraph names another
+row simulates their extracted netlists. The whole IP is drawn as one hard macro as well (doc/layout.md,
+Macro). The locked rows simulate the top level as a schematic around the drawn cells, with the wire loads
+of bus and out taken from the macro's extraction. Unless a paragraph names another
 run, the figures are from `.ci/run` on a fresh clone of commit 80ba26c (`make check`, which runs `signoff
 run` on both configurations of the time), over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot
 (2.7 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss
@@ -153,6 +155,16 @@ The core layout, 73.5 x 172.8 um (12,698 um2) with 652.9 fF of extracted wiring 
 same run. The plot is made by `make layout-png` (layout/png.py). doc/layout.md gives the floorplan and
 the matching.
 
+![Macro layout](doc/layout.png)
+
+The macro, 101.9 x 172.8 um (17,605 um2), holds the core on the west, the supply straps and the four
+channel cells in a column on its east side, and every pin on an edge (doc/layout.md gives the pin map).
+lef/lufmuxbuf.lef is its abstract, written by `make lef`. Its own configuration, signoff/lufmuxbuf_top.toml,
+ended in `SIGNOFF PASS lufmuxbuf_top` at commit a1aed27 (`signoff run signoff/lufmuxbuf_top.toml -j 2`):
+zero DRC errors, an LVS match, the abstract true of the layout and equal to the committed one, settling in
+at most 210.5 ns (ss_hot, rising step) and a scan error of at most 0.031 mV on the extracted macro at every
+corner, and a planted layout fault (the via that ties inn to out left out) caught by LVS.
+
 ![Channel scan at tt](doc/scan_tt.png)
 
 The scan plot is from `make scan` on the schematic of the time before the core was drawn. Note that out
@@ -184,17 +196,20 @@ On a fresh machine of this project's kind, as root, with the system's own PATH
 in build/venv and installs requirements.txt into it, because the distribution's pip refuses a
 system-wide install (externally-managed-environment). The Makefile puts build/venv/bin first on PATH
 when it exists, so make and the post scripts that signoff runs as `python3` use the venv. `make clean`
-keeps the venv. Every target that simulates the configuration draws the core first.
+keeps the venv. Every target that simulates the configuration draws the layout first.
 
-`make check` builds the gm/ID tables, runs the sizing script, draws the core
-(build/gds/lufmuxbuf_core.gds), runs the unit tests, which read that GDS too, runs our own layout rules on it, then `signoff run` on every configuration
+`make check` builds the gm/ID tables, runs the sizing script, draws the core, the channel cell and the
+macro (build/gds/), runs the unit tests, which read the core's GDS too, runs our own layout rules on all
+three, writes the macro's abstract into build/lef, then `signoff run` on every configuration
 in signoff/, and prints signoff/pending. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core with KLayout from the kit's PCells |
-| `make rules` | LU.b and wide-metal spacing on the core's GDS (layout/rules.py) |
-| `make layout-png` | writes doc/layout_core.png from the GDS |
+| `make layout` | draws the core, the channel cell and the macro with KLayout from the kit's PCells |
+| `make rules` | LU.b and wide-metal spacing on the core's, the channel's and the macro's GDS (layout/rules.py) |
+| `make layout-png` | writes doc/layout_core.png and doc/layout.png from the GDS |
+| `make lef` | writes the macro's LEF abstract, lef/lufmuxbuf.lef, from its GDS (`make abstract` writes build/lef only) |
+| `make wire-loads` | extracts the macro and its leaves and prints the wire loads of bus and out |
 | `make op` | operating point of the follower's devices at the five corners, on the schematic |
 | `make fixed-rz` | phase margin with the tracking device and with a fixed rppd, on the schematic |
 | `make rz-sweep` | the Rz device's width from 7 to 16 um at the five corners in both modes, on the schematic, into doc/rz_sweep.md |
@@ -223,13 +238,14 @@ therefore do not apply.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias |
-| layout/ | the core's layout scripts (join, amplifier region, bias region), the channel cell, the plot, our own rule check and the dummy check of the matched groups |
+| circuits/ | hand-written SPICE, one block a file: top level, channel, core, amp, rzbias, bias, and the top level's wire loads (as loads for the schematic runs, empty for LVS of the macro) |
+| layout/ | the core's layout scripts (join, amplifier region, bias region), the channel cell, the macro, its LEF writer, the plot, our own rule check and the dummy check of the matched groups |
+| lef/ | the macro's LEF abstract, written by `make lef` |
 | benches/ | ngspice decks for every row and for the kick, the pm_spread and model commands, the crossings run, the scan plot, and the long channel scan on the model with its table |
 | models/ | the Verilog-A model of the top level, compiled by `make model` |
-| measure/ | Tian loop-gain, settling-time, kick and noise measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`) |
+| measure/ | Tian loop-gain, settling-time, kick and noise measurement, used as post scripts, the model's deck helpers and fits, the datasheet curves (`make datasheet-plots`) and the collection of the datasheet figures (`make datasheet-figures`), and the macro's wire loads from its extraction |
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
-| signoff/ | the locked limits, the three configurations (whole circuit, drawn core, drawn channel) and the pending list |
+| signoff/ | the locked limits, the four configurations (whole circuit, drawn core, drawn channel, drawn macro) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
 | doc/ | design review, design notes, the Rz width sweep, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
 

@@ -277,3 +277,25 @@ matched in the same run.
   fell off the 5 nm grid.
 - Fix: the strip is centred at 0.165 um and stays 0.35 um wide, so it still covers both drain strips.
   DRC then reported no error.
+
+## Macro drawing
+
+### Via3 arrays of 8 x 8 cuts
+
+The first drawing of the macro failed the kit's DRC with 130 V3.b1 errors, in the Via3 fields that join
+the core's vdd and vss tracks to their straps (`signoff run signoff/lufmuxbuf_top.toml --only drawn` on the
+uncommitted script before commit 1e577a8).
+
+- Cause: the fields were drawn with the kit.py via stack, whose cuts keep 0.22 um, and an array of more
+  than 3 x 3 cuts needs 0.29 um.
+- Fix: the fields use the core's via_array, which spaces the cuts by 0.29 um. The rail via stacks stay at
+  8 x 2 cuts with the kit.py stack.
+
+### Bus tap beside the core's inp landing
+
+The same run gave 4 V2.b errors at the bus tap's Via2 on the inp stub.
+
+- Cause: the tap was centred on the stub, 0.2 um low, and its lower cuts came within 0.21 um of the Via2
+  where the core's inp trunk lands on the stub's foot.
+- Fix: the tap's centre sits 0.9 um below the top of the stub, which leaves 0.6 um between the cuts. DRC then
+  reported no error.

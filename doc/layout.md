@@ -254,3 +254,154 @@ loads that the schematic carried before:
 | gate_p | 2.60 | 1 |
 
 `make rules` on the same commit found no LU.b or wide-metal spacing violation in the channel.
+
+## Macro
+
+The whole IP is one hard macro, lufmuxbuf, drawn by layout/lufmuxbuf.py. The script takes the core and the
+channel cell from their own scripts' `draw(layout)`, which return each cell without labels and its port
+boxes, and places them as below. `make layout` writes build/gds/lufmuxbuf.gds after the core's and the
+channel's own GDS. The macro is 101.9 x 172.765 um (17,605 um2), set by the core's height.
+
+```
+ north edge:   lp                         en, sel0 to sel3
+         +----------------------+--------+-------+--------+
+         |                      |        |       |        |
+         |  core                | supply |  ch3  | select |--- in3
+ west    |  ibias, en, lp stubs | lane   |  ch2  | tracks |--- in2   east
+ edge:   |  out track, inn      |        |  ch1  |        |--- in1   edge
+ out,    |  inp <--- bus tap ---|--------|- bus  |        |--- in0
+ ibias   |                      | vdd    |  ch0  |        |
+         |                      | vss    +-------+        |
+         +----------------------+--------+----------------+
+ south edge:                      vdd vss
+          x 0                73.5     84.5    92.9     101.9
+```
+
+### Floorplan
+
+- The core sits at the origin. Its inputs, inp and inn, end at its east edge, so the channels stand in a
+  column on that side, with the bus down the column's west side.
+- Between the core and the column runs the supply lane: the vdd strap (x 74.5 to 78.5) and the vss strap
+  (x 79.5 to 83.5), both 4 um of Metal4 from the south edge up to the column's last rail of their net.
+- The column (x 84.5 to 92.9, y 34.19 to 89.15) holds ch0 at the bottom to ch3 at the top. ch1 and ch3 are
+  mirrored about x, so each pair of neighbours shares a rail.
+- East of the column, five Metal3 tracks 0.6 um wide on a 1.6 um pitch (en, then sel0 to sel3) rise to the
+  north edge. The in tracks continue on Metal2 under them to the east edge.
+- The column's height is fixed at y 34.19 so that the bus tap to inp meets ch1 between its rails, and the
+  core's supply tracks meet the straps where no rail of the column needs a via stack.
+
+We kept the column on the core's east side. A column north of the core would need a bus of about 100 um
+down to inp, and one west of it would cross the amplifier region.
+
+### Bus and output
+
+The four cells' Metal3 bars (0.8 um) join into one bus 55 um long. A single Metal3 tap, 1 um wide and
+15.8 um long, runs west from it at y 54.13 to 55.13, under both straps, onto the core's inp stub through a
+2 x 2 Via2. The tap sits 0.9 um below the top of the stub, so that its cuts keep 0.22 um from the Via2 where
+the core's inp trunk lands.
+
+inn is tied to out inside the macro: inn's Metal2 stub rises to the core's out track (y 59.53 to 60.53),
+which continues on Metal3 to the core's east edge, and a 2 x 2 Via2 joins them. The out track also
+continues 1.5 um west to the pin. The macro therefore has no sense pin.
+
+The wire loads that these routes add are 3.68 fF on bus and 3.14 fF on out, on the extracted layout
+(`make wire-loads` at commit 36238c8). Each is the macro's extracted capacitance on the net, coupling
+included, less what the leaves' own extractions put on it (four channels' bus and the core's inp, or the
+core's out and inn together). The schematic's former estimates were 40 fF and 20 fF. The figures go into
+circuits/lufmuxbuf_wires.spice, which the configuration of kind models includes for its schematic top
+level. LVS of the macro reads an empty lufmuxbuf_wires instead (circuits/lufmuxbuf_wires_drawn.spice),
+since there the extraction holds the metal's capacitance.
+
+### Supplies and ties
+
+- The vdd strap lies west of the vss strap, so that no vss rail of the column passes under it.
+- The core's vdd track (Metal3, 4 um, y 65.53 to 69.53) already ends at the core's east edge and runs on
+  for 1 um to the vdd strap. The core's vss track (y 70.53 to 74.53) is only 4 um long, over its stubs, so
+  it is extended on Metal3 through the free part of the core's channel, from x 39.5 to the vss strap,
+  under the vdd strap. Both join their strap through a Via3 array at 0.29 um spacing (V3.b1).
+- The channels' Metal1 rails continue west to their strap and rise through an 8 x 2 via stack. The column
+  has three vss rails (its bottom, between ch1 and ch2, its top) and two vdd rails.
+- Every channel ties the substrate under its vss rail (ptap1) and its n-well under its vdd rail (ntap1),
+  and the core has its own ties. Below the column, from y 2 to 30, a ptap1 runs under the vss strap and an
+  ntap1 with its n-well under the vdd strap, each joined to its strap by seven via stacks, so that the
+  supply pins have a tie of their own at the south edge.
+- The pins are the straps' ends at the south edge.
+
+The core is not changed. ibias, en and lp are Metal2 stubs at the foot of the bias region (y 76.5 to 84.6),
+and the macro reaches them from above:
+
+- ibias rises through a via stack to Metal4 and runs west at y 80.1 to 81.1 to the west edge. Metal4 is
+  free in the bias region below y 95.7.
+- lp rises to Metal4 and runs straight north, 0.7 um wide, to the north edge. On its way it meets the bias
+  region's own lp line (Metal4 at y 106.1), the only Metal4 line there that reaches x 62.
+- en rises to Metal5 and runs east at y 77.5 to 78.5 to the en track. Metal5 is free everywhere above the
+  amplifier's compensation capacitor (y 53.8).
+
+### Pins
+
+Each pin is labelled in the top cell only: a metal box, the same box on the pin datatype and the text on
+datatype 25. No inner net carries a label.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| in0 | east | Metal2 | y 37.54 to 37.84 |
+| in1 | east | Metal2 | y 58.02 to 58.32 |
+| in2 | east | Metal2 | y 65.02 to 65.32 |
+| in3 | east | Metal2 | y 85.50 to 85.80 |
+| en | north | Metal3 | x 93.9 to 94.5 |
+| sel0 | north | Metal3 | x 95.5 to 96.1 |
+| sel1 | north | Metal3 | x 97.1 to 97.7 |
+| sel2 | north | Metal3 | x 98.7 to 99.3 |
+| sel3 | north | Metal3 | x 100.3 to 100.9 |
+| lp | north | Metal4 | x 61.65 to 62.35 |
+| out | west | Metal3 | y 59.53 to 60.53 |
+| ibias | west | Metal4 | y 80.08 to 81.08 |
+| vdd | south | Metal4 | x 74.5 to 78.5 |
+| vss | south | Metal4 | x 79.5 to 83.5 |
+
+Each pin box is 1 um long, from the edge inwards. The inputs face the sources, the selects and controls
+face the ADC's controller on the north side, and out, ibias and the supplies face the rest of the chip.
+
+### Results
+
+From `signoff run signoff/lufmuxbuf_top.toml -j 2` at commit a1aed27, on the extracted macro with lp low:
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | match, 77 devices and 14 ports |
+| LEF | size, 14 pins on their own nets' metal, no metal outside a PIN or OBS |
+| Rebuilt LEF | the committed abstract equals the one built from the GDS |
+| Area | 17,605 um2 (101.9 x 172.765 um) |
+| Wiring capacitance | 773.3 fF |
+| Planted layout fault (Via2 from inn to the out track left out) | caught by LVS |
+
+The rows of our own simulate the whole extracted macro, channels and core together:
+
+| Corner | settle_ip, rise (ns) | settle_ip, fall (ns) | func_ip (mV) |
+|---|---|---|---|
+| tt | 185.5 | 122.6 | 0.019 |
+| ss_cold | 190.9 | 140.0 | 0.020 |
+| ss_hot | 210.5 | 151.3 | 0.019 |
+| ff_hot | 194.1 | 136.1 | 0.031 |
+| ff_cold | 176.5 | 116.6 | 0.021 |
+
+settle_ip is read from the break before the new select, with a limit of 500 ns, and func_ip is the worst
+error of the four-channel scan at the end of each dwell, with a limit of 10 mV. The closed-loop margin and
+the isolation of the extracted macro get rows of their own in the same configuration.
+
+`make rules` on the same commit found no LU.b or wide-metal spacing violation in the macro. The farthest
+N+ point is 7.15 um from a substrate tie, in the core.
+
+### LEF abstract
+
+layout/lef.py reads the drawn GDS and writes MACRO lufmuxbuf, CLASS BLOCK, with its SIZE from the outline,
+each pin with its labelled pin box on its own layer, and OBS over all other metal of every layer. The
+obstruction is the drawn metal less the pin boxes, with gaps under the layer's minimum spacing closed and
+cut into rectangles. `make lef` writes lef/lufmuxbuf.lef, which is committed, and `make abstract` writes
+build/lef/lufmuxbuf.lef. The [[rebuilt]] item of signoff/lufmuxbuf_top.toml fails when the two differ, so
+a layout change must be followed by `make lef`.
+
+![Macro layout](layout.png)
+
+`make layout-png` writes the plot from the GDS of the same commit.
