@@ -340,7 +340,9 @@ and the macro reaches them from above:
 ### Pins
 
 Each pin is labelled in the top cell only: a metal box, the same box on the pin datatype and the text on
-datatype 25. No inner net carries a label.
+datatype 25. No inner net carries a label. The positions below are those of lef/lufmuxbuf.lef, which
+`make lef` has written unchanged since commit 1e577a8, and tests/test_macro_pins.py checks each pin's edge
+and metal in the GDS.
 
 | Pin | Edge | Layer | Position (um) |
 |---|---|---|---|
