@@ -311,6 +311,9 @@ core's out and inn together). The schematic's former estimates were 40 fF and 20
 circuits/lufmuxbuf_wires.spice, which the configuration of kind models includes for its schematic top
 level. LVS of the macro reads an empty lufmuxbuf_wires instead (circuits/lufmuxbuf_wires_drawn.spice),
 since there the extraction holds the metal's capacitance.
+With these loads, the schematic top level around the extracted leaves settles in 210.8 ns at ss_hot
+(rising step, `signoff sim signoff/lufmuxbuf.toml settle --corner ss_hot -j 2` at commit e7d77f5), and
+the extracted macro in 210.5 ns (Results below).
 
 ### Supplies and ties
 
