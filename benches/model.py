@@ -31,26 +31,34 @@ OFF_CHANNELS = 3        # in the leak bench
 BAND = 1e-3             # V, 0.1% of the 1 V switch
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
 MODES = {0: "", 1: "_lp"}  # lp level and the suffix of its follower parameters
+METHODS = "(dynamic gmin|true gmin|spice3 gmin|source)"  # ngspice's operating-point fallbacks
 
 
 # RUNS
 
 def transistor_log(log):
-    """The log with the singular-matrix warnings that dynamic gmin stepping went on to resolve taken out."""
+    """The log with the singular-matrix warnings that a stepping method went on to resolve taken out."""
     # The extracted bias resistor is split into rppd segments, and the first operating-point
-    # iteration warns on a node between two of them before gmin stepping converges. Gmin stepping
-    # also completes in runs with no warning, so each warning needs a completion of its own
-    # before the next warning or the end of the log.
-    pending = False
+    # iteration warns on a node between two of them. Dynamic gmin stepping usually resolves it. With
+    # the drawn channels it can fail at tt, and true gmin stepping with it, before source stepping
+    # converges. A warning inside a stepping attempt belongs to that attempt. Any other warning needs
+    # a completed attempt of its own before the next warning or the end of the log, and gmin stepping
+    # also completes in runs with no warning, so completions are not counted.
+    state = "clear"
     for line in log.splitlines():
         if line.startswith("Warning: singular matrix"):
-            if pending:
+            if state == "warned":
                 break
-            pending = True
-        elif line.startswith("Note: Dynamic gmin stepping completed"):
-            pending = False
-    if pending:
-        raise MeasureError("a singular matrix was not resolved by gmin stepping")
+            if state == "clear":
+                state = "warned"
+        elif re.search(rf"starting {METHODS} stepping", line, re.IGNORECASE):
+            state = "stepping"
+        elif re.search(rf"{METHODS} stepping failed", line, re.IGNORECASE):
+            state = "warned"
+        elif re.search(rf"{METHODS} stepping completed", line, re.IGNORECASE):
+            state = "clear"
+    if state != "clear":
+        raise MeasureError("a singular matrix was not resolved by gmin or source stepping")
     return re.sub(r"^Warning: singular matrix.*$", "", log, flags=re.MULTILINE)
 
 

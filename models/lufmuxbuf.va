@@ -6,7 +6,7 @@
 module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
-    electrical bus, slope, first, second;
+    electrical bus, slope, first, lag;
 
     // FOLLOWER
     parameter real a0 = 1e4 from (1:inf);                  // V/V
@@ -44,7 +44,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
 
     real enabled, low_power, on0, on1, on2, on3, leak;
     real gain, wp1, tp2, tz, rise, fall, offset, supply;
-    real error, drive, rate, unclipped;
+    real error, shaped, drive, rate, unclipped;
 
     analog function real logistic;
         input x;
@@ -131,15 +131,19 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         // ZERO AND SECOND POLE
         // They act on the error ahead of the integrator, so that the output itself is the node
         // that slews, as in the Miller amplifier, and does not trail the slewing node by sr*tp2.
+        // (1 + s tz)/(1 + s tp2) is split into tz/tp2 and a lag of (1 - tz/tp2), because a ddt of
+        // the error is rounding noise over the time step once the output has settled, and the
+        // step control chased that noise down to femtoseconds.
         error = V(bus, vss) + offset - V(out, vss);
-        I(second) <+ 1e-3*(tp2*ddt(V(second)) + V(second) - error - tz*ddt(error));
+        I(lag) <+ 1e-3*(tp2*ddt(V(lag)) + V(lag) - error);
+        shaped = tz/tp2*error + (1 - tz/tp2)*V(lag);
 
         // FIRST POLE AND SLEW LIMIT
         // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
         // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
         // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
         // of the rest of the circuit. With en low the integrator decays at the second pole.
-        drive = enabled*wp1*(gain*V(second) - V(first)) - (1 - enabled)*V(first)/tp2;
+        drive = enabled*wp1*(gain*shaped - V(first)) - (1 - enabled)*V(first)/tp2;
         rate = 1e6*V(slope);
         if (rate > 0)
             unclipped = unclip(rate, rise);

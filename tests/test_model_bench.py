@@ -227,6 +227,29 @@ def test_transistor_log_two_warnings_one_completion():
         bench.transistor_log(log)
 
 
+# The settle deck at tt with the drawn channels, as ngspice 45 logged it
+SOURCE_STEPPING = [SINGULAR, "", GMIN_START, SINGULAR, "", "Warning: Dynamic gmin stepping failed",
+                   "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+                   "Note: Starting source stepping", "Note: Source stepping completed"]
+
+
+def test_transistor_log_resolved_by_source_stepping():
+    cleaned = bench.transistor_log("\n".join(SOURCE_STEPPING + ["settle_ns = 185"]) + "\n")
+    assert "singular matrix" not in cleaned
+    model_deck.check_log(cleaned)
+
+
+def test_transistor_log_every_stepping_failed():
+    log = "\n".join(SOURCE_STEPPING[:-1] + ["Warning: source stepping failed"]) + "\n"
+    with pytest.raises(MeasureError, match="not resolved"):
+        bench.transistor_log(log)
+
+
+def test_transistor_log_stepping_never_finished():
+    with pytest.raises(MeasureError, match="not resolved"):
+        bench.transistor_log("\n".join(SOURCE_STEPPING[:-1]) + "\n")
+
+
 def test_echoed_once():
     log = "op_out_v2 = 5\nop_out_v = 0.7998\nop_in_v = 0.8\n"
     assert bench.echoed(log, "op_out_v") == pytest.approx(0.7998, rel=1e-12)
