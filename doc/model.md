@@ -18,7 +18,9 @@ bae0ade, extracted core), a right-half-plane zero. The loop's third pole, from t
 the crossover that two poles cannot carry, and the fit takes it up as a right-half-plane zero, which also
 lags. The fitted zero is therefore not the left-half-plane zero that the nulling resistor places to
 cancel the second pole. A third pole in the model is later work. The error first passes the zero and the second pole, and then an integrator
-with the dominant pole and the DC gain. The integrator's rate is clipped by `x/(1 + x^4)^(1/4)` at
+with the dominant pole and the DC gain. The zero and the second pole are written as `tz/tp2` times the error plus `1 - tz/tp2` times a
+first-order lag of the error at wp2, which is the same `(1 + s tz)/(1 + s tp2)` with no time derivative
+of the error (see Problems met). The integrator's rate is clipped by `x/(1 + x^4)^(1/4)` at
 sr_rise going up and sr_fall going down, and the output is the integrator itself, behind 1 Ohm. A large
 step therefore ramps the output at those rates, as the Miller capacitor makes the real output ramp, and a
 small step sees the linear A(s). The clip is written as its inverse on an internal rate node, which keeps
