@@ -1,11 +1,13 @@
 # Benches on the whole IP
 
 Two benches instantiate the top level, lufmuxbuf, and read figures that need the whole IP: the isolation
-of the off channels and the follower's phase margin read from the closed loop. They are written for the
-rows on the extracted top level, where the loop can't be broken for a Tian probe. Until those rows exist
-they run in signoff/lufmuxbuf.toml on the schematic top level, with the extracted core and, since the
-drawn channel got its layout key, the extracted channels. Sources follow the other decks: inputs through 10 kOhm, sel, en and lp through 1 kOhm, the same
-ibias reference, and out loaded by the 2.22 pF cap_cmim.
+of the off channels and the follower's phase margin read from the closed loop. They serve the rows
+pm_ip, isolation_100k and isolation_1m of signoff/lufmuxbuf_top.toml, which simulate the whole extracted
+macro, where the loop can't be broken for a Tian probe. The figures below were taken while the macro was
+being drawn, on the schematic top level of signoff/lufmuxbuf.toml around the extracted core and channels,
+with the top level's former wire-load estimates (40 fF on the bus, 20 fF on out). Sources follow the other
+decks: inputs through 10 kOhm, sel, en and lp through 1 kOhm, the same ibias reference, and out loaded by
+the 2.22 pF cap_cmim.
 
 | Bench | Deck | Post script | Figures |
 |---|---|---|---|
@@ -124,7 +126,10 @@ must stay beside it.
 
 ## Leakage and kick on the drawn channels
 
-These two rows' benches were run on the drawn channel cell as soon as it had its layout key, with the
+The datasheet's leak and kick figures now come from `make datasheet-figures` at commit aaf93be, with the
+wire loads extracted from the macro (3.7 fF on the bus in place of 40 fF), which moves the bus more at
+every corner. The comparison below isolates the channel itself. These two rows' benches were run on the
+drawn channel cell as soon as it had its layout key, with the
 extracted core and channels (`signoff sim signoff/lufmuxbuf.toml leak --corner ff_hot --at vin=0.3,1.3
 -j 2` and `signoff sim signoff/lufmuxbuf.toml kick --corner CORNER --at vin=0.3,1.3 -j 2` at commit
 92b0d80). For comparison, the same commands ran on the schematic channel at commit fa50cfa, and the
