@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -7,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post_scripts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "measure" / "pm_cl.py"
@@ -57,19 +59,11 @@ def typical_loop(folder, **changes):
 
 
 def run_script(*arguments, environment=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.update(environment or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return post_scripts.run(SCRIPT, *arguments, environment=environment)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
+    values = dict(post_scripts.printed(result))
     assert set(values) == {"pm_deg", "ugf_mhz"}
     return values
 

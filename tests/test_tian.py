@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import re
 import shutil
 import subprocess
@@ -8,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post_scripts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "measure" / "tian.py"
@@ -68,20 +70,11 @@ def run_deck(folder, text):
 
 
 def run_script(*arguments, environment=None):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    env.update(environment or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return post_scripts.run(SCRIPT, *arguments, environment=environment)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return dict(post_scripts.printed(result))
 
 
 def assert_fails(result, message):
