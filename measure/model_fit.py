@@ -12,6 +12,8 @@ FEWEST_LOOP_POINTS = 8
 LOW_GAIN_FACTOR = 2.0  # at the lowest frequency
 REWEIGHT_PASSES = 8
 SMALLEST_STEP = 0.1  # V
+CLOSED_LOOP_TOP = 2.0  # end of the closed-loop band, in crossovers
+FEWEST_LAW_POINTS = 3
 DIRECTIONS = ("rise", "fall")
 
 
@@ -179,6 +181,142 @@ def slew_rate(time, out, start, end):
     if late <= early:
         raise MeasureError("the 80 % crossing is not after the 20 % crossing")
     return 0.6 * abs(step) / (late - early)
+
+
+# SECOND STAGE
+
+def closed_loop_lag(frequency, loop, a0, fp1, fz):
+    """tp2 of the loop form with a0, fp1 and fz held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
+    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
+    same_length(frequency, loop, ("frequency", "loop gain"))
+    increasing_frequency(frequency)
+    a0 = finite_number(a0, "a0")
+    fp1 = finite_number(fp1, "fp1")
+    fz = finite_number(fz, "fz")
+    if a0 <= 1 or fp1 <= 0 or fz == 0:
+        raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or fz {fz:g} Hz is out of range")
+    crossover, _ = loop_band(frequency, loop)
+    band = frequency <= CLOSED_LOOP_TOP * crossover
+    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the closed-loop band holds {np.count_nonzero(band)} points")
+
+    # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s/wz)) is linear in tp2. An error in 1/T moves the
+    # closed loop by |H|^2 times as much, so the squared residuals are weighted by |H|^4.
+    s = 2j * math.pi * frequency[band]
+    closed = loop[band] / (1 + loop[band])
+    held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s / (2 * math.pi * fz)))
+    column = held * s
+    residual = 1 / loop[band] - held
+    weight = np.abs(closed) ** 4
+    return float(np.real(np.sum(weight * np.conj(column) * residual)) / np.sum(weight * np.abs(column) ** 2))
+
+
+def scaled_closed_loop_lag(frequency, loop, a0, fp1, ratio):
+    """lag of the loop form a0 (1 + s ratio lag)/((1 + s/wp1)(1 + s lag)), the second stage scaled in time as a whole."""
+    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
+    same_length(frequency, loop, ("frequency", "loop gain"))
+    increasing_frequency(frequency)
+    a0 = finite_number(a0, "a0")
+    fp1 = finite_number(fp1, "fp1")
+    ratio = finite_number(ratio, "zero ratio")
+    if a0 <= 1 or fp1 <= 0 or ratio >= 1:
+        raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or zero ratio {ratio:g} is out of range")
+    crossover, _ = loop_band(frequency, loop)
+    band = frequency <= CLOSED_LOOP_TOP * crossover
+    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the closed-loop band holds {np.count_nonzero(band)} points")
+    s = 2j * math.pi * frequency[band]
+    closed = loop[band] / (1 + loop[band])
+    first = a0 / (1 + s / (2 * math.pi * fp1))
+
+    def misfit(lag):
+        model = first * (1 + s * ratio * lag) / (1 + s * lag)
+        return float(np.sum(np.abs(model / (1 + model) - closed) ** 2))
+
+    # a coarse scan from a thousandth to ten times the crossover's time constant, then a golden section
+    scale = 1 / (2 * math.pi * crossover)
+    grid = scale * np.logspace(-3, 1, 161)
+    errors = [misfit(lag) for lag in grid]
+    index = int(np.argmin(errors))
+    if index in (0, len(grid) - 1):
+        raise MeasureError(f"second-stage lag is at the end of its range ({grid[index]:.3g} s)")
+    low, high = grid[index - 1], grid[index + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if misfit(left) < misfit(right):
+            high = right
+        else:
+            low = left
+    return float((low + high) / 2)
+
+
+def second_stage_law(rest, t0, currents, lags):
+    """tm6 of tp2 = t0 + tm6 (sqrt(rest/I) - 1), the second pole against M6's current I, through the rest point."""
+    rest = finite_number(rest, "rest current")
+    t0 = finite_number(t0, "second-pole time constant at rest")
+    currents = vector(currents, "M6 currents", FEWEST_LAW_POINTS)
+    lags = vector(lags, "second-pole time constants", FEWEST_LAW_POINTS)
+    same_length(currents, lags, ("M6 currents", "second-pole time constants"))
+    if rest <= 0 or np.any(currents <= 0):
+        raise MeasureError("an M6 current is not positive")
+    if not t0 > 0:
+        raise MeasureError(f"second-pole time constant at rest {t0:.3g} s is not positive")
+    if not (np.min(currents) < rest < np.max(currents)):
+        raise MeasureError("the M6 currents do not lie on both sides of the rest current")
+
+    growth = np.sqrt(rest / currents) - 1
+    tm6 = float(np.dot(growth, lags - t0) / np.dot(growth, growth))
+    if not tm6 > 0:
+        raise MeasureError(f"second pole does not slow as M6's current falls (tm6 {tm6:.3g} s)")
+    return tm6
+
+
+def window_mean(time, value, start, end):
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_value = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.trapezoid(window_value, window_time) / (end - start))
+
+
+def inner_capacitance(time, out, sink, delivered, rest, windows):
+    """Capacitance that M6's current charges inside the IP during each slew, from the 20 to 80 % part."""
+    time = vector(time, "time")
+    out = vector(out, "out")
+    sink = vector(sink, "M6 current")
+    delivered = vector(delivered, "output current")
+    for values, name in ((out, "out"), (sink, "M6 current"), (delivered, "output current")):
+        same_length(time, values, ("time", name))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    start, end = (finite_number(value, "rest window") for value in rest)
+    if not (time[0] <= start < end <= time[-1]):
+        raise MeasureError(f"rest window {start:g} to {end:g} s is not inside the record")
+    if np.any(sink <= 0):
+        raise MeasureError("M6 current is not positive")
+    resting = window_mean(time, sink, start, end)
+
+    capacitance = {}
+    for direction, (first, last) in windows.items():
+        if not (time[0] <= first < last <= time[-1]):
+            raise MeasureError(f"{direction} window is not inside the record")
+        low, high = np.interp(first, time, out), np.interp(last, time, out)
+        step = high - low
+        if abs(step) < SMALLEST_STEP:
+            raise MeasureError(f"{direction} step of {step * 1e3:.3f} mV is under {SMALLEST_STEP * 1e3:.0f} mV")
+        sign = 1.0 if step > 0 else -1.0
+        early = first_crossing(time, out, low + 0.2 * step, sign, first)
+        late = None if early is None else first_crossing(time, out, low + 0.8 * step, sign, early)
+        if early is None or late is None or not early < late <= last:
+            raise MeasureError(f"out does not cross 20 and 80 % of the {direction} step inside its window")
+        slope = 0.6 * step / (late - early)
+        taken = resting - window_mean(time, sink, early, late) - window_mean(time, delivered, early, late)
+        capacitance[direction] = taken / slope
+        if not capacitance[direction] > 0:
+            raise MeasureError(f"{direction}: M6 gives no current to the inside ({capacitance[direction]:.3g} F)")
+    return resting, capacitance
 
 
 # OFFSET, ON-RESISTANCE AND CAPACITANCE

@@ -222,6 +222,167 @@ def test_capacitance_bad_input(frequency, admittance, message):
         model_fit.capacitance(frequency, admittance)
 
 
+# SECOND STAGE
+
+SECOND = {"a0": 30000.0, "fp1": 400.0, "fz": -100e6}
+
+
+@pytest.mark.parametrize("tp2", [2e-9, 4.4e-9, 15e-9])
+def test_closed_loop_lag_exact(tp2):
+    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), **SECOND)
+    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND) == pytest.approx(tp2, rel=1e-3)
+
+
+def test_closed_loop_lag_follows_the_closed_loop():
+    # a third pole well beyond the crossover adds its time constant to the fitted tp2
+    tp2, tp3 = 4e-9, 1 / (2 * math.pi * 150e6)
+    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), fp3=150e6, **SECOND)
+    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND) == pytest.approx(tp2 + tp3, rel=0.05)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"a0": 1.0}, "out of range"),
+    ({"fp1": -400.0}, "out of range"),
+    ({"fz": 0.0}, "out of range"),
+    ({"fz": float("nan")}, "not finite"),
+])
+def test_closed_loop_lag_bad_loop_parameters(change, message):
+    gain = loop_gain(FREQUENCY, fp2=36e6, **SECOND)
+    with pytest.raises(MeasureError, match=message):
+        model_fit.closed_loop_lag(FREQUENCY, gain, **dict(SECOND, **change))
+
+
+@pytest.mark.parametrize("frequency, gain, message", [
+    (FREQUENCY[::-1], loop_gain(FREQUENCY, fp2=36e6, **SECOND), "increasing"),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, 1.0), "nan"),
+    (FREQUENCY[:5], loop_gain(FREQUENCY[:5], fp2=36e6, **SECOND), "fewer than"),
+    (FREQUENCY, -loop_gain(FREQUENCY, fp2=36e6, **SECOND), "negative real part"),
+])
+def test_closed_loop_lag_garbled(frequency, gain, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.closed_loop_lag(frequency, gain, **SECOND)
+
+
+def scaled_loop(frequency, lag, ratio=-0.35):
+    s = 2j * np.pi * frequency
+    return SECOND["a0"] * (1 + s * ratio * lag) / ((1 + s / (2 * np.pi * SECOND["fp1"])) * (1 + s * lag))
+
+
+@pytest.mark.parametrize("lag", [1e-9, 4.4e-9, 13e-9])
+def test_scaled_closed_loop_lag_exact(lag):
+    gain = scaled_loop(FREQUENCY, lag)
+    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35) == pytest.approx(
+        lag, rel=1e-4)
+
+
+def test_scaled_closed_loop_lag_zero_of_the_other_sign():
+    # the same loop read with a left-half-plane zero needs a longer lag to match its phase
+    gain = scaled_loop(FREQUENCY, 4.4e-9)
+    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], 0.35) > 6e-9
+
+
+@pytest.mark.parametrize("a0, fp1, ratio, message", [
+    (1.0, 400.0, -0.35, "out of range"),
+    (30000.0, 0.0, -0.35, "out of range"),
+    (30000.0, 400.0, 1.0, "out of range"),
+    (30000.0, 400.0, "zero", "not a number"),
+])
+def test_scaled_closed_loop_lag_bad(a0, fp1, ratio, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.scaled_closed_loop_lag(FREQUENCY, scaled_loop(FREQUENCY, 4.4e-9), a0, fp1, ratio)
+
+
+def test_scaled_closed_loop_lag_out_of_range():
+    # a loop with no second stage at all puts the lag at the bottom of the scan
+    gain = scaled_loop(FREQUENCY, 1e-15)
+    with pytest.raises(MeasureError, match="end of its range"):
+        model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35)
+
+
+def test_scaled_closed_loop_lag_garbled():
+    with pytest.raises(MeasureError, match="nan"):
+        model_fit.scaled_closed_loop_lag(FREQUENCY, np.full(len(FREQUENCY), np.nan), SECOND["a0"], SECOND["fp1"],
+                                         -0.35)
+
+
+def law(rest, currents, t0, tm6):
+    return t0 + tm6 * (np.sqrt(rest / np.asarray(currents)) - 1)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_second_stage_law_exact(order):
+    currents = np.array([100e-6, 80e-6, 60e-6, 40e-6, 20e-6])[order]
+    tm6 = model_fit.second_stage_law(60e-6, 4.4e-9, currents, law(60e-6, currents, 4.4e-9, 15e-9))
+    assert tm6 == pytest.approx(15e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("rest, t0, currents, lags, message", [
+    (60e-6, 4e-9, [80e-6, 60e-6, 40e-6], [6e-9, 4e-9, 2e-9], "does not slow"),
+    (60e-6, 4e-9, [90e-6, 80e-6, 70e-6], [1e-9, 2e-9, 3e-9], "both sides"),
+    (60e-6, 4e-9, [80e-6, 60e-6, -40e-6], [2e-9, 4e-9, 8e-9], "not positive"),
+    (0.0, 4e-9, [80e-6, 60e-6, 40e-6], [2e-9, 4e-9, 8e-9], "not positive"),
+    (60e-6, -4e-9, [80e-6, 60e-6, 40e-6], [2e-9, 4e-9, 8e-9], "at rest"),
+    (60e-6, 4e-9, [80e-6, 40e-6], [2e-9, 8e-9], "fewer than"),
+    (60e-6, 4e-9, [80e-6, 60e-6, 40e-6], [2e-9, 4e-9], "points"),
+    (60e-6, 4e-9, [80e-6, 60e-6, 40e-6], [2e-9, float("nan"), 8e-9], "nan"),
+    ("rest", 4e-9, [80e-6, 60e-6, 40e-6], [2e-9, 4e-9, 8e-9], "not a number"),
+])
+def test_second_stage_law_bad(rest, t0, currents, lags, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.second_stage_law(rest, t0, currents, lags)
+
+
+def slew_record(inner, load=2.2e-12, rest=60e-6, slope=10e6):
+    # out rises from 0.3 to 1.3 V at 1 us and falls back at 2.5 us. M6 gives the load and the
+    # inner capacitance their current, so it carries rest - (load + inner) * dV/dt.
+    time = np.arange(0, 4e-6 + 0.25e-9, 0.5e-9)
+    out = np.interp(time, [0, 1e-6, 1e-6 + 1 / slope, 2.5e-6, 2.5e-6 + 1 / slope, 4e-6],
+                    [0.3, 0.3, 1.3, 1.3, 0.3, 0.3])
+    derivative = np.gradient(out, time)
+    return time, out, rest - (load + inner) * derivative, load * derivative
+
+
+WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
+REST = (0.8e-6, 0.95e-6)
+
+
+@pytest.mark.parametrize("inner", [1e-12, 2e-12])
+def test_inner_capacitance_exact(inner):
+    resting, found = model_fit.inner_capacitance(*slew_record(inner), REST, WINDOWS)
+    assert resting == pytest.approx(60e-6, rel=1e-9)
+    assert found["rise"] == pytest.approx(inner, rel=1e-3)
+    assert found["fall"] == pytest.approx(inner, rel=1e-3)
+
+
+def test_inner_capacitance_sink_that_rises_with_the_output():
+    # M6 taking more current while out rises means the sign of the current is swapped
+    time, out, sink, delivered = slew_record(2e-12)
+    with pytest.raises(MeasureError, match="gives no current"):
+        model_fit.inner_capacitance(time, out, 120e-6 - sink, delivered, REST, WINDOWS)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"sink": -1}, "not positive"),
+    ({"rest": (3.9e-6, 4.1e-6)}, "rest window"),
+    ({"windows": {"rise": (0.1e-6, 0.9e-6)}}, "under"),
+    ({"windows": {"rise": (3.5e-6, 4.5e-6)}}, "not inside"),
+    ({"short": True}, "points"),
+    ({"nan": True}, "nan"),
+])
+def test_inner_capacitance_bad(change, message):
+    time, out, sink, delivered = slew_record(2e-12)
+    if change.get("sink"):
+        sink = sink * change["sink"]
+    if change.get("short"):
+        delivered = delivered[:-1]
+    if change.get("nan"):
+        out = out.copy()
+        out[100] = np.nan
+    with pytest.raises(MeasureError, match=message):
+        model_fit.inner_capacitance(time, out, sink, delivered, change.get("rest", REST),
+                                    change.get("windows", WINDOWS))
+
+
 # SETTLING AGREEMENT
 
 @pytest.mark.parametrize("model, transistor, expected", [
@@ -255,7 +416,8 @@ def test_declared_parameters():
     names = model_deck.declared_parameters(VA)
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
             "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
-            "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp"} == set(names)
+            "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
+            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
