@@ -6,7 +6,7 @@
 module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
-    electrical bus, slope, first, lag;
+    electrical bus, stage1, stage2, level;
 
     // FOLLOWER
     parameter real a0 = 1e4 from (1:inf);                  // V/V
@@ -16,6 +16,9 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real sr_rise = 10e6 from (0:inf);            // V/s
     parameter real sr_fall = 10e6 from (0:inf);            // V/s
     parameter real vos = 0 from [-0.1:0.1];                // V
+    parameter real im6 = 60e-6 from (0:1e-3];              // A, M6 at rest
+    parameter real cmiller = 2e-12 from [0:1e-10];         // F, charged by M6 inside the IP
+    parameter real tm6 = 0 from [0:1e-6];                  // s, second pole against 1/sqrt(M6 current)
 
     // FOLLOWER WITH LP HIGH
     parameter real a0_lp = 1e4 from (1:inf);               // V/V
@@ -25,6 +28,9 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real sr_rise_lp = 2.5e6 from (0:inf);        // V/s
     parameter real sr_fall_lp = 2.5e6 from (0:inf);        // V/s
     parameter real vos_lp = 0 from [-0.1:0.1];             // V
+    parameter real im6_lp = 15e-6 from (0:1e-3];           // A
+    parameter real cmiller_lp = 2e-12 from [0:1e-10];      // F
+    parameter real tm6_lp = 0 from [0:1e-6];               // s
 
     // CHANNELS
     parameter real ron0 = 500 from [-1e6:1e6];             // Ohm
@@ -43,8 +49,8 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real vlogic = 0.05 from (0:inf);             // V
 
     real enabled, low_power, on0, on1, on2, on3, leak;
-    real gain, wp1, tp2, tz, rise, fall, offset, supply;
-    real error, shaped, drive, rate, unclipped;
+    real gain, wp1, tp2, tz, rise, fall, offset, supply, rest, inner, growth;
+    real error, drive, unclipped, slope, delivered, share, lag;
 
     analog function real logistic;
         input x;
@@ -127,33 +133,47 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         fall = sr_fall + low_power*(sr_fall_lp - sr_fall);
         offset = vos + low_power*(vos_lp - vos);
         supply = iq + low_power*(iq_lp - iq);
+        rest = im6 + low_power*(im6_lp - im6);
+        inner = cmiller + low_power*(cmiller_lp - cmiller);
+        growth = tm6 + low_power*(tm6_lp - tm6);
 
-        // ZERO AND SECOND POLE
-        // They act on the error ahead of the integrator, so that the output itself is the node
-        // that slews, as in the Miller amplifier, and does not trail the slewing node by sr*tp2.
-        // (1 + s tz)/(1 + s tp2) is split into tz/tp2 and a lag of (1 - tz/tp2), because a ddt of
-        // the error is rounding noise over the time step once the output has settled, and the
-        // step control chased that noise down to femtoseconds.
+        // FIRST STAGE AND SLEW LIMIT
+        // stage1 is the first stage's current over the Miller capacitor, in V/us. Its clip is
+        // written as the inverse on the node, so that the DC solution, with a zero rate, is
+        // linear and Newton converges from a cold start. The states are scaled to sit near the
+        // conductances of the rest of the circuit. With en low the output decays at the second pole.
         error = V(bus, vss) + offset - V(out, vss);
-        I(lag) <+ 1e-3*(tp2*ddt(V(lag)) + V(lag) - error);
-        shaped = tz/tp2*error + (1 - tz/tp2)*V(lag);
-
-        // FIRST POLE AND SLEW LIMIT
-        // The slew clip is written as its inverse on the rate node (slope, in V/us), so that
-        // the DC solution, with a zero rate, is linear and Newton converges from a cold start.
-        // The states are volts on internal nodes, scaled by 1 mS to sit near the conductances
-        // of the rest of the circuit. With en low the integrator decays at the second pole.
-        drive = enabled*wp1*(gain*shaped - V(first)) - (1 - enabled)*V(first)/tp2;
-        rate = 1e6*V(slope);
-        if (rate > 0)
-            unclipped = unclip(rate, rise);
+        drive = enabled*wp1*(gain*error - V(level)) - (1 - enabled)*V(level)/tp2;
+        if (V(stage1) > 0)
+            unclipped = unclip(1e6*V(stage1), rise);
         else
-            unclipped = unclip(rate, fall);
-        I(slope) <+ 1e-3*(V(slope) - 1e-6*ddt(V(first)));
-        I(first) <+ 1e-3*(unclipped - drive)/wp1;
+            unclipped = unclip(1e6*V(stage1), fall);
+        I(stage1) <+ 1e-3*(unclipped - drive)/wp1;
+
+        // SECOND STAGE
+        // The output slope follows the first stage through (1 + s tz)/(1 + s tp2), after the slew
+        // limit, as the M6 gate must move before the output turns. tp2 grows as 1/sqrt of M6's
+        // current, which the output current and the inner capacitance take from M6 as the output
+        // rises and give to it as the output falls. A rising slew therefore turns slowly and ends
+        // late, and a falling one turns fast and lands without ringing. tp2 is kept above a
+        // twentieth of its rest value, and the share of the rest current above a twentieth.
+        slope = tz/tp2*V(stage1) + (1 - tz/tp2)*V(stage2);
+        delivered = enabled*V(level) - V(out, vss);
+        share = (rest - delivered - inner*1e6*slope)/rest;
+        share = 0.5*(share + sqrt(share*share + 0.01));
+        lag = tp2 + growth*(1/sqrt(share) - 1);
+        lag = 0.5*(lag + sqrt(lag*lag + 0.01*tp2*tp2));
+        // ddt takes a constant factor here, since a varying one makes OpenVAF add an implicit
+        // equation whose tolerance stalled the step control once the output had settled
+        I(stage2) <+ 1e-12*ddt(V(stage2));
+        I(stage2) <+ 1e-12*(V(stage2) - V(stage1))/lag;
+
+        // OUTPUT LEVEL
+        I(level) <+ 1e-9*ddt(V(level));
+        I(level) <+ -1e-3*slope;
 
         // OUTPUT
-        I(out, vss) <+ V(out, vss) - enabled*V(first);        // 1 Ohm behind the source
+        I(out, vss) <+ V(out, vss) - enabled*V(level);        // 1 Ohm behind the source
 
         // SUPPLY AND BIAS PIN
         I(vdd, vss) <+ enabled*supply;

@@ -188,6 +188,67 @@ def test_low_power_mode(tmp_path, osdi, lp):
         assert abs(response[index] / expected[index] - 1) < 0.01, f"{frequency[index]:g} Hz"
 
 
+# SECOND STAGE
+
+SECOND = {"im6": 60e-6, "cmiller": 2e-12, "tm6": 10e-9}
+
+
+def second_pole(fp2, tm6, im6, load):
+    # the model's law with its two smooth floors, at a DC output current and no slope
+    share = (im6 - load) / im6
+    share = 0.5 * (share + np.sqrt(share * share + 0.01))
+    tp2 = 1 / (2 * np.pi * fp2)
+    lag = tp2 + tm6 * (1 / np.sqrt(share) - 1)
+    return 1 / (2 * np.pi * 0.5 * (lag + np.sqrt(lag * lag + 0.01 * tp2 * tp2)))
+
+
+@pytest.mark.parametrize("load", [-30e-6, 0.0, 30e-6])
+def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
+    # a current drawn from out leaves M6 less, so the second pole falls, and one pushed in raises it
+    parameters = dict(FOLLOWER, **SECOND)
+    sources = (selects({0}) + "Vin0 in0 0 dc 0.8 ac 1\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
+               f"Iload out 0 {load}\n")
+    analysis = "ac dec 20 1k 100meg\nwrdata ac.dat v(out)\n"
+    log = run(tmp_path, deck(osdi, "second pole under a load current", sources, parameters, analysis))
+    model_deck.check_log(log)
+
+    names, data = wrdata.read(tmp_path / "ac.dat")
+    frequency, out = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    fp2 = second_pole(parameters["fp2"], SECOND["tm6"], SECOND["im6"], load)
+    assert fp2 == pytest.approx({-30e-6: 35.0e6, 0.0: 25.0e6, 30e-6: 15.23e6}[load], rel=0.005)
+    # the zero moves with the second pole, since the model scales the whole second stage in time
+    fz = parameters["fz"] * fp2 / parameters["fp2"]
+    loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz)
+    channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
+    expected = loop / (1 + loop) * channel
+    for target in (1e6, 10e6, 30e6):
+        index = np.argmin(np.abs(frequency - target))
+        assert abs(out[index] / expected[index] - 1) < 0.01, f"{frequency[index]:g} Hz"
+
+
+def test_rise_rings_and_fall_lands(tmp_path, osdi):
+    # With equal slew rates the rise takes M6's current away and ends with a larger overshoot than
+    # the fall, which gives M6 more current. Without tm6 the two ends are alike.
+    ends = {}
+    for growth in (0.0, 10e-9):
+        parameters = dict(FOLLOWER, sr_fall=5e6, **dict(SECOND, tm6=growth))
+        sources = (selects({0}) + "Vin0 in0 0 pwl(0 0.3 1u 0.3 1.001u 1.3 3u 1.3 3.001u 0.3)\n"
+                   "Vin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\nCload out 0 2.22p\n")
+        folder = tmp_path / f"tm6_{growth:g}"
+        folder.mkdir()
+        log = run(folder, deck(osdi, "rise and fall ends", sources, parameters,
+                               "tran 1n 5u 0 1n\nwrdata tran.dat v(out)\n"))
+        model_deck.check_log(log)
+        _, data = wrdata.read(folder / "tran.dat")
+        time, out = data[:, 0], data[:, 1]
+        rise = np.max(out[(time > 1e-6) & (time < 3e-6)]) - out[np.argmin(np.abs(time - 2.9e-6))]
+        fall = out[np.argmin(np.abs(time - 4.9e-6))] - np.min(out[time > 3e-6])
+        ends[growth] = (rise, fall)
+    assert ends[0.0][0] == pytest.approx(ends[0.0][1], rel=0.05)
+    assert ends[10e-9][0] > 1.5 * ends[0.0][0]
+    assert ends[10e-9][1] < 0.7 * ends[0.0][1]
+
+
 # PARAMETER CHECKS
 
 def test_misspelled_parameter_is_caught(tmp_path, osdi):
