@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import model_deck  # noqa: E402
 from decks import compose, lp_mode  # noqa: E402
 import model_fit  # noqa: E402
+import output_stage  # noqa: E402
 import settle  # noqa: E402
 import tian  # noqa: E402
 import wrdata  # noqa: E402
@@ -30,6 +31,10 @@ KICK_INPUTS = (0.3, 1.3)
 OFF_CHANNELS = 3        # in the leak bench
 BAND = 1e-3             # V, 0.1% of the 1 V switch
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
+REST_WINDOW = (0.9e-6, 1.0e-6)  # s, before the first step of the slew deck
+LOAD_SHARES = (-2 / 3, -1 / 3, 1 / 3, 2 / 3)  # DC load current of the second-stage decks, in M6's rest current
+SLEW_CORE = "xdut.xcore"  # instance path of the core in decks that hold the top level
+LOOP_CORE = "xcore"  # and in the loop decks
 MODES = {0: "", 1: "_lp"}  # lp level and the suffix of its follower parameters
 METHODS = "(dynamic gmin|true gmin|spice3 gmin|source)"  # ngspice's operating-point fallbacks
 
@@ -95,14 +100,65 @@ def loop_parameters(folder, header, netlist, lp=0):
     return model_fit.loop_fit(*tian.loop_gain(str(folder)))
 
 
+def m6_fingers(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}")
+    return output_stage.sink_fingers(text)
+
+
+def slew_deck(header, netlist, lp=0):
+    probes = output_stage.current_vectors(SLEW_CORE, m6_fingers(netlist))
+    saved = "v(out) v(s0) i(Vload)"
+    replace = {f"save {saved}": f"save {saved} {' '.join(probes)}",
+               f"wrdata slew.dat {saved}": f"wrdata slew.dat {saved} {' '.join(probes)}"}
+    deck = compose(BENCHES / "model" / "slew.sp", header, netlist, {"lp": lp}, replace=replace)
+    return deck, ["time", "v(out)", "v(s0)", "i(vload)"] + [probe.lower() for probe in probes]
+
+
 def slew_parameters(folder, header, netlist, lp=0):
-    run(folder, "slew", compose(BENCHES / "model" / "slew.sp", header, netlist, {"lp": lp}))
+    deck, expected = slew_deck(header, netlist, lp)
+    run(folder, "slew", deck)
     names, data = wrdata.read(str(folder / "slew.dat"))
-    if names[:2] != ["time", "v(out)"]:
-        raise MeasureError(f"{folder / 'slew.dat'}: columns are {names}")
-    time, out = data[:, 0], data[:, 1]
-    return {f"sr_{direction}": model_fit.slew_rate(time, out, start, end)
-            for direction, (start, end) in SLEW_WINDOWS.items()}
+    if names != expected:
+        raise MeasureError(f"{folder / 'slew.dat'}: columns are {names}, expected {expected}")
+    time, out, delivered = data[:, 0], data[:, 1], data[:, 3]
+    sink = data[:, 4:].sum(axis=1)
+    parameters = {f"sr_{direction}": model_fit.slew_rate(time, out, start, end)
+                  for direction, (start, end) in SLEW_WINDOWS.items()}
+    _, inner = model_fit.inner_capacitance(time, out, sink, delivered, REST_WINDOW, SLEW_WINDOWS)
+    parameters["cmiller"] = float(np.mean(list(inner.values())))
+    return parameters
+
+
+def second_stage_deck(header, netlist, lp, load):
+    probes = output_stage.current_vectors(LOOP_CORE, m6_fingers(netlist))
+    return compose(BENCHES / "model" / "second_stage.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp, "iload": load},
+                   replace={"let m6_a = 0": "let m6_a = " + " + ".join(probes)})
+
+
+def second_stage_parameters(folder, header, netlist, loop, lp=0):
+    """tp2 at rest and its growth with M6's current, from the loop gain with the output sourcing and sinking DC currents."""
+    def point(load, name):
+        log = run(folder / name, "second_stage", second_stage_deck(header, netlist, lp, load))
+        current = echoed(log, "m6_a")
+        if current <= 0:
+            raise MeasureError(f"{folder / name}: M6 current {current:g} A is not positive")
+        return current, tian.loop_gain(str(folder / name))
+
+    # At rest the zero is the loop fit's own. Under load the whole second stage, zero and pole,
+    # is scaled in time, as the model scales it.
+    rest, (frequency, gain) = point(0, "rest")
+    t0 = model_fit.closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], loop["fz"])
+    ratio = 1 / (2 * np.pi * loop["fz"]) / t0
+    currents, lags = [rest], [t0]
+    for share in LOAD_SHARES:
+        current, (frequency, gain) = point(share * rest, f"load_{share:+.2f}")
+        currents.append(current)
+        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], ratio))
+    tm6 = model_fit.second_stage_law(rest, t0, currents, lags)
+    return {"fp2": 1 / (2 * np.pi * t0), "tm6": tm6, "im6": rest}
 
 
 def op_parameters(folder, header, netlist, a0, lp=0):
@@ -159,6 +215,7 @@ def settle_times(folder):
 def follower_parameters(folder, header, netlist, lp):
     parameters = loop_parameters(folder / "stb", header, netlist, lp)
     parameters.update(slew_parameters(folder / "slew", header, netlist, lp))
+    parameters.update(second_stage_parameters(folder / "second_stage", header, netlist, parameters, lp))
     parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"], lp))
     return {key + MODES[lp]: value for key, value in parameters.items()}
 
@@ -181,6 +238,9 @@ PRINTED = (
     ("sr_fall", "sr_fall_v_per_us", 1e-6),
     ("vos", "vos_mv", 1e3),
     ("iq", "iq_ua", 1e6),
+    ("im6", "im6_ua", 1e6),
+    ("cmiller", "cmiller_pf", 1e12),
+    ("tm6", "tm6_ns", 1e9),
     ("ron0", "ron0_ohm", 1.0),
     ("ron1", "ron1_ohm_per_v", 1.0),
     ("ron2", "ron2_ohm_per_v2", 1.0),
@@ -199,6 +259,9 @@ PRINTED += (
     ("sr_fall_lp", "sr_fall_lp_v_per_us", 1e-6),
     ("vos_lp", "vos_lp_mv", 1e3),
     ("iq_lp", "iq_lp_ua", 1e6),
+    ("im6_lp", "im6_lp_ua", 1e6),
+    ("cmiller_lp", "cmiller_lp_pf", 1e12),
+    ("tm6_lp", "tm6_lp_ns", 1e9),
 )
 
 

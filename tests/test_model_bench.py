@@ -173,6 +173,7 @@ def test_compose_replace_needs_exactly_one_line(tmp_path, copies):
 @pytest.mark.parametrize("deck, names", [
     ("stb.sp", []),
     ("model/slew.sp", []),
+    ("model/second_stage.sp", ["m6_a"]),
     ("model/op.sp", ["op_out_v", "op_in_v", "op_supply_a"]),
     ("ron.sp", ["ron_03_ohm", "ron_07_ohm", "ron_13_ohm"]),
     ("leak.sp", ["bus_high"]),
@@ -435,7 +436,34 @@ def test_lp_mode_garbled(text):
 def test_follower_parameters_take_the_mode_suffix(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "loop_parameters", lambda folder, header, netlist, lp: {"a0": 1e4 / (1 + lp)})
     monkeypatch.setattr(bench, "slew_parameters", lambda folder, header, netlist, lp: {"sr_rise": 1e7 / (1 + 3 * lp)})
+    monkeypatch.setattr(bench, "second_stage_parameters",
+                        lambda folder, header, netlist, loop, lp: {"tm6": loop["a0"] * 1e-12})
     monkeypatch.setattr(bench, "op_parameters", lambda folder, header, netlist, a0, lp: {"vos": a0 * 1e-7})
-    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 0) == {"a0": 1e4, "sr_rise": 1e7, "vos": 1e-3}
+    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 0) == {"a0": 1e4, "sr_rise": 1e7, "tm6": 1e-8,
+                                                                        "vos": 1e-3}
     assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 1) == {"a0_lp": 5e3, "sr_rise_lp": 2.5e6,
-                                                                        "vos_lp": 5e-4}
+                                                                        "tm6_lp": 5e-9, "vos_lp": 5e-4}
+
+
+# M6 PROBES
+
+FLAT = ROOT / "tests" / "cases" / "output_stage" / "flat.spice"
+
+
+def test_slew_deck_saves_the_m6_fingers():
+    text, columns = bench.slew_deck(HEADER, str(FLAT))
+    vectors = ["@n.xdut.xcore.x0.nsg13_hv_nmos[ids]", "@n.xdut.xcore.x1.nsg13_hv_nmos[ids]"]
+    assert columns == ["time", "v(out)", "v(s0)", "i(vload)"] + vectors
+    assert f"save v(out) v(s0) i(Vload) {' '.join(vectors)}" in text.splitlines()
+    assert f"wrdata slew.dat v(out) v(s0) i(Vload) {' '.join(vectors)}" in text.splitlines()
+
+
+def test_second_stage_deck_sums_the_m6_fingers():
+    text = bench.second_stage_deck(HEADER, str(FLAT), 0, 20e-6)
+    assert "let m6_a = @n.xcore.x0.nsg13_hv_nmos[ids] + @n.xcore.x1.nsg13_hv_nmos[ids]" in text.splitlines()
+    assert ".param iload=2e-05" in text.splitlines()
+
+
+def test_m6_fingers_missing_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="absent.spice"):
+        bench.m6_fingers(tmp_path / "absent.spice")

@@ -24,14 +24,16 @@ Rsel2 0 sel2 1k
 Rsel3 0 sel3 1k
 
 Xdut in0 in1 in2 in3 sel0 sel1 sel2 sel3 en lp ibias out vdd 0 lufmuxbuf
-XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at bcs
+Vload out load 0                                  ; the current the IP gives its load
+XCload load 0 cap_cmim w=38.47u l=38.47u          ; 2.22 pF, never below 2 pF at bcs
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(s0)
+* benches/model.py adds the M6 fingers of the netlist to these two lines
+save v(out) v(s0) i(Vload)
 tran 0.5n 4u 0 1n
-wrdata slew.dat v(out) v(s0)
+wrdata slew.dat v(out) v(s0) i(Vload)
 .endc
 .end
