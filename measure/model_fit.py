@@ -118,8 +118,8 @@ def loop_fit(frequency, loop):
 
     # A loop with a zero well below the crossover can drive the fit to a small a0 and a high fp1
     # that still match the band's upper end, so the fit must also hold the gain at its lowest point.
-    # The bound is a factor, not a few percent: with the replica diode fault at ff_hot an honest fit
-    # lands 20% under, and that fault must reach the model row as a figure.
+    # The bound is a factor, not a few percent, because an honest fit of a loop whose zero has moved
+    # towards the crossover can land 20% under.
     lowest = abs((b0 + b1 * s[0]) / (1 + a1 * s[0] + a2 * s[0] * s[0]))
     if not 1 / LOW_GAIN_FACTOR <= lowest / abs(loop[0]) <= LOW_GAIN_FACTOR:
         raise MeasureError(f"loop fit gives {lowest:.4g} at {frequency[0]:g} Hz against {abs(loop[0]):.4g}")

@@ -99,9 +99,9 @@ gm6 down. These rows of our own hold lp high at every corner, in the same run:
 | Phase-margin spread (stretch) | at most 10 deg | | 5.2 deg | extracted core |
 
 The mode trades two thirds of the supply current (35.3 against 110.4 uA at tt) for about three times the
-settling time. The model row with lp high is not met and stands in signoff/pending: the model's rise
-settles early (527 against 652 ns at ss_hot), because the two-pole form has neither the transistors' slow
-turn after a slew nor their overshoot after a rising slew. doc/model.md records the three attempts.
+settling time. The table's model row with lp high predates the model's second stage, which follows M6's
+current. With it the row reads 2.0 to 7.0% over the corners (`signoff sim signoff/lufmuxbuf.toml model
+--at lp=1 -j 2` on the sources of commit 981582a, extracted core and channels, doc/model.md).
 
 ### Tracking against a fixed nulling resistor
 
@@ -128,7 +128,8 @@ Every planted fault is caught in the same run:
 - the channel's NMOS gate driven by the wrong phase, in the schematic and the layout, fails the channel
   scan at tt (700 mV);
 - the replica diode drawn 1 um wide instead of 4 um, in the schematic and the layout, fails the model row
-  (17.5% at ff_hot);
+  (17.5% at ff_hot at that commit; with the model's second stage it fails at ff_hot on the loop fit's
+  low-gain check, doc/model.md);
 - the low-power switch with its gate on the enable complement instead of lp never closes, so lp high
   leaves every bias current nominal and fails the low-power supply row at tt (110.2 uA against 40 uA);
 - the via to the Rz gate left out of the core layout fails LVS in the core's configuration;
@@ -137,7 +138,8 @@ Every planted fault is caught in the same run:
 
 The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its
 parameters come from the extracted core and the channels at each corner, and with lp low it settles
-within 8.0 to 14.7% of the transistors. A negative fitted fz is a right-half-plane zero in the model's
+within 0.7 to 5.6% of the transistors (`signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on the
+sources of commit 981582a, extracted core and channels). A negative fitted fz is a right-half-plane zero in the model's
 convention: the two-pole fit takes up the lag of the mirror pole, so the fitted zero is not the nulling
 resistor's own left-half-plane zero. On the model, `make model-scan` runs 10,000 channel switches a
 corner (doc/model_scan.md, at commit fb86a09 with lp low).
@@ -257,8 +259,9 @@ channels, and so is every row of our own but one. `.ci/run` at commit 80ba26c en
 (19.2% at ss_hot against 15%), which stands in signoff/pending after three recorded attempts. Four faults
 are planted and caught.
 
-The specification's model row has the least margin: 14.7% at tt against 15%. doc/model.md describes the
-large-signal asymmetry at the end of a slew that the model does not carry.
+The specification's model row had the least margin at that commit (14.7% at tt against 15%). The model
+now carries the second stage's dependence on M6's current, which made the transistors' rise ring and
+their fall land, and doc/model.md gives its agreement with the extracted core and channels.
 
 Known misses of the unit tests, kept and marked as expected failures: the four cases of
 tests/test_model_fit.py in which a third pole at ten times the crossover moves the fitted fp2 and fz by

@@ -134,6 +134,23 @@ Note that in the low-power mode the settling at ss_hot is about 655 ns (same swe
 mode's 1 us budget, but above the 500 ns of the specification's settle row, which holds for the nominal
 mode.
 
+## Model row missed at tt with the channels drawn
+
+With the channels drawn and extracted, the specification's model row missed at tt: 16.48% against 15%,
+the model's fall 140.9 ns against 121.0 ns on the transistors (`signoff sim signoff/lufmuxbuf.toml model
+--at lp=0 -j 4` at commit aaf93be, extracted core and channels).
+
+- Cause: the second stage of the Miller follower is slow while a rising output takes current from M6
+  (15 uA against 60 uA at rest) and fast while a falling one gives it current (108 uA). The phase margin
+  runs from 33 deg at 20 uA to 82 deg at 100 uA of M6 current, so the transistors' rise rings and their
+  fall lands with no ringing. The model's two-pole form was the same both ways, and its fitted second
+  pole gave a closed loop with 3.8% of step overshoot against the transistors' 2.6%.
+- Fix: the model's second stage sits after the slew limit and is scaled in time with 1/sqrt of M6's
+  current, which the bench fits from the loop gain under DC output loads, with fp2 fitted on the closed
+  loop (doc/model.md). The row now reads 0.7 to 5.6% over the corners, and the lp-high row 2.0 to 7.0%
+  (`signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2`, and the same with lp=1, on the sources of
+  commit 981582a, extracted core and channels). The circuit is unchanged.
+
 ## Mirror and pair dummies off their own active
 
 The mirror XM3/XM4 had one dummy, on an active of its own 0.7 um to the right, and the M6 row 1.0 um to

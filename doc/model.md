@@ -13,19 +13,33 @@ The follower closes unity feedback around
     A(s) = a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)),   w = 2 pi f
 
 with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. A negative fz is
-a right-half-plane zero. The fit at tt gives fz = -109 MHz (model bench at tt on the sources of commit
-bae0ade, extracted core), a right-half-plane zero. The loop's third pole, from the mirror, adds lag near
-the crossover that two poles cannot carry, and the fit takes it up as a right-half-plane zero, which also
-lags. The fitted zero is therefore not the left-half-plane zero that the nulling resistor places to
-cancel the second pole. A third pole in the model is later work. The error first passes the zero and the second pole, and then an integrator
-with the dominant pole and the DC gain. The zero and the second pole are written as `tz/tp2` times the error plus `1 - tz/tp2` times a
-first-order lag of the error at wp2, which is the same `(1 + s tz)/(1 + s tp2)` with no time derivative
-of the error (see Problems met). The integrator's rate is clipped by `x/(1 + x^4)^(1/4)` at
-sr_rise going up and sr_fall going down, and the output is the integrator itself, behind 1 Ohm. A large
-step therefore ramps the output at those rates, as the Miller capacitor makes the real output ramp, and a
-small step sees the linear A(s). The clip is written as its inverse on an internal rate node, which keeps
-the DC solution linear. The 2.22 pF load of the benches does not move the response, because the
-parameters are taken with that load on the transistors.
+a right-half-plane zero. The fitted zero is one at every corner (fz = -106 MHz at tt, in the run of the
+agreement table below), because the loop's
+third pole, from the mirror, adds lag near the crossover that two poles cannot carry, and the fit takes it
+up as a right-half-plane zero, which also lags. It is therefore not the left-half-plane zero that the
+nulling resistor places to cancel the second pole.
+
+The model is built as the Miller amplifier is. The first stage turns the error into a rate, `wp1 (a0
+error - out)`, which is clipped by `x/(1 + x^4)^(1/4)` at sr_rise going up and sr_fall going down, as the
+tail current clips the current into the Miller capacitor. The clip is written as its inverse on an
+internal node, which keeps the DC solution linear. The second stage passes that rate to the output slope
+through `(1 + s tz)/(1 + s tp2)`, written as `tz/tp2` times the rate plus `1 - tz/tp2` times a lag of the
+rate, so no time derivative of the rate is taken. The output is the integral of the slope, behind 1 Ohm.
+A large step therefore ramps the output at the slew rates, and a small one sees the linear A(s).
+
+The second stage is fast or slow with M6. M6's current is im6 at rest, and it gives up what the output
+delivers to its load and what the capacitance inside the IP (the Miller capacitor, the output wiring and
+junctions) takes as the output moves:
+
+    I6  = im6 - I(out) - cmiller dV(out)/dt
+    lag = tp2 + tm6 (sqrt(im6/I6) - 1)
+
+The whole second stage, pole and zero, is scaled in time by `lag/tp2`, since both follow 1/gm6, and gm6
+goes as the square root of M6's current. A rising output takes current from M6, so its second stage
+turns slowly at the start of a slew and carries the slope past the end, where the transistors overshoot
+by 28 mV at tt. A falling output gives M6 current, so it turns at once and lands with no ringing. The
+share `I6/im6` is kept above about 0.05 and the lag above about a twentieth of tp2, both by smooth
+floors. The 2.22 pF load of the benches is the load the parameters are taken with.
 
 A channel conducts `on_k / ron(V(in_k))` between its input and the bus, where
 
@@ -43,8 +57,8 @@ is pulled to vss, the integrator decays to zero at wp2, and no supply current fl
 rbias to vss. Every select and enable level is taken against vss.
 
 The lp pin selects between two sets of follower parameters. With `low = logistic((V(lp) - V(vdd)/2) /
-vlogic)`, a0, fp1, the slew rates, vos and iq move linearly from their own value to their `_lp` value,
-and the second pole and the zero move as time constants, `tp2 = (1 - low)/wp2 + low/wp2_lp` and the same
+vlogic)`, a0, fp1, the slew rates, vos, iq, im6 and cmiller move linearly from their own value to their
+`_lp` value, and the second pole, tm6 and the zero move as time constants, `tp2 = (1 - low)/wp2 + low/wp2_lp` and the same
 for the zero. A zero whose sign differs between the two sets therefore never passes through an infinite
 frequency. The channel, bus and kick parameters are the same in both modes, because the low-power mode
 only scales the bias of the buffer.
@@ -52,19 +66,23 @@ only scales the bias of the buffer.
 ## Parameters
 
 The model bench (`model` in signoff/lufmuxbuf.toml, benches/model.py) takes every parameter at each
-corner from simulations of the extracted core and the schematic channels at that corner.
+corner from simulations of the extracted core and channels at that corner.
 
 | Name | Unit | Meaning | Taken from |
 |---|---|---|---|
-| a0, fp1, fp2, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp), fitted |
+| a0, fp1, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp), fitted |
+| fp2 | Hz | second pole at rest | the same loop with the M6 probe and no load (benches/model/second_stage.sp), fitted to the closed loop T/(1 + T) up to twice the crossover with a0, fp1 and fz held |
 | sr_rise, sr_fall | V/s | output slew rates | 20 to 80 % slope of a 0.3 to 1.3 V step at the selected input (benches/model/slew.sp) |
 | vos | V | input offset | operating point at 0.8 V, `vout (1 + 1/a0) - vin` (benches/model/op.sp) |
 | iq | A | supply current with en high | the same operating point, reference excluded |
+| im6 | A | M6's current at rest, above 0 and at most 1 mA | sum of the drain currents of M6's fingers at the operating point of the second-stage deck with no load |
+| tm6 | s | growth of the second stage's lag, 0 to 1 us | the second-stage deck with the output sourcing 1/3 and 2/3 of im6 and sinking the same; the lag of each, fitted to its closed loop with the second stage scaled as a whole, then the least-squares tm6 of the law through the rest point |
+| cmiller | F | capacitance that M6 charges inside the IP, 0 to 100 pF | slew deck: rest M6 current less M6's current and the output current, over the slope, from 20 to 80 % of each step, mean of the two |
 | ron0, ron1, ron2 | Ohm, Ohm/V, Ohm/V^2 | on-resistance of a selected channel | quadratic through 0.3, 0.7 and 1.3 V of the ron bench |
 | ileak_low, ileak_high | A | current into the bus from one open channel | leak bench at 0.3 V and 1.3 V, en high, a third of the three channels' current |
 | cbus | F | bus capacitance | mean of Im(Y)/(2 pi f) from 1 to 3 MHz at the bus, follower closed (benches/model/cbus.sp) |
 | qkick_low, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3 V and 1.3 V, times cbus (benches/model/kick.sp) |
-| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp | as above | the same with lp high | the same benches with lp high |
+| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
 | rbias | Ohm | load of the ibias pin | default 100 kOhm, not fitted |
 | vlogic | V | smoothing of the select and enable thresholds | default 0.05 V, not fitted |
 
@@ -74,6 +92,16 @@ Every parameter has a range, and a value outside it stops the run with "out of b
 linear least squares, followed by Sanathanan-Koerner reweighting, with each point weighted by 1/|T| so
 that the error is relative. The band runs from the lowest frequency to where |T| falls to 0.1. The fit
 stops with an error when the poles come out complex or in the right half plane.
+
+M6's current is not seen at any pin, since the Miller capacitor's current returns inside the IP, so the
+bench probes it. `sink_fingers` in measure/output_stage.py finds, in the netlist that signoff hands the
+bench, the group of sg13_hv_nmos devices under one gate that joins the core's out to its vss with the
+largest total width, in the flat extracted core or below the schematic's subcircuits, and the decks save
+the kit's `ids` of each finger. `closed_loop_lag` fits tp2 with the zero held, by linear least squares on
+1/T weighted by |T/(1 + T)|^4, which is the closed loop's own error. `scaled_closed_loop_lag` fits the lag
+of a second stage whose zero keeps its ratio to the pole, by a scan and a golden section.
+`second_stage_law` takes tm6 through the rest point and stops when the lag does not grow as M6's current
+falls. `inner_capacitance` stops when M6 does not give current to the inside during a slew.
 
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
@@ -87,76 +115,98 @@ The bench runs the switch of the settle bench (0.3 to 1.3 V and back, 20 ns brea
 transistors and on the model, and times both to 1 mV, the 0.1% of the 1 V step, from the break. The
 specification's limit on the difference is 15% at every corner.
 
-From `make model-runs` on the sources of commit 6843568 (extracted core, schematic channels, and
-the model), in ns:
+From `signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on the sources of commit 981582a
+(extracted core and channels, and the model), in ns:
 
 | Corner | Rise, transistors | Rise, model | Fall, transistors | Fall, model | settle_error_pct |
 |---|---|---|---|---|---|
-| tt | 184.5 | 176.6 | 124.8 | 142.4 | 14.1% |
-| ss_cold | 188.7 | 179.7 | 140.6 | 151.4 | 7.6% |
-| ss_hot | 208.5 | 194.9 | 152.0 | 169.7 | 11.6% |
-| ff_hot | 193.8 | 173.6 | 137.8 | 136.8 | 10.5% |
-| ff_cold | 176.1 | 160.2 | 119.0 | 133.6 | 12.2% |
+| tt | 185.6 | 184.2 | 121.0 | 126.9 | 4.9% |
+| ss_cold | 190.9 | 189.5 | 140.1 | 141.0 | 0.7% |
+| ss_hot | 210.8 | 209.7 | 152.5 | 156.2 | 2.5% |
+| ff_hot | 194.1 | 203.2 | 136.4 | 140.3 | 4.7% |
+| ff_cold | 176.6 | 181.0 | 116.3 | 122.9 | 5.6% |
 
-We reached this form in three steps, each run at tt with `signoff sim signoff/lufmuxbuf.toml model` on the
-extracted core. Steps 1 and 2 ran on uncommitted states of the model after commit 28dd725, and step 3 is
-the model of commit bae0ade.
+The same run gives tm6 from 10.0 ns (ff_cold) to 16.7 ns (ss_hot), im6 of 60.1 to 60.2 uA, and cmiller of
+1.93 pF at the ff corners and 2.30 pF at the ss corners, which follows the corners of the MIM capacitor.
+At tt the transistors' rise ends with a 28.5 mV overshoot and the model's with 44.6 mV, and their fall
+undershoots by 0.63 mV and the model's by 0.84 mV.
 
-1. The first model had no charge from the switch edges. On the transistors the opening channel pulls
-   the bus down by about 0.28 V at 0.3 V (tt, the bench's kick deck), so the rise starts lower and the fall starts early. The
-   rise settled 13% early and the fall 24% late, and settle_error_pct was 24%.
-2. With the kick charge taken at the bus level, the model's switch followed the transistors' within a
-   few nanoseconds to the end of the slew. The error fell to 15.9%, with the fall still late. Taking the
-   charge at the channel's own input level instead gave 16.4%.
-3. With the zero and the second pole moved ahead of the integrator, the output no longer lags the
-   slewing node by sr/wp2 at the end of a slew. The error at tt fell to 14.1%.
+### The asymmetry on the transistors
 
-The model's rise settles early at every corner, and its fall settles late at four of them. At tt the
-transistors' rise ends with a 29.0 mV overshoot and their fall with 0.7 mV of undershoot, while the
-model ends them with 7.4 mV and 7.9 mV. The slew rates of the two switches agree within 1%. The asymmetry is a large-signal effect of the
-first stage, which the two-pole form cannot carry. With the earlier form of step 2, these changes at tt
-did not remove it. Each was a throw-away run of the model's settle deck from the tt run folder, with
-the model or its parameters changed by hand, and none was kept:
+When the channels were drawn, the model row missed at tt (16.48%, `signoff sim signoff/lufmuxbuf.toml model
+--at lp=0 -j 4` at commit aaf93be, extracted core and channels), with the fall 16% late. We read the inner
+nodes of the transistors' settle deck of that run, with the fingers' drain currents saved (a throw-away
+copy of the deck, tt). During the rising slew M6 carries 15.3 uA against 60.2 uA at rest and its gate sits
+91 mV low. During the falling slew it carries 107.5 uA and its gate sits 57 mV high. The first stage is
+symmetric, since at 50 mV of error it gives 37% of its tail current in either direction, and its
+mirror lags more at the end of the fall, which would ring the fall, not damp it. The rise takes about 40
+ns to reach its full slope after the turn, while the fall turns at once with a short excess over the slew
+rate, so the difference lies in the second stage.
 
-- ending the loop fit's band at |T| of 0.5, 0.3 or 0.03 (fitted phase margin 65.6, 65.2 and 71.6 deg
-  against 65.8 deg on the transistors, fall 143.7 to 144.7 ns);
-- fitting the loop at 0.3 V or 1.3 V instead of 0.8 V (fall 145.5 and 145.2 ns);
-- a softer or sharper slew clip, alone or different in each direction (fall 142 to 168 ns, and 140 to
-  157 ns after step 3);
-- a second pole and zero that move with the second-stage current during a slew (fall 143 to 146 ns).
+The Tian loop gain at 0.8 V with a DC current drawn from the output (throw-away copies of the stb deck,
+tt, extracted core) shows it directly:
 
-Weighting the whole loop fit by the closed-loop error brought the fall to 132 ns, but only by loosening
-a0 and fp1. On a synthetic loop with a third pole it returned an a0 of 3 instead of 5000, so we did not
-keep it.
+| M6 current (uA) | 100 | 80 | 60 | 40 | 20 |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 82.3 | 74.0 | 65.6 | 53.4 | 33.1 |
+| Closed-loop step overshoot from T | 0.0% | 0.0% | 2.6% | 13.3% | 37.1% |
+
+The same happens to small steps: on the transistors a 30 mV step (slew deck with the input stepped by 30
+mV) overshoots by 1.0 to 1.1 mV going up and 0.4 to 0.5 mV going down, where the old model gave 1.13 mV
+both ways. The second pole and the zero that the bench now fits against M6's current follow this law
+closely: at tt the fitted lags of the loaded runs lie within 0.3 ns of `t0 + tm6 (sqrt(im6/I6) - 1)`
+from 20 to 100 uA. The two-pole fit of the loop at rest also gave 3.8% of step overshoot on the closed
+loop against 2.6% of the transistors' own loop, because it matches the phase margin rather than the
+closed loop, so fp2 is now fitted on the closed loop.
+
+### Attempts
+
+Each attempt was judged at tt first on the model's settle deck of the aaf93be run folder, then with the
+bench at the five corners.
+
+1. The second pole ahead of the slew clip, as in commit aaf93be, with its time constant scaled as a power
+   of M6's current taken from the output slope (throw-away model, the slope at which M6 cuts off set to
+   13.7 V/us from the probe above, powers 0.25 to 1). It did not help: 16.7 to 17.2% at tt, the rise
+   moving and the fall staying at 141 to 142 ns, because a pole ahead of the clip does nothing while the
+   first stage is clipped.
+2. The second stage after the clip, as a lag on the slope, with tp2 following `t0 + tm6 (sqrt(im6/I6) -
+   1)`, the three parameters fitted by the bench as above but with the zero held at the loop fit's value
+   under load (`signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on an uncommitted state after
+   commit aaf93be). It met the row at every corner, from 2.5% (ss_cold) to 7.5% (tt). The model itself,
+   however, scaled the zero with the pole, which the model's AC test with a load current showed, so model
+   and fit disagreed.
+3. The fit made to match the model, which scales the whole second stage in time. At the heaviest load
+   (M6 at 20 uA) it fits the closed loop with an rms error of 0.012 against 0.10 for a held zero, and a
+   little worse than the held zero at 100 uA (0.024 against 0.021). This is the model of the table above.
+
+The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
+kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
+the zero and second pole moved ahead of the integrator (14.1%). Changes of the loop fit's band, of the
+level the loop is fitted at, and of the clip's sharpness moved the fall by only a few nanoseconds then.
 
 ## Low-power mode
 
 The bench fits both parameter sets in every run, so the model card is whole in either mode, and compares
 the switch in the mode of its row: the specification's model row with lp low, and the row `model_lp` of our
-own with lp high (`SIGNOFF_LP`, which signoff sets from the row). At tt, from `signoff sim
-signoff/lufmuxbuf.toml model --corner tt --at lp=0,1 -j 2` on the sources of commit ff89fc3 with the slew
-and operating-point decks taking lp (extracted core, schematic channels), the lp-high set is a0_lp = 45,251,
-fp1_lp = 102 Hz, fp2_lp = 15.4 MHz, fz_lp = -59.2 MHz, sr_rise_lp = 2.59 V/us, sr_fall_lp = 2.76 V/us and
-iq_lp = 25.3 uA. The fall agrees (439 ns on the model against 433 ns), but the rise settles early (465
-against 558 ns), which gives 16.5% against the 15% of the row.
+own with lp high (`SIGNOFF_LP`, which signoff sets from the row). The second stage is fitted in each mode on
+its own, with the loads taken as shares of that mode's im6.
 
-The waveforms show where the rise is lost. The channel that opens pulls the bus down, and the output
-falls by about 50 mV during the 20 ns break on both. The model then turns round at once and ramps at
-sr_rise_lp, while the transistors take about 50 ns to reach their full slew rate after the turn, which
-costs about 25 ns. After the slew the transistors overshoot by 12 mV and ring back into the band, where
-the model comes in at 0.9 mV. Neither the turn nor the overshoot is in the two-pole form.
+From `signoff sim signoff/lufmuxbuf.toml model --at lp=1 -j 2` on the sources of commit 981582a
+(extracted core and channels, and the model), in ns:
 
-Three changes were tried on the model deck of that run, each with ngspice on the same transistor times:
+| Corner | Rise, transistors | Rise, model | Fall, transistors | Fall, model | settle_error_pct |
+|---|---|---|---|---|---|
+| tt | 558.8 | 549.1 | 430.1 | 446.9 | 3.9% |
+| ss_cold | 580.4 | 572.2 | 476.3 | 485.6 | 2.0% |
+| ss_hot | 653.4 | 646.5 | 518.1 | 537.2 | 3.7% |
+| ff_hot | 543.8 | 535.6 | 384.1 | 411.0 | 7.0% |
+| ff_cold | 489.3 | 477.7 | 361.3 | 378.8 | 4.8% |
 
-| Attempt | Rise / fall on the model (ns) | Error |
-|---|---|---|
-| The fitted lp-high set | 465.4 / 439.5 | 16.54% |
-| Loop refitted at vin 1.3 V, the end level of the rise (a0_lp 57,526, fp1_lp 80 Hz, fp2_lp 15.2 MHz, fz_lp -60.4 MHz) | 465.6 / 441.2 | 16.51% |
-| sr_rise_lp taken from the transistors' own settle step, 2.58 V/us | 467.2 / 439.6 | 16.22% |
-
-None reaches 15%, because the loss is large-signal. The row stands in signoff/pending with its figure. The
-turn-round after a slew and the ringing after a rising slew need a large-signal mechanism in the model and
-the mirror pole as a third pole, which are later work.
+The row was at 16 to 19% with the two-pole form, where the model's rise settled early because it turned
+at once after the break and came in without the transistors' overshoot. In this mode M6 rests at 15.2 uA,
+so a slew takes a larger share of its current, and tm6_lp is 27 to 55 ns over the corners against 10 to
+17 ns with lp low. cmiller_lp agrees with cmiller within 0.3% at every corner, as it should, since the
+capacitance does not depend on the bias.
 
 ## Problems met
 
@@ -185,11 +235,37 @@ the mirror pole as a third pole, which are later work.
   and supply current (sr_rise_lp 10.2 V/us, iq_lp 100 uA) and the model rose in 239 ns against 558 ns on
   the transistors at tt. Cause: only the decks that serve both modes had the lp source. Fix: both decks
   take `.param lp=0` and the lp source, and the bench sets lp for each set.
+- With the second stage after the clip, the model's settle deck stalled at 2.39 us at tt, after the rise
+  had settled, on time steps of a few femtoseconds. A looser vntol let it through, which pointed at a
+  node rather than at the charges: OpenVAF adds an implicit equation for a ddt whose factor varies, and
+  the factor of the lag's ddt varied with the lp pin through tp2. That equation held a derivative of
+  1.8e-3 in its units while the output stood still, and its Newton steps stayed above the 1 uV tolerance.
+  Fix: every ddt in the follower takes a constant factor, and the varying time constant divides the
+  other term.
+- M6's current cannot be read at the pins, because the Miller capacitor's current returns inside the
+  IP: the vss current during a slew is the supply current less the load's current, whatever M6 carries.
+  The bench therefore reads it from the fingers of M6 that it finds in the netlist, and the slew deck
+  reads the load's current through a 0 V source.
+- The second attempt fitted each loaded lag with the loop fit's zero held, while the model scales the
+  zero with the lag. The model's AC test with a DC load current (tests/test_model.py) failed by 4 to 10%
+  near the crossover against the held-zero loop, which showed the mismatch. The fit now scales the zero
+  as the model does.
+- The planted replica-diode fault (tests/faults/replica_diode_narrow.patch) now fails the model row at
+  ff_hot only. There the loop fit stops on its low-gain check, 1.41e4 at 1 Hz against 2.86e4 on the
+  transistors, before the second-stage fits run. At the other corners the model follows the faulty
+  circuit: 8.2% at tt, 2.9% at ss_hot, 2.6% at ss_cold and 2.4% at ff_cold (`signoff sim
+  signoff/lufmuxbuf.toml model --at lp=0 --corner CORNER -j 1` in a patched copy of the sources of commit
+  981582a after `make model layout`, extracted core and channels).
 
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
-- The asymmetric end of a large slew described above.
+- The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side
+  of the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the
+  model does not do.
+- The size of the overshoot after a rising slew. The model overshoots by 38 to 59 mV against 23 to 40 mV
+  on the transistors over the five corners of the agreement run, but is back within 1 mV at about the
+  same time.
 - Poles and zeros beyond fp2 and fz. The fitted fp2 and fz are effective values that follow the loop up
   to the crossover. On a synthetic loop with a third pole at ten times the crossover they move by more
   than 10% (the four listed misses of tests/test_model_fit.py).
