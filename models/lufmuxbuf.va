@@ -152,11 +152,12 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
 
         // SECOND STAGE
         // The output slope follows the first stage through (1 + s tz)/(1 + s tp2), after the slew
-        // limit, as the M6 gate must move before the output turns. tp2 grows as 1/sqrt of M6's
-        // current, which the output current and the inner capacitance take from M6 as the output
-        // rises and give to it as the output falls. A rising slew therefore turns slowly and ends
-        // late, and a falling one turns fast and lands without ringing. tp2 is kept above a
-        // twentieth of its rest value, and the share of the rest current above a twentieth.
+        // limit, as the M6 gate must move before the output turns. The whole stage is scaled in time
+        // by lag/tp2, and lag grows as 1/sqrt of M6's current, which the output current and the
+        // inner capacitance take from M6 as the output rises and give to it as the output falls. A
+        // rising slew therefore turns slowly and ends late, and a falling one turns fast and lands
+        // without ringing. lag is kept above a twentieth of tp2, and the share of the rest current
+        // above a twentieth.
         slope = tz/tp2*V(stage1) + (1 - tz/tp2)*V(stage2);
         delivered = enabled*V(level) - V(out, vss);
         share = (rest - delivered - inner*1e6*slope)/rest;
