@@ -10,7 +10,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lufmuxbuf.toml
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes
+# them after loading, so two klayout runs that share a TMPDIR can lose each other's files. Every run
+# gets a folder of its own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$$(mktemp -d -p $(KLAYOUT_TMP)) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 .PHONY: all gmid sizing model test layout rules layout-png abstract lef wire-loads signoff check scan channel review op fixed-rz crossings \

@@ -328,3 +328,14 @@ The same run gave 4 V2.b errors at the bus tap's Via2 on the inp stub.
   where the core's inp trunk lands on the stub's foot.
 - Fix: the tap's centre sits 0.9 um below the top of the stub, which leaves 0.6 um between the cuts. DRC then
   reported no error.
+
+## Layout builds that share a TMPDIR
+
+The first `.ci/run` after the channel and the macro were drawn failed the faults item of
+signoff/lufmuxbuf.toml: the replica fault's `make layout` stopped in the kit's PCell library with
+"No such file or directory: '/tmp/ptap1_code_pre.py'" (`.ci/run` on a fresh clone of commit 8c7babf).
+
+- Cause: the library writes each preprocessed PCell module under a fixed name in TMPDIR and deletes it
+  after loading. signoff builds the faults' copies at the same time, and each `make layout` now starts
+  klayout three times, so two runs loaded and deleted the same file.
+- Fix: the Makefile gives every klayout run its own TMPDIR under build/tmp.
