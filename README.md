@@ -30,54 +30,81 @@ two bias modes, and the phase margin holds wherever gm6 moves.
 
 ## Results
 
-doc/datasheet.md is the datasheet for an integrator: pins, conditions, the use of en, the selects and lp,
-every row with its minimum, typical and maximum, the curves, and the figures beyond the rows. The short
-tables below are in step with it.
+doc/datasheet.md is the datasheet for an integrator: pins, the macro and its pin map, conditions, the use
+of en, the selects and lp, every row with its minimum, typical and maximum, the curves, and the figures
+beyond the rows. The short tables below are in step with it.
 
-The buffer core (amplifier, Rz replica and bias) and the channel cell are drawn and extracted, and every
-row simulates their extracted netlists. The whole IP is drawn as one hard macro as well (doc/layout.md,
-Macro). The locked rows simulate the top level as a schematic around the drawn cells, with the wire loads
-of bus and out taken from the macro's extraction. Unless a paragraph names another
-run, the figures are from `.ci/run` on a fresh clone of commit 80ba26c (`make check`, which runs `signoff
-run` on both configurations of the time), over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot
-(2.7 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss
-and at bcs for ff. Typical is the worse input end at tt, and the worst column gives the worst corner and
-input end.
-That run came before the channel was drawn, when the channels were schematics with estimated wire loads,
-and doc/channel.md gives the drawn channel's own figures.
+The whole IP is drawn: the buffer core (amplifier, Rz replica and bias), the channel cell, and the macro
+that joins four channels to the core. Four configurations judge it:
+
+| Configuration | Kind | What it simulates | Last line of `.ci/run` at commit 2251ab1 |
+|---|---|---|---|
+| signoff/lufmuxbuf.toml | models | every locked row and most rows of our own, on the extracted channels and core joined by the schematic top level, with the bus and out wire loads extracted from the macro | `SIGNOFF PASS lufmuxbuf: 3 passed` |
+| signoff/lufmuxbuf_core.toml | analog | the core alone, drawn checks and its margin | `SIGNOFF PASS lufmuxbuf_core: 6 passed` |
+| signoff/lufmuxbuf_channel.toml | analog | the channel alone, drawn checks and its on-resistance | `SIGNOFF PASS lufmuxbuf_channel: 6 passed` |
+| signoff/lufmuxbuf_top.toml | analog | the whole extracted macro, its drawn checks, LEF, settling, scan, margin and isolation | `SIGNOFF PASS lufmuxbuf_top: 8 passed` |
+
+Unless a paragraph names another run, the figures are from that `.ci/run` on a fresh clone of commit
+2251ab1, over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V,
+125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at
+bcs for ff. Typical is the worse input end at tt, and the worst column gives the worst corner and input
+end. "Extracted cells" means the extracted channels and core around the schematic top level, and
+"extracted IP" the whole extracted macro.
 
 ### Nominal mode (lp low)
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Follower phase margin | at least 55 deg | 65.5 deg | 61.4 deg (ff_cold, 1.3 V) | extracted core |
-| Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | extracted core |
-| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 184 ns | 208 ns (ss_hot) | extracted core |
-| Offset sigma, 30 samples | at most 3 mV | 1.41 mV | 1.42 mV (ss_hot, 1.3 V) | extracted core |
-| Leakage from three off channels | at most 2 nA at ff_hot | | 0.060 nA (ff_hot, 0.3 V) | schematic channels |
-| Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted core |
-| Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted core |
-| Model against transistors, 0.1% settling | at most 15% | 14.7% | 14.7% (tt) | extracted core and the model |
-| Phase-margin spread (stretch) | at most 10 deg | | 6.9 deg | extracted core |
-| VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted core |
+| Follower phase margin | at least 55 deg | 65.6 deg | 61.4 deg (ff_cold, 1.3 V) | extracted cells |
+| Open-loop DC gain | at least 60 dB | 82.0 dB | 79.6 dB (ff_hot, 0.3 V) | extracted cells |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 186 ns | 211 ns (ss_hot) | extracted cells |
+| Offset sigma, 30 samples | at most 3 mV | 1.34 mV | 1.35 mV (ss_hot, 1.3 V) | extracted cells |
+| Leakage from three off channels | at most 2 nA at ff_hot | | 0.034 nA (ff_hot, 0.3 V) | extracted cells |
+| Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted cells |
+| Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted cells |
+| Model against transistors, 0.1% settling | at most 15% | 4.9% | 5.6% (ff_cold) | extracted cells and the model |
+| Phase-margin spread (stretch) | at most 10 deg | | 7.0 deg | extracted cells |
+| VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted cells |
 
 Rows of our own hold the design review's cases (doc/design_review.rst), in the same run:
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Output with the selected input at 0 V | at most 300 mV | 8.2 mV | 15.5 mV (ss_hot) | extracted core |
-| Settling of the first select after en rises with no channel selected | at most 500 ns | 105 ns | 282 ns (ff_hot, 0.3 V) | extracted core |
-| Settling after en rises with sel0 already high, from the en edge | at most 500 ns | 317 ns | 359 ns (ss_cold, 1.3 V) | extracted core |
-| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 134 uV | 160 uV (ff_hot) | extracted core |
-| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.3 nA (ff_hot) | extracted core |
-| Output error after a 100 us supply ramp | at most 10 mV | 0.0072 mV | 0.018 mV (ff_hot) | extracted core |
-| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) | extracted core |
+| Output with the selected input at 0 V | at most 300 mV | 8.2 mV | 15.5 mV (ss_hot) | extracted cells |
+| Settling of the first select after en rises with no channel selected | at most 500 ns | 91 ns | 282 ns (ff_hot, 0.3 V) | extracted cells |
+| Settling after en rises with sel0 already high, from the en edge | at most 500 ns | 317 ns | 359 ns (ss_cold, 1.3 V) | extracted cells |
+| Integrated output noise from 1 kHz to 100 MHz, ch0 at 0.8 V | at most 250 uV rms | 135 uV | 161 uV (ff_hot) | extracted cells |
+| Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.2 nA (ff_hot) | extracted cells |
+| Output error after a 100 us supply ramp | at most 10 mV | 0.0072 mV | 0.018 mV (ff_hot) | extracted cells |
+| Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) | extracted cells |
 
 The offset sigma moved from 1.65 mV (`make signoff` on the sources of commit f318268) to 1.13 mV
 (`signoff run` at commit 28f2112) when the mirror's and the pair's dummies were redrawn and listed in the
-schematic, and to 1.42 mV in this run once the low-power units were added, all on the extracted core. The extraction gives every
-finger its own mismatch draws in netlist order, so new devices deal the fixed seed's numbers out afresh
-(doc/layout.md, Notes on the extraction).
+schematic, to 1.42 mV (`.ci/run` at commit 80ba26c) once the low-power units were added, and to 1.35 mV
+in this run with the channels extracted, all on the extracted core. The extraction gives every finger its
+own mismatch draws in netlist order, so new devices deal the fixed seed's numbers out afresh (doc/layout.md,
+Notes on the extraction).
+
+### Whole IP as drawn
+
+These rows of our own simulate the whole extracted macro in signoff/lufmuxbuf_top.toml, and the channel's
+row the extracted channel alone in signoff/lufmuxbuf_channel.toml, at every corner in the same run:
+
+| Row | Limit | Typical | Worst | Source |
+|---|---|---|---|---|
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 500 ns | 186 ns | 210.5 ns (ss_hot) | extracted IP |
+| Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted IP |
+| Phase margin read from the closed loop | at least 58.2 deg | 67.9 deg | 64.6 deg (ff_cold, 1.3 V) | extracted IP |
+| Off-channel isolation at 100 kHz, out below a 1 V off input | at least 60 dB | 104.8 dB | 104.6 dB (ss_hot) | extracted IP |
+| Off-channel isolation at 1 MHz | at least 60 dB | 84.8 dB | 84.6 dB (ss_hot) | extracted IP |
+| Channel on-resistance at 1.3 V | at most 9.3 kOhm | 245 Ohm | 808 Ohm (ss_hot) | extracted channel |
+
+inn is tied to out inside the macro, so its margin is read from the closed loop, as H/(1 - H) with H from
+the bus to out (benches/pm_cl.sp). That reading also carries the input pair's common-mode path through the
+tail node and reads 0.4 to 3.2 deg above the Tian probe on the same circuit (doc/top_benches.md), so the
+row holds it to 55 deg plus that gap. The on-resistance limit is the most that keeps the bus RC within
+its 40 ns share of the settling with 0.3 pF on the bus, so the row catches an open or grossly narrow
+switch, not a small rise.
 
 ### Low-power mode (lp high)
 
@@ -88,61 +115,46 @@ gm6 down. These rows of our own hold lp high at every corner, in the same run:
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| Follower phase margin | at least 55 deg | 70.2 deg | 67.3 deg (ff_cold, 1.3 V) | extracted core |
-| Open-loop DC gain | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) | extracted core |
-| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 1000 ns | 558 ns | 652 ns (ss_hot) | extracted core |
-| Offset sigma, 30 samples | at most 3 mV | 1.45 mV | 1.48 mV (ss_hot, 1.3 V) | extracted core |
-| Supply current, reference included | at most 40 uA at tt | 35.3 uA | | extracted core |
-| Integrated output noise from 1 kHz to 100 MHz | at most 250 uV rms | 123 uV | 147 uV (ff_hot) | extracted core |
-| Output back within 1 mV after lp rises or falls, from the lp edge (lp toggled) | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) | extracted core |
-| Model against transistors, 0.1% settling | at most 15% | 16.5% | 19.2% (ss_hot), not met | extracted core and the model |
-| Phase-margin spread (stretch) | at most 10 deg | | 5.2 deg | extracted core |
+| Follower phase margin | at least 55 deg | 70.3 deg | 67.4 deg (ff_cold, 1.3 V) | extracted cells |
+| Open-loop DC gain | at least 60 dB | 87.6 dB | 86.5 dB (ff_cold, 0.3 V) | extracted cells |
+| Settling to 1 mV after a 0.3 to 1.3 V switch, from the break | at most 1000 ns | 559 ns | 653 ns (ss_hot) | extracted cells |
+| Offset sigma, 30 samples | at most 3 mV | 1.40 mV | 1.43 mV (ss_hot, 1.3 V) | extracted cells |
+| Supply current, reference included | at most 40 uA at tt | 35.3 uA | | extracted cells |
+| Integrated output noise from 1 kHz to 100 MHz | at most 250 uV rms | 123 uV | 147 uV (ff_hot) | extracted cells |
+| Output back within 1 mV after lp rises or falls, from the lp edge (lp toggled) | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) | extracted cells |
+| Model against transistors, 0.1% settling | at most 15% | 3.9% | 7.0% (ff_hot) | extracted cells and the model |
+| Phase-margin spread (stretch) | at most 10 deg | | 5.2 deg | extracted cells |
 
 The mode trades two thirds of the supply current (35.3 against 110.4 uA at tt) for about three times the
-settling time. The table's model row with lp high predates the model's second stage, which follows M6's
-current. With it the row reads 2.0 to 7.0% over the corners (`signoff sim signoff/lufmuxbuf.toml model
---at lp=1 -j 2` on the sources of commit 981582a, extracted core and channels, doc/model.md).
-
-### Tracking against a fixed nulling resistor
-
-`make fixed-rz` runs the follower with the tracking device and with a fixed rppd of its typical value at
-tt (3.0 kOhm) in both modes, on the schematic (circuits of commit 16c2d64, doc/pm_tracking.png):
-
-| Mode | Tracking, worst margin | Tracking, spread | Fixed rppd, worst margin | Fixed rppd, spread |
-|---|---|---|---|---|
-| lp low | 61.6 deg (ff_cold) | 7.1 deg | 61.2 deg (ff_hot) | 9.7 deg |
-| lp high | 67.7 deg (ff_cold) | 5.2 deg | 56.5 deg (ff_cold) | 6.1 deg |
-
-At the nominal operating point the fixed rppd does about as well, because it is set to the tracking
-device's value there, and tracking buys only the narrower spread. With lp high gm6 falls 2.5 to 2.7
-times. The tracking device follows it and holds Rz*gm6 at 1.8 to 2.3, while the fixed rppd drops to
-0.65 to 0.99 times 1/gm6 and ends 10 to 11 deg below the tracking device at every corner.
-
-The Rz device's width comes from `make rz-sweep` (doc/rz_sweep.md, schematic): its rule picks 13 um,
-1.3 deg above 14 um in each mode, but at 13 um the specification's model row fails at ff_cold (17.4%,
-`.ci/run` at commit 67abe42), so the circuit keeps 14 um (doc/design_notes.md).
+settling time.
 
 ### Faults, model and layout
 
 Every planted fault is caught in the same run:
-- the channel's NMOS gate driven by the wrong phase, in the schematic and the layout, fails the channel
-  scan at tt (700 mV);
-- the replica diode drawn 1 um wide instead of 4 um, in the schematic and the layout, fails the model row
-  (17.5% at ff_hot at that commit; with the model's second stage it fails at ff_hot on the loop fit's
-  low-gain check, doc/model.md);
+- the channel's NMOS gate driven by the wrong phase, in the schematic and the channel layout, fails the
+  channel scan at tt (700 mV);
+- the replica diode drawn 1 um wide instead of 4 um, in the schematic and the core layout, lowers Rz and
+  fails the phase-margin row at the fast corners (53.9 deg at ff_hot, 1.3 V, `signoff sim` of stb on a
+  patched copy of commit eadfd05);
 - the low-power switch with its gate on the enable complement instead of lp never closes, so lp high
   leaves every bias current nominal and fails the low-power supply row at tt (110.2 uA against 40 uA);
 - the via to the Rz gate left out of the core layout fails LVS in the core's configuration;
 - the via from the inverter output to the gate_n line left out of the channel layout fails LVS in the
-  channel's configuration.
+  channel's configuration;
+- the via that ties inn to out left out of the macro fails LVS in the macro's configuration.
 
-The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its
-parameters come from the extracted core and the channels at each corner, and with lp low it settles
-within 0.7 to 5.6% of the transistors (`signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on the
-sources of commit 981582a, extracted core and channels). A negative fitted fz is a right-half-plane zero in the model's
-convention: the two-pole fit takes up the lag of the mirror pole, so the fitted zero is not the nulling
-resistor's own left-half-plane zero. On the model, `make model-scan` runs 10,000 channel switches a
-corner (doc/model_scan.md, at commit fb86a09 with lp low).
+The replica fault used to fail the model row. The model now follows a wrong replica as well (8.2% at tt
+on the patched copy, model bench at commit 981582a), so no circuit fault fails a row of the model, and
+signoff/pending says so.
+
+The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its second
+stage follows M6's current, which the output's slope and load move, so its rise rings and its fall lands as
+the transistors' do. Its parameters come from the extracted core and channels at each
+corner, and it settles within 0.7 to 5.6% of the transistors with lp low and within 2.0 to 7.0% with lp
+high. A negative fitted fz is a right-half-plane zero in the model's convention: the fit takes up the lag
+of the mirror pole, so the fitted zero is not the nulling resistor's own left-half-plane zero. On the
+model, `make model-scan` runs 10,000 channel switches a corner (doc/model_scan.md, at commit fb86a09 with
+lp low, on the model of that time).
 
 The core's own configuration ends in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_pm
 at least 61.4 deg (ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted
@@ -151,27 +163,37 @@ checks in the GDS (doc/layout.md). `make crossings` runs the shortest bench of e
 of process, supply, temperature and passives that the locked corners leave out (doc/crossings.md, last run
 at commit eed4733, before the low-power mode).
 
-![Core layout](doc/layout_core.png)
-
-The core layout, 73.5 x 172.8 um (12,698 um2) with 652.9 fF of extracted wiring capacitance, from the
-same run. The plot is made by `make layout-png` (layout/png.py). doc/layout.md gives the floorplan and
-the matching.
-
 ![Macro layout](doc/layout.png)
 
-The macro, 101.9 x 172.8 um (17,605 um2), holds the core on the west, the supply straps and the four
-channel cells in a column on its east side, and every pin on an edge (doc/layout.md gives the pin map).
-lef/lufmuxbuf.lef is its abstract, written by `make lef`. Its own configuration, signoff/lufmuxbuf_top.toml,
-ended in `SIGNOFF PASS lufmuxbuf_top` at commit a1aed27 (`signoff run signoff/lufmuxbuf_top.toml -j 2`):
-zero DRC errors, an LVS match, the abstract true of the layout and equal to the committed one, settling in
-at most 210.5 ns (ss_hot, rising step) and a scan error of at most 0.031 mV on the extracted macro at every
-corner, and a planted layout fault (the via that ties inn to out left out) caught by LVS.
+The macro is 101.9 x 172.8 um (17,605 um2) with 773.3 fF of extracted wiring capacitance, in the same
+run. The core fills its west side, a vdd and a vss strap of 4 um Metal4 run beside it, and the four
+channel cells (8.4 x 13.7 um each) stand in a column east of them, with the bus down the column's west
+side into the core's input. Every pin is a labelled box on an edge:
+
+| Edge | Pins | Layer |
+|---|---|---|
+| east | in0 to in3 | Metal2 |
+| north | en, sel0 to sel3 | Metal3 |
+| north | lp | Metal4 |
+| west | out | Metal3 |
+| west | ibias | Metal4 |
+| south | vdd, vss | Metal4 |
+
+lef/lufmuxbuf.lef is the macro's abstract, written from the GDS by `make lef` (layout/lef.py), and the
+macro's configuration fails when the committed file differs from the one built. The datasheet and
+doc/layout.md give each pin's position. The plot is made by `make layout-png`, which also draws the core
+alone into doc/layout_core.png. The core is 73.5 x 172.8 um (12,698 um2) with 652.9 fF of wiring.
+
+The extracted wire loads of the macro are 3.68 fF on the bus and 3.14 fF on out (`make wire-loads` at
+commit 36238c8), in place of the 40 fF and 20 fF that the schematic used to estimate. The models
+configuration takes them from circuits/lufmuxbuf_wires.spice, and the macro's LVS reads the empty wire
+cell of circuits/lufmuxbuf_wires_drawn.spice, because there the metal is drawn.
 
 ![Channel scan at tt](doc/scan_tt.png)
 
-The scan plot is from `make scan` on the schematic of the time before the core was drawn. Note that out
-follows the floating bus between en rising and the first select, which is harmless because the ADC
-samples only a selected channel.
+The scan plot is from `make scan` at commit 2251ab1, the first command of that `.ci/run`, on the extracted
+cells. Note that out follows the floating bus between en rising and the first select, which is harmless
+because the ADC samples only a selected channel.
 
 With en high and no select high, out follows the floating bus and is not in the 0.3 to 1.3 V range.
 20 us after en rises, out rests at the levels below (out_before_v of `signoff sim signoff/lufmuxbuf.toml
@@ -253,15 +275,13 @@ therefore do not apply.
 
 ## Status
 
-Every row of the specification is met at the five corners, on the extracted core with schematic
-channels, and so is every row of our own but one. `.ci/run` at commit 80ba26c ended with
-`SIGNOFF PASS lufmuxbuf_core` and `SIGNOFF OPEN lufmuxbuf`. The open item is the model row with lp high
-(19.2% at ss_hot against 15%), which stands in signoff/pending after three recorded attempts. Four faults
-are planted and caught.
+Every row of the specification and every row of our own is met at the five corners, and every
+configuration in signoff/ ends in SIGNOFF PASS (`.ci/run` at commit 2251ab1, table above). Six faults are
+planted and caught. signoff/pending holds one row of the project's own: no planted circuit fault fails a
+row of the model, since the model follows the replica fault that used to fail it.
 
-The specification's model row had the least margin at that commit (14.7% at tt against 15%). The model
-now carries the second stage's dependence on M6's current, which made the transistors' rise ring and
-their fall land, and doc/model.md gives its agreement with the extracted core and channels.
+Rows with the least margin: the closed-loop margin of the macro (64.6 deg against 58.2 deg) and the
+follower's Tian margin (61.4 deg against 55 deg), both at ff_cold, 1.3 V.
 
 Known misses of the unit tests, kept and marked as expected failures: the four cases of
 tests/test_model_fit.py in which a third pole at ten times the crossover moves the fitted fp2 and fz by
