@@ -271,7 +271,7 @@ therefore do not apply.
 | sizing/ | gm/ID sweep of sg13_hv devices and the sizing script |
 | signoff/ | the locked limits, the four configurations (whole circuit, drawn core, drawn channel, drawn macro) and the pending list |
 | tests/ | unit tests, test decks under tests/cases/, planted faults under tests/faults/ |
-| doc/ | design review, design notes, the Rz width sweep, the channel's sizing, the core layout, the crossings, the model, the channel scan on the model and the generated datasheet curves |
+| doc/ | design review, design notes, the Rz width sweep, the channel's sizing, the layout of the core, the channel and the macro, the whole-IP benches, the crossings, the model, the channel scan on the model and the generated datasheet curves |
 
 ## Status
 
