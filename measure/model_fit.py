@@ -185,50 +185,49 @@ def slew_rate(time, out, start, end):
 
 # SECOND STAGE
 
-def closed_loop_lag(frequency, loop, a0, fp1, fz):
-    """tp2 of the loop form with a0, fp1 and fz held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
+def closed_loop_band(frequency, loop):
+    """The points up to twice the crossover, where the closed loop is fitted, and the crossover."""
     frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
     loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
     same_length(frequency, loop, ("frequency", "loop gain"))
     increasing_frequency(frequency)
+    crossover, _ = loop_band(frequency, loop)
+    band = frequency <= CLOSED_LOOP_TOP * crossover
+    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the closed-loop band holds {np.count_nonzero(band)} points")
+    return frequency[band], loop[band], crossover
+
+
+def closed_loop_lag(frequency, loop, a0, fp1, fz):
+    """tp2 of the loop form with a0, fp1 and fz held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
     a0 = finite_number(a0, "a0")
     fp1 = finite_number(fp1, "fp1")
     fz = finite_number(fz, "fz")
     if a0 <= 1 or fp1 <= 0 or fz == 0:
         raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or fz {fz:g} Hz is out of range")
-    crossover, _ = loop_band(frequency, loop)
-    band = frequency <= CLOSED_LOOP_TOP * crossover
-    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
-        raise MeasureError(f"the closed-loop band holds {np.count_nonzero(band)} points")
+    frequency, loop, _ = closed_loop_band(frequency, loop)
 
     # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s/wz)) is linear in tp2. An error in 1/T moves the
     # closed loop by |H|^2 times as much, so the squared residuals are weighted by |H|^4.
-    s = 2j * math.pi * frequency[band]
-    closed = loop[band] / (1 + loop[band])
+    s = 2j * math.pi * frequency
+    closed = loop / (1 + loop)
     held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s / (2 * math.pi * fz)))
     column = held * s
-    residual = 1 / loop[band] - held
+    residual = 1 / loop - held
     weight = np.abs(closed) ** 4
     return float(np.real(np.sum(weight * np.conj(column) * residual)) / np.sum(weight * np.abs(column) ** 2))
 
 
 def scaled_closed_loop_lag(frequency, loop, a0, fp1, ratio):
     """lag of the loop form a0 (1 + s ratio lag)/((1 + s/wp1)(1 + s lag)), the second stage scaled in time as a whole."""
-    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
-    loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
-    same_length(frequency, loop, ("frequency", "loop gain"))
-    increasing_frequency(frequency)
     a0 = finite_number(a0, "a0")
     fp1 = finite_number(fp1, "fp1")
     ratio = finite_number(ratio, "zero ratio")
     if a0 <= 1 or fp1 <= 0 or ratio >= 1:
         raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or zero ratio {ratio:g} is out of range")
-    crossover, _ = loop_band(frequency, loop)
-    band = frequency <= CLOSED_LOOP_TOP * crossover
-    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
-        raise MeasureError(f"the closed-loop band holds {np.count_nonzero(band)} points")
-    s = 2j * math.pi * frequency[band]
-    closed = loop[band] / (1 + loop[band])
+    frequency, loop, crossover = closed_loop_band(frequency, loop)
+    s = 2j * math.pi * frequency
+    closed = loop / (1 + loop)
     first = a0 / (1 + s / (2 * math.pi * fp1))
 
     def misfit(lag):
