@@ -218,9 +218,17 @@ capacitance does not depend on the bias.
   scan decks set numdgt to 12 (signoff's own runs use 10, which is enough for their few microseconds).
 - The extracted bias resistor is split into rppd segments, and the first operating-point iteration warns
   of a singular matrix on a node between two of them before gmin stepping converges. The model bench
-  accepts such a warning only when a completed gmin stepping follows it. Its first version compared
+  accepts such a warning only when a completed stepping attempt follows it. Its first version compared
   counts of warnings and completions, which passed a warning after the last completion, and a test now
-  holds the order.
+  holds the order. With the drawn channels the transistors' settle deck at tt failed dynamic and true
+  gmin stepping and converged by source stepping (`signoff sim signoff/lufmuxbuf.toml model --corner tt`
+  at commit 862fc74), so a completed source stepping now resolves a warning too, and a warning inside a
+  stepping attempt belongs to that attempt.
+- With the drawn channels the model's settle deck at tt, lp low, stalled at 3.66 us on time steps below
+  1 ps while the output stood still (the same run). The zero was written as `tz ddt(error)`, and once
+  the output had settled that derivative was rounding noise divided by the time step, so the step
+  control chased it down. Fix: the zero and the second pole are a gain and a lag of the error, with no
+  time derivative of the error, which is the same transfer function.
 - With the replica diode four times too wide on the schematic (a variant we tried for the fault and
   did not keep), the nulling resistor grows and the phase margin rises to 76 to 86 deg (stb at tt and
   ss_hot). The loop fit then returned an a0 of 2.4 that still matched the band's upper end, and the bench
