@@ -94,6 +94,9 @@ def compose(config, limits):
     parts = [f"kind = {toml_value(limits['kind'])}\nkit = {toml_value(limits['kit'])}\n",
              table_text("[models]", {"no_liberty": limits["models"]["no_liberty"]}),
              table_text("[library]", config["library"])]
+    # the top level's wire loads and the compiled model reach the decks through [spice]
+    if "spice" in config:
+        parts.append(table_text("[spice]", config["spice"]))
     for name, process, vdd, temp, passives, _ in CORNERS:
         parts.append(table_text("[[corner]]", corner_table(name, process, vdd, temp, passives)))
     for cell in config["cell"]:

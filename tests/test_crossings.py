@@ -22,6 +22,7 @@ def test_compose_keeps_cells_and_adds_only_crossings():
     names = [corner["name"] for corner in composed["corner"]]
     assert names == [corner[0] for corner in crossings.CORNERS]
     assert "include" not in composed
+    assert composed["spice"] == CONFIG["spice"]
 
 
 def test_compose_takes_limits_unchanged():
