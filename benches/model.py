@@ -29,7 +29,7 @@ LOOP_INPUT = 0.8        # V, the middle of the 0.3 to 1.3 V switch
 LEAK_INPUTS = (0.3, 1.3)
 KICK_INPUTS = (0.3, 1.3)
 OFF_CHANNELS = 3        # in the leak bench
-BAND = 1e-3             # V, 0.1% of the 1 V switch
+BAND = 1e-3             # V, 0.1% of the 1 V input range, for every switch of the set
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
 REST_WINDOW = (0.9e-6, 1.0e-6)  # s, before the first step of the slew deck
 LOAD_SHARES = (-2 / 3, -1 / 3, 1 / 3, 2 / 3)  # DC load current of the second-stage decks, in M6's rest current
@@ -199,17 +199,47 @@ def bus_parameters(folder, header, netlist):
     return parameters
 
 
-# SWITCH ON TRANSISTORS AND MODEL
+# SET OF SWITCHES ON TRANSISTORS AND MODEL
+
+SWITCH_DECK = BENCHES / "model" / "switches.sp"
+SWITCH_SELECTS = ("v(sel0)", "v(sel1)", "v(sel2)", "v(sel3)")
+SWITCHES = (  # name, from and to (V), in the order of the deck's walk
+    ("full_rise", 0.3, 1.3),
+    ("full_fall", 1.3, 0.3),
+    ("half_low_rise", 0.3, 0.8),
+    ("half_high_rise", 0.8, 1.3),
+    ("half_high_fall", 1.3, 0.8),
+    ("mid_rise", 0.8, 0.85),
+    ("mid_fall", 0.85, 0.8),
+    ("half_low_fall", 0.8, 0.3),
+)
+SWITCH_NAMES = tuple(name for name, _, _ in SWITCHES)
+STEP_TOLERANCE = 0.2    # share of its own step by which a switch's measured step may differ
+
 
 def settle_times(folder):
-    results = settle.measure(str(folder), BAND)
+    """Settling time in ns of every switch of the set, from the break into the band."""
+    results = settle.measure(str(folder), BAND, SWITCH_SELECTS)
+    if len(results) != len(SWITCHES):
+        raise MeasureError(f"{folder}: {len(results)} switches, expected {len(SWITCHES)}")
+
+    # The measured step tells each switch, so a walk out of order or a missing select fails here.
     times = {}
-    for direction, sign in (("rise", 1), ("fall", -1)):
-        durations = [duration for duration, step in results if step * sign > 0]
-        if len(durations) != 1:
-            raise MeasureError(f"{folder}: {len(durations)} {direction} switches, expected one")
-        times[direction] = durations[0] * 1e9
+    for (name, start, end), (duration, step) in zip(SWITCHES, results):
+        expected = end - start
+        if abs(step - expected) > STEP_TOLERANCE * abs(expected):
+            raise MeasureError(f"{folder}: switch {name} moves out by {step * 1e3:.1f} mV, "
+                               f"expected {expected * 1e3:.0f} mV")
+        times[name] = duration * 1e9
     return times
+
+
+def switch_errors(model, transistor):
+    """Error in % of every switch of the set, and the worst of them."""
+    worst = model_fit.settle_error_pct(model, transistor, SWITCH_NAMES)
+    errors = {name: model_fit.settle_error_pct({name: model[name]}, {name: transistor[name]}, (name,))
+              for name in SWITCH_NAMES}
+    return errors, worst
 
 
 def follower_parameters(folder, header, netlist, lp):
@@ -224,7 +254,7 @@ def model_deck_text(header, netlist, parameters, lp=0):
     instance = model_deck.instance_line(DUT_NODES)
     card = model_deck.model_card(parameters, str(VA))
     # signoff's own .spiceinit loads the compiled model, from the [spice] osdi key
-    return compose(BENCHES / "settle.sp", header, netlist, {"lp": lp}, replace={DUT_LINE: instance + "\n" + card})
+    return compose(SWITCH_DECK, header, netlist, {"lp": lp}, replace={DUT_LINE: instance + "\n" + card})
 
 
 # OUTPUT
@@ -284,14 +314,15 @@ def main():
         parameters.update(channel_parameters(folder / "channel", header, netlist))
         parameters.update(bus_parameters(folder / "cbus", header, netlist))
 
-        run(folder / "transistor", "settle", compose(BENCHES / "settle.sp", header, netlist, {"lp": lp}))
+        run(folder / "transistor", "switches", compose(SWITCH_DECK, header, netlist, {"lp": lp}))
         transistor = settle_times(folder / "transistor")
-        run(folder / "model", "settle", model_deck_text(header, netlist, parameters, lp), model=True)
+        run(folder / "model", "switches", model_deck_text(header, netlist, parameters, lp), model=True)
         model = settle_times(folder / "model")
-        error = model_fit.settle_error_pct(model, transistor)
+        errors, error = switch_errors(model, transistor)
 
         record = {"corner": os.environ["SIGNOFF_CORNER"], "lp": lp, "parameters": parameters,
-                  "settle_ns": {"transistor": transistor, "model": model}, "settle_error_pct": error}
+                  "settle_ns": {"transistor": transistor, "model": model}, "settle_error_by_switch_pct": errors,
+                  "settle_error_pct": error}
         (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model: error: {error}", file=sys.stderr)
@@ -299,9 +330,10 @@ def main():
 
     for key, name, scale in PRINTED:
         print(f"{name} = {parameters[key] * scale:.6g}")
-    for direction in ("rise", "fall"):
-        print(f"settle_transistor_{direction}_ns = {transistor[direction]:.6g}")
-        print(f"settle_model_{direction}_ns = {model[direction]:.6g}")
+    for name in SWITCH_NAMES:
+        print(f"settle_transistor_{name}_ns = {transistor[name]:.6g}")
+        print(f"settle_model_{name}_ns = {model[name]:.6g}")
+        print(f"settle_error_{name}_pct = {errors[name]:.4g}")
     print(f"settle_error_pct = {error:.4g}")
     return 0
 

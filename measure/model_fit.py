@@ -363,20 +363,23 @@ def capacitance(frequency, admittance):
 
 # MODEL AGAINST TRANSISTORS
 
-def settle_error_pct(model, transistor):
+def settle_error_pct(model, transistor, names=DIRECTIONS):
+    """Worst |model - transistors| / transistors in % over the switches named, each given in both."""
+    if not names:
+        raise MeasureError("no switches to compare")
     if set(model) != set(transistor):
         raise MeasureError(f"model has {sorted(model)} and transistors have {sorted(transistor)}")
-    for direction in DIRECTIONS:
-        if direction not in model:
-            raise MeasureError(f"settling time for {direction} is missing")
-    if set(model) != set(DIRECTIONS):
-        raise MeasureError(f"unknown directions {sorted(set(model) - set(DIRECTIONS))}")
+    for name in names:
+        if name not in model:
+            raise MeasureError(f"settling time for {name} is missing")
+    if set(model) != set(names):
+        raise MeasureError(f"unknown switches {sorted(set(model) - set(names))}")
 
     errors = []
-    for direction in DIRECTIONS:
-        model_ns = finite_number(model[direction], f"model {direction}")
-        transistor_ns = finite_number(transistor[direction], f"transistor {direction}")
+    for name in names:
+        model_ns = finite_number(model[name], f"model {name}")
+        transistor_ns = finite_number(transistor[name], f"transistor {name}")
         if model_ns <= 0 or transistor_ns <= 0:
-            raise MeasureError(f"settling time for {direction} is not positive")
+            raise MeasureError(f"settling time for {name} is not positive")
         errors.append(abs(model_ns - transistor_ns) / transistor_ns * 100)
     return max(errors)

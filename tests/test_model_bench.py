@@ -51,29 +51,45 @@ def subckt_ports():
     raise AssertionError("no .subckt lufmuxbuf line in circuits/lufmuxbuf.spice")
 
 
-def write_settle(folder, switches, end, first_high=True):
-    # Each switch is (time, channel, tau). The old select falls BREAK before the new one
-    # rises, and out relaxes from the new edge towards the level of the new channel.
+WALK = (0, 1, 0, 2, 1, 2, 3, 2, 0)
+INPUTS = (0.3, 1.3, 0.8, 0.85)
+TAUS = (30e-9, 20e-9, 25e-9, 12e-9, 18e-9, 40e-9, 15e-9, 22e-9)  # one a switch, all different
+DWELL = 400e-9
+
+
+def write_walk(folder, walk=WALK, taus=TAUS, inputs=INPUTS, dwell=DWELL, first_break=500e-9, garble=False):
+    # The selects walk as the deck does. The old select falls BREAK before the new one rises, and
+    # out relaxes from the new edge towards the input of the new channel with its own tau.
+    period = BREAK + dwell
+    end = first_break + (len(walk) - 1) * period
     time = np.arange(0, end + 0.05e-9, 0.1e-9)
-    levels = [LOW, HIGH]
-    selects = [np.full_like(time, 3.3 if first_high else 0.0), np.zeros_like(time)]
-    out = np.full_like(time, HIGH if not first_high else LOW)
-    previous = 0
-    for edge, channel, tau in switches:
-        selects[previous][time >= edge - BREAK] = 0.0
-        selects[channel][time >= edge] = 3.3
-        after = time >= edge
+    selects = [np.zeros_like(time) for _ in range(4)]
+    selects[walk[0]][:] = 3.3
+    out = np.full_like(time, inputs[walk[0]])
+    for index, (old, new) in enumerate(zip(walk[:-1], walk[1:])):
+        falls = first_break + index * period
+        rises = falls + BREAK
+        selects[old][time >= falls] = 0.0
+        selects[new][time >= rises] = 3.3
+        after = time >= rises
         start = out[after][0]
-        out[after] = levels[channel] + (start - levels[channel]) * np.exp(-(time[after] - edge) / tau)
-        previous = channel
+        out[after] = inputs[new] + (start - inputs[new]) * np.exp(-(time[after] - rises) / taus[index])
+    names = ["time", "v(out)", "v(sel0)", "v(sel1)", "v(sel2)", "v(sel3)"]
     with open(folder / "settle.dat", "w") as handle:
-        handle.write(" " + "".join(f"{name:<18}" for name in SETTLE_COLUMNS) + "\n")
-        for row in np.column_stack([time, out, *selects]):
-            handle.write(" " + "".join(f"{value: .10e}  " for value in row) + "\n")
+        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        for number, row in enumerate(np.column_stack([time, out, *selects])):
+            text = " " + "".join(f"{value: .10e}  " for value in row)
+            if garble and number == len(time) // 2:
+                text = text.replace("e-0", "x-0", 1)
+            handle.write(text + "\n")
 
 
 def settling_ns(tau, gap=BREAK, step=1.0):
-    return (gap + tau * math.log(step / bench.BAND)) * 1e9
+    return (gap + tau * math.log(abs(step) / bench.BAND)) * 1e9
+
+
+def expected_times(taus=TAUS):
+    return {name: settling_ns(tau, step=end - start) for (name, start, end), tau in zip(bench.SWITCHES, taus)}
 
 
 def model_test_deck(osdi, card):
@@ -179,7 +195,7 @@ def test_compose_replace_needs_exactly_one_line(tmp_path, copies):
     ("leak.sp", ["bus_high"]),
     ("model/cbus.sp", []),
     ("model/kick.sp", ["kick_bus_v"]),
-    ("settle.sp", []),
+    ("model/switches.sp", []),
 ])
 def test_bench_decks_compose(deck, names):
     source = bench.BENCHES / deck
@@ -269,33 +285,144 @@ def test_echoed_bad(log, message):
         bench.echoed(log, "op_out_v")
 
 
-# SETTLING TIMES
+# SET OF SWITCHES
 
-def test_settle_times_rise_and_fall(tmp_path):
-    write_settle(tmp_path, [(500e-9, 1, 30e-9), (1500e-9, 0, 20e-9)], 2500e-9)
+def test_switch_set_follows_the_walk():
+    steps = {name: end - start for name, start, end in bench.SWITCHES}
+    assert len(bench.SWITCHES) == len(WALK) - 1
+    for (name, start, end), old, new in zip(bench.SWITCHES, WALK[:-1], WALK[1:]):
+        assert (start, end) == (INPUTS[old], INPUTS[new]), name
+    for kind in ("full", "half_low", "half_high", "mid"):
+        assert steps[f"{kind}_rise"] == pytest.approx(-steps[f"{kind}_fall"])
+        assert steps[f"{kind}_rise"] > 0
+
+
+def test_settle_times_known_answers(tmp_path):
+    write_walk(tmp_path)
     times = bench.settle_times(tmp_path)
-    assert set(times) == {"rise", "fall"}
-    assert times["rise"] == pytest.approx(settling_ns(30e-9), rel=0.01)
-    assert times["fall"] == pytest.approx(settling_ns(20e-9), rel=0.01)
+    assert list(times) == list(bench.SWITCH_NAMES)
+    for name, expected in expected_times().items():
+        assert times[name] == pytest.approx(expected, rel=0.01), name
 
 
-def test_settle_times_two_rises(tmp_path):
-    write_settle(tmp_path, [(500e-9, 1, 30e-9), (1500e-9, 0, 20e-9), (2500e-9, 1, 30e-9)], 3500e-9)
-    with pytest.raises(MeasureError, match="2 rise switches"):
+def test_settle_times_each_switch_its_own_tau(tmp_path):
+    # the taus of the full switches swapped, so a rise read as the fall would show
+    taus = (TAUS[1], TAUS[0]) + TAUS[2:]
+    write_walk(tmp_path, taus=taus)
+    times = bench.settle_times(tmp_path)
+    assert times["full_rise"] == pytest.approx(settling_ns(TAUS[1]), rel=0.01)
+    assert times["full_fall"] == pytest.approx(settling_ns(TAUS[0]), rel=0.01)
+
+
+def test_settle_times_wrong_level(tmp_path):
+    # ch3 at the low end turns the mid-range rise into a 0.5 V fall
+    write_walk(tmp_path, inputs=(0.3, 1.3, 0.8, 0.3))
+    with pytest.raises(MeasureError, match="switch mid_rise moves out by -500.0 mV, expected 50 mV"):
         bench.settle_times(tmp_path)
 
 
-def test_settle_times_fall_only(tmp_path):
-    # no select is high at the start, so the only edge selects channel 0 and out falls
-    write_settle(tmp_path, [(300e-9, 0, 20e-9)], 1000e-9, first_high=False)
-    with pytest.raises(MeasureError, match="0 rise switches"):
+def test_settle_times_walk_out_of_order(tmp_path):
+    write_walk(tmp_path, walk=(0, 2, 0, 1, 2, 1, 3, 1, 0))
+    with pytest.raises(MeasureError, match="switch full_rise moves out"):
         bench.settle_times(tmp_path)
 
 
-def test_settle_times_no_switch(tmp_path):
-    write_settle(tmp_path, [], 1000e-9)
-    with pytest.raises(MeasureError, match="no rising select edge"):
+def test_settle_times_missing_switch(tmp_path):
+    write_walk(tmp_path, walk=WALK[:-1], taus=TAUS[:-1])
+    with pytest.raises(MeasureError, match="7 switches, expected 8"):
         bench.settle_times(tmp_path)
+
+
+def test_settle_times_unsettled_switch(tmp_path):
+    # 200 ns from 0.8 to 1.3 V needs about 1.2 us to reach 1 mV, three times the dwell
+    taus = TAUS[:3] + (200e-9,) + TAUS[4:]
+    write_walk(tmp_path, taus=taus)
+    with pytest.raises(MeasureError, match="band"):
+        bench.settle_times(tmp_path)
+
+
+def test_settle_times_garbled_file(tmp_path):
+    write_walk(tmp_path, garble=True)
+    with pytest.raises(MeasureError):
+        bench.settle_times(tmp_path)
+
+
+def test_settle_times_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.settle_times(tmp_path)
+
+
+def test_settle_times_missing_select(tmp_path):
+    write_walk(tmp_path)
+    path = tmp_path / "settle.dat"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" " + "  ".join(row[:5]) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match=re.escape("column v(sel3) is missing")):
+        bench.settle_times(tmp_path)
+
+
+# SWITCH ERRORS
+
+def test_switch_errors_each_and_worst():
+    transistor = {name: 100.0 + 10 * index for index, name in enumerate(bench.SWITCH_NAMES)}
+    model = dict(transistor)
+    model["full_rise"] = 110.0          # 10% early in the walk
+    model["half_low_fall"] = 170 * 1.04  # 4% last in the walk
+    errors, worst = bench.switch_errors(model, transistor)
+    assert errors["full_rise"] == pytest.approx(10.0)
+    assert errors["half_low_fall"] == pytest.approx(4.0)
+    assert errors["mid_rise"] == 0.0
+    assert worst == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first, last, worst", [(0.9, 1.2, 20.0), (1.2, 0.9, 20.0), (0.7, 1.05, 30.0)])
+def test_switch_errors_worst_in_both_orders(first, last, worst):
+    transistor = {name: 200.0 for name in bench.SWITCH_NAMES}
+    model = dict(transistor)
+    model[bench.SWITCH_NAMES[0]] = 200.0 * first
+    model[bench.SWITCH_NAMES[-1]] = 200.0 * last
+    assert bench.switch_errors(model, transistor)[1] == pytest.approx(worst)
+
+
+def test_switch_errors_missing_switch():
+    transistor = {name: 200.0 for name in bench.SWITCH_NAMES}
+    model = {name: 200.0 for name in bench.SWITCH_NAMES[:-1]}
+    with pytest.raises(MeasureError, match="model has"):
+        bench.switch_errors(model, transistor)
+    del transistor[bench.SWITCH_NAMES[-1]]
+    with pytest.raises(MeasureError, match="half_low_fall is missing"):
+        bench.switch_errors(model, transistor)
+
+
+# SWITCH DECK
+
+STAND_IN = [
+    # out follows the selected input through 1 kOhm into 10 pF and holds while no channel is on
+    "Bfollow 0 out I = (v(sel0)*(v(in0)-v(out)) + v(sel1)*(v(in1)-v(out)) + v(sel2)*(v(in2)-v(out))"
+    " + v(sel3)*(v(in3)-v(out)))/(3.3*1k)\nRbias ibias 0 100k",
+    "Cout out 0 10p",
+]
+
+
+@pytest.mark.parametrize("lp, dwell", [(0, 500e-9), (1, 1000e-9)])
+def test_switch_deck_gives_the_set(tmp_path, lp, dwell):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    load = "XCload out 0 cap_cmim w=38.47u l=38.47u"
+    text = bench.compose(bench.SWITCH_DECK, ".param vdd=3.3", str(netlist), {"lp": lp},
+                         replace={bench.DUT_LINE: STAND_IN[0], load: STAND_IN[1]})
+    text = text.replace(f".include {decks.TOP_LEVEL}\n", "")
+    (tmp_path / "switches.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "switches.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    times = bench.settle_times(tmp_path)
+    for name, start, end in bench.SWITCHES:
+        # 1 ns select edge, then 10 ns of RC
+        assert times[name] == pytest.approx(settling_ns(10e-9, step=end - start) + 1, abs=1.5), name
+    record = np.loadtxt(tmp_path / "settle.dat", skiprows=1)
+    assert record[-1, 0] == pytest.approx(2e-6 + 8 * (BREAK + dwell), abs=1e-9)
 
 
 # MODEL DECK

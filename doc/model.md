@@ -111,9 +111,28 @@ settling run needs a step of at most 1 ns (tmax 1n).
 
 ## Agreement with the transistors
 
-The bench runs the switch of the settle bench (0.3 to 1.3 V and back, 20 ns break before make) on the
-transistors and on the model, and times both to 1 mV, the 0.1% of the 1 V step, from the break. The
-specification's limit on the difference is 15% at every corner.
+The bench runs one record of channel switches (benches/model/switches.sp) on the transistors and on the
+model, in the fixture of the settle bench: 10 kOhm sources, selects and en driven through 1 kOhm with 1 ns
+edges, and the 2.22 pF cap_cmim load. The inputs sit at 0.3, 1.3, 0.8 and 0.85 V, and the selects walk
+0, 1, 0, 2, 1, 2, 3, 2, 0 with a 20 ns break before make, which gives every switch of the set once in each
+direction:
+
+| Switch | Between | Step |
+|---|---|---|
+| full | 0.3 and 1.3 V | 1 V |
+| half_low | 0.3 and 0.8 V | 0.5 V |
+| half_high | 0.8 and 1.3 V | 0.5 V |
+| mid | 0.8 and 0.85 V | 50 mV |
+
+A channel stays selected for 500 ns with lp low and 1 us with lp high, since the slowest full switch on
+the transistors takes 211 ns and 653 ns (ss_hot, in the tables below). Every switch is timed from the
+break until out stays within 1 mV of its final value, which is 0.1% of the 1 V input range and the same
+band for every switch. The error of a switch is |model - transistors| / transistors, and
+`settle_error_pct` is the worst over the set. The bench prints the two times and the error of each switch
+(for example `settle_transistor_mid_fall_ns`, `settle_model_mid_fall_ns` and `settle_error_mid_fall_pct`),
+so a miss names its switch. The specification's limit on `settle_error_pct` is 15% at every corner.
+
+The tables of this section were made before the set, with the full switch alone.
 
 From `signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on the sources of commit 981582a
 (extracted core and channels, and the model), in ns:
