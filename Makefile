@@ -154,8 +154,11 @@ crossings: model layout
 
 # MODEL BENCH AT EVERY CORNER
 # Each corner runs into its own folder, because signoff sim empties its default folder on every call.
+# With no --at the bench runs at the conditions of each of its rows, model with lp low and model_lp with
+# lp high, and signoff gives the lp-high run the folder suffix _lp_1.
 RUNS := build/datasheet/runs
-MODEL_RUN = $(RUNS)/model/$(1)/spec/model/$(1)
+MODEL_MODES := 0: 1:_lp_1
+MODEL_RUN = $(RUNS)/model/$(1)/spec/model/$(1)$(2)
 
 model-runs: model layout
 	for corner in $(CORNERS); do \
@@ -168,14 +171,16 @@ SCAN_SWITCHES := 10000
 SCAN_SEED := 1
 
 model-scan: model-runs
-	for corner in $(CORNERS); do \
-	  $(PYTHON) benches/model_scan.py --parameters $(call MODEL_RUN,$$corner)/model_parameters.json \
-	    --corner $$corner --osdi build/models/lufmuxbuf.osdi --out $(MODEL_SCAN)/$$corner \
+	for corner in $(CORNERS); do for mode in $(MODEL_MODES); do \
+	  lp=$${mode%%:*}; \
+	  $(PYTHON) benches/model_scan.py --parameters $(call MODEL_RUN,$$corner,$${mode#*:})/model_parameters.json \
+	    --corner $$corner --lp $$lp --osdi build/models/lufmuxbuf.osdi --out $(MODEL_SCAN)/lp$$lp/$$corner \
 	    --switches $(SCAN_SWITCHES) --seed $(SCAN_SEED) || exit 1; \
-	done
-	$(PYTHON) benches/model_scan_table.py $(foreach corner,$(CORNERS),$(MODEL_SCAN)/$(corner)/model_scan.json) \
+	done; done
+	$(PYTHON) benches/model_scan_table.py \
+	  $(foreach lp,0 1,$(foreach corner,$(CORNERS),$(MODEL_SCAN)/lp$(lp)/$(corner)/model_scan.json)) \
 	  --doc doc/model_scan.md
-	$(PLOTS) model-scan $(MODEL_SCAN) doc/model_scan.png
+	$(PLOTS) model-scan $(MODEL_SCAN)/lp0 doc/model_scan.png
 
 # DATASHEET CURVES
 PLOTS := MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) measure/plots.py

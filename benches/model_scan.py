@@ -28,11 +28,11 @@ SUMMARY_FILE = "model_scan.json"
 # SCAN TIMING
 CHANNELS = 4
 GAP = 20e-9
-DWELL = 500e-9
-PERIOD = GAP + DWELL
+# Dwell and first break of a chunk in each mode. With lp high the slowest full switch on transistors
+# settles in 653 ns (ss_hot), so that mode dwells 1 us.
+TIMINGS = {0: {"dwell": 500e-9, "lead": 1e-6}, 1: {"dwell": 1000e-9, "lead": 2e-6}}
 EDGE = 1e-9
 ENABLE_AT = 100e-9
-LEAD = 1e-6                 # first break of a chunk
 SETTLED_SPAN = 100e-9       # out must hold still this long before the first break
 SOURCE_DELAY = 10e-9        # a released source moves this long after its select falls
 SAMPLE_BEFORE = 1e-9        # end-of-dwell sample, ahead of the next break
@@ -48,12 +48,13 @@ BAND = 1e-3
 SOURCE_RESISTANCE = "10k"
 DRIVE_RESISTANCE = "1k"
 LOAD = "XCload out 0 cap_cmim w=38.47u l=38.47u"
-NODES = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "0", "ibias", "out", "vdd", "0")
+NODES = ("in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "lp", "ibias", "out", "vdd", "0")
 SELECTS = tuple(f"v(sel{channel})" for channel in range(CHANNELS))
 SOURCES = tuple(f"v(s{channel})" for channel in range(CHANNELS))
 COLUMNS = ("v(out)",) + SOURCES + SELECTS
 FITTED = ("a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
           "ileak_low", "ileak_high", "cbus", "iq")
+FITTED_LP = ("a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp")
 LOG_ERRORS = ("unrecognized", "error", "out of bounds", "timestep too small", "aborted", "fatal")
 
 
@@ -87,11 +88,11 @@ def chunks(switches, size):
     return [(first, min(size, switches - first)) for first in range(0, switches, size)]
 
 
-def break_time(index):
-    return LEAD + index * PERIOD
+def break_time(index, timing):
+    return timing["lead"] + index * (GAP + timing["dwell"])
 
 
-def chunk_plan(channels, levels, first, count):
+def chunk_plan(channels, levels, first, count, timing):
     """Select and source waveforms of switches first to first + count - 1, as (time, value) points.
 
     Switch j deselects channels[j] and then selects channels[j + 1]. A source takes the level of its
@@ -119,7 +120,7 @@ def chunk_plan(channels, levels, first, count):
     switches = []
     for index in range(first, last):
         old, new = channels[index], channels[index + 1]
-        released = break_time(index - first)
+        released = break_time(index - first, timing)
         made = released + GAP
         selects[old] += [(released, 1.0), (released + EDGE, 0.0)]
         selects[new] += [(made, 0.0), (made + EDGE, 1.0)]
@@ -128,8 +129,8 @@ def chunk_plan(channels, levels, first, count):
             moved = released + SOURCE_DELAY
             sources[old] += [(moved, sources[old][-1][1]), (moved + EDGE, levels[later])]
         switches.append({"index": index, "channel": new, "level": levels[index + 1],
-                         "break": released, "make": made, "end": released + PERIOD})
-    return {"selects": selects, "sources": sources, "switches": switches, "stop": break_time(count)}
+                         "break": released, "make": made, "end": made + timing["dwell"]})
+    return {"selects": selects, "sources": sources, "switches": switches, "stop": break_time(count, timing)}
 
 
 # DECK
@@ -152,7 +153,7 @@ def check_instance(text):
         raise ScanError(f"the N line has {len(fields) - 2} nodes, not {len(NODES)}: {lines[0]}")
 
 
-def chunk_deck(plan, corner, cap_library, card, instance, osdi, title):
+def chunk_deck(plan, corner, cap_library, card, instance, osdi, title, lp):
     vdd = float(corner["vdd"])
     lines = [title,
              f".lib {cap_library} cap_{corner['cap']}",
@@ -167,9 +168,11 @@ def chunk_deck(plan, corner, cap_library, card, instance, osdi, title):
     for channel, points in enumerate(plan["sources"]):
         lines.append(f"Vs{channel} s{channel} 0 {pwl(points)}")
         lines.append(f"Rs{channel} s{channel} in{channel} {SOURCE_RESISTANCE}")
-    lines += ["", "* ENABLE AND ONE-HOT SELECTS",
+    lines += ["", "* ENABLE, MODE AND ONE-HOT SELECTS",
               f"Ven end 0 PWL(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {vdd})",
-              f"Ren end en {DRIVE_RESISTANCE}"]
+              f"Ren end en {DRIVE_RESISTANCE}",
+              f"Vlp lpd 0 {lp * vdd}",
+              f"Rlp lpd lp {DRIVE_RESISTANCE}"]
     for channel, points in enumerate(plan["selects"]):
         lines.append(f"Vsel{channel} sel{channel}d 0 {pwl(points, vdd)}")
         lines.append(f"Rsel{channel} sel{channel}d sel{channel} {DRIVE_RESISTANCE}")
@@ -259,7 +262,7 @@ def measure_record(columns, plan, vdd, band=BAND):
         part = slice(max(first - 1, 0), last + 1)
         part_time = time[part]
 
-        middle = switch["make"] + 0.5 * DWELL
+        middle = 0.5 * (switch["make"] + switch["end"])
         high = [channel for channel, name in enumerate(SELECTS)
                 if np.interp(middle, part_time, columns[name][part]) > vdd / 2]
         if high != [switch["channel"]]:
@@ -289,18 +292,19 @@ def percentile(values, share):
     return None if math.isinf(value) else value
 
 
-def summarize(results, corner, seed, switches):
+def summarize(results, corner, lp, seed, switches):
     if len(results) < switches:
         raise ScanError(f"{len(results)} switches measured, {switches} requested")
     errors = [abs(result["error_mv"]) for result in results]
     settling = [math.inf if result["settle_ns"] is None else result["settle_ns"] for result in results]
     return {
         "corner": corner,
+        "lp": lp,
         "source": "model",
         "switches": len(results),
         "seed": seed,
         "gap_ns": GAP * 1e9,
-        "dwell_ns": DWELL * 1e9,
+        "dwell_ns": TIMINGS[lp]["dwell"] * 1e9,
         "band_mv": BAND * 1e3,
         "error_mv": {"worst": max(errors), "p99_9": percentile(errors, 99.9)},
         "settle_ns": {name: percentile(settling, share)
@@ -324,17 +328,19 @@ def load_helpers(folder):
     return module
 
 
-def read_parameters(path, corner):
+def read_parameters(path, corner, lp):
     try:
         content = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ScanError(f"{path}: {error}") from error
     if content.get("corner") != corner:
         raise ScanError(f"{path}: parameters of corner {content.get('corner')!r}, not {corner}")
+    if content.get("lp") != lp:
+        raise ScanError(f"{path}: parameters of a run with lp {content.get('lp')!r}, not {lp}")
     parameters = content.get("parameters")
     if not isinstance(parameters, dict):
         raise ScanError(f"{path}: no parameters table")
-    missing = [name for name in FITTED if name not in parameters]
+    missing = [name for name in FITTED + (FITTED_LP if lp else ()) if name not in parameters]
     if missing:
         raise ScanError(f"{path}: no {', '.join(missing)}")
     return parameters
@@ -362,11 +368,12 @@ def run_chunk(number, first, count, context):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    plan = chunk_plan(context["channels"], context["levels"], first, count)
+    plan = chunk_plan(context["channels"], context["levels"], first, count, TIMINGS[context["lp"]])
     helpers = context["helpers"]
     deck = chunk_deck(plan, context["corner"], context["cap_library"], context["card"],
                       helpers.instance_line(list(NODES)), context["osdi"],
-                      f"lufmuxbuf channel scan on the model, switches {first} to {first + count - 1}")
+                      f"lufmuxbuf channel scan on the model, lp {context['lp']}, switches {first} to {first + count - 1}",
+                      context["lp"])
     (folder / "deck.sp").write_text(deck)
 
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -394,6 +401,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Long channel-scan record on the Verilog-A model at one corner")
     parser.add_argument("--parameters", required=True, help="model_parameters.json of the model bench")
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--lp", type=int, choices=(0, 1), required=True, help="level of the lp pin")
     parser.add_argument("--osdi", required=True, help="compiled model")
     parser.add_argument("--out", required=True)
     parser.add_argument("--switches", type=int, default=10000)
@@ -411,11 +419,11 @@ def main(argv=None):
         if not osdi.is_file():
             raise ScanError(f"{osdi}: file is missing")
         helpers = load_helpers(arguments.helpers)
-        parameters = read_parameters(arguments.parameters, arguments.corner)
+        parameters = read_parameters(arguments.parameters, arguments.corner, arguments.lp)
         channels, levels = scan_order(arguments.switches, arguments.seed)
         out = Path(arguments.out).resolve()
         out.mkdir(parents=True, exist_ok=True)
-        context = {"out": out, "channels": channels, "levels": levels, "helpers": helpers, "osdi": osdi,
+        context = {"out": out, "lp": arguments.lp, "channels": channels, "levels": levels, "helpers": helpers, "osdi": osdi,
                    "corner": read_corner(arguments.limits, arguments.corner), "cap_library": cap_library(),
                    "card": helpers.model_card(parameters, arguments.va)}
 
@@ -426,13 +434,14 @@ def main(argv=None):
             try:
                 for number, future in enumerate(futures):
                     results += future.result()
-                    print(f"model_scan: {arguments.corner} chunk {number + 1} of {len(futures)} measured", flush=True)
+                    print(f"model_scan: {arguments.corner} lp {arguments.lp} chunk {number + 1} of {len(futures)} measured",
+                          flush=True)
             except BaseException:
                 for future in futures:
                     future.cancel()
                 raise
 
-        summary = summarize(results, arguments.corner, arguments.seed, arguments.switches)
+        summary = summarize(results, arguments.corner, arguments.lp, arguments.seed, arguments.switches)
         summary["chunk"] = arguments.chunk
         summary["parameters"] = str(Path(arguments.parameters).resolve())
         write_switches(out / "switches.csv", results)

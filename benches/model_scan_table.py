@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "measure"))
 from revision import RevisionError, revision  # noqa: E402
 LIMITS = ROOT / "signoff" / "lufmuxbuf.limits.toml"
 SETTLING = (("p50", "50%"), ("p90", "90%"), ("p99", "99%"), ("p99_9", "99.9%"), ("max", "max"))
-SHARED = ("switches", "seed", "gap_ns", "dwell_ns", "band_mv", "chunk")
+SHARED = ("switches", "seed", "gap_ns", "band_mv", "chunk")
+MODES = ((0, "low"), (1, "high"))  # lp level and its name in the table
 
 
 class TableError(Exception):
@@ -18,6 +19,7 @@ class TableError(Exception):
 
 
 def read_summaries(paths, corners):
+    """The summaries in the order of the table, every corner with lp low and then every corner with lp high."""
     summaries = {}
     for path in paths:
         try:
@@ -26,21 +28,28 @@ def read_summaries(paths, corners):
             raise TableError(f"{path}: {error}") from error
         if summary.get("source") != "model":
             raise TableError(f"{path}: not a summary of a model run")
-        name = summary.get("corner")
-        if name in summaries:
-            raise TableError(f"{path}: corner {name} given twice")
-        summaries[name] = summary
+        key = (summary.get("corner"), summary.get("lp"))
+        if key[1] not in dict(MODES):
+            raise TableError(f"{path}: lp {key[1]!r} is neither 0 nor 1")
+        if key in summaries:
+            raise TableError(f"{path}: corner {key[0]} with lp {key[1]} given twice")
+        summaries[key] = summary
 
-    names = [corner["name"] for corner in corners]
-    missing = [name for name in names if name not in summaries]
-    extra = [name for name in summaries if name not in names]
+    expected = [(corner["name"], lp) for lp, _ in MODES for corner in corners]
+    missing = [f"{name} lp {lp}" for name, lp in expected if (name, lp) not in summaries]
+    extra = [f"{name} lp {lp}" for name, lp in summaries if (name, lp) not in expected]
     if missing or extra:
-        raise TableError(f"summaries lack {missing or 'none'} and add {extra or 'none'}, against the limits' corners")
+        raise TableError(f"summaries lack {missing or 'none'} and add {extra or 'none'}, "
+                         "against the limits' corners in both modes")
     for key in SHARED:
         values = {json.dumps(summary.get(key)) for summary in summaries.values()}
         if len(values) != 1:
-            raise TableError(f"the corners were run with different {key}: {', '.join(sorted(values))}")
-    return [summaries[name] for name in names]
+            raise TableError(f"the runs were made with different {key}: {', '.join(sorted(values))}")
+    for lp, name in MODES:
+        values = {json.dumps(summary.get("dwell_ns")) for (_, mode), summary in summaries.items() if mode == lp}
+        if len(values) != 1:
+            raise TableError(f"the runs with lp {name} were made with different dwell_ns: {', '.join(sorted(values))}")
+    return [summaries[key] for key in expected]
 
 
 def run_name():
@@ -54,7 +63,7 @@ def settle_text(value, dwell):
 
 def render(summaries, corners, commit):
     first = summaries[0]
-    dwell = first["dwell_ns"]
+    dwells = {summary["lp"]: summary["dwell_ns"] for summary in summaries}
     lines = [
         "# Channel scan on the model",
         "",
@@ -67,10 +76,10 @@ def render(summaries, corners, commit):
         "sources, 1 kOhm select and enable drive with 1 ns edges, and a 2.22 pF cap_cmim load from the kit, at",
         "the corner's supply, temperature and capacitor corner.",
         "",
-        f"- {first['switches']:,} channel switches a corner, in a random one-hot order with seed {first['seed']},"
-        " never the same channel twice in a row",
-        f"- a {first['gap_ns']:g} ns break before make and a {dwell:g} ns dwell after it, so one switch every"
-        f" {first['gap_ns'] + dwell:g} ns",
+        f"- {first['switches']:,} channel switches a corner and mode, in a random one-hot order with seed"
+        f" {first['seed']}, never the same channel twice in a row, the same order in both modes",
+        f"- a {first['gap_ns']:g} ns break before make and a dwell after it of {dwells[0]:g} ns with lp low and"
+        f" {dwells[1]:g} ns with lp high",
         "- each source is moved to a new random level between 0.3 and 1.3 V while its channel is off, about one"
         " level in five at a range end",
         f"- the record is split into ngspice runs of {first['chunk']} switches, each starting from a settled output",
@@ -78,25 +87,28 @@ def render(summaries, corners, commit):
         "The error is out minus the selected source voltage at the end of the dwell. As on transistors,",
         "settling is timed from the break (the falling edge of the old select) until out stays within",
         f"{first['band_mv']:g} mV of its final value. A switch that does not settle within the dwell is counted",
-        f"as a failure and enters the percentiles as over {dwell:g} ns.",
+        "as a failure and enters the percentiles as over the dwell.",
         "",
         f"Run: `make model-scan` at commit {commit}. Every figure below is a model figure.",
         "",
-        "| Corner | vdd (V) | Temperature (C) | Switches | Worst error (mV) | 99.9% error (mV) | "
+        "| Corner | lp | vdd (V) | Temperature (C) | Switches | Worst error (mV) | 99.9% error (mV) | "
         + " | ".join(f"Settling {label} (ns)" for _, label in SETTLING) + " | Failures | Source |",
-        "|---|---|---|---|---|---|" + "---|" * len(SETTLING) + "---|---|",
+        "|---|---|---|---|---|---|---|" + "---|" * len(SETTLING) + "---|---|",
     ]
-    for corner, summary in zip(corners, summaries):
-        settling = [settle_text(summary["settle_ns"][key], dwell) for key, _ in SETTLING]
-        lines.append(f"| {corner['name']} | {corner['vdd']} | {corner['temp']} | {summary['switches']} | "
+    by_name = {corner["name"]: corner for corner in corners}
+    for summary in summaries:
+        corner = by_name[summary["corner"]]
+        settling = [settle_text(summary["settle_ns"][key], summary["dwell_ns"]) for key, _ in SETTLING]
+        lines.append(f"| {corner['name']} | {dict(MODES)[summary['lp']]} | {corner['vdd']} | {corner['temp']} | "
+                     f"{summary['switches']} | "
                      f"{summary['error_mv']['worst']:.3f} | {summary['error_mv']['p99_9']:.3f} | "
                      + " | ".join(settling) + f" | {summary['failures']} | model |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Table of the model scan at every corner")
-    parser.add_argument("summaries", nargs="+", help="model_scan.json of each corner")
+    parser = argparse.ArgumentParser(description="Table of the model scan at every corner in both modes")
+    parser.add_argument("summaries", nargs="+", help="model_scan.json of each corner and mode")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "model_scan.md"))
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
