@@ -76,3 +76,24 @@ def test_patch_without_one_value_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(plots.PlotError):
         plots.patch_resistance(path)
+
+
+# MODEL SWITCH RECORD
+
+def write_switch_record(path, columns):
+    time = [i * 1e-9 for i in range(5)]
+    rows = [" ".join(columns)] + [" ".join(f"{t:.9e}" if k == 0 else "0.8" for k in range(len(columns))) for t in time]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_switch_record_with_four_selects(tmp_path):
+    path = tmp_path / "settle.dat"
+    write_switch_record(path, plots.SWITCH_COLUMNS)
+    assert plots.switch_record(path).shape == (5, 6)
+
+
+def test_switch_record_of_the_old_two_select_deck_fails(tmp_path):
+    path = tmp_path / "settle.dat"
+    write_switch_record(path, ("time", "v(out)", "v(sel0)", "v(sel1)"))
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.switch_record(path)
