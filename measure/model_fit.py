@@ -14,6 +14,7 @@ REWEIGHT_PASSES = 8
 SMALLEST_STEP = 0.1  # V
 CLOSED_LOOP_TOP = 2.0  # end of the closed-loop band, in crossovers
 FEWEST_LAW_POINTS = 3
+MIRROR_CUT = 0.5  # of the mirror's rest current, reached in the mirror deck
 DIRECTIONS = ("rise", "fall")
 
 
@@ -316,6 +317,47 @@ def inner_capacitance(time, out, sink, delivered, rest, windows):
         if not capacitance[direction] > 0:
             raise MeasureError(f"{direction}: M6 gives no current to the inside ({capacitance[direction]:.3g} F)")
     return resting, capacitance
+
+
+# FIRST-STAGE MIRROR
+
+def mirror_time_constant(time, feed, mirror, rest, window):
+    """tmirror of d(mu)/dt = mu (mu* - mu)/tmirror, with mu* and mu the pair half's and the mirror's current over their rest values."""
+    time = vector(time, "time")
+    feed = vector(feed, "pair current")
+    mirror = vector(mirror, "mirror current")
+    same_length(time, feed, ("time", "pair current"))
+    same_length(time, mirror, ("time", "mirror current"))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    start, end = (finite_number(value, "rest window") for value in rest)
+    first, last = (finite_number(value, "fit window") for value in window)
+    for low, high, name in ((start, end, "rest"), (first, last, "fit")):
+        if not (time[0] <= low < high <= time[-1]):
+            raise MeasureError(f"{name} window {low:g} to {high:g} s is not inside the record")
+    resting = [window_mean(time, values, start, end) for values in (feed, mirror)]
+    if min(resting) <= 0:
+        raise MeasureError("a rest current of the mirror is not positive")
+
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the fit window holds {np.count_nonzero(inside)} points")
+    moment = time[inside]
+    target = feed[inside] / resting[0]
+    carried = mirror[inside] / resting[1]
+    if np.min(carried) > MIRROR_CUT:
+        raise MeasureError(f"the mirror keeps {np.min(carried):.2f} of its rest current, it never leaves its linear range")
+
+    # The law is taken on each interval between samples, weighted by its length, so the dense steps
+    # of the edges do not dominate.
+    duration = np.diff(moment)
+    speed = np.diff(carried) / duration
+    middle = 0.5 * (carried[1:] + carried[:-1])
+    drive = middle * (0.5 * (target[1:] + target[:-1]) - middle)
+    rate = np.sum(duration * speed * drive) / np.sum(duration * drive * drive)
+    if not rate > 0:
+        raise MeasureError("the mirror does not follow the pair")
+    return float(1 / rate)
 
 
 # OFFSET, ON-RESISTANCE AND CAPACITANCE

@@ -58,17 +58,13 @@ def number(text):
     return float(match.group(1)) * scale
 
 
-# OUTPUT SINK
+# DEVICES OF THE CORE
 
-def sink_fingers(text, cell=CELL, out="out", vss="vss", device=DEVICE):
-    """Instance paths, below cell, of the widest group of devices that join out to vss under one gate."""
+def flat_devices(text, cell=CELL):
+    """Every device below cell as (instance path, kind, nodes, width), its nets named from the cell's ports."""
     cells = subcircuits(text)
     if cell not in cells:
         raise MeasureError(f"the netlist has no .subckt {cell}")
-    for port in (out, vss):
-        if port not in cells[cell]["ports"]:
-            raise MeasureError(f".subckt {cell} has no port {port}")
-
     found = []
 
     def walk(name, nets, path):
@@ -80,28 +76,74 @@ def sink_fingers(text, cell=CELL, out="out", vss="vss", device=DEVICE):
                 raise MeasureError(f"instance {fields[0]} in .subckt {name} has no nodes")
             kind, nodes = positional[-1], [nets.get(node, f"{path}{node}") for node in positional[:-1]]
             here = f"{path}{fields[0]}"
-            if kind == device:
-                if len(nodes) != 4:
-                    raise MeasureError(f"{here} has {len(nodes)} nodes, a {device} has 4")
-                settings = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-                if "w" not in settings:
-                    raise MeasureError(f"{here} has no width")
-                if {nodes[0], nodes[2]} == {out, vss}:
-                    found.append((here, nodes[1], number(settings["w"])))
-            elif kind in cells:
+            if kind in cells:
                 ports = cells[kind]["ports"]
                 if len(ports) != len(nodes):
                     raise MeasureError(f"{here} has {len(nodes)} nodes, .subckt {kind} has {len(ports)}")
                 walk(kind, dict(zip(ports, nodes)), here + ".")
+            elif kind.startswith("sg13_hv_"):
+                if len(nodes) != 4:
+                    raise MeasureError(f"{here} has {len(nodes)} nodes, a {kind} has 4")
+                settings = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+                if "w" not in settings:
+                    raise MeasureError(f"{here} has no width")
+                found.append((here, kind, nodes, number(settings["w"])))
 
     walk(cell, {port: port for port in cells[cell]["ports"]}, "")
-    if not found:
-        raise MeasureError(f"no {device} joins {out} to {vss} in .subckt {cell}")
+    return cells[cell]["ports"], found
+
+
+def widest_gate(devices):
+    """The devices of (path, gate, width) under the gate with the largest total width."""
     widths = {}
-    for _, gate, width in found:
+    for _, gate, width in devices:
         widths[gate] = widths.get(gate, 0.0) + width
     widest = max(widths, key=widths.get)
-    return [path for path, gate, _ in found if gate == widest]
+    return widest, [path for path, gate, _ in devices if gate == widest]
+
+
+# OUTPUT SINK
+
+def sink_fingers(text, cell=CELL, out="out", vss="vss", device=DEVICE):
+    """Instance paths, below cell, of the widest group of devices that join out to vss under one gate."""
+    return sink_group(text, cell, out, vss, device)[1]
+
+
+def sink_group(text, cell=CELL, out="out", vss="vss", device=DEVICE):
+    ports, devices = flat_devices(text, cell)
+    for port in (out, vss):
+        if port not in ports:
+            raise MeasureError(f".subckt {cell} has no port {port}")
+    found = [(path, nodes[1], width) for path, kind, nodes, width in devices
+             if kind == device and {nodes[0], nodes[2]} == {out, vss}]
+    if not found:
+        raise MeasureError(f"no {device} joins {out} to {vss} in .subckt {cell}")
+    return widest_gate(found)
+
+
+# FIRST-STAGE MIRROR
+
+def mirror_fingers(text, cell=CELL, out="out", vss="vss"):
+    """The pair half that feeds the mirror's diode, as its device and instance paths, and the mirror's output side.
+
+    The output side joins the M6 gate to vss under the gate of a diode-connected device, and the pair
+    half is the other device type on that diode's node."""
+    ports, devices = flat_devices(text, cell)
+    gate, _ = sink_group(text, cell, out, vss)
+    diodes = {nodes[1] for _, kind, nodes, _ in devices
+              if kind == DEVICE and nodes[1] != vss and nodes[1] in (nodes[0], nodes[2]) and vss in (nodes[0], nodes[2])}
+    output = [(path, nodes[1], width) for path, kind, nodes, width in devices
+              if kind == DEVICE and nodes[1] in diodes and {nodes[0], nodes[2]} == {gate, vss}]
+    if not output:
+        raise MeasureError(f"no {DEVICE} under a diode's gate joins the M6 gate {gate} to {vss}")
+    diode, mirror = widest_gate(output)
+    feed = [(path, nodes[1], width) for path, kind, nodes, width in devices
+            if kind != DEVICE and diode in (nodes[0], nodes[2]) and nodes[1] != diode]
+    if not feed:
+        raise MeasureError(f"no device of the pair feeds the mirror's diode {diode}")
+    _, pair = widest_gate(feed)
+    kinds = {kind for path, kind, _, _ in devices if path in pair}
+    return kinds.pop(), pair, mirror
 
 
 def current_vectors(prefix, fingers, device=DEVICE):

@@ -383,6 +383,70 @@ def test_inner_capacitance_bad(change, message):
                                     change.get("windows", WINDOWS))
 
 
+# FIRST-STAGE MIRROR
+
+MIRROR_REST = (0.3e-6, 0.45e-6)
+MIRROR_WINDOW = (0.45e-6, 1.5e-6)
+
+
+def mirror_record(tmirror, step=0.1e-9):
+    """The pair half cut to 2 % for 20 ns, back, then to 5 % for good, and the mirror by the exact law."""
+    time = np.arange(0, 1.5e-6 + step / 2, step)
+    target = np.where((time >= 0.5e-6) & (time < 0.52e-6), 0.02, 1.0)
+    target = np.where(time >= 1.0e-6, 0.05, target)
+    carried = np.empty_like(time)
+    carried[0] = 1.0
+    for index in range(1, len(time)):
+        level, start = target[index - 1], carried[index - 1]
+        decay = np.exp(-level * (time[index] - time[index - 1]) / tmirror)
+        carried[index] = level / (1 + (level / start - 1) * decay)
+    return time, 2.5e-6 * target, 1.3e-6 * carried
+
+
+@pytest.mark.parametrize("tmirror", [2e-9, 5e-9])
+def test_mirror_time_constant_exact(tmirror):
+    found = model_fit.mirror_time_constant(*mirror_record(tmirror), MIRROR_REST, MIRROR_WINDOW)
+    assert found == pytest.approx(tmirror, rel=0.05)
+
+
+def test_mirror_time_constant_swapped_currents():
+    time, feed, carried = mirror_record(5e-9)
+    with pytest.raises(MeasureError, match="does not follow"):
+        model_fit.mirror_time_constant(time, carried, feed, MIRROR_REST, MIRROR_WINDOW)
+
+
+def test_mirror_that_never_leaves_its_linear_range():
+    time, feed, carried = mirror_record(5e-9)
+    with pytest.raises(MeasureError, match="linear range"):
+        model_fit.mirror_time_constant(time, feed, carried, MIRROR_REST, (0.45e-6, 0.5e-6))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rest": (1.4e-6, 1.6e-6)}, "rest window"),
+    ({"window": (0.45e-6, 2e-6)}, "fit window"),
+    ({"window": (0.45e-6, 0.4505e-6)}, "holds"),
+    ({"feed": -1}, "not positive"),
+    ({"short": True}, "points"),
+    ({"nan": True}, "nan"),
+    ({"time": True}, "not increasing"),
+])
+def test_mirror_time_constant_bad(change, message):
+    time, feed, carried = mirror_record(5e-9)
+    if change.get("feed"):
+        feed = feed * change["feed"]
+    if change.get("short"):
+        carried = carried[:-1]
+    if change.get("nan"):
+        carried = carried.copy()
+        carried[100] = np.nan
+    if change.get("time"):
+        time = time.copy()
+        time[200] = time[199]
+    with pytest.raises(MeasureError, match=message):
+        model_fit.mirror_time_constant(time, feed, carried, change.get("rest", MIRROR_REST),
+                                       change.get("window", MIRROR_WINDOW))
+
+
 # SETTLING AGREEMENT
 
 @pytest.mark.parametrize("model, transistor, expected", [

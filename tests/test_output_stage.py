@@ -36,6 +36,37 @@ def test_widths_with_units():
     assert output_stage.sink_fingers(CORE.format(body=body)) == ["xa"]
 
 
+MIRROR = """XM6 out n1 vss vss sg13_hv_nmos w=144u l=2u
+XM1 n1 inp tail vdd sg13_hv_pmos w=64u l=1u
+XM2 nm inn tail vdd sg13_hv_pmos w=64u l=1u
+XM3 nm nm vss vss sg13_hv_nmos w=24u l=2u
+XM4 vss nm n1 vss sg13_hv_nmos w=24u l=2u
+XMD nm vss vss vss sg13_hv_nmos w=12u l=2u
+XMPD1 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMPD2 nm enb vss vss sg13_hv_nmos w=0.5u l=0.45u"""
+
+
+def test_mirror_fingers():
+    # the dummy and the power-down devices sit on the same nets and are left out
+    assert output_stage.mirror_fingers(CORE.format(body=MIRROR)) == ("sg13_hv_pmos", ["xm2"], ["xm4"])
+
+
+def test_mirror_fingers_below_a_subcircuit():
+    body = "Xamp inp inn out vdd vss lufmuxbuf_amp\n.ends lufmuxbuf_core\n.subckt lufmuxbuf_amp inp inn out vdd vss"
+    assert output_stage.mirror_fingers(CORE.format(body=body + "\n" + MIRROR)) == (
+        "sg13_hv_pmos", ["xamp.xm2"], ["xamp.xm4"])
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("XM3", "under a diode's gate"),
+    ("XM2", "feeds the mirror's diode"),
+])
+def test_mirror_fingers_missing(missing, message):
+    body = "\n".join(line for line in MIRROR.splitlines() if not line.startswith(missing + " "))
+    with pytest.raises(MeasureError, match=message):
+        output_stage.mirror_fingers(CORE.format(body=body))
+
+
 def test_current_vectors():
     assert output_stage.current_vectors("xdut.xcore", ["x15", "xamp.xm6"]) == [
         "@n.xdut.xcore.x15.nsg13_hv_nmos[ids]", "@n.xdut.xcore.xamp.xm6.nsg13_hv_nmos[ids]"]
