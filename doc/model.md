@@ -159,6 +159,63 @@ from 20 to 100 uA. The two-pole fit of the loop at rest also gave 3.8% of step o
 loop against 2.6% of the transistors' own loop, because it matches the phase margin rather than the
 closed loop, so fp2 is now fitted on the closed loop.
 
+The long scan records switch between any two levels, so we also ran the set of switches below on the
+transistors and on the model, each timed to 1 mV from the break as in the settle bench. The runs used a
+throw-away copy of the settle deck with 0.3, 1.3, 0.8 and 0.85 V on the four inputs and eight switches
+between them, 1 us apart with lp low and 2 us apart with lp high, on the header, extracted cells and
+model_parameters.json of `signoff sim signoff/lufmuxbuf.toml model --corner CORNER --at lp=0 -j 1` at
+commit e9a3004 (extracted core and channels, and the model of that commit). In ns at tt:
+
+| Switch (V) | lp low, transistors | lp low, model | Error | lp high, transistors | lp high, model | Error |
+|---|---|---|---|---|---|---|
+| 0.3 to 1.3 | 185.6 | 184.2 | -0.8% | 558.8 | 549.1 | -1.7% |
+| 1.3 to 0.3 | 121.0 | 126.9 | +4.9% | 430.1 | 446.9 | +3.9% |
+| 0.3 to 0.8 | 137.1 | 135.0 | -1.5% | 366.4 | 356.9 | -2.6% |
+| 0.8 to 0.3 | 77.5 | 76.0 | -1.9% | 258.7 | 265.6 | +2.7% |
+| 0.8 to 1.3 | 130.9 | 133.2 | +1.7% | 361.9 | 356.8 | -1.4% |
+| 1.3 to 0.8 | 80.3 | 81.6 | +1.7% | 259.6 | 266.8 | +2.8% |
+| 0.8 to 0.85 | 86.1 | 87.0 | +1.0% | 176.5 | 165.2 | -6.4% |
+| 0.85 to 0.8 | 74.0 | 75.6 | +2.2% | 84.6 | 70.4 | -16.8% |
+
+At tt with lp low every switch is within 5%. At the other corners the same runs give, as the worst
+switch of each mode and the 50 mV steps:
+
+| Corner | lp low, worst | 0.85 to 0.8, lp low | lp high, worst | 0.85 to 0.8, lp high |
+|---|---|---|---|---|
+| tt | 4.9% (1.3 to 0.3) | +2.2% | 16.8% (0.85 to 0.8) | -16.8% |
+| ss_cold | 12.4% (0.85 to 0.8) | +12.4% | 3.2% (0.8 to 0.85) | -2.8% |
+| ss_hot | 4.5% (0.85 to 0.8) | -4.5% | 55.4% (0.85 to 0.8) | +55.4% |
+| ff_hot | 16.5% (0.8 to 0.85) | -2.8% | 12.8% (0.85 to 0.8) | -12.8% |
+| ff_cold | 16.6% (0.85 to 0.8) | +16.6% | 26.4% (0.85 to 0.8) | -26.4% |
+
+Every full-range and half-range switch is within 8% at every corner in both modes. The 50 mV fall
+misses at four of the ten, with either sign, and the 50 mV rise at ff_hot with lp low (94.6 ns on the
+transistors, 110.2 ns on the model), which we did not look into.
+
+The cause lies in the first stage's mirror, not in M6. As the old channel opens it leaves its charge on
+the bus, which drops to 0.66 V for the 20 ns of the break at tt. That cuts the pair to one side, and the
+mirror node (nm) falls by 78 mV as its diode discharges it. When the new channel closes the bus is back
+at 0.8 V and the pair is balanced again, but 10 ns later the mirror carries 1.74 uA of its 2.55 uA rest
+current and keeps the M6 gate high. The output goes on falling, at 2.2 V/us at first and still 0.4 V/us
+15 ns later, and ends 4.1 mV under its final value. The model's output slows as soon as the bus is back
+and comes in from above. At ss_hot the same fall brings the transistors into the band from above, 38 ns
+before the model.
+
+The mirror follows the law of a diode in weak inversion,
+
+    d(mu)/dt = mu (mu* - mu)/tmirror
+
+with mu and mu* the currents of the mirror's output side and of the pair half that feeds it, each over
+its rest value. Fitted on the transistors (`mirror_time_constant` in measure/model_fit.py, on the
+fingers that `mirror_fingers` in measure/output_stage.py finds, in the deck benches/model/mirror.sp,
+which cuts the mirror off with a 20 ns pulse and with a 500 mV step, run by a throw-away driver on the
+tt run folder above), tmirror at tt is 2.46 ns with lp low and 4.95 ns with lp high, and the pulse and
+the step alone give 2.51 and 2.32 ns, and 5.04 and 4.75 ns. The same law holds on the four switches of
+the second half of the set with lp high (5.4 to 5.7 ns).
+Note that half of tmirror is close to the right-half-plane zero of the loop fit (1.23 against 1.50 ns
+with lp low, 2.47 against 2.71 ns with lp high), because the mirror's doublet adds lag as such a zero
+does below its pole. The model's zero therefore already stands for the mirror in small steps.
+
 ### Attempts
 
 Each attempt was judged at tt first on the model's settle deck of the aaf93be run folder, then with the
@@ -178,6 +235,26 @@ bench at the five corners.
 3. The fit made to match the model, which scales the whole second stage in time. At the heaviest load
    (M6 at 20 uA) it fits the closed loop with an rms error of 0.012 against 0.10 for a held zero, and a
    little worse than the held zero at 100 uA (0.024 against 0.021). This is the model of the table above.
+
+The mirror was then tried in the model after the slew clip, as a state mu with the law above and
+mu* = 1 + rate/limit, adding `(sr_rise + sr_fall)/4 (mu - mu*)` to the rate that enters the second
+stage, with tmirror fitted as above. Each form was judged on the switch set at tt, with the parameters
+of the e9a3004 run and tmirror added (throw-away model copies, not committed):
+
+4. The whole law. The lp-high 50 mV fall came to +21.6%, but with lp low every fall undershot by 9 to
+   14 mV against 0.6 to 0.7 mV on the transistors, and the worst switch was the full fall at +31.9%. The
+   small steps rang more too, since the doublet was now in the model twice, once as the zero.
+5. Only the excess of the law over its own linear form, so that small steps keep the loop fit. The
+   lp-high 50 mV fall then settled early (-34.4%), and the falls with lp low were 20 to 23% late.
+6. The whole law with the mirror's half of tmirror taken off the zero. The rise's overshoot came close
+   to the transistors' (22.5 against 28.5 mV with lp low, 12.0 against 14.3 mV with lp high), but the
+   falls with lp low were still 20 to 24% late with 5 to 10 mV of undershoot, and the lp-high 50 mV
+   fall was +19.9%.
+
+None was kept. On the transistors the output starts a 500 mV fall at the full slew rate (10.6 V/us from
+5 to 10 ns after the step, mirror deck at tt with lp low) while the mirror still carries 30 to 13% of
+its rest current, so something the model lacks makes up for the mirror's slow turn-off. We did not find
+it, and the model is unchanged.
 
 The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
 kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
@@ -265,12 +342,20 @@ capacitance does not depend on the bias.
   signoff/lufmuxbuf.toml model --at lp=0 --corner CORNER -j 1` in a patched copy of the sources of commit
   981582a after `make model layout`, extracted core and channels).
 
+- The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by
+  up to 26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the
+  e9a3004 run folders). Cause: the
+  kick of the opening channel cuts off the first stage's mirror during the break, and its slow return
+  moves the output after the bus is back. Not fixed: the three forms of the mirror under "Attempts"
+  each moved another switch past 15%.
+
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
 - The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side
   of the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the
-  model does not do.
+  model does not do. The same mirror makes the 50 mV fall miss at four corners and modes of ten (see "The
+  asymmetry on the transistors").
 - The size of the overshoot after a rising slew. The model overshoots by 38 to 59 mV against 23 to 40 mV
   on the transistors over the five corners of the agreement run, but is back within 1 mV at about the
   same time.
