@@ -322,7 +322,7 @@ def inner_capacitance(time, out, sink, delivered, rest, windows):
 # FIRST-STAGE MIRROR
 
 def mirror_time_constant(time, feed, mirror, rest, window):
-    """tmirror of d(mu)/dt = mu (mu* - mu)/tmirror, with mu* and mu the pair half's and the mirror's current over their rest values."""
+    """tmirror of d(mu)/dt = sqrt(mu) (mu* - mu)/tmirror, with mu* and mu the pair half's and the mirror's current over their rest values."""
     time = vector(time, "time")
     feed = vector(feed, "pair current")
     mirror = vector(mirror, "mirror current")
@@ -353,7 +353,9 @@ def mirror_time_constant(time, feed, mirror, rest, window):
     duration = np.diff(moment)
     speed = np.diff(carried) / duration
     middle = 0.5 * (carried[1:] + carried[:-1])
-    drive = middle * (0.5 * (target[1:] + target[:-1]) - middle)
+    if np.any(middle <= 0):
+        raise MeasureError("the mirror current is not positive")
+    drive = np.sqrt(middle) * (0.5 * (target[1:] + target[:-1]) - middle)
     rate = np.sum(duration * speed * drive) / np.sum(duration * drive * drive)
     if not rate > 0:
         raise MeasureError("the mirror does not follow the pair")

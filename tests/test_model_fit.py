@@ -1,3 +1,4 @@
+import functools
 import math
 import sys
 from pathlib import Path
@@ -389,17 +390,28 @@ MIRROR_REST = (0.3e-6, 0.45e-6)
 MIRROR_WINDOW = (0.45e-6, 1.5e-6)
 
 
+@functools.lru_cache
 def mirror_record(tmirror, step=0.1e-9):
-    """The pair half cut to 2 % for 20 ns, back, then to 5 % for good, and the mirror by the exact law."""
+    """The pair half cut to 2 % for 20 ns, back, then to 5 % for good, and the mirror by the law, in fine steps."""
     time = np.arange(0, 1.5e-6 + step / 2, step)
     target = np.where((time >= 0.5e-6) & (time < 0.52e-6), 0.02, 1.0)
     target = np.where(time >= 1.0e-6, 0.05, target)
+
+    def speed(carried, level):
+        return np.sqrt(carried) * (level - carried) / tmirror
+
     carried = np.empty_like(time)
     carried[0] = 1.0
+    inner = step / 4
     for index in range(1, len(time)):
-        level, start = target[index - 1], carried[index - 1]
-        decay = np.exp(-level * (time[index] - time[index - 1]) / tmirror)
-        carried[index] = level / (1 + (level / start - 1) * decay)
+        level, value = target[index - 1], carried[index - 1]
+        for _ in range(4):
+            first = speed(value, level)
+            second = speed(value + inner / 2 * first, level)
+            third = speed(value + inner / 2 * second, level)
+            fourth = speed(value + inner * third, level)
+            value += inner / 6 * (first + 2 * second + 2 * third + fourth)
+        carried[index] = value
     return time, 2.5e-6 * target, 1.3e-6 * carried
 
 
@@ -426,6 +438,7 @@ def test_mirror_that_never_leaves_its_linear_range():
     ({"window": (0.45e-6, 2e-6)}, "fit window"),
     ({"window": (0.45e-6, 0.4505e-6)}, "holds"),
     ({"feed": -1}, "not positive"),
+    ({"mirror": -1}, "not positive"),
     ({"short": True}, "points"),
     ({"nan": True}, "nan"),
     ({"time": True}, "not increasing"),
@@ -434,6 +447,9 @@ def test_mirror_time_constant_bad(change, message):
     time, feed, carried = mirror_record(5e-9)
     if change.get("feed"):
         feed = feed * change["feed"]
+    if change.get("mirror"):
+        carried = carried.copy()
+        carried[6000:6100] *= change["mirror"]
     if change.get("short"):
         carried = carried[:-1]
     if change.get("nan"):

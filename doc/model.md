@@ -201,19 +201,22 @@ current and keeps the M6 gate high. The output goes on falling, at 2.2 V/us at f
 and comes in from above. At ss_hot the same fall brings the transistors into the band from above, 38 ns
 before the model.
 
-The mirror follows the law of a diode in weak inversion,
+The mirror's diode moves its node with its own transconductance, which goes as the square root of its
+current, so the mirror follows
 
-    d(mu)/dt = mu (mu* - mu)/tmirror
+    d(mu)/dt = sqrt(mu) (mu* - mu)/tmirror
 
 with mu and mu* the currents of the mirror's output side and of the pair half that feeds it, each over
-its rest value. Fitted on the transistors (`mirror_time_constant` in measure/model_fit.py, on the
-fingers that `mirror_fingers` in measure/output_stage.py finds, in the deck benches/model/mirror.sp,
-which cuts the mirror off with a 20 ns pulse and with a 500 mV step, run by a throw-away driver on the
-tt run folder above), tmirror at tt is 2.46 ns with lp low and 4.95 ns with lp high, and the pulse and
-the step alone give 2.51 and 2.32 ns, and 5.04 and 4.75 ns. The same law holds on the four switches of
-the second half of the set with lp high (5.4 to 5.7 ns).
-Note that half of tmirror is close to the right-half-plane zero of the loop fit (1.23 against 1.50 ns
-with lp low, 2.47 against 2.71 ns with lp high), because the mirror's doublet adds lag as such a zero
+its rest value. `mirror_time_constant` in measure/model_fit.py fits tmirror on the fingers that
+`mirror_fingers` in measure/output_stage.py finds, in the deck benches/model/mirror.sp, which cuts the
+mirror off with a 20 ns pulse and with a 500 mV step. Run by a throw-away driver on the tt run folder
+above, it gives 2.64 ns with lp low and 5.92 ns with lp high, and the pulse and the step alone give 2.59
+and 2.76 ns, and 5.94 and 5.87 ns. The four switches of the second half of the set with lp high give 5.9
+to 6.2 ns. The law of a diode in weak inversion, with mu in place of sqrt(mu), leaves 1.5 to 2.8 times
+the squared error on the same records, and its tmirror moves more between the pulse and the step.
+
+Note that half of tmirror is close to the right-half-plane zero of the loop fit (1.32 against 1.50 ns
+with lp low, 2.96 against 2.71 ns with lp high), because the mirror's doublet adds lag as such a zero
 does below its pole. The model's zero therefore already stands for the mirror in small steps.
 
 ### Attempts
@@ -236,10 +239,11 @@ bench at the five corners.
    (M6 at 20 uA) it fits the closed loop with an rms error of 0.012 against 0.10 for a held zero, and a
    little worse than the held zero at 100 uA (0.024 against 0.021). This is the model of the table above.
 
-The mirror was then tried in the model after the slew clip, as a state mu with the law above and
-mu* = 1 + rate/limit, adding `(sr_rise + sr_fall)/4 (mu - mu*)` to the rate that enters the second
-stage, with tmirror fitted as above. Each form was judged on the switch set at tt, with the parameters
-of the e9a3004 run and tmirror added (throw-away model copies, not committed):
+The mirror was then tried in the model after the slew clip, as a state mu with mu* = 1 + rate/limit,
+adding `(sr_rise + sr_fall)/4 (mu - mu*)` to the rate that enters the second stage. Each form was judged
+on the switch set at tt, with the parameters of the e9a3004 run and tmirror added (throw-away model
+copies, not committed). Attempts 4 to 6 used the weak-inversion law with tmirror of 2.46 and 4.95 ns,
+fitted as above, and 7 and 8 the square-root law.
 
 4. The whole law. The lp-high 50 mV fall came to +21.6%, but with lp low every fall undershot by 9 to
    14 mV against 0.6 to 0.7 mV on the transistors, and the worst switch was the full fall at +31.9%. The
@@ -250,11 +254,21 @@ of the e9a3004 run and tmirror added (throw-away model copies, not committed):
    to the transistors' (22.5 against 28.5 mV with lp low, 12.0 against 14.3 mV with lp high), but the
    falls with lp low were still 20 to 24% late with 5 to 10 mV of undershoot, and the lp-high 50 mV
    fall was +19.9%.
+7. As 6 with the square-root law. With lp high every full-range and half-range switch came within 4%,
+   the falls ended 0.16 to 0.17 mV under as on the transistors, and the 50 mV fall undershot by 3.8 mV
+   against 4.1 mV, but settled at +18.9%. With lp low the falls were still 18 to 22% late with 2.4 to
+   2.6 mV of undershoot. On the full fall the model's mirror then followed the transistors' to within a
+   few hundredths of its rest current once the model's record was shifted by 5 ns, so what is left lies
+   at the start of the slew and in the second stage's lag at its end.
+8. As 7, with the tail's charge added to the pair's current as the tail follows the lower of bus and
+   out. A fit of the pair's current against the tail's slope on the switch-set records gives 55 fF with
+   lp low and 35 fF with lp high, which puts 26 mV of a 1 V fall ahead at the start. With the ratio of
+   that capacitance to the Miller capacitor set to 0.025 the falls with lp low moved by 2 ns at most,
+   and with lp high two switches never entered the band.
 
-None was kept. On the transistors the output starts a 500 mV fall at the full slew rate (10.6 V/us from
-5 to 10 ns after the step, mirror deck at tt with lp low) while the mirror still carries 30 to 13% of
-its rest current, so something the model lacks makes up for the mirror's slow turn-off. We did not find
-it, and the model is unchanged.
+None was kept, and the model is unchanged. At the start of a 500 mV fall the transistors' output reaches
+the full slew rate (10.6 V/us from 5 to 10 ns after the step, mirror deck at tt with lp low) while the
+mirror still carries 30 to 13% of its rest current, and the model with the mirror does not.
 
 The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
 kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
@@ -346,7 +360,7 @@ capacitance does not depend on the bias.
   up to 26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the
   e9a3004 run folders). Cause: the
   kick of the opening channel cuts off the first stage's mirror during the break, and its slow return
-  moves the output after the bus is back. Not fixed: the three forms of the mirror under "Attempts"
+  moves the output after the bus is back. Not fixed: the five forms of the mirror under "Attempts"
   each moved another switch past 15%.
 
 ## Left out
