@@ -258,8 +258,8 @@ fitted as above, and 7 and 8 the square-root law.
    the falls ended 0.16 to 0.17 mV under as on the transistors, and the 50 mV fall undershot by 3.8 mV
    against 4.1 mV, but settled at +18.9%. With lp low the falls were still 18 to 22% late with 2.4 to
    2.6 mV of undershoot. On the full fall the model's mirror then followed the transistors' to within a
-   few hundredths of its rest current once the model's record was shifted by 5 ns, so what is left lies
-   at the start of the slew and in the second stage's lag at its end.
+   few hundredths of its rest current once the model's record was shifted by 5 ns. What is left is the
+   5 ns that the model loses at the start of the slew and 2 mV more undershoot at its end.
 8. As 7, with the tail's charge added to the pair's current as the tail follows the lower of bus and
    out. A fit of the pair's current against the tail's slope on the switch-set records gives 55 fF with
    lp low and 35 fF with lp high, which puts 26 mV of a 1 V fall ahead at the start. With the ratio of
@@ -356,19 +356,18 @@ capacitance does not depend on the bias.
   signoff/lufmuxbuf.toml model --at lp=0 --corner CORNER -j 1` in a patched copy of the sources of commit
   981582a after `make model layout`, extracted core and channels).
 
-- The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by
-  up to 26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the
-  e9a3004 run folders). Cause: the
-  kick of the opening channel cuts off the first stage's mirror during the break, and its slow return
-  moves the output after the bus is back. Not fixed: the five forms of the mirror under "Attempts"
-  each moved another switch past 15%.
+- The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by up to
+  26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the e9a3004 run
+  folders). Cause: the kick of the opening channel cuts off the first stage's mirror during the break,
+  and its slow return moves the output after the bus is back. Not fixed: the five forms of the mirror
+  under "Attempts" each moved another switch past 15%.
 
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
-- The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side
-  of the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the
-  model does not do. The same mirror makes the 50 mV fall miss at four corners and modes of ten (see "The
+- The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side of
+  the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the model
+  does not do. The same mirror makes the 50 mV fall miss at four corners and modes of ten (see "The
   asymmetry on the transistors").
 - The size of the overshoot after a rising slew. The model overshoots by 38 to 59 mV against 23 to 40 mV
   on the transistors over the five corners of the agreement run, but is back within 1 mV at about the
