@@ -227,7 +227,7 @@ current, so the mirror follows
 
 with mu and mu* the currents of the mirror's output side and of the pair half that feeds it, each over
 its rest value. `mirror_time_constant` in measure/model_fit.py fits tmirror on the fingers that
-`mirror_fingers` in measure/output_stage.py finds, in the deck benches/model/mirror.sp, which cuts the
+`mirror_fingers` in measure/output_stage.py finds, in the deck benches/model/mirror_cutoff.sp, which cuts the
 mirror off with a 20 ns pulse and with a 500 mV step. Run by a throw-away driver on the tt run folder
 above, it gives 2.64 ns with lp low and 5.92 ns with lp high, and the pulse and the step alone give 2.59
 and 2.76 ns, and 5.94 and 5.87 ns. The four switches of the second half of the set with lp high give 5.9
