@@ -32,6 +32,8 @@ OFF_CHANNELS = 3        # in the leak bench
 BAND = 1e-3             # V, 0.1% of the 1 V input range, for every switch of the set
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
 REST_WINDOW = (0.9e-6, 1.0e-6)  # s, before the first step of the slew deck
+MIRROR_REST = (0.9e-6, 1.0e-6)  # s, before the pulse of the mirror deck
+MIRROR_WINDOW = (1.0e-6, 3.0e-6)  # s, the pulse, the step and their recovery
 LOAD_SHARES = (-2 / 3, -1 / 3, 1 / 3, 2 / 3)  # DC load current of the second-stage decks, in M6's rest current
 SLEW_CORE = "xdut.xcore"  # instance path of the core in decks that hold the top level
 LOOP_CORE = "xcore"  # and in the loop decks
@@ -95,9 +97,11 @@ def echoed(log, name):
 
 # PARAMETERS FROM THE BLOCKS
 
-def loop_parameters(folder, header, netlist, lp=0):
+def loop_parameters(folder, header, netlist, tmirror, lp=0):
+    """The loop fit of the follower with the mirror's doublet, which the model carries apart, taken out."""
     run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}))
-    return model_fit.loop_fit(*tian.loop_gain(str(folder)))
+    frequency, gain = tian.loop_gain(str(folder))
+    return model_fit.loop_fit(frequency, gain / model_fit.mirror_doublet(frequency, tmirror))
 
 
 def m6_fingers(netlist):
@@ -132,13 +136,40 @@ def slew_parameters(folder, header, netlist, lp=0):
     return parameters
 
 
+def mirror_deck(header, netlist, lp=0):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}")
+    kind, pair, mirror = output_stage.mirror_fingers(text)
+    feed = output_stage.current_vectors(SLEW_CORE, pair, kind)
+    carried = output_stage.current_vectors(SLEW_CORE, mirror)
+    probes = " ".join(feed + carried)
+    replace = {"save v(out)": f"save v(out) {probes}", "wrdata mirror.dat v(out)": f"wrdata mirror.dat v(out) {probes}"}
+    deck = compose(BENCHES / "model" / "mirror_cutoff.sp", header, netlist, {"lp": lp}, replace=replace)
+    return deck, len(feed), ["time", "v(out)"] + [probe.lower() for probe in feed + carried]
+
+
+def mirror_parameters(folder, header, netlist, lp=0):
+    """tmirror of the first stage's mirror, from its pair half and output side as a pulse and a step cut it off."""
+    deck, pair_count, expected = mirror_deck(header, netlist, lp)
+    run(folder, "mirror", deck)
+    names, data = wrdata.read(str(folder / "mirror.dat"))
+    if names != expected:
+        raise MeasureError(f"{folder / 'mirror.dat'}: columns are {names}, expected {expected}")
+    # the kit gives a PMOS drain current with its own sign, and only the ratio to rest is used
+    feed = np.abs(data[:, 2:2 + pair_count].sum(axis=1))
+    carried = np.abs(data[:, 2 + pair_count:].sum(axis=1))
+    return model_fit.mirror_time_constant(data[:, 0], feed, carried, MIRROR_REST, MIRROR_WINDOW)
+
+
 def second_stage_deck(header, netlist, lp, load):
     probes = output_stage.current_vectors(LOOP_CORE, m6_fingers(netlist))
     return compose(BENCHES / "model" / "second_stage.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp, "iload": load},
                    replace={"let m6_a = 0": "let m6_a = " + " + ".join(probes)})
 
 
-def second_stage_parameters(folder, header, netlist, loop, lp=0):
+def second_stage_parameters(folder, header, netlist, loop, tmirror, lp=0):
     """tp2 at rest and its growth with M6's current, from the loop gain with the output sourcing and sinking DC currents."""
     def point(load, name):
         log = run(folder / name, "second_stage", second_stage_deck(header, netlist, lp, load))
@@ -147,17 +178,22 @@ def second_stage_parameters(folder, header, netlist, loop, lp=0):
             raise MeasureError(f"{folder / name}: M6 current {current:g} A is not positive")
         return current, tian.loop_gain(str(folder / name))
 
-    # At rest the zero is the loop fit's own. Under load the whole second stage, zero and pole,
-    # is scaled in time, as the model scales it.
+    # At rest the zero is the loop fit's own, and tp2 is fitted with the mirror's doublet taken out,
+    # as the model carries it apart. Under load the whole second stage, zero and pole, is scaled in
+    # time, as the model scales it. The growth is fitted on the whole loop, because with the doublet
+    # taken out the heaviest load's lag falls to the end of its range with lp high.
     rest, (frequency, gain) = point(0, "rest")
-    t0 = model_fit.closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], loop["fz"])
-    ratio = 1 / (2 * np.pi * loop["fz"]) / t0
-    currents, lags = [rest], [t0]
+    t0 = model_fit.closed_loop_lag(frequency, gain / model_fit.mirror_doublet(frequency, tmirror),
+                                   loop["a0"], loop["fp1"], loop["fz"])
+    whole = model_fit.loop_fit(*tian.loop_gain(str(folder / "rest")))
+    whole_t0 = model_fit.closed_loop_lag(frequency, gain, whole["a0"], whole["fp1"], whole["fz"])
+    ratio = 1 / (2 * np.pi * whole["fz"]) / whole_t0
+    currents, lags = [rest], [whole_t0]
     for share in LOAD_SHARES:
         current, (frequency, gain) = point(share * rest, f"load_{share:+.2f}")
         currents.append(current)
-        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], ratio))
-    tm6 = model_fit.second_stage_law(rest, t0, currents, lags)
+        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, whole["a0"], whole["fp1"], ratio))
+    tm6 = model_fit.second_stage_law(rest, whole_t0, currents, lags)
     return {"fp2": 1 / (2 * np.pi * t0), "tm6": tm6, "im6": rest}
 
 
@@ -245,9 +281,11 @@ def switch_errors(model, transistor):
 
 
 def follower_parameters(folder, header, netlist, lp):
-    parameters = loop_parameters(folder / "stb", header, netlist, lp)
+    tmirror = mirror_parameters(folder / "mirror", header, netlist, lp)
+    parameters = loop_parameters(folder / "stb", header, netlist, tmirror, lp)
+    parameters["tmirror"] = tmirror
     parameters.update(slew_parameters(folder / "slew", header, netlist, lp))
-    parameters.update(second_stage_parameters(folder / "second_stage", header, netlist, parameters, lp))
+    parameters.update(second_stage_parameters(folder / "second_stage", header, netlist, parameters, tmirror, lp))
     parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"], lp))
     return {key + MODES[lp]: value for key, value in parameters.items()}
 
@@ -273,6 +311,7 @@ PRINTED = (
     ("im6", "im6_ua", 1e6),
     ("cmiller", "cmiller_pf", 1e12),
     ("tm6", "tm6_ns", 1e9),
+    ("tmirror", "tmirror_ns", 1e9),
     ("ron0", "ron0_ohm", 1.0),
     ("ron1", "ron1_ohm_per_v", 1.0),
     ("ron2", "ron2_ohm_per_v2", 1.0),
@@ -295,6 +334,7 @@ PRINTED += (
     ("im6_lp", "im6_lp_ua", 1e6),
     ("cmiller_lp", "cmiller_lp_pf", 1e12),
     ("tm6_lp", "tm6_lp_ns", 1e9),
+    ("tmirror_lp", "tmirror_lp_ns", 1e9),
 )
 
 

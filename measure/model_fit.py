@@ -323,6 +323,16 @@ def inner_capacitance(time, out, sink, delivered, rest, windows):
 
 # FIRST-STAGE MIRROR
 
+def mirror_doublet(frequency, tmirror):
+    """The factor (1 + s tmirror/2)/(1 + s tmirror) that the mirror puts in the loop gain."""
+    frequency = vector(frequency, "frequency", 1)
+    tmirror = finite_number(tmirror, "tmirror")
+    if tmirror <= 0:
+        raise MeasureError(f"tmirror {tmirror:g} s is not positive")
+    s = 2j * math.pi * frequency
+    return (1 + s * tmirror / 2) / (1 + s * tmirror)
+
+
 def mirror_time_constant(time, feed, mirror, rest, window):
     """tmirror of d(mu)/dt = sqrt(mu) (mu* - mu)/tmirror, with mu* and mu the pair half's and the mirror's current over their rest values."""
     time = vector(time, "time")

@@ -6,7 +6,7 @@
 module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
-    electrical bus, stage1, stage2, level;
+    electrical bus, stage1, mirror, stage2, level;
 
     // FOLLOWER
     parameter real a0 = 1e4 from (1:inf);                  // V/V
@@ -19,6 +19,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real im6 = 60e-6 from (0:1e-3];              // A, M6 at rest
     parameter real cmiller = 2e-12 from [0:1e-10];         // F, charged by M6 inside the IP
     parameter real tm6 = 0 from [0:1e-6];                  // s, second pole against 1/sqrt(M6 current)
+    parameter real tmirror = 2.5e-9 from (0:1e-6];         // s, first stage's mirror
 
     // FOLLOWER WITH LP HIGH
     parameter real a0_lp = 1e4 from (1:inf);               // V/V
@@ -31,6 +32,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real im6_lp = 15e-6 from (0:1e-3];           // A
     parameter real cmiller_lp = 2e-12 from [0:1e-10];      // F
     parameter real tm6_lp = 0 from [0:1e-6];               // s
+    parameter real tmirror_lp = 6e-9 from (0:1e-6];        // s
 
     // CHANNELS
     parameter real ron0 = 500 from [-1e6:1e6];             // Ohm
@@ -52,6 +54,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     real enabled, low_power, on0, on1, on2, on3, leak;
     real gain, wp1, tp2, tz, rise, fall, offset, supply, rest, inner, growth;
     real error, drive, unclipped, slope, delivered, share, lag;
+    real recovery, limit, fed, carried, first;
 
     analog function real logistic;
         input x;
@@ -138,6 +141,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         rest = im6 + low_power*(im6_lp - im6);
         inner = cmiller + low_power*(cmiller_lp - cmiller);
         growth = tm6 + low_power*(tm6_lp - tm6);
+        recovery = tmirror + low_power*(tmirror_lp - tmirror);
 
         // FIRST STAGE AND SLEW LIMIT
         // stage1 is the first stage's current over the Miller capacitor, in V/us. Its clip is
@@ -152,6 +156,20 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
             unclipped = unclip(1e6*V(stage1), fall);
         I(stage1) <+ 1e-3*(unclipped - drive)/wp1;
 
+        // FIRST-STAGE MIRROR
+        // mirror is the current of the mirror's output side over its rest value. It follows the pair
+        // half that feeds its diode, fed, by the square-root law of a diode in strong inversion, so a
+        // channel's kick or a slew cuts it off and it comes back late, holding the M6 gate away from
+        // rest. The first stage's rate is the clipped rate plus the mirror's shortfall, in units of
+        // the mean slew limit, which is half the tail current over the Miller capacitor.
+        limit = 0.5*(rise + fall);
+        fed = 1 + 1e6*V(stage1)/limit;
+        fed = 0.5*(fed + sqrt(fed*fed + 1e-4));
+        carried = 0.5*(V(mirror) + sqrt(V(mirror)*V(mirror) + 1e-4));
+        I(mirror) <+ 1e-12*ddt(V(mirror));
+        I(mirror) <+ 1e-12*sqrt(carried)*(V(mirror) - fed)/recovery;
+        first = V(stage1) + 0.5e-6*limit*(V(mirror) - fed);
+
         // SECOND STAGE
         // The output slope follows the first stage through (1 + s tz)/(1 + s tp2), after the slew
         // limit, as the M6 gate must move before the output turns. The whole stage is scaled in time
@@ -160,7 +178,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         // rising slew therefore turns slowly and ends late, and a falling one turns fast and lands
         // without ringing. lag is kept above a twentieth of tp2, and the share of the rest current
         // above a twentieth.
-        slope = tz/tp2*V(stage1) + (1 - tz/tp2)*V(stage2);
+        slope = tz/tp2*first + (1 - tz/tp2)*V(stage2);
         delivered = enabled*V(level) - V(out, vss);
         share = (rest - delivered - inner*1e6*slope)/rest;
         share = 0.5*(share + sqrt(share*share + 0.01));
@@ -169,7 +187,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         // ddt takes a constant factor here, since a varying one makes OpenVAF add an implicit
         // equation whose tolerance stalled the step control once the output had settled
         I(stage2) <+ 1e-12*ddt(V(stage2));
-        I(stage2) <+ 1e-12*(V(stage2) - V(stage1))/lag;
+        I(stage2) <+ 1e-12*(V(stage2) - first)/lag;
 
         // OUTPUT LEVEL
         I(level) <+ 1e-9*ddt(V(level));

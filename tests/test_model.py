@@ -18,7 +18,7 @@ from wrdata import MeasureError  # noqa: E402
 
 NODES = ["in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "lp", "ibias", "out", "vdd", "0"]
 FOLLOWER = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6, "fz": 60e6, "sr_rise": 5e6, "sr_fall": 3e6,
-            "ron0": 100.0, "ron1": 0.0, "ron2": 0.0, "cbus": 100e-15}
+            "ron0": 100.0, "ron1": 0.0, "ron2": 0.0, "cbus": 100e-15, "tmirror": 3e-9}
 SUPPLY = """Vdd vdd 0 3.3
 Ven en 0 3.3
 Vlp lp 0 0
@@ -55,9 +55,10 @@ def run(folder, text):
     return log
 
 
-def follower_loop(frequency, a0, fp1, fp2, fz):
+def follower_loop(frequency, a0, fp1, fp2, fz, tmirror):
     s = 2j * np.pi * frequency
-    return a0 * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+    doublet = (1 + s * tmirror / 2) / (1 + s * tmirror)
+    return a0 * doublet * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
 
 
 # COMPILE
@@ -83,7 +84,7 @@ def test_closed_loop_ac(tmp_path, osdi, fz):
     names, data = wrdata.read(tmp_path / "ac.dat")
     assert names == ["frequency", "v(out)", "v(out)"]
     frequency, out = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    loop = follower_loop(frequency, **{name: parameters[name] for name in ("a0", "fp1", "fp2", "fz")})
+    loop = follower_loop(frequency, **{name: parameters[name] for name in ("a0", "fp1", "fp2", "fz", "tmirror")})
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e3, 1e6, 10e6, 30e6, 100e6):
@@ -133,6 +134,28 @@ def test_on_resistance(tmp_path, osdi):
     assert fitted == pytest.approx((420.0, 350.0, -90.0), rel=1e-3)
 
 
+@pytest.mark.parametrize("level", [0.3, 0.55, 0.8, 1.05, 1.3])
+def test_kick_follows_its_quadratic(tmp_path, osdi, level):
+    # ch0 opens at 1 us and no channel follows, so the bus keeps the charge on cbus. The input's
+    # 10 kOhm source, as in the benches, keeps the charge from draining through the opening channel,
+    # and a large cbus keeps the step small, so the input hardly sags while the channel opens.
+    charges = {"qkick_low": -48e-15, "qkick_mid": -27e-15, "qkick_high": -17e-15}
+    parameters = dict(FOLLOWER, cbus=10e-12, **charges)
+    sources = ("Vsel0 sel0 0 pwl(0 3.3 1u 3.3 1.001u 0)\nVsel1 sel1 0 0\nVsel2 sel2 0 0\nVsel3 sel3 0 0\n"
+               f"Vs0 s0 0 {level}\nRs0 s0 in0 10k\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n")
+    analysis = (f"tran 0.5n 1.02u 0 0.5n\nmeas tran before find v({model_deck.INSTANCE_NAME}#bus) at=0.99u\n"
+                f"meas tran after find v({model_deck.INSTANCE_NAME}#bus) at=1.015u\nprint after-before\n")
+    log = run(tmp_path, deck(osdi, "kick of an opening channel", sources, parameters, analysis))
+    model_deck.check_log(log)
+
+    match = re.search(r"^after-before\s*=\s*(\S+)", log, flags=re.MULTILINE)
+    assert match, log
+    low, mid, high = charges["qkick_low"], charges["qkick_mid"], charges["qkick_high"]
+    charge = (2 * low * (level - 0.8) * (level - 1.3) - 4 * mid * (level - 0.3) * (level - 1.3)
+              + 2 * high * (level - 0.3) * (level - 0.8))
+    assert float(match.group(1)) == pytest.approx(charge / parameters["cbus"], rel=0.01)
+
+
 # ENABLE AND SUPPLY
 
 def test_enable(tmp_path, osdi):
@@ -158,7 +181,7 @@ def test_enable(tmp_path, osdi):
 # LOW-POWER MODE
 
 LOW_POWER = {"a0_lp": 2000.0, "fp1_lp": 1e3, "fp2_lp": 8e6, "fz_lp": -60e6, "sr_rise_lp": 1e6,
-             "sr_fall_lp": 2e6, "vos_lp": -3e-3, "iq_lp": 30e-6}
+             "sr_fall_lp": 2e6, "vos_lp": -3e-3, "iq_lp": 30e-6, "tmirror_lp": 7e-9}
 
 
 @pytest.mark.parametrize("lp", [0.0, 3.3])
@@ -166,7 +189,7 @@ def test_low_power_mode(tmp_path, osdi, lp):
     # each mode takes its own set, with unequal values in the two sets and a zero of the other sign
     parameters = dict(FOLLOWER, vos=2e-3, iq=110e-6, **LOW_POWER)
     suffix = "_lp" if lp else ""
-    mode = {name: parameters[name + suffix] for name in ("a0", "fp1", "fp2", "fz", "vos", "iq")}
+    mode = {name: parameters[name + suffix] for name in ("a0", "fp1", "fp2", "fz", "vos", "iq", "tmirror")}
     sources = selects({0}) + "Vin0 in0 0 dc 0.8 ac 1\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
     text = deck(osdi, "low-power mode of the model", sources, parameters,
                 "op\nprint v(out) i(vdd)\nac dec 20 1k 100meg\nwrdata ac.dat v(out)\n")
@@ -180,7 +203,7 @@ def test_low_power_mode(tmp_path, osdi, lp):
 
     names, data = wrdata.read(tmp_path / "ac.dat")
     frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    loop = follower_loop(frequency, **{name: mode[name] for name in ("a0", "fp1", "fp2", "fz")})
+    loop = follower_loop(frequency, **{name: mode[name] for name in ("a0", "fp1", "fp2", "fz", "tmirror")})
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e6, 10e6, 30e6):
@@ -218,7 +241,7 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
     assert fp2 == pytest.approx({-30e-6: 35.0e6, 0.0: 25.0e6, 30e-6: 15.23e6}[load], rel=0.005)
     # the zero moves with the second pole, since the model scales the whole second stage in time
     fz = parameters["fz"] * fp2 / parameters["fp2"]
-    loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz)
+    loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz, parameters["tmirror"])
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e6, 10e6, 30e6):
@@ -228,10 +251,11 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
 
 def test_rise_rings_and_fall_lands(tmp_path, osdi):
     # With equal slew rates the rise takes M6's current away and ends with a larger overshoot than
-    # the fall, which gives M6 more current. Without tm6 the two ends are alike.
+    # the fall, which gives M6 more current. Without tm6 the two ends are alike. The mirror, which
+    # a fall cuts off and a rise does not, is made fast here so that it leaves the ends alone.
     ends = {}
     for growth in (0.0, 10e-9):
-        parameters = dict(FOLLOWER, sr_fall=5e6, **dict(SECOND, tm6=growth))
+        parameters = dict(FOLLOWER, sr_fall=5e6, tmirror=10e-12, **dict(SECOND, tm6=growth))
         sources = (selects({0}) + "Vin0 in0 0 pwl(0 0.3 1u 0.3 1.001u 1.3 3u 1.3 3.001u 0.3)\n"
                    "Vin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\nCload out 0 2.22p\n")
         folder = tmp_path / f"tm6_{growth:g}"

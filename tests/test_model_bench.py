@@ -195,6 +195,7 @@ def test_compose_replace_needs_exactly_one_line(tmp_path, copies):
     ("leak.sp", ["bus_high"]),
     ("model/cbus.sp", []),
     ("model/kick.sp", ["kick_bus_v"]),
+    ("model/mirror_cutoff.sp", []),
     ("model/switches.sp", []),
 ])
 def test_bench_decks_compose(deck, names):
@@ -561,15 +562,17 @@ def test_lp_mode_garbled(text):
 
 
 def test_follower_parameters_take_the_mode_suffix(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "loop_parameters", lambda folder, header, netlist, lp: {"a0": 1e4 / (1 + lp)})
+    monkeypatch.setattr(bench, "mirror_parameters", lambda folder, header, netlist, lp: 3e-9 * (1 + lp))
+    monkeypatch.setattr(bench, "loop_parameters",
+                        lambda folder, header, netlist, tmirror, lp: {"a0": 1e4 / (1 + lp) + tmirror * 1e9})
     monkeypatch.setattr(bench, "slew_parameters", lambda folder, header, netlist, lp: {"sr_rise": 1e7 / (1 + 3 * lp)})
     monkeypatch.setattr(bench, "second_stage_parameters",
-                        lambda folder, header, netlist, loop, lp: {"tm6": loop["a0"] * 1e-12})
+                        lambda folder, header, netlist, loop, tmirror, lp: {"tm6": loop["a0"] * 1e-12})
     monkeypatch.setattr(bench, "op_parameters", lambda folder, header, netlist, a0, lp: {"vos": a0 * 1e-7})
-    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 0) == {"a0": 1e4, "sr_rise": 1e7, "tm6": 1e-8,
-                                                                        "vos": 1e-3}
-    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 1) == {"a0_lp": 5e3, "sr_rise_lp": 2.5e6,
-                                                                        "tm6_lp": 5e-9, "vos_lp": 5e-4}
+    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 0) == pytest.approx(
+        {"a0": 10003.0, "tmirror": 3e-9, "sr_rise": 1e7, "tm6": 10003e-12, "vos": 10003e-7})
+    assert bench.follower_parameters(tmp_path, HEADER, NETLIST, 1) == pytest.approx(
+        {"a0_lp": 5006.0, "tmirror_lp": 6e-9, "sr_rise_lp": 2.5e6, "tm6_lp": 5006e-12, "vos_lp": 5006e-7})
 
 
 # M6 PROBES

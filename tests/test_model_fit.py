@@ -205,6 +205,27 @@ def test_ron_fit_bad_input(vin, ron, message):
         model_fit.ron_fit(vin, ron)
 
 
+def test_kick_charges_exact():
+    charges = model_fit.kick_charges([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], 140e-15)
+    assert charges["qkick_low"] == pytest.approx(-49e-15, rel=1e-9)
+    assert charges["qkick_mid"] == pytest.approx(-28e-15, rel=1e-9)
+    assert charges["qkick_high"] == pytest.approx(-17.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("vin, steps, cbus, message", [
+    ([1.3, 0.8, 0.3], [-0.125, -0.2, -0.35], 140e-15, "expected"),
+    ([0.3, 1.3], [-0.35, -0.125], 140e-15, "fewer than 3"),
+    ([0.3, 0.8, 1.3, 1.5], [-0.35, -0.2, -0.125], 140e-15, "points"),
+    ([0.3, 0.8, 1.3], [-0.35, math.nan, -0.125], 140e-15, "nan"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, 1.1], 140e-15, "not a kick"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], -140e-15, "not positive"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], "abc", "not a number"),
+])
+def test_kick_charges_bad_input(vin, steps, cbus, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.kick_charges(vin, steps, cbus)
+
+
 def test_capacitance_exact():
     frequency = np.logspace(3, 6, 7)
     admittance = 1e-9 + 2j * np.pi * frequency * 140e-15
@@ -415,6 +436,29 @@ def mirror_record(tmirror, step=0.1e-9):
     return time, 2.5e-6 * target, 1.3e-6 * carried
 
 
+def test_mirror_doublet_known_points():
+    tmirror = 4e-9
+    frequency = np.array([1.0, 1 / (2 * np.pi * tmirror), 1e13])
+    doublet = model_fit.mirror_doublet(frequency, tmirror)
+    assert doublet[0] == pytest.approx(1.0, abs=1e-6)
+    assert doublet[1] == pytest.approx((1 + 0.5j) / (1 + 1j), rel=1e-12)
+    assert doublet[2] == pytest.approx(0.5, rel=1e-3)
+    # a lag, as a right-half-plane zero below its pole is
+    assert np.angle(doublet[1]) < 0
+
+
+@pytest.mark.parametrize("frequency, tmirror, message", [
+    ([1e6], 0.0, "not positive"),
+    ([1e6], -3e-9, "not positive"),
+    ([1e6], math.nan, "not finite"),
+    ([1e6, math.nan], 3e-9, "nan"),
+    ([], 3e-9, "fewer than 1"),
+])
+def test_mirror_doublet_bad_input(frequency, tmirror, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.mirror_doublet(frequency, tmirror)
+
+
 @pytest.mark.parametrize("tmirror", [2e-9, 5e-9])
 def test_mirror_time_constant_exact(tmirror):
     found = model_fit.mirror_time_constant(*mirror_record(tmirror), MIRROR_REST, MIRROR_WINDOW)
@@ -497,7 +541,7 @@ def test_declared_parameters():
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
             "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_mid", "qkick_high", "iq", "rbias", "vlogic",
             "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
-            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp"} == set(names)
+            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "tmirror", "tmirror_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
