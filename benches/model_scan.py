@@ -53,8 +53,8 @@ SELECTS = tuple(f"v(sel{channel})" for channel in range(CHANNELS))
 SOURCES = tuple(f"v(s{channel})" for channel in range(CHANNELS))
 COLUMNS = ("v(out)",) + SOURCES + SELECTS
 FITTED = ("a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
-          "ileak_low", "ileak_high", "cbus", "iq")
-FITTED_LP = ("a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp")
+          "ileak_low", "ileak_high", "cbus", "iq", "tmirror")
+FITTED_LP = ("a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp", "tmirror_lp")
 LOG_ERRORS = ("unrecognized", "error", "out of bounds", "timestep too small", "aborted", "fatal")
 
 

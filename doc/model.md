@@ -10,14 +10,16 @@ with `pre_osdi` inside `.control`. The instance is an N line.
 
 The follower closes unity feedback around
 
-    A(s) = a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)),   w = 2 pi f
+    A(s) = a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) * (1 + s tmirror/2) / (1 + s tmirror),   w = 2 pi f
 
-with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. A negative fz is
-a right-half-plane zero. The fitted zero is one at every corner (fz = -106 MHz at tt, in the run of the
-agreement table below), because the loop's
-third pole, from the mirror, adds lag near the crossover that two poles cannot carry, and the fit takes it
-up as a right-half-plane zero, which also lags. It is therefore not the left-half-plane zero that the
-nulling resistor places to cancel the second pole.
+with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. The last factor is
+the doublet of the first stage's mirror, which the model carries as a state of its own (below). A
+negative fz is a right-half-plane zero. The fitted zero is one at every corner, also with the doublet
+taken out of the loop (fz = -142 MHz at tt with lp low, against -106 MHz for the loop as a whole, in
+the bench runs of attempt 10 and of commit 3f1a6bb under "Attempts"),
+because the loop has more lag near the crossover than two poles and the doublet carry, and the fit
+takes it up as a right-half-plane zero, which also lags. It is therefore not the left-half-plane zero
+that the nulling resistor places to cancel the second pole.
 
 The model is built as the Miller amplifier is. The first stage turns the error into a rate, `wp1 (a0
 error - out)`, which is clipped by `x/(1 + x^4)^(1/4)` at sr_rise going up and sr_fall going down, as the
@@ -26,6 +28,19 @@ internal node, which keeps the DC solution linear. The second stage passes that 
 through `(1 + s tz)/(1 + s tp2)`, written as `tz/tp2` times the rate plus `1 - tz/tp2` times a lag of the
 rate, so no time derivative of the rate is taken. The output is the integral of the slope, behind 1 Ohm.
 A large step therefore ramps the output at the slew rates, and a small one sees the linear A(s).
+
+The first stage's current is the pair half on the bus side less the mirror's output side. The
+mirror's current, over its rest value, is a state `mu` that follows the other pair half, which feeds
+its diode, by the law of a diode in strong inversion:
+
+    mu*          = 1 + rate/limit,   limit = (sr_rise + sr_fall)/2, floored at 0
+    d(mu)/dt     = sqrt(mu) (mu* - mu) / tmirror
+    rate into M6 = rate + limit/2 (mu - mu*)
+
+where rate is the clipped rate of the first stage. In small signal this is the doublet above. A slew or
+a channel's kick cuts the mirror off, and as the pair comes back to balance the mirror comes back
+late and holds the M6 gate away from rest, so the output goes on in the direction it was moving. Both
+`mu` and `mu*` have smooth floors near zero.
 
 The second stage is fast or slow with M6. M6's current is im6 at rest, and it gives up what the output
 delivers to its load and what the capacitance inside the IP (the Miller capacitor, the output wiring and
@@ -48,7 +63,9 @@ A channel conducts `on_k / ron(V(in_k))` between its input and the bus, where
 
 A channel that opens leaves the charge `q(V(in_k))` on the bus, and takes it back as it closes:
 
-    I(into bus) = -q(V(in_k)) d(on_k)/dt,   q(v) = qkick_low + (qkick_high - qkick_low) (v - 0.3)
+    I(into bus) = -q(V(in_k)) d(on_k)/dt
+
+where q(v) is the quadratic through qkick_low at 0.3 V, qkick_mid at 0.8 V and qkick_high at 1.3 V.
 
 Every open channel, weighted by `1 - on_k`, puts into the bus a current that runs linearly from
 ileak_low at 0.3 V to ileak_high at 1.3 V and beyond. The bus has cbus to vss and the simulator's gmin,
@@ -70,19 +87,20 @@ corner from simulations of the extracted core and channels at that corner.
 
 | Name | Unit | Meaning | Taken from |
 |---|---|---|---|
-| a0, fp1, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp), fitted |
-| fp2 | Hz | second pole at rest | the same loop with the M6 probe and no load (benches/model/second_stage.sp), fitted to the closed loop T/(1 + T) up to twice the crossover with a0, fp1 and fz held |
+| a0, fp1, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp) over the mirror's doublet, fitted |
+| fp2 | Hz | second pole at rest | the same loop with the M6 probe and no load (benches/model/second_stage.sp), over the doublet, fitted to its closed loop up to twice the crossover with a0, fp1 and fz held |
+| tmirror | s | recovery of the first stage's mirror, above 0 and at most 1 us | pair half and mirror output side in benches/model/mirror_cutoff.sp, which cuts the mirror off with a 200 mV, 20 ns pulse and with a 500 mV step at the input; least squares of the law above from 1 to 3 us |
 | sr_rise, sr_fall | V/s | output slew rates | 20 to 80 % slope of a 0.3 to 1.3 V step at the selected input (benches/model/slew.sp) |
 | vos | V | input offset | operating point at 0.8 V, `vout (1 + 1/a0) - vin` (benches/model/op.sp) |
 | iq | A | supply current with en high | the same operating point, reference excluded |
 | im6 | A | M6's current at rest, above 0 and at most 1 mA | sum of the drain currents of M6's fingers at the operating point of the second-stage deck with no load |
-| tm6 | s | growth of the second stage's lag, 0 to 1 us | the second-stage deck with the output sourcing 1/3 and 2/3 of im6 and sinking the same; the lag of each, fitted to its closed loop with the second stage scaled as a whole, then the least-squares tm6 of the law through the rest point |
+| tm6 | s | growth of the second stage's lag, 0 to 1 us | the second-stage deck with the output sourcing 1/3 and 2/3 of im6 and sinking the same; the lag of each, fitted to its closed loop with the second stage scaled as a whole, then the least-squares tm6 of the law through the rest point, all on the loop with the doublet left in |
 | cmiller | F | capacitance that M6 charges inside the IP, 0 to 100 pF | slew deck: rest M6 current less M6's current and the output current, over the slope, from 20 to 80 % of each step, mean of the two |
 | ron0, ron1, ron2 | Ohm, Ohm/V, Ohm/V^2 | on-resistance of a selected channel | quadratic through 0.3, 0.7 and 1.3 V of the ron bench |
 | ileak_low, ileak_high | A | current into the bus from one open channel | leak bench at 0.3 V and 1.3 V, en high, a third of the three channels' current |
 | cbus | F | bus capacitance | mean of Im(Y)/(2 pi f) from 1 to 3 MHz at the bus, follower closed (benches/model/cbus.sp) |
-| qkick_low, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3 V and 1.3 V, times cbus (benches/model/kick.sp) |
-| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
+| qkick_low, qkick_mid, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3, 0.8 and 1.3 V, times cbus (benches/model/kick.sp, at a step of at most 0.05 ns) |
+| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp, tmirror_lp | as above | the same with lp high | the same benches with lp high |
 | rbias | Ohm | load of the ibias pin | default 100 kOhm, not fitted |
 | vlogic | V | smoothing of the select and enable thresholds | default 0.05 V, not fitted |
 
@@ -102,6 +120,15 @@ the kit's `ids` of each finger. `closed_loop_lag` fits tp2 with the zero held, b
 of a second stage whose zero keeps its ratio to the pole, by a scan and a golden section.
 `second_stage_law` takes tm6 through the rest point and stops when the lag does not grow as M6's current
 falls. `inner_capacitance` stops when M6 does not give current to the inside during a slew.
+`mirror_time_constant` fits tmirror on the fingers that `mirror_fingers` in measure/output_stage.py
+finds, and stops when the mirror never leaves its linear range or does not follow the pair.
+`mirror_doublet` gives the doublet by which the loop and the rest point's closed loop are divided before
+their fits. The growth tm6 is fitted on the whole loop, because with the doublet taken out the lag with
+the output sinking 2/3 of im6 falls to the end of its scan (30 ps) with lp high at tt, while the growth
+itself changes little: the lags of the four loads less the rest lag run from -2.89 to +8.58 ns with the
+doublet out and from -3.39 to +8.59 ns with it in (tt, lp low, tmirror 2.64 ns; the loop records of
+`signoff sim signoff/lufmuxbuf.toml model --corner tt --at lp=0 -j 1` at commit 3f1a6bb, extracted core,
+refitted by a throw-away script).
 
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
@@ -236,7 +263,56 @@ the squared error on the same records, and its tmirror moves more between the pu
 
 Note that half of tmirror is close to the right-half-plane zero of the loop fit (1.32 against 1.50 ns
 with lp low, 2.96 against 2.71 ns with lp high), because the mirror's doublet adds lag as such a zero
-does below its pole. The model's zero therefore already stands for the mirror in small steps.
+does below its pole. A model that carries the mirror must therefore take its doublet out of the loop
+before the fit, or the lag is counted twice.
+
+### The break, on the transistors and on the model
+
+We saved the bus, the pair's tail, nm, n1 and x in throw-away copies of the transistor switch deck of
+`signoff sim signoff/lufmuxbuf.toml model --corner tt --at lp=N -j 1` at commit 3f1a6bb (extracted core
+and channels), and the model's own nodes in copies of its switch deck. In the 50 mV fall at tt with lp
+high the opening channel drops the bus to 0.660 V on the transistors and to 0.624 V on the model, and
+the output falls at the slew rate on both, to 16.1 and 18.0 mV above its final value at the end of the
+break. nm falls from 0.613 V to 0.535 V during the break. Once the new channel has closed, the two
+records part:
+
+| Time from the break (ns) | 20 | 25 | 30 | 40 | 50 | 70 |
+|---|---|---|---|---|---|---|
+| Transistors, out less final (mV) | 16.1 | 5.9 | 0.4 | -3.8 | -3.9 | -2.1 |
+| Model of commit 3f1a6bb (mV) | 18.0 | 11.8 | 9.4 | 5.9 | 3.5 | 1.1 |
+| Transistors, nm (V) | 0.535 | 0.565 | 0.593 | 0.611 | 0.615 | 0.615 |
+
+The transistors go on falling at 2.0 V/us for 5 ns after the bus is back, which is 75% of their slew
+rate, while nm and with it the mirror's current is still low, and then they undershoot by 3.9 mV and
+come back with the mirror. The model of commit 3f1a6bb slows at once. This is what moves the 1 mV
+crossing of the 50 mV falls, by -17% at tt and +55% at ss_hot with lp high, where the undershoot stays
+inside the band or crosses it.
+
+The level dependence of the kick is the second mechanism. With the linear q(v) the model kicked the bus
+by -226 mV at 0.85 V at tt, against -182 to -190 mV on the transistors, because the charge is strongly curved
+in the input level. The kick deck, however, also depends on its time step, because the charge that the
+switch edge leaves on the bus depends on the order in which the channel's two devices turn off within
+the 1 ns select edge. At tt the deck gives the following bus steps, in mV (throw-away copies of the kick
+deck of the run above, transistors):
+
+| Input (V) | 0.3 | 0.8 | 1.3 |
+|---|---|---|---|
+| Step at most 1 ns | -350 | -197 | -125 |
+| Step at most 0.2 ns | -357 | -264 | -203 |
+| Step at most 0.05 ns | -368 | -272 | -197 |
+
+The switch deck of the bench runs at a step of at most 1 ns too. In its full fall at tt with lp low the
+1.3 V channel kicks the bus by -157 mV 15 ns after the break, and in the half-range fall, from the same
+state to within 10 uV on every node, the same channel kicks it by -125 mV. With the switch deck at a
+step of at most 0.2 ns (throw-away copies, transistors) the 50 mV fall takes 95.6 ns against 84.6 ns at
+tt with lp high, 79.4 against 74.0 ns at tt with lp low and 62.5 against 67.9 ns at ss_hot with lp
+high. The full-range and half-range switches move by at most 6.4%. The bench's transistor times of the
+50 mV switches therefore carry an error of up to 13% of their own.
+
+The kick deck now runs at a step of at most 0.05 ns, so the model takes the kick of the circuit. Against
+the bench's transistor times neither step is the better one everywhere: with the mirror as below, tt
+with lp low came to 12.0% with the resolved kick and 17.1% with the kick at 1 ns, and ss_cold with lp
+low to 15.2% and 6.7% (attempts 10 and 11).
 
 ### Attempts
 
@@ -285,9 +361,66 @@ fitted as above, and 7 and 8 the square-root law.
    that capacitance to the Miller capacitor set to 0.025 the falls with lp low moved by 2 ns at most,
    and with lp high two switches never entered the band.
 
-None was kept, and the model is unchanged. At the start of a 500 mV fall the transistors' output reaches
-the full slew rate (10.6 V/us from 5 to 10 ns after the step, mirror deck at tt with lp low) while the
-mirror still carries 30 to 13% of its rest current, and the model with the mirror does not.
+None of 4 to 8 was kept. At the start of a 500 mV fall the transistors' output reaches the full slew
+rate (10.6 V/us from 5 to 10 ns after the step, mirror deck at tt with lp low) while the mirror still
+carries 30 to 13% of its rest current, and the model with the mirror does not.
+
+Attempts 9 to 11 were each judged with the bench at tt in both modes first (`signoff sim
+signoff/lufmuxbuf.toml model --corner CORNER --at lp=N -j 1`, extracted core and channels against the
+model), and at the other corners when they met the row at tt.
+
+9. The kick quadratic through 0.3, 0.8 and 1.3 V, the kick deck at its old step of at most 1 ns (commit
+   56e88d2). The model's kick at 0.85 V came to -186 mV at tt against -182 mV on the transistors. It
+   moved little, since with lp high the output only slews during the break: 5.03% with lp low and
+   17.03% with lp high at tt.
+10. The mirror as a state of the model with the square-root law, tmirror fitted on the mirror deck, its
+    doublet taken out of the loop and of the rest point's closed loop before their fits, and the kick
+    deck at a step of at most 0.05 ns (commit a5e104a). The doublet taken out moves the loop's zero from
+    -106 to -142 MHz and fp2 from 36.6 to 48.0 MHz at tt with lp low, so the mirror is no longer counted
+    twice, which was what made attempts 4 to 8 ring. The 50 mV falls with lp high now undershoot and
+    come back as on the transistors (by 2.3 mV at tt against 3.9 mV on the transistors, at 60 and 50 ns
+    from the break).
+11. As 10 with the kick deck back at a step of at most 1 ns, to match the step of the bench's switch
+    deck. It was judged on the model alone, with the parameters of the runs of 10 and the kick charges
+    of the runs of 9, which are what the bench gives for it: 17.07% with lp low (the half-range fall 1.3
+    to 0.8 V, 80.3 ns against 94.0 ns) and 7.01% with lp high at tt, so it was not run further.
+
+The worst switch of each attempt that was run at every corner, in % with the switch and its two times
+(transistors, model) in ns:
+
+| Corner | lp | Before 9 (commit 3f1a6bb) | Attempt 9 | Attempt 10 |
+|---|---|---|---|---|
+| tt | low | 4.87 (full_fall, 121.0, 126.9) | 5.03 (full_fall, 121.0, 127.1) | 12.02 (half_low_fall, 77.5, 86.8) |
+| tt | high | 16.82 (mid_fall, 84.6, 70.4) | 17.03 (mid_fall, 84.6, 70.2) | 6.84 (mid_rise, 176.5, 164.4) |
+| ss_cold | low | 12.40 (mid_fall) | 3.94 (mid_fall, 57.9, 55.6) | 15.24 (mid_fall, 57.9, 66.7) |
+| ss_cold | high | 3.23 (mid_rise) | 4.44 (mid_rise, 155.7, 148.8) | 35.91 (mid_fall, 88.7, 56.9) |
+| ss_hot | low | 4.46 (mid_fall) | 2.48 (full_fall, 152.5, 156.2) | 4.87 (half_low_fall, 99.5, 94.6) |
+| ss_hot | high | 55.44 (mid_fall, 67.9, 105.6) | 53.87 (mid_fall, 67.9, 104.5) | 7.60 (mid_fall, 67.9, 73.1) |
+| ff_hot | low | 16.51 (mid_rise, 94.6, 110.2) | 16.93 (mid_rise, 94.6, 110.6) | 17.40 (mid_rise, 94.6, 111.1) |
+| ff_hot | high | 12.82 (mid_fall) | 13.01 (mid_fall, 117.8, 102.5) | 7.42 (mid_rise, 203.9, 188.8) |
+| ff_cold | low | 16.56 (mid_fall, 69.7, 81.2) | 14.63 (mid_fall, 69.7, 79.9) | 18.68 (mid_fall, 69.7, 82.7) |
+| ff_cold | high | 26.39 (mid_fall, 76.3, 56.2) | 26.02 (mid_fall, 76.3, 56.5) | 7.32 (mid_rise, 150.0, 139.1) |
+
+Attempt 10 is kept. It meets the row at tt in both modes and at ss_hot, ff_hot and ff_cold with lp
+high, where the 50 mV fall was off by 12.8 to 55% before and is now within 8%. It misses at four of the
+ten, every time on a 50 mV switch:
+
+- ff_hot and ff_cold with lp low. The break drops the output 150 to 250 mV under its final value, and
+  the model overshoots more on the way back (31.0 against 24.2 mV at ff_hot, 20.3 against 14.2 mV at
+  ff_cold), so it ends 1.0 to 1.2 mV under, just outside the band, where the transistors end 0.3 to 0.9
+  mV under. This is the overshoot after a rise under "Left out".
+- ss_cold with lp low. The model's bus drops by the resolved kick, and its output dips to 69.9 mV under
+  its final value against 32.9 mV on the transistors, whose switch deck runs at the 1 ns step.
+- ss_cold with lp high (35.9%). The bench's transistors come in from above with a slow tail (5.0 mV at
+  50 ns, 1.6 mV at 80 ns) and take 88.7 ns, the model 56.9 ns. The same switch deck at a step of at most
+  0.2 ns (throw-away copy, transistors) undershoots by 0.7 mV at 40 ns and takes 31.5 ns, so here the
+  bench's transistor time is 2.8 times its resolved value, and the model lies between the two.
+
+Against the switch deck at a step of at most 0.2 ns the model of attempt 10 is off by at most 18.9% at
+tt with lp low (the half-range fall 1.3 to 0.8 V, 75.2 ns against 89.5 ns), 8.2% at tt with lp high,
+16.9% at ss_hot with lp high and 80% at ss_cold with lp high (throw-away copies of the transistor
+switch deck of the runs above, against the model records of the same runs). The worst switches of both
+records are the 50 mV switches and the ends of the falls with lp low.
 
 The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
 kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
@@ -378,16 +511,25 @@ capacitance does not depend on the bias.
 - The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by up to
   26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the e9a3004 run
   folders). Cause: the kick of the opening channel cuts off the first stage's mirror during the break,
-  and its slow return moves the output after the bus is back. Not fixed: the five forms of the mirror
-  under "Attempts" each moved another switch past 15%.
+  and its slow return moves the output after the bus is back. The five forms of the mirror in attempts
+  4 to 8 each moved another switch past 15%, because the loop fit still carried the mirror's lag as
+  its zero. Fix: the mirror's doublet is taken out of the loop before the fit (attempt 10). The 50 mV
+  switches still miss at four corners and modes of ten, listed under "Attempts".
+- The kick deck gave the bus step at a step of at most 1 ns, and the charge that the switch edge leaves
+  depends on the order in which the channel's devices turn off within the 1 ns select edge. At tt the
+  kick at 1.3 V came out -125 mV against -197 mV at 0.05 ns, and at 0.8 V -197 against -272 mV (throw-away
+  copies of the kick deck, transistors). Fix: the kick deck runs at a step of at most 0.05 ns. The
+  bench's switch deck keeps its step of at most 1 ns, so its transistor records carry the same error
+  (see "The break, on the transistors and on the model").
 
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
-- The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side of
-  the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the model
-  does not do. The same mirror makes the 50 mV fall miss at four corners and modes of ten (see "The
-  asymmetry on the transistors").
+- The mirror's weak inversion. The square-root law holds while the mirror's diode is in strong
+  inversion. After a long cut-off the transistors' mirror node sits up to 0.23 V low (full fall at tt
+  with lp low) and starts back before the pair is balanced, so at the end of a large fall with lp low
+  the transistors slow earlier and undershoot less than the model does (0.4 to 0.6 mV against 1.2 to
+  1.4 mV on the half-range falls at tt, attempt 10).
 - The size of the overshoot after a rising slew. The model overshoots by 38 to 59 mV against 23 to 40 mV
   on the transistors over the five corners of the agreement run, but is back within 1 mV at about the
   same time.
