@@ -157,18 +157,21 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         I(stage1) <+ 1e-3*(unclipped - drive)/wp1;
 
         // FIRST-STAGE MIRROR
-        // mirror is the current of the mirror's output side over its rest value. It follows the pair
+        // carried is the current of the mirror's output side over its rest value. It follows the pair
         // half that feeds its diode, fed, by the square-root law of a diode in strong inversion, so a
         // channel's kick or a slew cuts it off and it comes back late, holding the M6 gate away from
-        // rest. The first stage's rate is the clipped rate plus the mirror's shortfall, in units of
-        // the mean slew limit, which is half the tail current over the Miller capacitor.
+        // rest. Its shortfall from fed adds to the clipped rate, scaled by half the mean slew limit,
+        // which is the mirror's rest current over the Miller capacitor. The node holds carried less
+        // one, so that the cold start of the operating point is already the rest point and needs no
+        // gmin stepping.
         limit = 0.5*(rise + fall);
         fed = 1 + 1e6*V(stage1)/limit;
         fed = 0.5*(fed + sqrt(fed*fed + 1e-4));
-        carried = 0.5*(V(mirror) + sqrt(V(mirror)*V(mirror) + 1e-4));
+        carried = 1 + V(mirror);
+        carried = 0.5*(carried + sqrt(carried*carried + 1e-4));
         I(mirror) <+ 1e-12*ddt(V(mirror));
-        I(mirror) <+ 1e-12*sqrt(carried)*(V(mirror) - fed)/recovery;
-        first = V(stage1) + 0.5e-6*limit*(V(mirror) - fed);
+        I(mirror) <+ 1e-12*sqrt(carried)*(1 + V(mirror) - fed)/recovery;
+        first = V(stage1) + 0.5e-6*limit*(1 + V(mirror) - fed);
 
         // SECOND STAGE
         // The output slope follows the first stage through (1 + s tz)/(1 + s tp2), after the slew
