@@ -40,7 +40,8 @@ its diode, by the law of a diode in strong inversion:
 where rate is the clipped rate of the first stage. In small signal this is the doublet above. A slew or
 a channel's kick cuts the mirror off, and as the pair comes back to balance the mirror comes back
 late and holds the M6 gate away from rest, so the output goes on in the direction it was moving. Both
-`mu` and `mu*` have smooth floors near zero.
+`mu` and `mu*` have smooth floors near zero, and the node holds `mu - 1`, so the operating point's cold
+start is the rest point.
 
 The second stage is fast or slow with M6. M6's current is im6 at rest, and it gives up what the output
 delivers to its load and what the capacitance inside the IP (the Miller capacitor, the output wiring and
@@ -515,6 +516,11 @@ capacitance does not depend on the bias.
   4 to 8 each moved another switch past 15%, because the loop fit still carried the mirror's lag as
   its zero. Fix: the mirror's doublet is taken out of the loop before the fit (attempt 10). The 50 mV
   switches still miss at four corners and modes of ten, listed under "Attempts".
+- With the mirror's node at `mu` itself, the model's operating point at ss_cold and ss_hot with lp low
+  converged only by dynamic gmin stepping (the model decks of attempt 10), since the cold start at zero
+  lies where the square-root law has no slope. Fix: the node holds `mu - 1`. The settling times of the
+  ten model records of attempt 10 moved by at most 0.07 ns, and no record needs gmin stepping (the
+  model decks of those runs, rerun with the fixed model).
 - The kick deck gave the bus step at a step of at most 1 ns, and the charge that the switch edge leaves
   depends on the order in which the channel's devices turn off within the 1 ns select edge. At tt the
   kick at 1.3 V came out -125 mV against -197 mV at 0.05 ns, and at 0.8 V -197 against -272 mV (throw-away
