@@ -126,7 +126,7 @@ finds, and stops when the mirror never leaves its linear range or does not follo
 `mirror_doublet` gives the doublet by which the loop and the rest point's closed loop are divided before
 their fits. The growth tm6 is fitted on the whole loop, because with the doublet taken out the lag with
 the output sinking 2/3 of im6 falls to the end of its scan (30 ps) with lp high at tt, while the growth
-itself changes little: the lags of the four loads less the rest lag run from -2.89 to +8.58 ns with the
+itself changes little. The lags of the four loads less the rest lag run from -2.89 to +8.58 ns with the
 doublet out and from -3.39 to +8.59 ns with it in (tt, lp low, tmirror 2.64 ns; the loop records of
 `signoff sim signoff/lufmuxbuf.toml model --corner tt --at lp=0 -j 1` at commit 3f1a6bb, extracted core,
 refitted by a throw-away script).
@@ -311,7 +311,7 @@ high. The full-range and half-range switches move by at most 6.4%. The bench's t
 50 mV switches therefore carry an error of up to 13% of their own.
 
 The kick deck now runs at a step of at most 0.05 ns, so the model takes the kick of the circuit. Against
-the bench's transistor times neither step is the better one everywhere: with the mirror as below, tt
+the bench's transistor times neither step is the better one everywhere. With the mirror as below, tt
 with lp low came to 12.0% with the resolved kick and 17.1% with the kick at 1 ns, and ss_cold with lp
 low to 15.2% and 6.7% (attempts 10 and 11).
 
@@ -372,8 +372,8 @@ model), and at the other corners when they met the row at tt.
 
 9. The kick quadratic through 0.3, 0.8 and 1.3 V, the kick deck at its old step of at most 1 ns (commit
    56e88d2). The model's kick at 0.85 V came to -186 mV at tt against -182 mV on the transistors. It
-   moved little, since with lp high the output only slews during the break: 5.03% with lp low and
-   17.03% with lp high at tt.
+   moved little, since with lp high the output only slews during the break, and gave 5.03% with lp low
+   and 17.03% with lp high at tt.
 10. The mirror as a state of the model with the square-root law, tmirror fitted on the mirror deck, its
     doublet taken out of the loop and of the rest point's closed loop before their fits, and the kick
     deck at a step of at most 0.05 ns (commit a5e104a). The doublet taken out moves the loop's zero from
@@ -383,8 +383,8 @@ model), and at the other corners when they met the row at tt.
     from the break).
 11. As 10 with the kick deck back at a step of at most 1 ns, to match the step of the bench's switch
     deck. It was judged on the model alone, with the parameters of the runs of 10 and the kick charges
-    of the runs of 9, which are what the bench gives for it: 17.07% with lp low (the half-range fall 1.3
-    to 0.8 V, 80.3 ns against 94.0 ns) and 7.01% with lp high at tt, so it was not run further.
+    of the runs of 9, which are what the bench gives for it. It gave 17.07% with lp low (the half-range
+    fall 1.3 to 0.8 V, 80.3 ns against 94.0 ns) and 7.01% with lp high at tt, so it was not run further.
 
 The worst switch of each attempt that was run at every corner, in % with the switch and its two times
 (transistors, model) in ns:
