@@ -181,7 +181,7 @@ def second_stage_parameters(folder, header, netlist, loop, tmirror, lp=0):
     # At rest the zero is the loop fit's own, and tp2 is fitted with the mirror's doublet taken out,
     # as the model carries it apart. Under load the whole second stage, zero and pole, is scaled in
     # time, as the model scales it. The growth is fitted on the whole loop, because with the doublet
-    # taken out the heaviest load's lag falls to the end of its range with lp high.
+    # taken out the lag with the output sinking 2/3 of im6 falls to the end of its range with lp high.
     rest, (frequency, gain) = point(0, "rest")
     t0 = model_fit.closed_loop_lag(frequency, gain / model_fit.mirror_doublet(frequency, tmirror),
                                    loop["a0"], loop["fp1"], loop["fz"])
