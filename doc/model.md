@@ -520,7 +520,8 @@ capacitance does not depend on the bias.
   converged only by dynamic gmin stepping (the model decks of attempt 10), since the cold start at zero
   lies where the square-root law has no slope. Fix: the node holds `mu - 1`. The settling times of the
   ten model records of attempt 10 moved by at most 0.07 ns, and no record needs gmin stepping (the
-  model decks of those runs, rerun with the fixed model).
+  model decks of those runs, rerun with the fixed model). The bench at commit 9f3504a gives 12.03% with
+  lp low and 6.842% with lp high at tt.
 - The kick deck gave the bus step at a step of at most 1 ns, and the charge that the switch edge leaves
   depends on the order in which the channel's devices turn off within the 1 ns select edge. At tt the
   kick at 1.3 V came out -125 mV against -197 mV at 0.05 ns, and at 0.8 V -197 against -272 mV (throw-away
