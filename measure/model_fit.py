@@ -14,6 +14,9 @@ REWEIGHT_PASSES = 8
 SMALLEST_STEP = 0.1  # V
 CLOSED_LOOP_TOP = 2.0  # end of the closed-loop band, in crossovers
 FEWEST_LAW_POINTS = 3
+MIRROR_CUT = 0.5  # of the mirror's rest current, reached in the mirror deck
+KICK_LEVELS = (0.3, 0.8, 1.3)  # V, where the model's kick quadratic is pinned
+KICK_NAMES = ("qkick_low", "qkick_mid", "qkick_high")
 DIRECTIONS = ("rise", "fall")
 
 
@@ -318,6 +321,59 @@ def inner_capacitance(time, out, sink, delivered, rest, windows):
     return resting, capacitance
 
 
+# FIRST-STAGE MIRROR
+
+def mirror_doublet(frequency, tmirror):
+    """The factor (1 + s tmirror/2)/(1 + s tmirror) that the mirror puts in the loop gain."""
+    frequency = vector(frequency, "frequency", 1)
+    tmirror = finite_number(tmirror, "tmirror")
+    if tmirror <= 0:
+        raise MeasureError(f"tmirror {tmirror:g} s is not positive")
+    s = 2j * math.pi * frequency
+    return (1 + s * tmirror / 2) / (1 + s * tmirror)
+
+
+def mirror_time_constant(time, feed, mirror, rest, window):
+    """tmirror of d(mu)/dt = sqrt(mu) (mu* - mu)/tmirror, with mu* and mu the pair half's and the mirror's current over their rest values."""
+    time = vector(time, "time")
+    feed = vector(feed, "pair current")
+    mirror = vector(mirror, "mirror current")
+    same_length(time, feed, ("time", "pair current"))
+    same_length(time, mirror, ("time", "mirror current"))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    start, end = (finite_number(value, "rest window") for value in rest)
+    first, last = (finite_number(value, "fit window") for value in window)
+    for low, high, name in ((start, end, "rest"), (first, last, "fit")):
+        if not (time[0] <= low < high <= time[-1]):
+            raise MeasureError(f"{name} window {low:g} to {high:g} s is not inside the record")
+    resting = [window_mean(time, values, start, end) for values in (feed, mirror)]
+    if min(resting) <= 0:
+        raise MeasureError("a rest current of the mirror is not positive")
+
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the fit window holds {np.count_nonzero(inside)} points")
+    moment = time[inside]
+    target = feed[inside] / resting[0]
+    carried = mirror[inside] / resting[1]
+    if np.min(carried) > MIRROR_CUT:
+        raise MeasureError(f"the mirror keeps {np.min(carried):.2f} of its rest current, it never leaves its linear range")
+
+    # The law is taken on each interval between samples, weighted by its length, so the dense steps
+    # of the edges do not dominate.
+    duration = np.diff(moment)
+    speed = np.diff(carried) / duration
+    middle = 0.5 * (carried[1:] + carried[:-1])
+    if np.any(middle <= 0):
+        raise MeasureError("the mirror current is not positive")
+    drive = np.sqrt(middle) * (0.5 * (target[1:] + target[:-1]) - middle)
+    rate = np.sum(duration * speed * drive) / np.sum(duration * drive * drive)
+    if not rate > 0:
+        raise MeasureError("the mirror does not follow the pair")
+    return float(1 / rate)
+
+
 # OFFSET, ON-RESISTANCE AND CAPACITANCE
 
 def offset(vin, vout, a0):
@@ -347,6 +403,21 @@ def ron_fit(vin, ron):
         raise MeasureError("vin has fewer than 3 distinct values")
     ron2, ron1, ron0 = np.polyfit(vin, ron, 2)
     return float(ron0), float(ron1), float(ron2)
+
+
+def kick_charges(vin, steps, cbus):
+    """Charge left on the bus by an opening channel at each level of the model's kick, from the bus steps."""
+    vin = vector(vin, "vin", len(KICK_LEVELS))
+    steps = vector(steps, "bus step", len(KICK_LEVELS))
+    same_length(vin, steps, ("vin", "bus step"))
+    cbus = finite_number(cbus, "cbus")
+    if cbus <= 0:
+        raise MeasureError(f"cbus {cbus:g} F is not positive")
+    if len(vin) != len(KICK_LEVELS) or not np.allclose(vin, KICK_LEVELS, rtol=0, atol=1e-9):
+        raise MeasureError(f"the kick is taken at {list(vin)} V, expected {list(KICK_LEVELS)} V")
+    if np.any(np.abs(steps) >= 1.0):
+        raise MeasureError("a bus step of 1 V or more is not a kick")
+    return {name: float(cbus * step) for name, step in zip(KICK_NAMES, steps)}
 
 
 def capacitance(frequency, admittance):

@@ -1,3 +1,4 @@
+import functools
 import math
 import sys
 from pathlib import Path
@@ -204,6 +205,27 @@ def test_ron_fit_bad_input(vin, ron, message):
         model_fit.ron_fit(vin, ron)
 
 
+def test_kick_charges_exact():
+    charges = model_fit.kick_charges([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], 140e-15)
+    assert charges["qkick_low"] == pytest.approx(-49e-15, rel=1e-9)
+    assert charges["qkick_mid"] == pytest.approx(-28e-15, rel=1e-9)
+    assert charges["qkick_high"] == pytest.approx(-17.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("vin, steps, cbus, message", [
+    ([1.3, 0.8, 0.3], [-0.125, -0.2, -0.35], 140e-15, "expected"),
+    ([0.3, 1.3], [-0.35, -0.125], 140e-15, "fewer than 3"),
+    ([0.3, 0.8, 1.3, 1.5], [-0.35, -0.2, -0.125], 140e-15, "points"),
+    ([0.3, 0.8, 1.3], [-0.35, math.nan, -0.125], 140e-15, "nan"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, 1.1], 140e-15, "not a kick"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], -140e-15, "not positive"),
+    ([0.3, 0.8, 1.3], [-0.35, -0.2, -0.125], "abc", "not a number"),
+])
+def test_kick_charges_bad_input(vin, steps, cbus, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.kick_charges(vin, steps, cbus)
+
+
 def test_capacitance_exact():
     frequency = np.logspace(3, 6, 7)
     admittance = 1e-9 + 2j * np.pi * frequency * 140e-15
@@ -383,6 +405,108 @@ def test_inner_capacitance_bad(change, message):
                                     change.get("windows", WINDOWS))
 
 
+# FIRST-STAGE MIRROR
+
+MIRROR_REST = (0.3e-6, 0.45e-6)
+MIRROR_WINDOW = (0.45e-6, 1.5e-6)
+
+
+@functools.lru_cache
+def mirror_record(tmirror, step=0.1e-9):
+    """The pair half cut to 2 % for 20 ns, back, then to 5 % for good, and the mirror by the law, in fine steps."""
+    time = np.arange(0, 1.5e-6 + step / 2, step)
+    target = np.where((time >= 0.5e-6) & (time < 0.52e-6), 0.02, 1.0)
+    target = np.where(time >= 1.0e-6, 0.05, target)
+
+    def speed(carried, level):
+        return np.sqrt(carried) * (level - carried) / tmirror
+
+    carried = np.empty_like(time)
+    carried[0] = 1.0
+    inner = step / 4
+    for index in range(1, len(time)):
+        level, value = target[index - 1], carried[index - 1]
+        for _ in range(4):
+            first = speed(value, level)
+            second = speed(value + inner / 2 * first, level)
+            third = speed(value + inner / 2 * second, level)
+            fourth = speed(value + inner * third, level)
+            value += inner / 6 * (first + 2 * second + 2 * third + fourth)
+        carried[index] = value
+    return time, 2.5e-6 * target, 1.3e-6 * carried
+
+
+def test_mirror_doublet_known_points():
+    tmirror = 4e-9
+    frequency = np.array([1.0, 1 / (2 * np.pi * tmirror), 1e13])
+    doublet = model_fit.mirror_doublet(frequency, tmirror)
+    assert doublet[0] == pytest.approx(1.0, abs=1e-6)
+    assert doublet[1] == pytest.approx((1 + 0.5j) / (1 + 1j), rel=1e-12)
+    assert doublet[2] == pytest.approx(0.5, rel=1e-3)
+    # a lag, as a right-half-plane zero below its pole is
+    assert np.angle(doublet[1]) < 0
+
+
+@pytest.mark.parametrize("frequency, tmirror, message", [
+    ([1e6], 0.0, "not positive"),
+    ([1e6], -3e-9, "not positive"),
+    ([1e6], math.nan, "not finite"),
+    ([1e6, math.nan], 3e-9, "nan"),
+    ([], 3e-9, "fewer than 1"),
+])
+def test_mirror_doublet_bad_input(frequency, tmirror, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.mirror_doublet(frequency, tmirror)
+
+
+@pytest.mark.parametrize("tmirror", [2e-9, 5e-9])
+def test_mirror_time_constant_exact(tmirror):
+    found = model_fit.mirror_time_constant(*mirror_record(tmirror), MIRROR_REST, MIRROR_WINDOW)
+    assert found == pytest.approx(tmirror, rel=0.05)
+
+
+def test_mirror_time_constant_swapped_currents():
+    time, feed, carried = mirror_record(5e-9)
+    with pytest.raises(MeasureError, match="does not follow"):
+        model_fit.mirror_time_constant(time, carried, feed, MIRROR_REST, MIRROR_WINDOW)
+
+
+def test_mirror_that_never_leaves_its_linear_range():
+    time, feed, carried = mirror_record(5e-9)
+    with pytest.raises(MeasureError, match="linear range"):
+        model_fit.mirror_time_constant(time, feed, carried, MIRROR_REST, (0.45e-6, 0.5e-6))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rest": (1.4e-6, 1.6e-6)}, "rest window"),
+    ({"window": (0.45e-6, 2e-6)}, "fit window"),
+    ({"window": (0.45e-6, 0.4505e-6)}, "holds"),
+    ({"feed": -1}, "not positive"),
+    ({"mirror": -1}, "not positive"),
+    ({"short": True}, "points"),
+    ({"nan": True}, "nan"),
+    ({"time": True}, "not increasing"),
+])
+def test_mirror_time_constant_bad(change, message):
+    time, feed, carried = mirror_record(5e-9)
+    if change.get("feed"):
+        feed = feed * change["feed"]
+    if change.get("mirror"):
+        carried = carried.copy()
+        carried[6000:6100] *= change["mirror"]
+    if change.get("short"):
+        carried = carried[:-1]
+    if change.get("nan"):
+        carried = carried.copy()
+        carried[100] = np.nan
+    if change.get("time"):
+        time = time.copy()
+        time[200] = time[199]
+    with pytest.raises(MeasureError, match=message):
+        model_fit.mirror_time_constant(time, feed, carried, change.get("rest", MIRROR_REST),
+                                       change.get("window", MIRROR_WINDOW))
+
+
 # SETTLING AGREEMENT
 
 @pytest.mark.parametrize("model, transistor, expected", [
@@ -415,9 +539,9 @@ PARAMETERS = {"a0": 5000, "fp1": 2e3, "fp2": 25e6, "fz": -60e6, "cbus": 1.234567
 def test_declared_parameters():
     names = model_deck.declared_parameters(VA)
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
-            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
+            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_mid", "qkick_high", "iq", "rbias", "vlogic",
             "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
-            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp"} == set(names)
+            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "tmirror", "tmirror_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
