@@ -101,7 +101,58 @@ def loop_parameters(folder, header, netlist, tmirror, lp=0):
     """The loop fit of the follower with the mirror's doublet, which the model carries apart, taken out."""
     run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}))
     frequency, gain = tian.loop_gain(str(folder))
-    return model_fit.loop_fit(frequency, gain / model_fit.mirror_doublet(frequency, tmirror))
+    loop = model_fit.loop_fit(frequency, gain / model_fit.mirror_doublet(frequency, tmirror))
+
+    # The nulling resistor's own zero is printed beside the fitted one and gates nothing.
+    expected = nulling_zero(folder / "zero", header, netlist, lp)
+    record = {**expected, "fz_fitted": loop["fz"]}
+    (folder / "zero" / "zero.json").write_text(json.dumps(record, indent=2) + "\n")
+    suffix = MODES[lp]
+    print(f"nulling_gm6{suffix}_us = {expected['gm6'] * 1e6:.6g}")
+    print(f"nulling_rz{suffix}_ohm = {expected['rz']:.6g}")
+    print(f"nulling_cc{suffix}_pf = {expected['cc'] * 1e12:.6g}")
+    print(f"nulling_fz{suffix}_mhz = {expected['fz'] * 1e-6:.6g}")
+    return loop
+
+
+def netlist_text(netlist):
+    try:
+        return Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}")
+
+
+def zero_deck(header, netlist, lp=0):
+    parts = output_stage.nulling_parts(netlist_text(netlist))
+    sums = {"gm6_s": output_stage.operating_vectors(LOOP_CORE, parts["sink"], "gm"),
+            "rz_gds_s": output_stage.operating_vectors(LOOP_CORE, parts["resistor"], "gds"),
+            "cc_f": output_stage.capacitance_vectors(LOOP_CORE, parts["capacitor"])}
+    replace = {f"let {name} = 0": f"let {name} = " + " + ".join(vectors) for name, vectors in sums.items()}
+    return compose(BENCHES / "model" / "zero.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}, replace=replace)
+
+
+def nulling_zero(folder, header, netlist, lp=0):
+    """gm6, Rz and Cc at the loop's operating point, and the zero that they place."""
+    log = run(folder, "zero", zero_deck(header, netlist, lp))
+    gm6, conductance, cc = (echoed(log, name) for name in ("gm6_s", "rz_gds_s", "cc_f"))
+    if conductance <= 0:
+        raise MeasureError(f"{folder}: nulling resistor conductance {conductance:g} S is not positive")
+    record = {"gm6": gm6, "rz": 1 / conductance, "cc": cc}
+    record["fz"] = model_fit.nulling_zero(**record)
+    return record
+
+
+def nulling_record(folder):
+    """The zero records of both modes, as loop_parameters left them, with the parameters' mode suffix."""
+    record = {}
+    for mode, suffix in MODES.items():
+        path = folder / f"lp{mode}" / "stb" / "zero" / "zero.json"
+        try:
+            values = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"{path}: {error}")
+        record.update({key + suffix: value for key, value in values.items()})
+    return record
 
 
 def m6_fingers(netlist):
@@ -364,6 +415,7 @@ def main():
         errors, error = switch_errors(model, transistor)
 
         record = {"corner": os.environ["SIGNOFF_CORNER"], "lp": lp, "parameters": parameters,
+                  "nulling_zero": nulling_record(folder),
                   "settle_ns": {"transistor": transistor, "model": model}, "settle_error_by_switch_pct": errors,
                   "settle_error_pct": error}
         (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")

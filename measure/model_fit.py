@@ -321,6 +321,22 @@ def inner_capacitance(time, out, sink, delivered, rest, windows):
     return resting, capacitance
 
 
+# ZERO OF THE NULLING RESISTOR
+
+def nulling_zero(gm6, rz, cc):
+    """fz that Rz and Cc place with M6, negative in the right half plane as in the model."""
+    gm6 = finite_number(gm6, "gm6")
+    rz = finite_number(rz, "Rz")
+    cc = finite_number(cc, "Cc")
+    if gm6 <= 0 or rz <= 0 or cc <= 0:
+        raise MeasureError(f"gm6 {gm6:.3g} S, Rz {rz:.3g} Ohm or Cc {cc:.3g} F is not positive")
+
+    # Rz gm6 at 1 puts the zero at infinite frequency, where it changes sides.
+    if abs(rz * gm6 - 1) < 1e-6:
+        raise MeasureError("Rz gm6 is 1, so the zero lies at infinite frequency")
+    return gm6 / (2 * math.pi * cc * (rz * gm6 - 1))
+
+
 # FIRST-STAGE MIRROR
 
 def mirror_doublet(frequency, tmirror):

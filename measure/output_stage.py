@@ -152,3 +152,74 @@ def current_vectors(prefix, fingers, device=DEVICE):
         raise MeasureError("no fingers to probe")
     base = f"{prefix}." if prefix else ""
     return [f"@n.{base}{path}.n{device}[ids]" for path in fingers]
+
+
+# MILLER CAPACITOR AND NULLING RESISTOR
+
+def leaf_devices(text, cell=CELL):
+    """Every instance below cell that is none of the netlist's own subcircuits, as (path, kind, nodes)."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise MeasureError(f"the netlist has no .subckt {cell}")
+    leaves = []
+
+    def walk(name, nets, path):
+        for fields in cells[name]["lines"]:
+            if not fields[0].startswith("x"):
+                continue
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) < 2:
+                raise MeasureError(f"instance {fields[0]} in .subckt {name} has no nodes")
+            kind, nodes = positional[-1], [nets.get(node, f"{path}{node}") for node in positional[:-1]]
+            here = f"{path}{fields[0]}"
+            if kind in cells:
+                ports = cells[kind]["ports"]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{here} has {len(nodes)} nodes, .subckt {kind} has {len(ports)}")
+                walk(kind, dict(zip(ports, nodes)), here + ".")
+            else:
+                leaves.append((here, kind, nodes))
+
+    walk(cell, {port: port for port in cells[cell]["ports"]}, "")
+    return leaves
+
+
+def nulling_parts(text, cell=CELL, out="out", vss="vss", device=DEVICE, capacitor="cap_cmim"):
+    """Instance paths of M6's fingers, of the Miller capacitor on out, and of the device that joins its
+    other plate to M6's gate, which is the nulling resistor."""
+    fingers = sink_fingers(text, cell, out, vss, device)
+    leaves = leaf_devices(text, cell)
+    nets = {path: nodes for path, _, nodes in leaves}
+    gate = nets[fingers[0]][1]
+
+    miller = [(path, nodes) for path, kind, nodes in leaves if kind == capacitor and out in nodes]
+    for path, nodes in miller:
+        if len(nodes) != 2:
+            raise MeasureError(f"{path} has {len(nodes)} nodes, a {capacitor} has 2")
+    plates = {nodes[1] if nodes[0] == out else nodes[0] for _, nodes in miller} - {out, vss}
+    if len(plates) != 1:
+        raise MeasureError(f"{capacitor} on {out} reaches {len(plates)} nets other than {vss}, expected one")
+    plate = plates.pop()
+    capacitors = [path for path, nodes in miller if plate in nodes]
+
+    resistor = [path for path, kind, nodes in leaves
+                if kind == device and len(nodes) == 4 and {nodes[0], nodes[2]} == {gate, plate}]
+    if not resistor:
+        raise MeasureError(f"no {device} joins the Miller capacitor's plate {plate} to M6's gate {gate}")
+    return {"sink": fingers, "capacitor": capacitors, "resistor": resistor}
+
+
+def operating_vectors(prefix, paths, quantity, device=DEVICE):
+    """ngspice vectors of one operating-point quantity of each device, below the instance path prefix."""
+    if not paths:
+        raise MeasureError(f"no devices to read {quantity} from")
+    base = f"{prefix}." if prefix else ""
+    return [f"@n.{base}{path}.n{device}[{quantity}]" for path in paths]
+
+
+def capacitance_vectors(prefix, paths):
+    """ngspice vectors of the capacitance of each cap_cmim, whose core is its C1."""
+    if not paths:
+        raise MeasureError("no capacitors to read")
+    base = f"{prefix}." if prefix else ""
+    return [f"@c.{base}{path}.c1[capacitance]" for path in paths]

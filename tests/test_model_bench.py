@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import re
 import shutil
@@ -196,6 +197,7 @@ def test_compose_replace_needs_exactly_one_line(tmp_path, copies):
     ("model/cbus.sp", []),
     ("model/kick.sp", ["kick_bus_v"]),
     ("model/mirror_cutoff.sp", []),
+    ("model/zero.sp", ["gm6_s", "rz_gds_s", "cc_f"]),
     ("model/switches.sp", []),
 ])
 def test_bench_decks_compose(deck, names):
@@ -597,3 +599,90 @@ def test_second_stage_deck_sums_the_m6_fingers():
 def test_m6_fingers_missing_netlist(tmp_path):
     with pytest.raises(MeasureError, match="absent.spice"):
         bench.m6_fingers(tmp_path / "absent.spice")
+
+
+# ZERO OF THE NULLING RESISTOR
+
+NULLING = ROOT / "tests" / "cases" / "output_stage" / "nulling.spice"
+ZERO_LOG = "Circuit: zero\ngm6_s = 0.0007\nrz_gds_s = 0.0005\ncc_f = 1.8e-12\n"
+
+
+def test_zero_deck_sums_the_parts():
+    lines = bench.zero_deck(HEADER, str(NULLING), 1).splitlines()
+    assert "let gm6_s = @n.xcore.x0.nsg13_hv_nmos[gm] + @n.xcore.x1.nsg13_hv_nmos[gm]" in lines
+    assert "let rz_gds_s = @n.xcore.x2.nsg13_hv_nmos[gds]" in lines
+    assert "let cc_f = @c.xcore.x3.c1[capacitance]" in lines
+    assert ".param lp=1" in lines
+    assert ".param vin=0.8" in lines
+
+
+def test_zero_deck_missing_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="absent.spice"):
+        bench.zero_deck(HEADER, str(tmp_path / "absent.spice"))
+
+
+def test_zero_deck_without_the_resistor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(line for line in NULLING.read_text().splitlines() if not line.startswith("X2 ")))
+    with pytest.raises(MeasureError, match="no sg13_hv_nmos joins the Miller capacitor"):
+        bench.zero_deck(HEADER, str(netlist))
+
+
+def test_nulling_zero_from_the_operating_point(monkeypatch, tmp_path):
+    # Rz 2 kOhm with gm6 0.7 mS gives Rz gm6 = 1.4
+    monkeypatch.setattr(bench, "run", lambda folder, name, deck: ZERO_LOG)
+    record = bench.nulling_zero(tmp_path, HEADER, str(NULLING))
+    assert record == pytest.approx({"gm6": 7e-4, "rz": 2000.0, "cc": 1.8e-12,
+                                    "fz": 7e-4 / (2 * math.pi * 1.8e-12 * 0.4)})
+
+
+@pytest.mark.parametrize("log, message", [
+    (ZERO_LOG.replace("rz_gds_s = 0.0005", "rz_gds_s = -0.0005"), "conductance .* is not positive"),
+    (ZERO_LOG.replace("rz_gds_s = 0.0005", "rz_gds_s = 0"), "conductance .* is not positive"),
+    (ZERO_LOG.replace("gm6_s = 0.0007", "gm6_s = nan"), "gm6_s is not finite"),
+    (ZERO_LOG.replace("cc_f = 1.8e-12", "cc_f = c1"), "cc_f = c1 is not a number"),
+    (ZERO_LOG.replace("cc_f = 1.8e-12\n", ""), "0 lines print cc_f"),
+    (ZERO_LOG + "gm6_s = 0.0007\n", "2 lines print gm6_s"),
+    (ZERO_LOG.replace("gm6_s = 0.0007", "gm6_s = 0"), "not positive"),
+])
+def test_nulling_zero_garbled_operating_point(monkeypatch, tmp_path, log, message):
+    monkeypatch.setattr(bench, "run", lambda folder, name, deck: log)
+    with pytest.raises(MeasureError, match=message):
+        bench.nulling_zero(tmp_path, HEADER, str(NULLING))
+
+
+def test_loop_parameters_print_the_zero_beside_the_fit(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(0, 9, 10)
+    monkeypatch.setattr(bench, "run", lambda folder, name, deck: "")
+    monkeypatch.setattr(bench.tian, "loop_gain", lambda folder: (frequency, np.ones(10, dtype=complex)))
+    monkeypatch.setattr(bench.model_fit, "loop_fit", lambda frequency, gain: {"a0": 3e4, "fp1": 400.0, "fz": -142e6})
+    expected = {"gm6": 714e-6, "rz": 2980.0, "cc": 1.8e-12, "fz": 55.9e6}
+    monkeypatch.setattr(bench, "nulling_zero", lambda folder, header, netlist, lp: expected)
+    (tmp_path / "lp1" / "stb" / "zero").mkdir(parents=True)
+    loop = bench.loop_parameters(tmp_path / "lp1" / "stb", HEADER, NETLIST, 3e-9, 1)
+    assert loop == {"a0": 3e4, "fp1": 400.0, "fz": -142e6}
+    assert capsys.readouterr().out.splitlines() == [
+        "nulling_gm6_lp_us = 714", "nulling_rz_lp_ohm = 2980", "nulling_cc_lp_pf = 1.8", "nulling_fz_lp_mhz = 55.9"]
+    assert json.loads((tmp_path / "lp1" / "stb" / "zero" / "zero.json").read_text()) == {**expected, "fz_fitted": -142e6}
+
+
+def write_zero_records(folder):
+    for mode, fz in ((0, 55.9e6), (1, 23.4e6)):
+        path = folder / f"lp{mode}" / "stb" / "zero"
+        path.mkdir(parents=True)
+        (path / "zero.json").write_text(json.dumps({"fz": fz, "fz_fitted": -142e6 / (1 + mode)}))
+
+
+def test_nulling_record_takes_the_mode_suffix(tmp_path):
+    write_zero_records(tmp_path)
+    assert bench.nulling_record(tmp_path) == {"fz": 55.9e6, "fz_fitted": -142e6, "fz_lp": 23.4e6, "fz_fitted_lp": -71e6}
+
+
+def test_nulling_record_missing_or_garbled(tmp_path):
+    write_zero_records(tmp_path)
+    (tmp_path / "lp1" / "stb" / "zero" / "zero.json").write_text("{\"fz\": ")
+    with pytest.raises(MeasureError, match="zero.json"):
+        bench.nulling_record(tmp_path)
+    (tmp_path / "lp1" / "stb" / "zero" / "zero.json").unlink()
+    with pytest.raises(OSError):
+        bench.nulling_record(tmp_path)

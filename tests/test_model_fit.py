@@ -405,6 +405,36 @@ def test_inner_capacitance_bad(change, message):
                                     change.get("windows", WINDOWS))
 
 
+# ZERO OF THE NULLING RESISTOR
+
+def test_nulling_zero_exact():
+    # Rz gm6 of 2 puts the zero at gm6/(2 pi Cc), and of 3 at half that
+    assert model_fit.nulling_zero(700e-6, 2 / 700e-6, 1.8e-12) == pytest.approx(700e-6 / (2 * math.pi * 1.8e-12))
+    assert model_fit.nulling_zero(700e-6, 3 / 700e-6, 1.8e-12) == pytest.approx(700e-6 / (4 * math.pi * 1.8e-12))
+    assert model_fit.nulling_zero(700e-6, 2 / 700e-6, 3.6e-12) == pytest.approx(700e-6 / (4 * math.pi * 1.8e-12))
+
+
+def test_nulling_zero_right_half_plane():
+    # below Rz gm6 = 1 the zero is in the right half plane, negative by the model's sign
+    assert model_fit.nulling_zero(700e-6, 0.5 / 700e-6, 1.8e-12) == pytest.approx(-700e-6 / (math.pi * 1.8e-12))
+
+
+@pytest.mark.parametrize("gm6, rz, cc, message", [
+    (0.0, 3000.0, 1.8e-12, "not positive"),
+    (-700e-6, 3000.0, 1.8e-12, "not positive"),
+    (700e-6, -3000.0, 1.8e-12, "not positive"),
+    (700e-6, 3000.0, 0.0, "not positive"),
+    (700e-6, 1 / 700e-6, 1.8e-12, "infinite frequency"),
+    (math.nan, 3000.0, 1.8e-12, "gm6 is not finite"),
+    (700e-6, math.inf, 1.8e-12, "Rz is not finite"),
+    ("gm", 3000.0, 1.8e-12, "gm6 is not a number"),
+    (700e-6, 3000.0, None, "Cc is not a number"),
+])
+def test_nulling_zero_bad(gm6, rz, cc, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.nulling_zero(gm6, rz, cc)
+
+
 # FIRST-STAGE MIRROR
 
 MIRROR_REST = (0.3e-6, 0.45e-6)

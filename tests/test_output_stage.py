@@ -103,3 +103,90 @@ def test_subcircuit_with_wrong_node_count():
 def test_no_fingers_to_probe():
     with pytest.raises(MeasureError, match="no fingers"):
         output_stage.current_vectors("xcore", [])
+
+
+# MILLER CAPACITOR AND NULLING RESISTOR
+
+NULLING = """X0 vss n1 out vss sg13_hv_nmos w=12u l=2u
+X1 out n1 vss vss sg13_hv_nmos w=12u l=2u
+X2 n1 rzg x vss sg13_hv_nmos w=14u l=1u
+X3 x out cap_cmim w=34.6u l=34.6u
+X4 nr rzg rzg vss sg13_hv_nmos w=4u l=1u
+X5 n1 nm vss vss sg13_hv_nmos w=12u l=2u
+X6 out vss cap_cmim w=5u l=5u
+C0 x vss 20f"""
+
+
+def test_leaf_devices():
+    body = "Xamp out n1 vss lufmuxbuf_amp\n.ends lufmuxbuf_core\n.subckt lufmuxbuf_amp o g s\nXm6 o g s s sg13_hv_nmos w=1u"
+    assert output_stage.leaf_devices(CORE.format(body=body + "\nXc g o cap_cmim w=5u l=5u")) == [
+        ("xamp.xm6", "sg13_hv_nmos", ["out", "n1", "vss", "vss"]),
+        ("xamp.xc", "cap_cmim", ["n1", "out"])]
+
+
+def test_nulling_parts_extracted():
+    assert output_stage.nulling_parts((CASES / "nulling.spice").read_text()) == {
+        "sink": ["x0", "x1"], "capacitor": ["x3"], "resistor": ["x2"]}
+
+
+def test_nulling_parts_flat():
+    # the capacitor from out to vss is no Miller capacitor, and the diode on rzg is not between the plates
+    assert output_stage.nulling_parts(CORE.format(body=NULLING)) == {
+        "sink": ["x0", "x1"], "capacitor": ["x3"], "resistor": ["x2"]}
+
+
+def test_nulling_parts_either_terminal_order():
+    body = NULLING.replace("X2 n1 rzg x", "X2 x rzg n1").replace("X3 x out", "X3 out x")
+    parts = output_stage.nulling_parts(CORE.format(body=body))
+    assert parts["resistor"] == ["x2"]
+    assert parts["capacitor"] == ["x3"]
+
+
+def test_nulling_parts_fingers_in_parallel():
+    body = NULLING + "\nX7 x rzg n1 vss sg13_hv_nmos w=14u l=1u\nX8 out x cap_cmim w=34.6u l=34.6u"
+    parts = output_stage.nulling_parts(CORE.format(body=body))
+    assert parts["resistor"] == ["x2", "x7"]
+    assert parts["capacitor"] == ["x3", "x8"]
+
+
+def test_nulling_parts_of_the_schematic():
+    # the schematic's own files, the amplifier one level below the core
+    text = "".join((ROOT / "circuits" / f"lufmuxbuf_{name}.spice").read_text()
+                   for name in ("core", "amp", "rzbias", "bias"))
+    assert output_stage.nulling_parts(text) == {
+        "sink": ["xamp.xm6"], "capacitor": ["xamp.xcc"], "resistor": ["xamp.xmz"]}
+
+
+@pytest.mark.parametrize("body, message", [
+    (NULLING.replace("X3 x out cap_cmim", "X3 x o2 cap_cmim"), "reaches 0 nets"),
+    (NULLING + "\nX7 y out cap_cmim w=5u l=5u", "reaches 2 nets"),
+    (NULLING.replace("X2 n1 rzg x", "X2 n1 rzg y"), "no sg13_hv_nmos joins the Miller capacitor's plate x"),
+    ("\n".join(line for line in NULLING.splitlines() if not line.startswith("X2 ")), "no sg13_hv_nmos joins"),
+    (NULLING.replace("X3 x out cap_cmim", "X3 x out vss cap_cmim"), "has 3 nodes"),
+    (NULLING.replace("X0 vss n1 out vss sg13_hv_nmos w=12u", "X0 vss n2 out vss sg13_hv_nmos w=30u"),
+     "no sg13_hv_nmos joins the Miller capacitor's plate x to M6's gate n2"),
+    (NULLING.replace("X2 n1 rzg x vss sg13_hv_nmos", "X2 sg13_hv_nmos"), "has no nodes"),
+    ("", "no sg13_hv_nmos joins out to vss"),
+])
+def test_nulling_parts_garbled(body, message):
+    with pytest.raises(MeasureError, match=message):
+        output_stage.nulling_parts(CORE.format(body=body))
+
+
+def test_nulling_parts_without_the_core():
+    with pytest.raises(MeasureError, match="no .subckt lufmuxbuf_core"):
+        output_stage.leaf_devices(".subckt other a b\n.ends other\n")
+
+
+def test_operating_vectors():
+    assert output_stage.operating_vectors("xcore", ["x2", "xamp.xmz"], "gds") == [
+        "@n.xcore.x2.nsg13_hv_nmos[gds]", "@n.xcore.xamp.xmz.nsg13_hv_nmos[gds]"]
+    assert output_stage.operating_vectors("", ["x0"], "gm") == ["@n.x0.nsg13_hv_nmos[gm]"]
+    assert output_stage.capacitance_vectors("xcore", ["x83"]) == ["@c.xcore.x83.c1[capacitance]"]
+
+
+def test_operating_vectors_without_devices():
+    with pytest.raises(MeasureError, match="no devices to read gm"):
+        output_stage.operating_vectors("xcore", [], "gm")
+    with pytest.raises(MeasureError, match="no capacitors"):
+        output_stage.capacitance_vectors("xcore", [])
