@@ -131,6 +131,30 @@ doublet out and from -3.39 to +8.59 ns with it in (tt, lp low, tmirror 2.64 ns; 
 `signoff sim signoff/lufmuxbuf.toml model --corner tt --at lp=0 -j 1` at commit 3f1a6bb, extracted core,
 refitted by a throw-away script).
 
+Beside the fitted zero, the bench prints the zero that the nulling resistor places with Cc. With Rz
+above 1/gm6 it lies in the left half plane at
+
+    fz = gm6 / (2 pi Cc (Rz gm6 - 1))
+
+and it is negative in the right half plane, as the model's fz is. `nulling_zero` in benches/model.py
+reads the three from the operating point of the loop at 0.8 V (benches/model/zero.sp). gm6 is the sum
+of the kit's gm over M6's fingers, Rz is 1/gds of the sg13_hv_nmos that joins the Miller capacitor's
+other plate to M6's gate (XMZ, summed over its fingers), and Cc is the capacitance of the cap_cmim
+between out and that plate. `nulling_parts` in measure/output_stage.py finds these devices in the
+netlist that signoff hands the bench, and stops when one is missing or the capacitor on out reaches more
+than one other net. The figures are nulling_gm6_us, nulling_rz_ohm, nulling_cc_pf and nulling_fz_mhz,
+and the same with `_lp`. No row reads them. model_parameters.json keeps them under `nulling_zero`, with
+the fitted zero of the same mode as fz_fitted.
+
+| Corner | lp | gm6 (uS) | Rz (Ohm) | Cc (pF) | Rz gm6 | fz expected (MHz) |
+|---|---|---|---|---|---|---|
+| tt | low | 714.0 | 2980 | 1.801 | 2.13 | +55.9 |
+| tt | high | 277.5 | 7373 | 1.801 | 2.05 | +23.4 |
+
+These are from the extracted core and channels at commit 9a7db91. Only the zero deck was run, through
+`nulling_zero` with the header and netlist of `signoff sim signoff/lufmuxbuf.toml iq --corner tt -j 1`,
+so the fitted zero of the same run is not in the table.
+
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
 any name that the source does not declare, `instance_line` refuses anything but 14 nodes, and
