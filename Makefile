@@ -177,13 +177,18 @@ MODEL_SCAN := build/model_scan
 SCAN_SWITCHES := 10000
 SCAN_SEED := 1
 
-model-scan: model-runs
-	for corner in $(CORNERS); do for mode in $(MODEL_MODES); do \
-	  lp=$${mode%%:*}; \
-	  $(PYTHON) benches/model_scan.py --parameters $(call MODEL_RUN,$$corner,$${mode#*:})/model_parameters.json \
-	    --corner $$corner --lp $$lp --osdi build/models/lufmuxbuf.osdi --out $(MODEL_SCAN)/lp$$lp/$$corner \
-	    --switches $(SCAN_SWITCHES) --seed $(SCAN_SEED) || exit 1; \
-	done; done
+# One target a corner and mode, so that make -j runs the scans side by side.
+SCAN_RUNS := $(foreach lp,0 1,$(foreach corner,$(CORNERS),scan-lp$(lp)-$(corner)))
+.PHONY: $(SCAN_RUNS)
+
+$(SCAN_RUNS): scan-lp%: model-runs
+	$(PYTHON) benches/model_scan.py \
+	  --parameters $(call MODEL_RUN,$(word 2,$(subst -, ,$*)),$(if $(filter 1,$(firstword $(subst -, ,$*))),_lp_1,))/model_parameters.json \
+	  --corner $(word 2,$(subst -, ,$*)) --lp $(firstword $(subst -, ,$*)) --osdi build/models/lufmuxbuf.osdi \
+	  --out $(MODEL_SCAN)/lp$(firstword $(subst -, ,$*))/$(word 2,$(subst -, ,$*)) \
+	  --switches $(SCAN_SWITCHES) --seed $(SCAN_SEED)
+
+model-scan: $(SCAN_RUNS)
 	$(PYTHON) benches/model_scan_table.py \
 	  $(foreach lp,0 1,$(foreach corner,$(CORNERS),$(MODEL_SCAN)/lp$(lp)/$(corner)/model_scan.json)) \
 	  --doc doc/model_scan.md

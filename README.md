@@ -62,7 +62,7 @@ end. "Extracted cells" means the extracted channels and core around the schemati
 | Leakage from three off channels | at most 2 nA at ff_hot | | 0.034 nA (ff_hot, 0.3 V) | extracted cells |
 | Supply current, reference included | at most 300 uA at tt | 110 uA | | extracted cells |
 | Channel scan error | at most 10 mV | 0.019 mV | 0.031 mV (ff_hot) | extracted cells |
-| Model against transistors, 0.1% settling | at most 15% | 4.9% | 5.6% (ff_cold) | extracted cells and the model |
+| Model against transistors, 0.1% settling, worst of eight switches | at most 15% | 17.4%, missed | 17.4% (tt, 1.3 to 0.8 V) | extracted cells and the model, model bench at 996c724 |
 | Phase-margin spread (stretch) | at most 10 deg | | 7.0 deg | extracted cells |
 | VDD rejection at 100 kHz (stretch) | at least 40 dB | 63.6 dB | 62.8 dB (ss_hot, 1.3 V) | extracted cells |
 
@@ -122,7 +122,7 @@ gm6 down. These rows of our own hold lp high at every corner, in the same run:
 | Supply current, reference included | at most 40 uA at tt | 35.3 uA | | extracted cells |
 | Integrated output noise from 1 kHz to 100 MHz | at most 250 uV rms | 123 uV | 147 uV (ff_hot) | extracted cells |
 | Output back within 1 mV after lp rises or falls, from the lp edge (lp toggled) | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) | extracted cells |
-| Model against transistors, 0.1% settling | at most 15% | 3.9% | 7.0% (ff_hot) | extracted cells and the model |
+| Model against transistors, 0.1% settling, worst of eight switches | at most 15% | 8.3% | 15.0% (ss_cold, 0.85 to 0.8 V), missed | extracted cells and the model, model bench at 996c724 |
 | Phase-margin spread (stretch) | at most 10 deg | | 5.2 deg | extracted cells |
 
 The mode trades two thirds of the supply current (35.3 against 110.4 uA at tt) for about three times the
@@ -141,7 +141,10 @@ Every planted fault is caught in the same run:
 - the via to the Rz gate left out of the core layout fails LVS in the core's configuration;
 - the via from the inverter output to the gate_n line left out of the channel layout fails LVS in the
   channel's configuration;
-- the via that ties inn to out left out of the macro fails LVS in the macro's configuration.
+- the via that ties inn to out left out of the macro fails LVS in the macro's configuration;
+- in the model, M6's share of its rest current taking the output and inner-capacitance currents with the
+  wrong sign, so rises turn fast and falls slowly, fails the model row (25.4% at tt on the half-range fall
+  0.8 to 0.3 V, model bench on a patched copy of commit 9f3504a).
 
 The replica fault used to fail the model row. The model now follows a wrong replica as well (8.2% at tt
 on the patched copy, model bench at commit 981582a), so no circuit fault fails a row of the model, and
@@ -149,12 +152,17 @@ signoff/pending says so.
 
 The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its second
 stage follows M6's current, which the output's slope and load move, so its rise rings and its fall lands as
-the transistors' do. Its parameters come from the extracted core and channels at each
-corner, and it settles within 0.7 to 5.6% of the transistors with lp low and within 2.0 to 7.0% with lp
-high. A negative fitted fz is a right-half-plane zero in the model's convention: the fit takes up the lag
-of the mirror pole, so the fitted zero is not the nulling resistor's own left-half-plane zero. On the
-model, `make model-scan` runs 10,000 channel switches a corner (doc/model_scan.md, at commit fb86a09 with
-lp low, on the model of that time).
+the transistors' do, and it carries the first stage's mirror as a state of its own, which a switch's kick
+cuts off during the break as on the transistors. Its parameters come from the extracted core and channels
+at each corner. The model bench compares it with the transistors on eight channel switches (full range,
+both half ranges and 50 mV at mid range, each way), timed to 1 mV from the break. It meets 15% on 77 of
+the 80 switches over the five corners and both modes (model bench at commit 996c724). The three misses
+are the lp-low falls at tt (17.4%), the 50 mV rise at ff_hot with lp low (16.3%) and the 50 mV fall at
+ss_cold with lp high (15.0%), so the model row and its lp row stand in signoff/pending with these
+figures after the attempts that doc/model.md records. The fitted fz is a right-half-plane zero, an
+effective value, while the nulling resistor's own zero lies at 20 to 66 MHz in the left half plane; the
+bench prints both. On the model, `make model-scan` runs 10,000 channel switches a corner in each mode
+(doc/model_scan.md).
 
 The core's own configuration ends in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, core_pm
 at least 61.4 deg (ff_cold, 1.3 V, limit 55 deg) on the core alone closed as a follower, and the planted
@@ -241,8 +249,8 @@ in signoff/, and prints signoff/pending. Other targets:
 | `make channel` | on-resistance and leakage of a channel |
 | `make review` | the design review runs |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/models/lufmuxbuf.osdi |
-| `make model-runs` | the model bench at the five corners, each into its own folder |
-| `make model-scan` | 10,000 channel switches a corner on the model, into doc/model_scan.md and doc/model_scan.png |
+| `make model-runs` | the model bench at the five corners in both modes, each into its own folder |
+| `make model-scan` | 10,000 channel switches a corner in each mode on the model, into doc/model_scan.md and doc/model_scan.png |
 | `make datasheet-plots` | the datasheet's loop-gain, phase-margin, on-resistance and model-switch curves |
 | `make datasheet-figures` | the figures beyond the rows, into build/datasheet/figures.md |
 | `make datasheet-table` | the datasheet's table of every row, from the last `make signoff` |

@@ -178,17 +178,19 @@ Loop gain of the follower at 0.8 V by Tian's double injection, on the extracted 
 (`signoff sim signoff/lufmuxbuf.toml stb --corner C --at vin=0.8`, run by `make datasheet-plots` on the circuits,
 layout and benches of commit 6843568).
 
-![Channel switch, transistors and model](model_switch.png)
+![Channel switches, transistors and model](model_switch.png)
 
-A 0.3 to 1.3 V channel switch and back at tt, on the extracted core and schematic channels, with the
-Verilog-A model on the parameters fitted at the same corner laid over it (`make model-runs` on the circuits,
-layout and benches of commit 6843568).
+The model bench's eight channel switches at tt with lp low, on the extracted core and channels, with the
+Verilog-A model on the parameters fitted at the same corner laid over it (`signoff sim
+signoff/lufmuxbuf.toml model --corner tt --at lp=0 -j 1` at commit 996c724, drawn by `measure/plots.py
+model-switch` as `make datasheet-plots` does).
 
 ![Channel scan on the model](model_scan.png)
 
-Settling times of 10,000 channel switches a corner on the model (`make model-scan` at commit fb86a09), none of them over
-the 500 ns dwell. doc/model_scan.md has the table. The model's rise settles 4 to 10% earlier than the
-transistors' rise (doc/model.md), so the longest of these times read a little short.
+Settling times of 10,000 channel switches a corner on the model with lp low (the commands of `make
+model-scan` on the model bench runs at commit 996c724). doc/model_scan.md has the table for both modes.
+The model's falls with lp low settle up to 17% later than the transistors' at tt (doc/model.md), so the
+longest of these times read long there.
 
 ![Phase margin, tracking and fixed nulling resistor](pm_tracking.png)
 
@@ -217,10 +219,10 @@ with lp high in the table above:
 | Integrated output noise, 1 kHz to 100 MHz | at most 250 uV rms | 123 uV | 147 uV (ff_hot) |
 | Output back within 1 mV after an lp edge | at most 1000 ns | 295 ns | 407 ns (ss_hot, 1.3 V) |
 | Phase-margin spread over the corners | at most 10 deg | | 5.2 deg |
-| Model against transistors, 0.1% settling | at most 15% | 3.9% | 7.0% (ff_hot) |
+| Model against transistors, 0.1% settling, worst of eight switches | at most 15% | 8.3% | 15.0% (ss_cold), missed |
 
-The model settles within 2.0 to 7.0% of the transistors with lp high too, so long records on the model
-hold in both modes.
+With lp high the model settles within 15% of the transistors on every switch of the model bench's set at
+four corners, and 15.0% at ss_cold on the 50 mV fall (doc/model.md).
 
 ![On-resistance over the input range](ron.png)
 
@@ -324,16 +326,17 @@ extraction renumbers the devices, so they are named here by their nets.
 
 ## Model
 
-A Verilog-A model of the whole IP (models/lufmuxbuf.va) carries two poles and one fitted zero, the slew
-rates, a second stage whose speed follows M6's current, the offset, the on-resistance, the off channels'
-leakage and the charge that an opening channel leaves on the bus. It settles within 0.7 to 5.6% of the
-transistors with lp low and 2.0 to 7.0% with lp high (table above). The model bench fits its parameters to the extracted
-core and the channels at each corner and compares the 0.1% settling of the same switch. The fitted zero
-at tt is a right-half-plane zero (fz = -109 MHz, model bench at tt on the sources of commit bae0ade,
-extracted core), because the two-pole fit absorbs the lag of the mirror pole. It is not the
-left-half-plane zero of the tracking nulling resistor. The model has the lp pin and a second set of
-follower parameters, fitted with lp high. doc/model.md
-gives the equations, the fits and the agreement, and doc/model_scan.md the long channel scans run on it.
+A Verilog-A model of the whole IP (models/lufmuxbuf.va) carries two poles and one fitted zero, the first
+stage's mirror as a state of its own with its cut-off, the slew rates, a second stage whose speed follows
+M6's current, the offset, the on-resistance, the off channels' leakage and the charge that an opening
+channel leaves on the bus. The model bench fits its parameters to the extracted core and channels at
+each corner and compares the settling to 1 mV of eight channel switches (full range, both half ranges
+and 50 mV at mid range, each way). The model meets 15% on 77 of the 80 switches over the corners and
+modes, and misses on the lp-low falls at tt (17.4%), the 50 mV rise at ff_hot with lp low (16.3%) and
+the 50 mV fall at ss_cold with lp high (15.0%), model bench at commit 996c724. The fitted zero is a
+right-half-plane zero (fz = -142 MHz at tt with lp low), an effective value, while the nulling
+resistor's own zero lies at +55.9 MHz there; the bench prints both. doc/model.md gives the equations,
+the fits and the agreement, and doc/model_scan.md the long channel scans run on it in both modes.
 
 ## Not run
 
@@ -345,5 +348,4 @@ gives the equations, the fits and the agreement, and doc/model_scan.md the long 
   whole extracted macro.
 - Noise in a transient. The noise rows come from .noise at one operating point (ch0 at 0.8 V), and the
   offset and settling rows are noiseless transient and operating-point runs.
-- The low-power mode with the model on long records. `make model-scan` runs with lp low.
 - Junction bias of the off channels in power-down.

@@ -146,20 +146,37 @@ than one other net. The figures are nulling_gm6_us, nulling_rz_ohm, nulling_cc_p
 and the same with `_lp`. No row reads them. model_parameters.json keeps them under `nulling_zero`, with
 the fitted zero of the same mode as fz_fitted.
 
-| Corner | lp | gm6 (uS) | Rz (Ohm) | Cc (pF) | Rz gm6 | fz expected (MHz) |
-|---|---|---|---|---|---|---|
-| tt | low | 714.0 | 2980 | 1.801 | 2.13 | +55.9 |
-| tt | high | 277.5 | 7373 | 1.801 | 2.05 | +23.4 |
+| Corner | lp | gm6 (uS) | Rz (Ohm) | Cc (pF) | Rz gm6 | fz expected (MHz) | fz fitted (MHz) | fp2 fitted (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | low | 714.0 | 2980 | 1.801 | 2.13 | +55.9 | -142.1 | 48.0 |
+| tt | high | 277.5 | 7373 | 1.801 | 2.05 | +23.4 | -85.6 | 21.1 |
+| ss_cold | low | 780.2 | 2860 | 1.980 | 2.23 | +50.9 | -148.3 | 56.0 |
+| ss_cold | high | 314.7 | 7114 | 1.980 | 2.24 | +20.4 | -78.6 | 28.3 |
+| ss_hot | low | 577.9 | 3473 | 1.982 | 2.01 | +46.1 | -134.8 | 37.2 |
+| ss_hot | high | 218.1 | 8475 | 1.982 | 1.85 | +20.6 | -103.1 | 13.9 |
+| ff_hot | low | 603.0 | 3300 | 1.622 | 1.99 | +59.8 | -127.4 | 38.0 |
+| ff_hot | high | 225.4 | 8091 | 1.622 | 1.82 | +26.8 | -83.6 | 15.0 |
+| ff_cold | low | 817.9 | 2706 | 1.621 | 2.21 | +66.2 | -146.8 | 53.9 |
+| ff_cold | high | 327.5 | 6742 | 1.621 | 2.21 | +26.6 | -78.8 | 27.1 |
 
-These are from the extracted core and channels at commit 9a7db91. Only the zero deck was run, through
-`nulling_zero` with the header and netlist of `signoff sim signoff/lufmuxbuf.toml iq --corner tt -j 1`,
-so the fitted zero of the same run is not in the table.
+The operating points are those of the zero deck on the header and extracted netlist of each run of
+`signoff sim signoff/lufmuxbuf.toml model --corner CORNER --at lp=N -j 1` at commit 996c724, through the
+bench's own `nulling_zero` in a throw-away driver, and the fitted figures are those runs' own. The
+nulling zero lies at 20 to 66 MHz in the left half plane, while the fit with the mirror's doublet taken
+out still puts its zero at -79 to -148 MHz in the right half plane. The model's zero therefore does not
+stand for the nulling resistor. Near the crossover the nulling zero nearly cancels the second stage's
+own pole. We read what is left as lag from the pole that Rz makes with the capacitance at M6's gate and
+from the second stage's parasitics, which a fit with one pole and one zero beside the doublet takes up as a
+right-half-plane zero. We have not separated those two further. A fit with fz held at the nulling value gave 4.9% rms and 34% worst error on the
+tt loop (the third-pole branch of the model, commit 4a5e876), so the zero stays a fitted, effective
+value. Rz gm6 stays between 1.82 and 2.24 over the corners and modes, as the replica sets it.
 
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
 any name that the source does not declare, `instance_line` refuses anything but 14 nodes, and
 `check_log` fails on the warnings and errors that ngspice lets through with exit code 0. A 1 mV
-settling run needs a step of at most 1 ns (tmax 1n).
+settling run of the model alone needs a step of at most 1 ns (tmax 1n), and a transistor record whose
+switch edges matter needs 50 ps.
 
 ## Agreement with the transistors
 
@@ -184,23 +201,59 @@ band for every switch. The error of a switch is |model - transistors| / transist
 (for example `settle_transistor_mid_fall_ns`, `settle_model_mid_fall_ns` and `settle_error_mid_fall_pct`),
 so a miss names its switch. The specification's limit on `settle_error_pct` is 15% at every corner.
 
-The tables of this section were made before the set, with the full switch alone.
+The switch deck caps the time step at 50 ps, because the charge that a select edge leaves on the bus
+depends on the order in which the channel's two devices turn off inside the 1 ns edge (see "The
+break, on the transistors and on the model"). The transistor record of the set at ss_cold with lp high
+gave the 50 mV fall in 88.7, 31.5, 42.3 and 48.1 ns at a step of at most 1, 0.2, 0.1 and 0.05 ns, and
+every other switch within 1.6 ns between 0.1 and 0.05 ns (throw-away copies of the transistor switch
+deck of the run below). That fall ends with a 1.4 mV undershoot, which the band cuts near its peak, so
+its time still moves with the step and with any small change of the circuit. The transistor half of
+the bench takes about 5 minutes with lp high at this step.
 
-From `signoff sim signoff/lufmuxbuf.toml model --at lp=0 -j 2` on the sources of commit 981582a
-(extracted core and channels, and the model), in ns:
+From `signoff sim signoff/lufmuxbuf.toml model --corner CORNER --at lp=N -j 1` at commit 996c724
+(extracted core and channels, and the model), transistors / model in ns and the error of each switch:
 
-| Corner | Rise, transistors | Rise, model | Fall, transistors | Fall, model | settle_error_pct |
+| Switch, lp low | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| tt | 185.6 | 184.2 | 121.0 | 126.9 | 4.9% |
-| ss_cold | 190.9 | 189.5 | 140.1 | 141.0 | 0.7% |
-| ss_hot | 210.8 | 209.7 | 152.5 | 156.2 | 2.5% |
-| ff_hot | 194.1 | 203.2 | 136.4 | 140.3 | 4.7% |
-| ff_cold | 176.6 | 181.0 | 116.3 | 122.9 | 5.6% |
+| full_rise | 185.8 / 183.7 / 1.1% | 191.2 / 189.8 / 0.7% | 211.0 / 208.5 / 1.2% | 193.9 / 201.9 / 4.2% | 176.4 / 180.7 / 2.4% |
+| full_fall | 118.5 / 134.2 / 13.2% | 138.4 / 134.5 / 2.8% | 151.0 / 149.3 / 1.2% | 131.6 / 132.8 / 0.9% | 111.0 / 116.6 / 5.1% |
+| half_low_rise | 137.2 / 134.5 / 2.0% | 137.9 / 136.1 / 1.3% | 156.7 / 153.8 / 1.9% | 150.4 / 156.8 / 4.2% | 131.5 / 136.5 / 3.8% |
+| half_low_fall | 73.9 / 86.2 / 16.6% | 85.6 / 79.5 / 7.1% | 99.5 / 94.2 / 5.3% | 91.6 / 91.0 / 0.7% | 72.1 / 76.0 / 5.3% |
+| half_high_rise | 134.7 / 133.6 / 0.8% | 132.5 / 132.1 / 0.3% | 152.3 / 149.6 / 1.7% | 149.7 / 156.4 / 4.4% | 131.9 / 136.3 / 3.3% |
+| half_high_fall | 75.6 / 88.8 / 17.4% | 89.1 / 85.0 / 4.6% | 103.0 / 99.3 / 3.6% | 93.7 / 92.3 / 1.5% | 73.9 / 76.6 / 3.5% |
+| mid_rise | 90.0 / 87.9 / 2.3% | 82.7 / 81.4 / 1.6% | 101.6 / 97.8 / 3.8% | 95.8 / 111.3 / 16.3% | 91.4 / 94.6 / 3.5% |
+| mid_fall | 79.6 / 77.4 / 2.9% | 68.6 / 67.4 / 1.8% | 80.6 / 79.6 / 1.2% | 87.8 / 84.7 / 3.5% | 72.0 / 82.7 / 14.8% |
+| settle_error_pct | **17.43%** | 7.11% | 5.29% | **16.25%** | 14.78% |
 
-The same run gives tm6 from 10.0 ns (ff_cold) to 16.7 ns (ss_hot), im6 of 60.1 to 60.2 uA, and cmiller of
-1.93 pF at the ff corners and 2.30 pF at the ss corners, which follows the corners of the MIM capacitor.
-At tt the transistors' rise ends with a 28.5 mV overshoot and the model's with 44.6 mV, and their fall
-undershoots by 0.63 mV and the model's by 0.84 mV.
+| Switch, lp high | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| full_rise | 559.2 / 546.5 / 2.3% | 580.5 / 572.3 / 1.4% | 653.5 / 640.5 / 2.0% | 544.0 / 531.6 / 2.3% | 489.6 / 477.1 / 2.6% |
+| full_fall | 429.6 / 437.7 / 1.9% | 473.6 / 477.2 / 0.8% | 515.8 / 526.4 / 2.1% | 382.5 / 397.4 / 3.9% | 361.3 / 369.5 / 2.3% |
+| half_low_rise | 366.9 / 354.4 / 3.4% | 369.4 / 362.2 / 2.0% | 439.8 / 427.2 / 2.9% | 369.1 / 356.0 / 3.5% | 316.3 / 304.3 / 3.8% |
+| half_low_fall | 258.1 / 257.5 / 0.3% | 278.7 / 276.5 / 0.8% | 321.2 / 321.6 / 0.1% | 234.0 / 235.1 / 0.4% | 210.5 / 208.4 / 1.0% |
+| half_high_rise | 364.3 / 354.3 / 2.7% | 366.6 / 361.9 / 1.3% | 437.4 / 425.9 / 2.6% | 367.6 / 356.0 / 3.2% | 313.1 / 304.3 / 2.8% |
+| half_high_fall | 256.7 / 257.7 / 0.4% | 280.9 / 279.2 / 0.6% | 327.4 / 326.9 / 0.2% | 233.0 / 235.2 / 0.9% | 207.1 / 208.4 / 0.6% |
+| mid_rise | 179.5 / 164.7 / 8.3% | 161.7 / 151.4 / 6.4% | 217.6 / 202.5 / 6.9% | 205.1 / 189.2 / 7.8% | 152.2 / 139.3 / 8.5% |
+| mid_fall | 96.4 / 90.1 / 6.5% | 48.1 / 55.3 / 15.0% | 62.8 / 69.4 / 10.5% | 118.7 / 116.3 / 2.0% | 79.8 / 77.7 / 2.7% |
+| settle_error_pct | 8.26% | **15.01%** | 10.51% | 7.79% | 8.51% |
+
+The model meets 15% on 77 of the 80 switches. The row misses at three of the ten corners and modes,
+and both rows stand in signoff/pending with these figures:
+
+- tt with lp low, the half-range falls (17.4% and 16.6%) and the full fall (13.2%). The model's falls
+  end with 1.2 to 1.4 mV of undershoot against 0.6 to 0.7 mV on the transistors, so its half-range
+  falls leave the band once more before they settle, and its full fall runs about 20 mV behind from 5
+  ns after the new channel closes. This is the mirror's slow return after a fall, which the square-root
+  law overstates with lp low.
+- ff_hot with lp low, the 50 mV rise (16.3%). The break drops the output about 240 mV under its final
+  value, and the model overshoots more on the way back (31.0 against 24.2 mV in attempt 10's run).
+- ss_cold with lp high, the 50 mV fall (15.0%), whose transistor time depends on where the band cuts a
+  1.4 mV undershoot, as above.
+
+The same runs give tm6 from 10.0 ns (ff_cold) to 16.7 ns (ss_hot) with lp low and 27.0 to 54.7 ns with lp
+high, tmirror from 2.42 to 3.14 ns with lp low and 5.25 to 7.35 ns with lp high, im6 of 60.1 to 60.2 uA,
+and cmiller of 1.93 pF at the ff corners and 2.30 pF at the ss corners, which follows the corners of the
+MIM capacitor.
 
 ### The asymmetry on the transistors
 
@@ -447,6 +500,28 @@ tt with lp low (the half-range fall 1.3 to 0.8 V, 75.2 ns against 89.5 ns), 8.2%
 switch deck of the runs above, against the model records of the same runs). The worst switches of both
 records are the 50 mV switches and the ends of the falls with lp low.
 
+A second route kept the mirror's doublet as a third pole of the loop, with fp3 from the mirror node's
+own response in the loop deck and held in every fit (the branch of commit 4a5e876, not kept). With the
+doublet held the lp-high second-stage fit stopped at four corners, because with M6 at 25 uA the loop
+gains phase that a second stage scaled as a whole cannot give. Attempts 12 and 13 were judged with the
+bench against the switch deck at its old 1 ns step, attempt 14 against the deck at 50 ps, worst switch
+in % with lp low / lp high:
+
+| Attempt | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 12. The second stage's zero moves with M6's current by its own law, Cc (Rz - 1/gm6) with Rz held | 3.38 / 19.00 | 6.73 / 50.88 | 4.11 / 8.13 | 14.44 / 5.56 | 12.35 / 7.32 |
+| 13. As 12, with the doublet's state given the square-root law of the mirror and the pair clipped at the tail current | 15.69 / 7.13 | 6.77 / 22.54 | 6.14 / 11.30 | 14.68 / 7.04 | 11.67 / 11.31 |
+| 14. As 13, with the quadratic kick from the kick deck at 0.05 ns | 17.55 / 8.62 | not run / 33.91 | not run | 14.54 / not run | not run |
+
+The route of attempts 12 to 14 misses at tt with lp low on the same falls as attempt 10, and further
+with lp high at ss_cold, so attempt 10 stays.
+
+Last, the bench's own transistor records were made to resolve the switch edges (commit 996c724, 50 ps
+step), and attempt 10 was judged against them at every corner in both modes. That is the model of the
+tables under "Agreement with the transistors": it meets 7 of the 10 corners and modes, and its worst
+switches are the lp-low falls at tt (17.43%), the 50 mV rise at ff_hot with lp low (16.25%) and the
+50 mV fall at ss_cold with lp high (15.01%).
+
 The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
 kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
 the zero and second pole moved ahead of the integrator (14.1%). Changes of the loop fit's band, of the
@@ -455,20 +530,11 @@ level the loop is fitted at, and of the clip's sharpness moved the fall by only 
 ## Low-power mode
 
 The bench fits both parameter sets in every run, so the model card is whole in either mode, and compares
-the switch in the mode of its row: the specification's model row with lp low, and the row `model_lp` of our
+the set of switches in the mode of its row: the specification's model row with lp low, and the row `model_lp` of our
 own with lp high (`SIGNOFF_LP`, which signoff sets from the row). The second stage is fitted in each mode on
 its own, with the loads taken as shares of that mode's im6.
 
-From `signoff sim signoff/lufmuxbuf.toml model --at lp=1 -j 2` on the sources of commit 981582a
-(extracted core and channels, and the model), in ns:
-
-| Corner | Rise, transistors | Rise, model | Fall, transistors | Fall, model | settle_error_pct |
-|---|---|---|---|---|---|
-| tt | 558.8 | 549.1 | 430.1 | 446.9 | 3.9% |
-| ss_cold | 580.4 | 572.2 | 476.3 | 485.6 | 2.0% |
-| ss_hot | 653.4 | 646.5 | 518.1 | 537.2 | 3.7% |
-| ff_hot | 543.8 | 535.6 | 384.1 | 411.0 | 7.0% |
-| ff_cold | 489.3 | 477.7 | 361.3 | 378.8 | 4.8% |
+The agreement with lp high is the second table under "Agreement with the transistors".
 
 The row was at 16 to 19% with the two-pole form, where the model's rise settled early because it turned
 at once after the break and came in without the transistors' overshoot. In this mode M6 rests at 15.2 uA,
@@ -550,8 +616,9 @@ capacitance does not depend on the bias.
   depends on the order in which the channel's devices turn off within the 1 ns select edge. At tt the
   kick at 1.3 V came out -125 mV against -197 mV at 0.05 ns, and at 0.8 V -197 against -272 mV (throw-away
   copies of the kick deck, transistors). Fix: the kick deck runs at a step of at most 0.05 ns. The
-  bench's switch deck keeps its step of at most 1 ns, so its transistor records carry the same error
-  (see "The break, on the transistors and on the model").
+  bench's switch deck first kept its step of at most 1 ns, so its transistor records carried the same
+  error, up to a factor of 2.8 on the 50 mV fall at ss_cold with lp high (see "The break, on the
+  transistors and on the model"). Fix: the switch deck runs at a step of at most 50 ps as well.
 
 ## Left out
 

@@ -9,22 +9,27 @@ fits to the transistors at that corner, in the fixture of the channel scan on tr
 sources, 1 kOhm select and enable drive with 1 ns edges, and a 2.22 pF cap_cmim load from the kit, at
 the corner's supply, temperature and capacitor corner.
 
-- 10,000 channel switches a corner, in a random one-hot order with seed 1, never the same channel twice in a row
-- a 20 ns break before make and a 500 ns dwell after it, so one switch every 520 ns
+- 10,000 channel switches a corner and mode, in a random one-hot order with seed 1, never the same channel twice in a row, the same order in both modes
+- a 20 ns break before make and a dwell after it of 500 ns with lp low and 1000 ns with lp high
 - each source is moved to a new random level between 0.3 and 1.3 V while its channel is off, about one level in five at a range end
 - the record is split into ngspice runs of 500 switches, each starting from a settled output
 
 The error is out minus the selected source voltage at the end of the dwell. As on transistors,
 settling is timed from the break (the falling edge of the old select) until out stays within
 1 mV of its final value. A switch that does not settle within the dwell is counted
-as a failure and enters the percentiles as over 500 ns.
+as a failure and enters the percentiles as over the dwell.
 
-Run: `make model-scan` at commit fb86a09. Every figure below is a model figure.
+Run: `make model-scan` at commit cffdd55-dirty. Every figure below is a model figure.
 
-| Corner | vdd (V) | Temperature (C) | Switches | Worst error (mV) | 99.9% error (mV) | Settling 50% (ns) | Settling 90% (ns) | Settling 99% (ns) | Settling 99.9% (ns) | Settling max (ns) | Failures | Source |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 27 | 10000 | 0.023 | 0.023 | 96.4 | 142.8 | 175.7 | 176.6 | 176.6 | 0 | model |
-| ss_cold | 2.7 | -40 | 10000 | 0.018 | 0.018 | 95.4 | 147.4 | 178.8 | 179.8 | 179.8 | 0 | model |
-| ss_hot | 2.7 | 125 | 10000 | 0.024 | 0.024 | 112.8 | 163.7 | 193.9 | 194.9 | 194.9 | 0 | model |
-| ff_hot | 3.6 | 125 | 10000 | 0.033 | 0.033 | 99.4 | 143.0 | 172.8 | 173.6 | 173.6 | 0 | model |
-| ff_cold | 3.6 | -40 | 10000 | 0.025 | 0.025 | 89.6 | 132.7 | 159.5 | 160.2 | 160.2 | 0 | model |
+| Corner | lp | vdd (V) | Temperature (C) | Switches | Worst error (mV) | 99.9% error (mV) | Settling 50% (ns) | Settling 90% (ns) | Settling 99% (ns) | Settling 99.9% (ns) | Settling max (ns) | Failures | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | low | 3.3 | 27 | 10000 | 0.023 | 0.023 | 97.9 | 150.3 | 182.7 | 183.6 | 183.6 | 0 | model |
+| ss_cold | low | 2.7 | -40 | 10000 | 0.018 | 0.018 | 93.5 | 152.3 | 188.6 | 189.6 | 189.6 | 0 | model |
+| ss_hot | low | 2.7 | 125 | 10000 | 0.024 | 0.024 | 108.9 | 170.1 | 207.1 | 208.1 | 208.1 | 0 | model |
+| ff_hot | low | 3.6 | 125 | 10000 | 0.035 | 0.035 | 113.2 | 171.5 | 201.2 | 202.0 | 202.0 | 0 | model |
+| ff_cold | low | 3.6 | -40 | 10000 | 0.025 | 0.025 | 96.6 | 151.0 | 180.0 | 180.8 | 180.8 | 0 | model |
+| tt | high | 3.3 | 27 | 10000 | 0.018 | 0.018 | 248.9 | 430.7 | 543.2 | 546.6 | 546.6 | 0 | model |
+| ss_cold | high | 2.7 | -40 | 10000 | 0.014 | 0.014 | 258.3 | 454.8 | 568.9 | 572.6 | 572.6 | 0 | model |
+| ss_hot | high | 2.7 | 125 | 10000 | 0.019 | 0.019 | 310.5 | 513.9 | 636.7 | 640.4 | 640.4 | 0 | model |
+| ff_hot | high | 3.6 | 125 | 10000 | 0.030 | 0.030 | 245.3 | 413.5 | 528.5 | 531.6 | 531.6 | 0 | model |
+| ff_cold | high | 3.6 | -40 | 10000 | 0.020 | 0.020 | 206.4 | 369.5 | 474.1 | 477.1 | 477.1 | 0 | model |
