@@ -77,6 +77,7 @@ Rows of our own hold the design review's cases (doc/design_review.rst), in the s
 | Supply current of the whole IP with en low, every input at 0.3 V, 1.3 V and vdd | at most 1 uA | | 9.2 nA (ff_hot) | extracted cells |
 | Output error after a 100 us supply ramp | at most 10 mV | 0.0072 mV | 0.018 mV (ff_hot) | extracted cells |
 | Sampled voltage on the ADC capacitor, error at the end of each sample | at most 1 mV | 0.019 mV | 0.031 mV (ff_hot, 1.3 V) | extracted cells |
+| Model against transistors at ss_cold, ss_hot and ff_cold, lp low, worst of eight switches | at most 15% | | 14.8% (ff_cold, 0.85 to 0.8 V) | extracted cells and the model, model bench at 996c724 |
 
 The offset sigma moved from 1.65 mV (`make signoff` on the sources of commit f318268) to 1.13 mV
 (`signoff run` at commit 28f2112) when the mirror's and the pair's dummies were redrawn and listed in the
@@ -143,12 +144,16 @@ Every planted fault is caught in the same run:
   channel's configuration;
 - the via that ties inn to out left out of the macro fails LVS in the macro's configuration;
 - in the model, M6's share of its rest current taking the output and inner-capacitance currents with the
-  wrong sign, so rises turn fast and falls slowly, fails the model row (25.4% at tt on the half-range fall
-  0.8 to 0.3 V, model bench on a patched copy of commit 9f3504a).
+  wrong sign, so rises turn fast and falls slowly, fails the row model_held (27.14% at ss_hot on the
+  half-range fall 1.3 to 0.8 V and 34.23% at ff_cold on the fall 0.8 to 0.3 V, against 5.29% and 14.78%
+  without it, model bench with lp low on a patched copy of commit af03ef8);
+- the replica fault above fails the row model_held as well, in an entry of its own (below).
 
-The replica fault used to fail the model row. The model now follows a wrong replica as well (8.2% at tt
-on the patched copy, model bench at commit 981582a), so no circuit fault fails a row of the model, and
-signoff/pending says so.
+The specification's model row misses at tt and ff_hot without a fault (below), so the model's faults are
+aimed at the row `model_held`, the same figure at the three corners where the model meets 15%. The
+replica fault fails it too: the wrong replica puts Rz gm6 at 0.94 and the nulling zero in the right half
+plane at ss_hot, and the model, fitted to that loop, misses the transistors by 17.37% against 5.29%
+(model bench at ss_hot with lp low on a patched copy of commit af03ef8).
 
 The Verilog-A model (doc/model.md) has the lp port and a second set of follower parameters. Its second
 stage follows M6's current, which the output's slope and load move, so its rise rings and its fall lands as
@@ -283,10 +288,12 @@ therefore do not apply.
 
 ## Status
 
-Every row of the specification and every row of our own is met at the five corners, and every
-configuration in signoff/ ends in SIGNOFF PASS (`.ci/run` at commit 2251ab1, table above). Six faults are
-planted and caught. signoff/pending holds one row of the project's own: no planted circuit fault fails a
-row of the model, since the model follows the replica fault that used to fail it.
+Every row of the specification except the model's agreement, and every row of our own except its lp
+twin, is met at the five corners. The model rows `model` and `model_lp` stand in signoff/pending after
+the attempts that doc/model.md records, with their best figures: 17.43% at tt and 16.25% at ff_hot with
+lp low, and 15.01% at ss_cold with lp high, on the model bench's set of eight switches (model bench at
+commit 996c724). The models configuration therefore ends in SIGNOFF OPEN and the three drawn ones in
+SIGNOFF PASS. Eight faults are planted and caught.
 
 Rows with the least margin: the closed-loop margin of the macro (64.6 deg against 58.2 deg) and the
 follower's Tian margin (61.4 deg against 55 deg), both at ff_cold, 1.3 V.

@@ -187,8 +187,8 @@ model-switch` as `make datasheet-plots` does).
 
 ![Channel scan on the model](model_scan.png)
 
-Settling times of 10,000 channel switches a corner on the model with lp low (the commands of `make
-model-scan` on the model bench runs at commit 996c724). doc/model_scan.md has the table for both modes.
+Settling times of 10,000 channel switches a corner on the model with lp low (`make -j 5 -o model-runs
+model-scan` at commit af03ef8, on the model bench runs at commit 996c724). doc/model_scan.md has the table for both modes.
 The model's falls with lp low settle up to 17% later than the transistors' at tt (doc/model.md), so the
 longest of these times read long there.
 

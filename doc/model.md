@@ -250,6 +250,10 @@ and both rows stand in signoff/pending with these figures:
 - ss_cold with lp high, the 50 mV fall (15.0%), whose transistor time depends on where the band cuts a
   1.4 mV undershoot, as above.
 
+The row `model_held` of our own holds the same figure with lp low at ss_cold, ss_hot and ff_cold, where
+the model meets 15%, so that a regression there fails CI and the planted faults in the model and in the
+replica have a row that passes without them.
+
 The same runs give tm6 from 10.0 ns (ff_cold) to 16.7 ns (ss_hot) with lp low and 27.0 to 54.7 ns with lp
 high, tmirror from 2.42 to 3.14 ns with lp low and 5.25 to 7.35 ns with lp high, im6 of 60.1 to 60.2 uA,
 and cmiller of 1.93 pF at the ff corners and 2.30 pF at the ss corners, which follows the corners of the
@@ -592,12 +596,15 @@ capacitance does not depend on the bias.
   zero with the lag. The model's AC test with a DC load current (tests/test_model.py) failed by 4 to 10%
   near the crossover against the held-zero loop, which showed the mismatch. The fit now scales the zero
   as the model does.
-- The planted replica-diode fault (tests/faults/replica_diode_narrow.patch) now fails the model row at
-  ff_hot only. There the loop fit stops on its low-gain check, 1.41e4 at 1 Hz against 2.86e4 on the
-  transistors, before the second-stage fits run. At the other corners the model follows the faulty
-  circuit: 8.2% at tt, 2.9% at ss_hot, 2.6% at ss_cold and 2.4% at ff_cold (`signoff sim
+- The planted replica-diode fault (tests/faults/replica_diode_narrow.patch) failed the model row at
+  ff_hot only with the full switch alone, where the loop fit stopped on its low-gain check, and at the
+  other corners the model followed the faulty circuit (8.2% at tt, 2.4 to 2.9% elsewhere, `signoff sim
   signoff/lufmuxbuf.toml model --at lp=0 --corner CORNER -j 1` in a patched copy of the sources of commit
-  981582a after `make model layout`, extracted core and channels).
+  981582a after `make model layout`, extracted core and channels). On the set of switches it fails at
+  ss_hot with lp low, 17.37% against 5.29% without the fault (the same command in a patched copy of commit
+  af03ef8). There the wrong replica puts Rz gm6 at 0.94, and the bench's nulling check prints the zero at
+  -790 MHz, in the right half plane. The fault is aimed at the row `model_held`, the model's figure at
+  ss_cold, ss_hot and ff_cold, where the model meets 15% without a fault.
 
 - The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by up to
   26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the e9a3004 run

@@ -19,7 +19,7 @@ settling is timed from the break (the falling edge of the old select) until out 
 1 mV of its final value. A switch that does not settle within the dwell is counted
 as a failure and enters the percentiles as over the dwell.
 
-Run: `make model-scan` at commit cffdd55-dirty. Every figure below is a model figure.
+Run: `make model-scan` at commit af03ef8. Every figure below is a model figure.
 
 | Corner | lp | vdd (V) | Temperature (C) | Switches | Worst error (mV) | 99.9% error (mV) | Settling 50% (ns) | Settling 90% (ns) | Settling 99% (ns) | Settling 99.9% (ns) | Settling max (ns) | Failures | Source |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
