@@ -97,7 +97,66 @@ def echoed(log, name):
 
 def loop_parameters(folder, header, netlist, lp=0):
     run(folder, "stb", compose(BENCHES / "stb.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp}))
-    return model_fit.loop_fit(*tian.loop_gain(str(folder)))
+    frequency, gain = tian.loop_gain(str(folder))
+    crossover, _ = model_fit.loop_band(frequency, gain)
+    fp3 = mirror_pole(folder / "mirror", header, netlist, crossover, lp)
+    loop = model_fit.three_pole_loop_fit(frequency, gain, fp3)
+
+    # The nulling resistor's own zero is printed beside the fitted one and gates nothing.
+    expected = nulling_zero(folder / "zero", header, netlist, lp)
+    suffix = MODES[lp]
+    print(f"nulling_gm6{suffix}_us = {expected['gm6'] * 1e6:.6g}")
+    print(f"nulling_rz{suffix}_ohm = {expected['rz']:.6g}")
+    print(f"nulling_cc{suffix}_pf = {expected['cc'] * 1e12:.6g}")
+    print(f"nulling_fz{suffix}_mhz = {expected['fz'] * 1e-6:.6g}")
+    return loop
+
+
+def netlist_text(netlist):
+    try:
+        return Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error.strerror}")
+
+
+def mirror_deck(header, netlist, lp):
+    nets = output_stage.mirror_nets(netlist_text(netlist))
+    saved = f"v(fb) v({LOOP_CORE}.{nets['tail']}) v({LOOP_CORE}.{nets['mirror']})"
+    deck = compose(BENCHES / "model" / "mirror.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp},
+                   replace={"wrdata mirror.dat v(fb)": f"wrdata mirror.dat {saved}"})
+    return deck, saved.split()
+
+
+def mirror_pole(folder, header, netlist, crossover, lp=0):
+    """fp3 from the mirror node's response in the loop, driven at inn."""
+    deck, saved = mirror_deck(header, netlist, lp)
+    run(folder, "mirror", deck)
+    path = str(folder / "mirror.dat")
+    columns, data = tian.read_wrdata(path)
+    frequency = tian.frequency_column(path, columns, data)
+    inn, tail, mirror = (tian.complex_column(path, columns, data, name.lower()) for name in saved)
+    return model_fit.mirror_pole(frequency, inn, tail, mirror, crossover)
+
+
+def zero_deck(header, netlist, lp):
+    parts = output_stage.nulling_parts(netlist_text(netlist))
+    sums = {"gm6_s": output_stage.operating_vectors(LOOP_CORE, parts["sink"], "gm"),
+            "rz_gds_s": output_stage.operating_vectors(LOOP_CORE, parts["resistor"], "gds"),
+            "cc_f": output_stage.capacitance_vectors(LOOP_CORE, parts["capacitor"])}
+    return compose(BENCHES / "model" / "zero.sp", header, netlist, {"vin": LOOP_INPUT, "lp": lp},
+                   replace={f"let {name} = 0": f"let {name} = " + " + ".join(vectors) for name, vectors in sums.items()})
+
+
+def nulling_zero(folder, header, netlist, lp=0):
+    """gm6, Rz and Cc at the loop's operating point, and the zero that they place."""
+    log = run(folder, "zero", zero_deck(header, netlist, lp))
+    gm6, conductance, cc = (echoed(log, name) for name in ("gm6_s", "rz_gds_s", "cc_f"))
+    if conductance <= 0:
+        raise MeasureError(f"{folder}: nulling resistor conductance {conductance:g} S is not positive")
+    record = {"gm6": gm6, "rz": 1 / conductance, "cc": cc}
+    record["fz"] = model_fit.nulling_zero(**record)
+    (folder / "zero.json").write_text(json.dumps(record, indent=2) + "\n")
+    return record
 
 
 def m6_fingers(netlist):
@@ -148,15 +207,16 @@ def second_stage_parameters(folder, header, netlist, loop, lp=0):
         return current, tian.loop_gain(str(folder / name))
 
     # At rest the zero is the loop fit's own. Under load the whole second stage, zero and pole,
-    # is scaled in time, as the model scales it.
+    # is scaled in time, as the model scales it. The mirror's fp3 belongs to the first stage and
+    # is held in every fit.
     rest, (frequency, gain) = point(0, "rest")
-    t0 = model_fit.closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], loop["fz"])
+    t0 = model_fit.closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], loop["fz"], loop["fp3"])
     ratio = 1 / (2 * np.pi * loop["fz"]) / t0
     currents, lags = [rest], [t0]
     for share in LOAD_SHARES:
         current, (frequency, gain) = point(share * rest, f"load_{share:+.2f}")
         currents.append(current)
-        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], ratio))
+        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], ratio, loop["fp3"]))
     tm6 = model_fit.second_stage_law(rest, t0, currents, lags)
     return {"fp2": 1 / (2 * np.pi * t0), "tm6": tm6, "im6": rest}
 
@@ -234,6 +294,7 @@ PRINTED = (
     ("fp1", "fp1_hz", 1.0),
     ("fp2", "fp2_mhz", 1e-6),
     ("fz", "fz_mhz", 1e-6),
+    ("fp3", "fp3_mhz", 1e-6),
     ("sr_rise", "sr_rise_v_per_us", 1e-6),
     ("sr_fall", "sr_fall_v_per_us", 1e-6),
     ("vos", "vos_mv", 1e3),
@@ -255,6 +316,7 @@ PRINTED += (
     ("fp1_lp", "fp1_lp_hz", 1.0),
     ("fp2_lp", "fp2_lp_mhz", 1e-6),
     ("fz_lp", "fz_lp_mhz", 1e-6),
+    ("fp3_lp", "fp3_lp_mhz", 1e-6),
     ("sr_rise_lp", "sr_rise_lp_v_per_us", 1e-6),
     ("sr_fall_lp", "sr_fall_lp_v_per_us", 1e-6),
     ("vos_lp", "vos_lp_mv", 1e3),

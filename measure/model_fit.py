@@ -13,6 +13,11 @@ LOW_GAIN_FACTOR = 2.0  # at the lowest frequency
 REWEIGHT_PASSES = 8
 SMALLEST_STEP = 0.1  # V
 CLOSED_LOOP_TOP = 2.0  # end of the closed-loop band, in crossovers
+MIRROR_ZERO_RATIO = 2.0  # zero of the mirror doublet over its pole
+CANCELLATION = 0.05  # a pole and a zero this close, relative, count as cancelled
+MIRROR_BAND = (1.0, 5.0)  # mirror pole fit, in crossovers
+MIRROR_RESIDUAL = 0.01  # rms relative error of the mirror's one-pole fit
+MIRROR_HIGHEST = 10.0  # fp3 beyond this many times the band's top does not show in it
 FEWEST_LAW_POINTS = 3
 DIRECTIONS = ("rise", "fall")
 
@@ -138,6 +143,100 @@ def loop_fit(frequency, loop):
     return fit
 
 
+def held_third_pole(fp3):
+    fp3 = finite_number(fp3, "fp3")
+    if fp3 <= 0:
+        raise MeasureError(f"fp3 {fp3:g} Hz is not positive")
+    return fp3
+
+
+def mirror_factor(frequency, fp3, zero_ratio=MIRROR_ZERO_RATIO):
+    """(1 + s/(zero_ratio wp3))/(1 + s/wp3), the mirror's doublet, or a plain pole when zero_ratio is inf."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    wp3 = 2 * math.pi * fp3
+    return (1 + s * (1 / (zero_ratio * wp3))) / (1 + s / wp3)
+
+
+def loop_form(frequency, a0, fp1, fp2, fz, fp3=None, zero_ratio=MIRROR_ZERO_RATIO):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    form = a0 * (1 + s / (2 * math.pi * fz)) / ((1 + s / (2 * math.pi * fp1)) * (1 + s / (2 * math.pi * fp2)))
+    return form if fp3 is None else form * mirror_factor(frequency, fp3, zero_ratio)
+
+
+def three_pole_loop_fit(frequency, loop, fp3, zero_ratio=MIRROR_ZERO_RATIO):
+    """loop_fit of the loop with the doublet at fp3, taken from the mirror on its own, divided out."""
+    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    loop = vector(loop, "loop gain", FEWEST_LOOP_POINTS, complex)
+    same_length(frequency, loop, ("frequency", "loop gain"))
+    increasing_frequency(frequency)
+    fp3 = held_third_pole(fp3)
+    if zero_ratio != math.inf:
+        zero_ratio = finite_number(zero_ratio, "zero ratio")
+    if not zero_ratio > 1:
+        raise MeasureError(f"zero ratio {zero_ratio:g} of the third pole is not above 1")
+
+    # the band is the loop's own, so the doublet does not move its end
+    _, band = loop_band(frequency, loop)
+    frequency, loop = frequency[band], loop[band]
+    fit = loop_fit(frequency, loop / mirror_factor(frequency, fp3, zero_ratio))
+
+    # A loop with no third pole takes a held doublet out again with a zero on its pole or a pole
+    # on its zero, and such a fit says nothing about the rest of the loop.
+    pairs = {"fz": (fit["fz"], fp3), "fp2": (fit["fp2"], zero_ratio * fp3)}
+    for name, (first, second) in pairs.items():
+        if math.isfinite(second) and abs(first / second - 1) < CANCELLATION:
+            raise MeasureError(f"the fitted {name} ({first:.4g} Hz) cancels the third pole's doublet, "
+                               "so the loop has no third pole that the fit can separate")
+    fit["fp3"] = fp3
+    return fit
+
+
+def mirror_pole(frequency, inn, tail, mirror, crossover):
+    """fp3 of the mirror node against the drive of its side of the pair, one pole fitted to the magnitude."""
+    frequency = vector(frequency, "frequency", FEWEST_LOOP_POINTS)
+    increasing_frequency(frequency)
+    inn, tail, mirror = (vector(values, name, FEWEST_LOOP_POINTS, complex)
+                         for values, name in ((inn, "inn"), (tail, "tail"), (mirror, "mirror node")))
+    for values, name in ((inn, "inn"), (tail, "tail"), (mirror, "mirror node")):
+        same_length(frequency, values, ("frequency", name))
+    crossover = finite_number(crossover, "crossover")
+    if crossover <= 0:
+        raise MeasureError(f"crossover {crossover:g} Hz is not positive")
+
+    # |H|^-2 = (1 + (f/fp3)^2)/k^2 is linear in (f/crossover)^2. Above the band the pair's own
+    # capacitances and the tail add their phase, and below it the drive is the small closed-loop error.
+    band = (frequency >= MIRROR_BAND[0] * crossover) & (frequency <= MIRROR_BAND[1] * crossover)
+    if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
+        raise MeasureError(f"the mirror band holds {np.count_nonzero(band)} points, fewer than {FEWEST_LOOP_POINTS}")
+    drive = inn[band] - tail[band]
+    if np.any(drive == 0):
+        raise MeasureError("the pair's drive is zero")
+    inverse = 1 / np.abs(mirror[band] / drive) ** 2
+    columns = np.column_stack([np.ones(len(inverse)), (frequency[band] / crossover) ** 2])
+    (flat, slope), _, _, _ = np.linalg.lstsq(columns, inverse, rcond=None)
+    if not (flat > 0 and slope > 0):
+        raise MeasureError("the mirror node does not fall with frequency")
+    fp3 = crossover * math.sqrt(flat / slope)
+    if fp3 > MIRROR_HIGHEST * MIRROR_BAND[1] * crossover:
+        raise MeasureError(f"the mirror node does not fall with frequency (fp3 {fp3:.3g} Hz)")
+    residual = np.sqrt(np.mean((columns @ [flat, slope] / inverse - 1) ** 2))
+    if residual > MIRROR_RESIDUAL:
+        raise MeasureError(f"the mirror node does not follow one pole (rms error {residual:.3g})")
+    return float(fp3)
+
+
+def nulling_zero(gm6, rz, cc):
+    """fz of the nulling resistor and the Miller capacitor, negative in the right half plane."""
+    gm6 = finite_number(gm6, "gm6")
+    rz = finite_number(rz, "Rz")
+    cc = finite_number(cc, "Cc")
+    if gm6 <= 0 or rz <= 0 or cc <= 0:
+        raise MeasureError(f"gm6 {gm6:.3g} S, Rz {rz:.3g} Ohm or Cc {cc:.3g} F is not positive")
+    if abs(rz * gm6 - 1) < 1e-6:
+        raise MeasureError("Rz gm6 is 1, so the zero lies at infinite frequency")
+    return gm6 / (2 * math.pi * cc * (rz * gm6 - 1))
+
+
 # SLEW RATE
 
 def first_crossing(time, value, level, direction, after):
@@ -198,37 +297,39 @@ def closed_loop_band(frequency, loop):
     return frequency[band], loop[band], crossover
 
 
-def closed_loop_lag(frequency, loop, a0, fp1, fz):
-    """tp2 of the loop form with a0, fp1 and fz held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
+def closed_loop_lag(frequency, loop, a0, fp1, fz, fp3):
+    """tp2 of the loop form with a0, fp1, fz and fp3 held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
     a0 = finite_number(a0, "a0")
     fp1 = finite_number(fp1, "fp1")
     fz = finite_number(fz, "fz")
+    fp3 = held_third_pole(fp3)
     if a0 <= 1 or fp1 <= 0 or fz == 0:
         raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or fz {fz:g} Hz is out of range")
     frequency, loop, _ = closed_loop_band(frequency, loop)
 
-    # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s/wz)) is linear in tp2. An error in 1/T moves the
+    # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s/wz) M(s)) is linear in tp2. An error in 1/T moves the
     # closed loop by |H|^2 times as much, so the squared residuals are weighted by |H|^4.
     s = 2j * math.pi * frequency
     closed = loop / (1 + loop)
-    held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s / (2 * math.pi * fz)))
+    held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s / (2 * math.pi * fz)) * mirror_factor(frequency, fp3))
     column = held * s
     residual = 1 / loop - held
     weight = np.abs(closed) ** 4
     return float(np.real(np.sum(weight * np.conj(column) * residual)) / np.sum(weight * np.abs(column) ** 2))
 
 
-def scaled_closed_loop_lag(frequency, loop, a0, fp1, ratio):
-    """lag of the loop form a0 (1 + s ratio lag)/((1 + s/wp1)(1 + s lag)), the second stage scaled in time as a whole."""
+def scaled_closed_loop_lag(frequency, loop, a0, fp1, ratio, fp3):
+    """lag of the loop form a0 M(s) (1 + s ratio lag)/((1 + s/wp1)(1 + s lag)), the second stage scaled in time as a whole."""
     a0 = finite_number(a0, "a0")
     fp1 = finite_number(fp1, "fp1")
     ratio = finite_number(ratio, "zero ratio")
+    fp3 = held_third_pole(fp3)
     if a0 <= 1 or fp1 <= 0 or ratio >= 1:
         raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or zero ratio {ratio:g} is out of range")
     frequency, loop, crossover = closed_loop_band(frequency, loop)
     s = 2j * math.pi * frequency
     closed = loop / (1 + loop)
-    first = a0 / (1 + s / (2 * math.pi * fp1))
+    first = a0 * mirror_factor(frequency, fp3) / (1 + s / (2 * math.pi * fp1))
 
     def misfit(lag):
         model = first * (1 + s * ratio * lag) / (1 + s * lag)

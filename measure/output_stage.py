@@ -110,3 +110,105 @@ def current_vectors(prefix, fingers, device=DEVICE):
         raise MeasureError("no fingers to probe")
     base = f"{prefix}." if prefix else ""
     return [f"@n.{base}{path}.n{device}[ids]" for path in fingers]
+
+
+# MILLER CAPACITOR AND NULLING RESISTOR
+
+def leaf_devices(text, cell=CELL):
+    """Every instance below cell that is not one of the netlist's own subcircuits, as (path, kind, nets)."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise MeasureError(f"the netlist has no .subckt {cell}")
+    leaves = []
+
+    def walk(name, nets, path):
+        for fields in cells[name]["lines"]:
+            if not fields[0].startswith("x"):
+                continue
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) < 2:
+                raise MeasureError(f"instance {fields[0]} in .subckt {name} has no nodes")
+            kind, nodes = positional[-1], [nets.get(node, f"{path}{node}") for node in positional[:-1]]
+            here = f"{path}{fields[0]}"
+            if kind in cells:
+                ports = cells[kind]["ports"]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{here} has {len(nodes)} nodes, .subckt {kind} has {len(ports)}")
+                walk(kind, dict(zip(ports, nodes)), here + ".")
+            else:
+                leaves.append((here, kind, nodes))
+
+    walk(cell, {port: port for port in cells[cell]["ports"]}, "")
+    return leaves
+
+
+def nulling_parts(text, cell=CELL, out="out", vss="vss", device=DEVICE, capacitor="cap_cmim"):
+    """Instance paths of M6's fingers, of the Miller capacitor from out and of the device between its
+    other plate and M6's gate, which is the nulling resistor."""
+    fingers = sink_fingers(text, cell, out, vss, device)
+    leaves = leaf_devices(text, cell)
+    nets = {path: nodes for path, _, nodes in leaves}
+    gates = {nets[path][1] for path in fingers}
+    if len(gates) != 1:
+        raise MeasureError(f"M6's fingers have {len(gates)} gates")
+    gate = gates.pop()
+
+    miller = [(path, nodes) for path, kind, nodes in leaves if kind == capacitor and out in nodes]
+    for path, nodes in miller:
+        if len(nodes) != 2:
+            raise MeasureError(f"{path} has {len(nodes)} nodes, a {capacitor} has 2")
+    plates = {nodes[1] if nodes[0] == out else nodes[0] for _, nodes in miller} - {out, vss}
+    if len(plates) != 1:
+        raise MeasureError(f"{capacitor} from {out} reaches {len(plates)} nets other than {vss}, expected one")
+    plate = plates.pop()
+    capacitors = [path for path, nodes in miller if plate in nodes]
+
+    resistor = []
+    for path, kind, nodes in leaves:
+        if kind == device and len(nodes) == 4 and {nodes[0], nodes[2]} == {gate, plate}:
+            resistor.append(path)
+    if not resistor:
+        raise MeasureError(f"no {device} joins the Miller capacitor's plate {plate} to M6's gate {gate}")
+    return {"sink": fingers, "capacitor": capacitors, "resistor": resistor}
+
+
+def operating_vectors(prefix, paths, quantity, device=DEVICE):
+    """ngspice vectors of one operating-point quantity of each device, below the instance path prefix."""
+    if not paths:
+        raise MeasureError(f"no devices to read {quantity} from")
+    base = f"{prefix}." if prefix else ""
+    return [f"@n.{base}{path}.n{device}[{quantity}]" for path in paths]
+
+
+def capacitance_vectors(prefix, paths):
+    """ngspice vectors of the capacitance of each cap_cmim, whose core is its C1."""
+    if not paths:
+        raise MeasureError("no capacitors to read")
+    base = f"{prefix}." if prefix else ""
+    return [f"@c.{base}{path}.c1[capacitance]" for path in paths]
+
+
+# FIRST-STAGE MIRROR
+
+def mirror_nets(text, cell=CELL, out="out", inn="inn", vss="vss", device=DEVICE, pair="sg13_hv_pmos"):
+    """Nets, below cell, of the mirror's diode node that drives M6's gate and of the pair's tail."""
+    fingers = sink_fingers(text, cell, out, vss, device)
+    leaves = leaf_devices(text, cell)
+    nets = {path: nodes for path, _, nodes in leaves}
+    gate = nets[fingers[0]][1]
+    transistors = [(kind, nodes) for _, kind, nodes in leaves if kind in (device, pair) and len(nodes) == 4]
+
+    # the mirror's output device joins M6's gate to vss under a gate that a diode device holds
+    diodes = {nodes[1] for kind, nodes in transistors
+              if kind == device and nodes[1] in (nodes[0], nodes[2]) and vss in (nodes[0], nodes[2])}
+    mirrors = {nodes[1] for kind, nodes in transistors
+               if kind == device and {nodes[0], nodes[2]} == {gate, vss} and nodes[1] in diodes}
+    if len(mirrors) != 1:
+        raise MeasureError(f"{len(mirrors)} diode nodes mirror into M6's gate {gate}, expected one")
+    mirror = mirrors.pop()
+
+    tails = {nodes[2] if nodes[0] == mirror else nodes[0] for kind, nodes in transistors
+             if kind == pair and nodes[1] == inn and mirror in (nodes[0], nodes[2])}
+    if len(tails) != 1:
+        raise MeasureError(f"the {pair} devices under {inn} on the mirror node reach {len(tails)} tails, expected one")
+    return {"mirror": mirror, "tail": tails.pop()}

@@ -6,13 +6,14 @@
 module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
-    electrical bus, stage1, stage2, level;
+    electrical bus, mirror, stage1, stage2, level;
 
     // FOLLOWER
     parameter real a0 = 1e4 from (1:inf);                  // V/V
     parameter real fp1 = 1e3 from (0:inf);                 // Hz
     parameter real fp2 = 30e6 from (0:inf);                // Hz
     parameter real fz = 60e6 from (-inf:inf) exclude 0;    // Hz, negative for a right-half-plane zero
+    parameter real fp3 = 100e6 from (0:inf);               // Hz, mirror pole, its zero at 2 fp3
     parameter real sr_rise = 10e6 from (0:inf);            // V/s
     parameter real sr_fall = 10e6 from (0:inf);            // V/s
     parameter real vos = 0 from [-0.1:0.1];                // V
@@ -25,6 +26,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real fp1_lp = 1e3 from (0:inf);              // Hz
     parameter real fp2_lp = 10e6 from (0:inf);             // Hz
     parameter real fz_lp = 20e6 from (-inf:inf) exclude 0; // Hz, negative for a right-half-plane zero
+    parameter real fp3_lp = 50e6 from (0:inf);             // Hz
     parameter real sr_rise_lp = 2.5e6 from (0:inf);        // V/s
     parameter real sr_fall_lp = 2.5e6 from (0:inf);        // V/s
     parameter real vos_lp = 0 from [-0.1:0.1];             // V
@@ -49,7 +51,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real vlogic = 0.05 from (0:inf);             // V
 
     real enabled, low_power, on0, on1, on2, on3, leak;
-    real gain, wp1, tp2, tz, rise, fall, offset, supply, rest, inner, growth;
+    real gain, wp1, tp2, tz, tp3, rise, fall, offset, supply, rest, inner, growth;
     real error, drive, unclipped, slope, delivered, share, lag;
 
     analog function real logistic;
@@ -123,12 +125,13 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
 
         // MODE
         // lp moves each follower parameter between its two fitted values. The zero and the second
-        // pole move as time constants, so a zero that changes sign between the modes never passes
-        // through an infinite frequency.
+        // and third poles move as time constants, so a zero that changes sign between the modes never
+        // passes through an infinite frequency.
         gain = a0 + low_power*(a0_lp - a0);
         wp1 = `M_TWO_PI*(fp1 + low_power*(fp1_lp - fp1));
         tp2 = (1 - low_power)/(`M_TWO_PI*fp2) + low_power/(`M_TWO_PI*fp2_lp);
         tz = (1 - low_power)/(`M_TWO_PI*fz) + low_power/(`M_TWO_PI*fz_lp);
+        tp3 = (1 - low_power)/(`M_TWO_PI*fp3) + low_power/(`M_TWO_PI*fp3_lp);
         rise = sr_rise + low_power*(sr_rise_lp - sr_rise);
         fall = sr_fall + low_power*(sr_fall_lp - sr_fall);
         offset = vos + low_power*(vos_lp - vos);
@@ -142,8 +145,12 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         // written as the inverse on the node, so that the DC solution, with a zero rate, is
         // linear and Newton converges from a cold start. The states are scaled to sit near the
         // conductances of the rest of the circuit. With en low the output decays at the second pole.
+        // Half of the pair's current reaches the output through the mirror, which lags it at fp3,
+        // so the stage gives (1 + s tp3/2)/(1 + s tp3) ahead of the clip.
         error = V(bus, vss) + offset - V(out, vss);
-        drive = enabled*wp1*(gain*error - V(level)) - (1 - enabled)*V(level)/tp2;
+        I(mirror) <+ 1e-12*ddt(V(mirror));
+        I(mirror) <+ 1e-12*(V(mirror) - error)/tp3;
+        drive = enabled*wp1*(gain*0.5*(error + V(mirror)) - V(level)) - (1 - enabled)*V(level)/tp2;
         if (V(stage1) > 0)
             unclipped = unclip(1e6*V(stage1), rise);
         else

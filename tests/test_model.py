@@ -17,8 +17,9 @@ import wrdata  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 NODES = ["in0", "in1", "in2", "in3", "sel0", "sel1", "sel2", "sel3", "en", "lp", "ibias", "out", "vdd", "0"]
-FOLLOWER = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6, "fz": 60e6, "sr_rise": 5e6, "sr_fall": 3e6,
+FOLLOWER = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6, "fz": 60e6, "fp3": 40e6, "sr_rise": 5e6, "sr_fall": 3e6,
             "ron0": 100.0, "ron1": 0.0, "ron2": 0.0, "cbus": 100e-15}
+LOOP_NAMES = ("a0", "fp1", "fp2", "fz", "fp3")
 SUPPLY = """Vdd vdd 0 3.3
 Ven en 0 3.3
 Vlp lp 0 0
@@ -55,9 +56,10 @@ def run(folder, text):
     return log
 
 
-def follower_loop(frequency, a0, fp1, fp2, fz):
+def follower_loop(frequency, a0, fp1, fp2, fz, fp3):
     s = 2j * np.pi * frequency
-    return a0 * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+    mirror = (1 + s / (4 * np.pi * fp3)) / (1 + s / (2 * np.pi * fp3))
+    return a0 * mirror * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
 
 
 # COMPILE
@@ -72,9 +74,11 @@ def test_compiles(tmp_path):
 
 # SMALL SIGNAL
 
+@pytest.mark.parametrize("fp3", [15e6, 40e6])
 @pytest.mark.parametrize("fz", [60e6, -60e6])
-def test_closed_loop_ac(tmp_path, osdi, fz):
-    parameters = dict(FOLLOWER, fz=fz, vos=2e-3)
+def test_closed_loop_ac(tmp_path, osdi, fz, fp3):
+    # the mirror's doublet below and above fp2
+    parameters = dict(FOLLOWER, fz=fz, fp3=fp3, vos=2e-3)
     sources = selects({0}) + "Vin0 in0 0 dc 0.8 ac 1\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
     analysis = "ac dec 20 1k 100meg\nwrdata ac.dat v(out)\n"
     log = run(tmp_path, deck(osdi, "closed-loop response of the model", sources, parameters, analysis))
@@ -83,7 +87,7 @@ def test_closed_loop_ac(tmp_path, osdi, fz):
     names, data = wrdata.read(tmp_path / "ac.dat")
     assert names == ["frequency", "v(out)", "v(out)"]
     frequency, out = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    loop = follower_loop(frequency, **{name: parameters[name] for name in ("a0", "fp1", "fp2", "fz")})
+    loop = follower_loop(frequency, **{name: parameters[name] for name in LOOP_NAMES})
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e3, 1e6, 10e6, 30e6, 100e6):
@@ -157,7 +161,7 @@ def test_enable(tmp_path, osdi):
 
 # LOW-POWER MODE
 
-LOW_POWER = {"a0_lp": 2000.0, "fp1_lp": 1e3, "fp2_lp": 8e6, "fz_lp": -60e6, "sr_rise_lp": 1e6,
+LOW_POWER = {"a0_lp": 2000.0, "fp1_lp": 1e3, "fp2_lp": 8e6, "fz_lp": -60e6, "fp3_lp": 12e6, "sr_rise_lp": 1e6,
              "sr_fall_lp": 2e6, "vos_lp": -3e-3, "iq_lp": 30e-6}
 
 
@@ -166,7 +170,7 @@ def test_low_power_mode(tmp_path, osdi, lp):
     # each mode takes its own set, with unequal values in the two sets and a zero of the other sign
     parameters = dict(FOLLOWER, vos=2e-3, iq=110e-6, **LOW_POWER)
     suffix = "_lp" if lp else ""
-    mode = {name: parameters[name + suffix] for name in ("a0", "fp1", "fp2", "fz", "vos", "iq")}
+    mode = {name: parameters[name + suffix] for name in LOOP_NAMES + ("vos", "iq")}
     sources = selects({0}) + "Vin0 in0 0 dc 0.8 ac 1\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
     text = deck(osdi, "low-power mode of the model", sources, parameters,
                 "op\nprint v(out) i(vdd)\nac dec 20 1k 100meg\nwrdata ac.dat v(out)\n")
@@ -180,7 +184,7 @@ def test_low_power_mode(tmp_path, osdi, lp):
 
     names, data = wrdata.read(tmp_path / "ac.dat")
     frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    loop = follower_loop(frequency, **{name: mode[name] for name in ("a0", "fp1", "fp2", "fz")})
+    loop = follower_loop(frequency, **{name: mode[name] for name in LOOP_NAMES})
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e6, 10e6, 30e6):
@@ -218,7 +222,7 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
     assert fp2 == pytest.approx({-30e-6: 35.0e6, 0.0: 25.0e6, 30e-6: 15.23e6}[load], rel=0.005)
     # the zero moves with the second pole, since the model scales the whole second stage in time
     fz = parameters["fz"] * fp2 / parameters["fp2"]
-    loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz)
+    loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz, parameters["fp3"])
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel
     for target in (1e6, 10e6, 30e6):
@@ -228,10 +232,11 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
 
 def test_rise_rings_and_fall_lands(tmp_path, osdi):
     # With equal slew rates the rise takes M6's current away and ends with a larger overshoot than
-    # the fall, which gives M6 more current. Without tm6 the two ends are alike.
+    # the fall, which gives M6 more current. Without tm6 the two ends are alike. The mirror's
+    # doublet is moved out of the way, since it adds to both ends alike.
     ends = {}
     for growth in (0.0, 10e-9):
-        parameters = dict(FOLLOWER, sr_fall=5e6, **dict(SECOND, tm6=growth))
+        parameters = dict(FOLLOWER, sr_fall=5e6, fp3=1e9, **dict(SECOND, tm6=growth))
         sources = (selects({0}) + "Vin0 in0 0 pwl(0 0.3 1u 0.3 1.001u 1.3 3u 1.3 3.001u 0.3)\n"
                    "Vin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\nCload out 0 2.22p\n")
         folder = tmp_path / f"tm6_{growth:g}"
@@ -253,7 +258,7 @@ def test_rise_rings_and_fall_lands(tmp_path, osdi):
 
 def test_misspelled_parameter_is_caught(tmp_path, osdi):
     sources = selects({0}) + "Vin0 in0 0 0.8\nVin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\n"
-    card = model_deck.model_card(FOLLOWER, VA) + " fp3=1e8"
+    card = model_deck.model_card(FOLLOWER, VA) + " fp4=1e8"
     log = run(tmp_path, deck(osdi, "misspelled parameter", sources, FOLLOWER, "op\nprint v(out)\n", card))
     assert "unrecognized" in log
     with pytest.raises(MeasureError, match="unrecognized"):

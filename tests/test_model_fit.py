@@ -10,6 +10,7 @@ VA = ROOT / "models" / "lufmuxbuf.va"
 sys.path.insert(0, str(ROOT / "measure"))
 import model_deck  # noqa: E402
 import model_fit  # noqa: E402
+import output_stage  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 FREQUENCY = np.logspace(0, 9, 451)
@@ -18,11 +19,13 @@ LOOP = {"a0": 5000.0, "fp1": 2e3, "fp2": 25e6}
 
 # HELPERS
 
-def loop_gain(frequency, a0, fp1, fp2, fz, fp3=None):
+def loop_gain(frequency, a0, fp1, fp2, fz, fp3=None, doublet=None):
     s = 2j * np.pi * frequency
     gain = a0 * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
     if fp3 is not None:
         gain = gain / (1 + s / (2 * np.pi * fp3))
+    if doublet is not None:
+        gain = gain * (1 + s / (4 * np.pi * doublet)) / (1 + s / (2 * np.pi * doublet))
     return gain
 
 
@@ -48,18 +51,43 @@ def test_loop_fit_two_poles_and_zero(fz):
         assert fit[name] == pytest.approx(value, rel=0.02), name
 
 
-# Known miss: a two-pole form absorbs a third pole at 10x the crossover by moving fp2 and fz
-# more than 10%, so those four cases fail. They are kept and listed in the README.
-THIRD_POLE_MISS = pytest.mark.xfail(strict=True, reason="fp2 and fz absorb the third pole")
-
-
-@pytest.mark.parametrize("name", ["a0", "fp1", pytest.param("fp2", marks=THIRD_POLE_MISS),
-                                  pytest.param("fz", marks=THIRD_POLE_MISS)])
+# A two-pole fit absorbs a third pole at 10x the crossover by moving fp2 and fz more than 10%.
+# The three-pole fit with that pole held takes it out.
+@pytest.mark.parametrize("name", ["a0", "fp1", "fp2", "fz"])
 @pytest.mark.parametrize("fz", [60e6, -60e6])
 def test_loop_fit_third_pole(fz, name):
     expected = dict(LOOP, fz=fz)
     third = 10 * crossover(FREQUENCY, loop_gain(FREQUENCY, **expected))
+    fit = model_fit.three_pole_loop_fit(FREQUENCY, loop_gain(FREQUENCY, **expected, fp3=third), third,
+                                        zero_ratio=math.inf)
+    assert fit[name] == pytest.approx(expected[name], rel=0.10)
+
+
+@pytest.mark.parametrize("fz", [60e6, -60e6])
+def test_two_pole_fit_moves_with_a_third_pole(fz):
+    # the two-pole fit of the same loop, kept to show what the third pole does to it
+    expected = dict(LOOP, fz=fz)
+    third = 10 * crossover(FREQUENCY, loop_gain(FREQUENCY, **expected))
     fit = model_fit.loop_fit(FREQUENCY, loop_gain(FREQUENCY, **expected, fp3=third))
+    assert fit["fp2"] != pytest.approx(expected["fp2"], rel=0.10)
+    assert fit["fz"] != pytest.approx(expected["fz"], rel=0.10)
+
+
+# Known miss: the mirror's doublet held at a plain third pole leaves half of that pole's lag to
+# fp2 and fz.
+PLAIN_POLE_MISS = pytest.mark.xfail(strict=True, reason="the doublet form does not hold a plain third pole")
+
+
+@pytest.mark.parametrize("fz, name", [
+    (60e6, "a0"), (60e6, "fp1"), pytest.param(60e6, "fp2", marks=PLAIN_POLE_MISS),
+    pytest.param(60e6, "fz", marks=PLAIN_POLE_MISS),
+    (-60e6, "a0"), (-60e6, "fp1"), pytest.param(-60e6, "fp2", marks=PLAIN_POLE_MISS),
+    pytest.param(-60e6, "fz", marks=PLAIN_POLE_MISS),
+])
+def test_doublet_fit_of_a_plain_third_pole(fz, name):
+    expected = dict(LOOP, fz=fz)
+    third = 10 * crossover(FREQUENCY, loop_gain(FREQUENCY, **expected))
+    fit = model_fit.three_pole_loop_fit(FREQUENCY, loop_gain(FREQUENCY, **expected, fp3=third), third)
     assert fit[name] == pytest.approx(expected[name], rel=0.10)
 
 
@@ -120,6 +148,241 @@ def test_loop_fit_flat_response():
 def test_loop_fit_bad_input(frequency, gain, message):
     with pytest.raises(MeasureError, match=message):
         model_fit.loop_fit(frequency, gain)
+
+
+# THREE-POLE LOOP FIT
+
+MIRROR = {"a0": 30000.0, "fp1": 400.0, "fp2": 45e6}
+
+
+@pytest.mark.parametrize("fp3", [30e6, 65e6])
+@pytest.mark.parametrize("fz", [150e6, -150e6])
+def test_three_pole_fit_exact(fz, fp3):
+    # the mirror's pole below and above fp2, and a zero on either side
+    gain = loop_gain(FREQUENCY, **MIRROR, fz=fz, doublet=fp3)
+    fit = model_fit.three_pole_loop_fit(FREQUENCY, gain, fp3)
+    assert set(fit) == {"a0", "fp1", "fp2", "fz", "fp3"}
+    for name, value in dict(MIRROR, fz=fz, fp3=fp3).items():
+        assert fit[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_three_pole_fit_third_pole_held_high():
+    # a doublet held at twice its frequency leaves lag that fp2 takes up
+    gain = loop_gain(FREQUENCY, **MIRROR, fz=-150e6, doublet=65e6)
+    fit = model_fit.three_pole_loop_fit(FREQUENCY, gain, 130e6)
+    assert fit["fp2"] < 0.9 * MIRROR["fp2"]
+
+
+def test_three_pole_fit_third_pole_held_low():
+    # at half its frequency the fit cancels the held doublet's zero with fp2
+    gain = loop_gain(FREQUENCY, **MIRROR, fz=-150e6, doublet=65e6)
+    with pytest.raises(MeasureError, match="fitted fp2 .* cancels"):
+        model_fit.three_pole_loop_fit(FREQUENCY, gain, 32.5e6)
+
+
+def test_three_pole_fit_follows_the_loop_form():
+    fit = dict(MIRROR, fz=-150e6, fp3=65e6)
+    gain = loop_gain(FREQUENCY, **MIRROR, fz=-150e6, doublet=65e6)
+    assert model_fit.loop_form(FREQUENCY, **fit) == pytest.approx(gain, rel=1e-12)
+
+
+@pytest.mark.parametrize("fz", [60e6, -60e6])
+def test_three_pole_fit_without_a_third_pole(fz):
+    # fp3 comes from the mirror on its own, so a loop without it is still fitted, with fp2 and fz
+    # moved, and the fitted loop follows the true one up to twice the crossover
+    gain = loop_gain(FREQUENCY, **LOOP, fz=fz)
+    fit = model_fit.three_pole_loop_fit(FREQUENCY, gain, 40e6)
+    band = FREQUENCY <= 2 * crossover(FREQUENCY, gain)
+    assert np.max(np.abs(model_fit.loop_form(FREQUENCY[band], **fit) / gain[band] - 1)) < 0.05
+
+
+def test_three_pole_fit_cancelled_doublet():
+    # here the fit puts its zero on the held pole, which takes the doublet out, and stops
+    with pytest.raises(MeasureError, match="fitted fz .* no third pole that the fit can separate"):
+        model_fit.three_pole_loop_fit(FREQUENCY, loop_gain(FREQUENCY, **LOOP, fz=60e6), 30e6)
+
+
+DOUBLET = loop_gain(FREQUENCY, **MIRROR, fz=-150e6, doublet=65e6)
+
+
+@pytest.mark.parametrize("frequency, gain, fp3, ratio, message", [
+    (FREQUENCY[:5], DOUBLET[:5], 65e6, 2.0, "fewer than"),
+    (FREQUENCY, DOUBLET[:-1], 65e6, 2.0, "points"),
+    (FREQUENCY[::-1], DOUBLET, 65e6, 2.0, "increasing"),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, 1e4), 65e6, 2.0, "nan"),
+    (FREQUENCY, "garbled", 65e6, 2.0, "not numeric"),
+    (FREQUENCY, -DOUBLET, 65e6, 2.0, "not negative feedback"),
+    (FREQUENCY, DOUBLET, 0.0, 2.0, "fp3 0 Hz is not positive"),
+    (FREQUENCY, DOUBLET, math.nan, 2.0, "fp3 is not finite"),
+    (FREQUENCY, DOUBLET, 65e6, 1.0, "not above 1"),
+    (FREQUENCY, DOUBLET, 65e6, "two", "not a number"),
+])
+def test_three_pole_fit_bad_input(frequency, gain, fp3, ratio, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.three_pole_loop_fit(frequency, gain, fp3, zero_ratio=ratio)
+
+
+# MIRROR POLE
+
+MIRROR_FREQUENCY = np.logspace(0, 10, 501)
+
+
+def mirror_node(frequency, fp3, gain=-0.9, tail=0.38, extra=None):
+    # inn at 1 V, the tail at its share, the mirror node one pole behind the drive of its side
+    inn = np.ones(len(frequency), dtype=complex)
+    tail = np.full(len(frequency), tail, dtype=complex)
+    mirror = gain * (inn - tail) / (1 + 1j * frequency / fp3)
+    if extra is not None:
+        mirror = mirror / (1 + 1j * frequency / extra)
+    return inn, tail, mirror
+
+
+@pytest.mark.parametrize("fp3", [30e6, 65e6])
+def test_mirror_pole_exact(fp3):
+    found = model_fit.mirror_pole(MIRROR_FREQUENCY, *mirror_node(MIRROR_FREQUENCY, fp3), 12e6)
+    assert found == pytest.approx(fp3, rel=1e-6)
+
+
+def test_mirror_pole_takes_the_drive_less_the_tail():
+    # the same node read against inn alone would be the same pole, but a tail that moves with
+    # frequency must come out of the drive
+    inn, tail, mirror = mirror_node(MIRROR_FREQUENCY, 65e6)
+    tail = tail * (1 + 1j * MIRROR_FREQUENCY / 40e6)
+    mirror = -0.9 * (inn - tail) / (1 + 1j * MIRROR_FREQUENCY / 65e6)
+    assert model_fit.mirror_pole(MIRROR_FREQUENCY, inn, tail, mirror, 12e6) == pytest.approx(65e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"extra": 65e6}, "does not follow one pole"),
+    ({"fp3": 1e15}, "does not fall"),
+    ({"crossover": -12e6}, "not positive"),
+    ({"crossover": 9.5e9}, "mirror band holds"),
+    ({"short": True}, "points"),
+    ({"nan": True}, "nan"),
+    ({"zero": True}, "drive is zero"),
+])
+def test_mirror_pole_bad(change, message):
+    inn, tail, mirror = mirror_node(MIRROR_FREQUENCY, change.get("fp3", 65e6), extra=change.get("extra"))
+    if change.get("short"):
+        mirror = mirror[:-1]
+    if change.get("nan"):
+        mirror = mirror.copy()
+        mirror[250] = np.nan
+    if change.get("zero"):
+        tail = inn.copy()
+    with pytest.raises(MeasureError, match=message):
+        model_fit.mirror_pole(MIRROR_FREQUENCY, inn, tail, mirror, change.get("crossover", 12e6))
+
+
+# ZERO OF THE NULLING RESISTOR
+
+def test_nulling_zero_exact():
+    # Rz gm6 of 2 puts the zero at gm6/(2 pi Cc)
+    assert model_fit.nulling_zero(700e-6, 2 / 700e-6, 1.8e-12) == pytest.approx(700e-6 / (2 * math.pi * 1.8e-12))
+    assert model_fit.nulling_zero(700e-6, 3 / 700e-6, 1.8e-12) == pytest.approx(700e-6 / (4 * math.pi * 1.8e-12))
+
+
+def test_nulling_zero_right_half_plane():
+    # below Rz gm6 = 1 the zero crosses into the right half plane, negative by the model's sign
+    assert model_fit.nulling_zero(700e-6, 0.5 / 700e-6, 1.8e-12) == pytest.approx(-700e-6 / (math.pi * 1.8e-12))
+
+
+@pytest.mark.parametrize("gm6, rz, cc, message", [
+    (0.0, 3000.0, 1.8e-12, "not positive"),
+    (700e-6, -3000.0, 1.8e-12, "not positive"),
+    (700e-6, 3000.0, 0.0, "not positive"),
+    (700e-6, 1 / 700e-6, 1.8e-12, "infinite frequency"),
+    (math.nan, 3000.0, 1.8e-12, "not finite"),
+    ("gm", 3000.0, 1.8e-12, "not a number"),
+])
+def test_nulling_zero_bad(gm6, rz, cc, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.nulling_zero(gm6, rz, cc)
+
+
+CORE = ".subckt lufmuxbuf_core inp inn out ibias en lp vdd vss\n{body}\n.ends lufmuxbuf_core\n"
+FLAT_PARTS = """X0 vss n1 out vss sg13_hv_nmos w=12u l=2u
+X1 out n1 vss vss sg13_hv_nmos w=12u l=2u
+X2 n1 rzg x vss sg13_hv_nmos w=14u l=1u
+X3 x out cap_cmim w=34.6u l=34.6u
+X4 nr rzg rzg vss sg13_hv_nmos w=4u l=1u
+X5 n1 nm vss vss sg13_hv_nmos w=12u l=2u"""
+
+
+def test_nulling_parts_flat():
+    parts = output_stage.nulling_parts(CORE.format(body=FLAT_PARTS))
+    assert parts == {"sink": ["x0", "x1"], "capacitor": ["x3"], "resistor": ["x2"]}
+
+
+def test_nulling_parts_either_terminal_order():
+    body = FLAT_PARTS.replace("X2 n1 rzg x", "X2 x rzg n1").replace("X3 x out", "X3 out x")
+    assert output_stage.nulling_parts(CORE.format(body=body))["resistor"] == ["x2"]
+    assert output_stage.nulling_parts(CORE.format(body=body))["capacitor"] == ["x3"]
+
+
+def test_nulling_parts_hierarchical():
+    # the schematic's own file order: the core, then the amplifier below it
+    text = "".join((ROOT / "circuits" / f"lufmuxbuf_{name}.spice").read_text()
+                   for name in ("core", "amp", "rzbias", "bias"))
+    parts = output_stage.nulling_parts(text)
+    assert parts == {"sink": ["xamp.xm6"], "capacitor": ["xamp.xcc"], "resistor": ["xamp.xmz"]}
+
+
+@pytest.mark.parametrize("body, message", [
+    (FLAT_PARTS.replace("X3 x out cap_cmim", "X3 x out2 cap_cmim"), "reaches 0 nets"),
+    (FLAT_PARTS + "\nX6 y out cap_cmim w=5u l=5u", "reaches 2 nets"),
+    (FLAT_PARTS.replace("X2 n1 rzg x", "X2 n1 rzg y"), "no sg13_hv_nmos joins the Miller capacitor"),
+    (FLAT_PARTS.replace("X3 x out cap_cmim", "X3 x out vss cap_cmim"), "has 3 nodes"),
+])
+def test_nulling_parts_garbled(body, message):
+    with pytest.raises(MeasureError, match=message):
+        output_stage.nulling_parts(CORE.format(body=body))
+
+
+def test_operating_vectors():
+    assert output_stage.operating_vectors("xcore", ["x2", "xamp.xmz"], "gds") == [
+        "@n.xcore.x2.nsg13_hv_nmos[gds]", "@n.xcore.xamp.xmz.nsg13_hv_nmos[gds]"]
+    assert output_stage.capacitance_vectors("xcore", ["x83"]) == ["@c.xcore.x83.c1[capacitance]"]
+    with pytest.raises(MeasureError, match="no devices"):
+        output_stage.operating_vectors("xcore", [], "gm")
+    with pytest.raises(MeasureError, match="no capacitors"):
+        output_stage.capacitance_vectors("xcore", [])
+
+
+MIRROR_PARTS = FLAT_PARTS + """
+X6 nm nm vss vss sg13_hv_nmos w=12u l=2u
+X7 vss enb n1 vss sg13_hv_nmos w=0.5u l=0.45u
+X8 nm inn tail vdd sg13_hv_pmos w=8u l=1u
+X9 tail inp n1 vdd sg13_hv_pmos w=8u l=1u
+X10 tail pb vdd vdd sg13_hv_pmos w=5u l=2u"""
+
+
+def test_mirror_nets_flat():
+    # the power-down device on n1 has no diode on its gate, so it is not the mirror
+    assert output_stage.mirror_nets(CORE.format(body=MIRROR_PARTS)) == {"mirror": "nm", "tail": "tail"}
+
+
+def test_mirror_nets_either_terminal_order():
+    body = MIRROR_PARTS.replace("X6 nm nm vss", "X6 vss nm nm").replace("X8 nm inn tail", "X8 tail inn nm")
+    assert output_stage.mirror_nets(CORE.format(body=body)) == {"mirror": "nm", "tail": "tail"}
+
+
+def test_mirror_nets_hierarchical():
+    text = "".join((ROOT / "circuits" / f"lufmuxbuf_{name}.spice").read_text()
+                   for name in ("core", "amp", "rzbias", "bias"))
+    assert output_stage.mirror_nets(text) == {"mirror": "xamp.nm", "tail": "xamp.tail"}
+
+
+@pytest.mark.parametrize("body, message", [
+    (MIRROR_PARTS.replace("X6 nm nm vss", "X6 nm vdd vss"), "0 diode nodes"),
+    (MIRROR_PARTS + "\nX11 n1 nm2 vss vss sg13_hv_nmos w=12u l=2u\nX12 nm2 nm2 vss vss sg13_hv_nmos w=1u l=2u",
+     "2 diode nodes"),
+    (MIRROR_PARTS.replace("X8 nm inn tail", "X8 nm inp tail"), "reach 0 tails"),
+    (MIRROR_PARTS + "\nX11 nm inn tail2 vdd sg13_hv_pmos w=8u l=1u", "reach 2 tails"),
+])
+def test_mirror_nets_garbled(body, message):
+    with pytest.raises(MeasureError, match=message):
+        output_stage.mirror_nets(CORE.format(body=body))
 
 
 # SLEW RATE
@@ -225,19 +488,30 @@ def test_capacitance_bad_input(frequency, admittance, message):
 # SECOND STAGE
 
 SECOND = {"a0": 30000.0, "fp1": 400.0, "fz": -100e6}
+MIRROR_POLE = 70e6  # the first stage's doublet, held in every second-stage fit
 
 
 @pytest.mark.parametrize("tp2", [2e-9, 4.4e-9, 15e-9])
 def test_closed_loop_lag_exact(tp2):
-    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), **SECOND)
-    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND) == pytest.approx(tp2, rel=1e-3)
+    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), doublet=MIRROR_POLE, **SECOND)
+    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND, fp3=MIRROR_POLE) == pytest.approx(tp2, rel=1e-3)
+
+
+@pytest.mark.parametrize("held", [MIRROR_POLE / 2, MIRROR_POLE * 2])
+def test_closed_loop_lag_holds_the_third_pole(held):
+    # a doublet held at half or twice its frequency leaves its lag to tp2
+    tp2 = 4.4e-9
+    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), doublet=MIRROR_POLE, **SECOND)
+    fitted = model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND, fp3=held)
+    assert (fitted < tp2 * 0.95) if held < MIRROR_POLE else (fitted > tp2 * 1.02)
 
 
 def test_closed_loop_lag_follows_the_closed_loop():
-    # a third pole well beyond the crossover adds its time constant to the fitted tp2
+    # a plain pole well beyond the crossover adds its time constant to the fitted tp2
     tp2, tp3 = 4e-9, 1 / (2 * math.pi * 150e6)
-    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), fp3=150e6, **SECOND)
-    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND) == pytest.approx(tp2 + tp3, rel=0.05)
+    gain = loop_gain(FREQUENCY, fp2=1 / (2 * math.pi * tp2), fp3=150e6, doublet=MIRROR_POLE, **SECOND)
+    assert model_fit.closed_loop_lag(FREQUENCY, gain, **SECOND, fp3=MIRROR_POLE) == pytest.approx(tp2 + tp3,
+                                                                                                   rel=0.05)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -245,11 +519,14 @@ def test_closed_loop_lag_follows_the_closed_loop():
     ({"fp1": -400.0}, "out of range"),
     ({"fz": 0.0}, "out of range"),
     ({"fz": float("nan")}, "not finite"),
+    ({"fp3": 0.0}, "fp3 0 Hz is not positive"),
+    ({"fp3": float("inf")}, "fp3 is not finite"),
+    ({"fp3": "high"}, "fp3 is not a number"),
 ])
 def test_closed_loop_lag_bad_loop_parameters(change, message):
-    gain = loop_gain(FREQUENCY, fp2=36e6, **SECOND)
+    gain = loop_gain(FREQUENCY, fp2=36e6, doublet=MIRROR_POLE, **SECOND)
     with pytest.raises(MeasureError, match=message):
-        model_fit.closed_loop_lag(FREQUENCY, gain, **dict(SECOND, **change))
+        model_fit.closed_loop_lag(FREQUENCY, gain, **{**SECOND, "fp3": MIRROR_POLE, **change})
 
 
 @pytest.mark.parametrize("frequency, gain, message", [
@@ -260,49 +537,59 @@ def test_closed_loop_lag_bad_loop_parameters(change, message):
 ])
 def test_closed_loop_lag_garbled(frequency, gain, message):
     with pytest.raises(MeasureError, match=message):
-        model_fit.closed_loop_lag(frequency, gain, **SECOND)
+        model_fit.closed_loop_lag(frequency, gain, **SECOND, fp3=MIRROR_POLE)
 
 
 def scaled_loop(frequency, lag, ratio=-0.35):
     s = 2j * np.pi * frequency
-    return SECOND["a0"] * (1 + s * ratio * lag) / ((1 + s / (2 * np.pi * SECOND["fp1"])) * (1 + s * lag))
+    mirror = (1 + s / (4 * np.pi * MIRROR_POLE)) / (1 + s / (2 * np.pi * MIRROR_POLE))
+    return SECOND["a0"] * mirror * (1 + s * ratio * lag) / ((1 + s / (2 * np.pi * SECOND["fp1"])) * (1 + s * lag))
 
 
 @pytest.mark.parametrize("lag", [1e-9, 4.4e-9, 13e-9])
 def test_scaled_closed_loop_lag_exact(lag):
     gain = scaled_loop(FREQUENCY, lag)
-    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35) == pytest.approx(
-        lag, rel=1e-4)
+    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35,
+                                            MIRROR_POLE) == pytest.approx(lag, rel=1e-4)
+
+
+@pytest.mark.parametrize("held", [MIRROR_POLE / 2, MIRROR_POLE * 2])
+def test_scaled_closed_loop_lag_holds_the_third_pole(held):
+    gain = scaled_loop(FREQUENCY, 4.4e-9)
+    fitted = model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35, held)
+    assert (fitted < 4.4e-9 * 0.95) if held < MIRROR_POLE else (fitted > 4.4e-9 * 1.02)
 
 
 def test_scaled_closed_loop_lag_zero_of_the_other_sign():
     # the same loop read with a left-half-plane zero needs a longer lag to match its phase
     gain = scaled_loop(FREQUENCY, 4.4e-9)
-    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], 0.35) > 6e-9
+    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], 0.35, MIRROR_POLE) > 6e-9
 
 
-@pytest.mark.parametrize("a0, fp1, ratio, message", [
-    (1.0, 400.0, -0.35, "out of range"),
-    (30000.0, 0.0, -0.35, "out of range"),
-    (30000.0, 400.0, 1.0, "out of range"),
-    (30000.0, 400.0, "zero", "not a number"),
+@pytest.mark.parametrize("a0, fp1, ratio, fp3, message", [
+    (1.0, 400.0, -0.35, MIRROR_POLE, "out of range"),
+    (30000.0, 0.0, -0.35, MIRROR_POLE, "out of range"),
+    (30000.0, 400.0, 1.0, MIRROR_POLE, "out of range"),
+    (30000.0, 400.0, "zero", MIRROR_POLE, "not a number"),
+    (30000.0, 400.0, -0.35, -MIRROR_POLE, "not positive"),
+    (30000.0, 400.0, -0.35, float("nan"), "fp3 is not finite"),
 ])
-def test_scaled_closed_loop_lag_bad(a0, fp1, ratio, message):
+def test_scaled_closed_loop_lag_bad(a0, fp1, ratio, fp3, message):
     with pytest.raises(MeasureError, match=message):
-        model_fit.scaled_closed_loop_lag(FREQUENCY, scaled_loop(FREQUENCY, 4.4e-9), a0, fp1, ratio)
+        model_fit.scaled_closed_loop_lag(FREQUENCY, scaled_loop(FREQUENCY, 4.4e-9), a0, fp1, ratio, fp3)
 
 
 def test_scaled_closed_loop_lag_out_of_range():
     # a loop with no second stage at all puts the lag at the bottom of the scan
     gain = scaled_loop(FREQUENCY, 1e-15)
     with pytest.raises(MeasureError, match="end of its range"):
-        model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35)
+        model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35, MIRROR_POLE)
 
 
 def test_scaled_closed_loop_lag_garbled():
     with pytest.raises(MeasureError, match="nan"):
         model_fit.scaled_closed_loop_lag(FREQUENCY, np.full(len(FREQUENCY), np.nan), SECOND["a0"], SECOND["fp1"],
-                                         -0.35)
+                                         -0.35, MIRROR_POLE)
 
 
 def law(rest, currents, t0, tm6):
@@ -417,7 +704,7 @@ def test_declared_parameters():
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
             "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
             "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
-            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp"} == set(names)
+            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "fp3", "fp3_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
@@ -440,7 +727,7 @@ def test_model_card():
 
 
 @pytest.mark.parametrize("parameters, message", [
-    ({"fp3": 1e8}, "fp3 is not declared"),
+    ({"fp4": 1e8}, "fp4 is not declared"),
     ({"a0": math.inf}, "not finite"),
     ({"a0": math.nan}, "not finite"),
     ({"a0": "5000"}, "not a number"),
@@ -480,3 +767,42 @@ def test_check_log_raises(text):
 
 def test_check_log_clean():
     model_deck.check_log("Circuit: model\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 31\n")
+
+
+# BENCH DECKS OF THE THIRD POLE AND THE ZERO
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_zero_deck_sums_the_parts(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(body=FLAT_PARTS))
+    lines = bench_module().zero_deck("* tt", str(netlist), 0).splitlines()
+    assert "let gm6_s = @n.xcore.x0.nsg13_hv_nmos[gm] + @n.xcore.x1.nsg13_hv_nmos[gm]" in lines
+    assert "let rz_gds_s = @n.xcore.x2.nsg13_hv_nmos[gds]" in lines
+    assert "let cc_f = @c.xcore.x3.c1[capacitance]" in lines
+    source = (ROOT / "benches" / "model" / "zero.sp").read_text()
+    for name in ("gm6_s", "rz_gds_s", "cc_f"):
+        assert f'echo "{name} = $&{name}"' in source.splitlines()
+
+
+def test_mirror_deck_writes_the_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.format(body=MIRROR_PARTS))
+    text, saved = bench_module().mirror_deck("* tt", str(netlist), 1)
+    assert saved == ["v(fb)", "v(xcore.tail)", "v(xcore.nm)"]
+    assert "wrdata mirror.dat v(fb) v(xcore.tail) v(xcore.nm)" in text.splitlines()
+    assert ".param lp=1" in text.splitlines()
+
+
+def test_bench_decks_missing_netlist(tmp_path):
+    bench = bench_module()
+    with pytest.raises(MeasureError, match="absent.spice"):
+        bench.zero_deck("* tt", str(tmp_path / "absent.spice"), 0)
+    with pytest.raises(MeasureError, match="absent.spice"):
+        bench.mirror_deck("* tt", str(tmp_path / "absent.spice"), 0)
