@@ -204,7 +204,8 @@ def mirror_pole(frequency, inn, tail, mirror, crossover):
         raise MeasureError(f"crossover {crossover:g} Hz is not positive")
 
     # |H|^-2 = (1 + (f/fp3)^2)/k^2 is linear in (f/crossover)^2. Above the band the pair's own
-    # capacitances and the tail add their phase, and below it the drive is the small closed-loop error.
+    # capacitances and the tail add their roll-off, and below it the drive is the small closed-loop
+    # error, which coupling from the output spoils.
     band = (frequency >= MIRROR_BAND[0] * crossover) & (frequency <= MIRROR_BAND[1] * crossover)
     if np.count_nonzero(band) < FEWEST_LOOP_POINTS:
         raise MeasureError(f"the mirror band holds {np.count_nonzero(band)} points, fewer than {FEWEST_LOOP_POINTS}")

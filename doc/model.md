@@ -10,17 +10,19 @@ with `pre_osdi` inside `.control`. The instance is an N line.
 
 The follower closes unity feedback around
 
-    A(s) = a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)),   w = 2 pi f
+    A(s) = a0 (1 + s/wz) (1 + s/(2 wp3)) / ((1 + s/wp1) (1 + s/wp2) (1 + s/wp3)),   w = 2 pi f
 
-with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. A negative fz is
-a right-half-plane zero. The fitted zero is one at every corner (fz = -106 MHz at tt, in the run of the
-agreement table below), because the loop's
-third pole, from the mirror, adds lag near the crossover that two poles cannot carry, and the fit takes it
-up as a right-half-plane zero, which also lags. It is therefore not the left-half-plane zero that the
-nulling resistor places to cancel the second pole.
+with its input at `V(bus) + vos`, so at DC the output is `A/(1 + A) (V(bus) + vos)`. fp3 is the pole of
+the first stage's current mirror (XM3 and XM4, node nm). Half of the pair's signal current reaches n1
+directly and half through the mirror, so the mirror gives a pole with a zero at twice its frequency. A
+negative fz is a right-half-plane zero. The fitted zero is one in both modes at tt even with the mirror
+taken out (fz = -145 MHz with lp low and -90 MHz with lp high), so it is not the left-half-plane zero
+that the nulling resistor places. The section on the third pole and the nulling zero below gives the
+comparison.
 
 The model is built as the Miller amplifier is. The first stage turns the error into a rate, `wp1 (a0
-error - out)`, which is clipped by `x/(1 + x^4)^(1/4)` at sr_rise going up and sr_fall going down, as the
+(error + mirror)/2 - out)`, where `mirror` is the error behind a lag of time constant 1/wp3, and the
+rate is clipped by `x/(1 + x^4)^(1/4)` at sr_rise going up and sr_fall going down, as the
 tail current clips the current into the Miller capacitor. The clip is written as its inverse on an
 internal node, which keeps the DC solution linear. The second stage passes that rate to the output slope
 through `(1 + s tz)/(1 + s tp2)`, written as `tz/tp2` times the rate plus `1 - tz/tp2` times a lag of the
@@ -58,9 +60,9 @@ rbias to vss. Every select and enable level is taken against vss.
 
 The lp pin selects between two sets of follower parameters. With `low = logistic((V(lp) - V(vdd)/2) /
 vlogic)`, a0, fp1, the slew rates, vos, iq, im6 and cmiller move linearly from their own value to their
-`_lp` value, and the second pole, tm6 and the zero move as time constants, `tp2 = (1 - low)/wp2 + low/wp2_lp` and the same
-for the zero. A zero whose sign differs between the two sets therefore never passes through an infinite
-frequency. The channel, bus and kick parameters are the same in both modes, because the low-power mode
+`_lp` value, and the second pole, tm6, the zero and the third pole move as time constants, `tp2 = (1 -
+low)/wp2 + low/wp2_lp` and the same for the zero and fp3. A zero whose sign differs between the two sets
+therefore never passes through an infinite frequency. The channel, bus and kick parameters are the same in both modes, because the low-power mode
 only scales the bias of the buffer.
 
 ## Parameters
@@ -70,8 +72,9 @@ corner from simulations of the extracted core and channels at that corner.
 
 | Name | Unit | Meaning | Taken from |
 |---|---|---|---|
-| a0, fp1, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp), fitted |
-| fp2 | Hz | second pole at rest | the same loop with the M6 probe and no load (benches/model/second_stage.sp), fitted to the closed loop T/(1 + T) up to twice the crossover with a0, fp1 and fz held |
+| a0, fp1, fz | V/V, Hz | loop gain A(s) | Tian loop gain of the follower at 0.8 V (benches/stb.sp), fitted with fp3 held |
+| fp3 | Hz | pole of the first stage's mirror, its zero at 2 fp3 | the same loop driven at inn (benches/model/mirror.sp): one pole fitted to the magnitude of the mirror node over the drive of its side of the pair, `v(nm)/(v(inn) - v(tail))`, from the crossover to five times it |
+| fp2 | Hz | second pole at rest | the same loop with the M6 probe and no load (benches/model/second_stage.sp), fitted to the closed loop T/(1 + T) up to twice the crossover with a0, fp1, fz and fp3 held |
 | sr_rise, sr_fall | V/s | output slew rates | 20 to 80 % slope of a 0.3 to 1.3 V step at the selected input (benches/model/slew.sp) |
 | vos | V | input offset | operating point at 0.8 V, `vout (1 + 1/a0) - vin` (benches/model/op.sp) |
 | iq | A | supply current with en high | the same operating point, reference excluded |
@@ -82,7 +85,7 @@ corner from simulations of the extracted core and channels at that corner.
 | ileak_low, ileak_high | A | current into the bus from one open channel | leak bench at 0.3 V and 1.3 V, en high, a third of the three channels' current |
 | cbus | F | bus capacitance | mean of Im(Y)/(2 pi f) from 1 to 3 MHz at the bus, follower closed (benches/model/cbus.sp) |
 | qkick_low, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3 V and 1.3 V, times cbus (benches/model/kick.sp) |
-| a0_lp, fp1_lp, fp2_lp, fz_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
+| a0_lp, fp1_lp, fp2_lp, fz_lp, fp3_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
 | rbias | Ohm | load of the ibias pin | default 100 kOhm, not fitted |
 | vlogic | V | smoothing of the select and enable thresholds | default 0.05 V, not fitted |
 
@@ -91,15 +94,29 @@ Every parameter has a range, and a value outside it stops the run with "out of b
 `loop_fit` in measure/model_fit.py fits the rational form above to the complex loop gain by Levy's
 linear least squares, followed by Sanathanan-Koerner reweighting, with each point weighted by 1/|T| so
 that the error is relative. The band runs from the lowest frequency to where |T| falls to 0.1. The fit
-stops with an error when the poles come out complex or in the right half plane.
+stops with an error when the poles come out complex or in the right half plane. `three_pole_loop_fit`
+divides the mirror's doublet at the measured fp3 out of the loop and fits the rest with `loop_fit` on the
+loop's own band. It stops when the fitted zero lands on fp3 or the fitted fp2 on 2 fp3 (within 5%), since
+such a fit has taken the doublet out again. A loop without a third pole is otherwise fitted with fp2 and
+fz moved, and follows the true loop to within a few percent up to twice the crossover (tests of
+tests/test_model_fit.py), because fp3 comes from the mirror and not from the loop.
+
+`mirror_pole` fits `1/|H|^2 = (1 + (f/fp3)^2)/k^2` by linear least squares from the crossover to five
+times it, where H is the mirror node over the drive of its side of the pair. Below that band the drive
+is the small error of the closed loop, so coupling from the output spoils the ratio, and above it the
+pair's capacitances and the tail add their own roll-off. The fit stops when the node does not fall, when
+fp3 lies beyond ten times the band, or when one pole misses by more than 1% rms. `mirror_nets` in
+measure/output_stage.py finds the nodes in the netlist: the diode-connected gate whose device joins M6's
+gate to vss is the mirror node (the power-down device there has no diode on its gate), and the pmos
+under inn on that node leads to the tail.
 
 M6's current is not seen at any pin, since the Miller capacitor's current returns inside the IP, so the
 bench probes it. `sink_fingers` in measure/output_stage.py finds, in the netlist that signoff hands the
 bench, the group of sg13_hv_nmos devices under one gate that joins the core's out to its vss with the
 largest total width, in the flat extracted core or below the schematic's subcircuits, and the decks save
-the kit's `ids` of each finger. `closed_loop_lag` fits tp2 with the zero held, by linear least squares on
+the kit's `ids` of each finger. `closed_loop_lag` fits tp2 with the zero and fp3 held, by linear least squares on
 1/T weighted by |T/(1 + T)|^4, which is the closed loop's own error. `scaled_closed_loop_lag` fits the lag
-of a second stage whose zero keeps its ratio to the pole, by a scan and a golden section.
+of a second stage whose zero keeps its ratio to the pole, with fp3 held, by a scan and a golden section.
 `second_stage_law` takes tm6 through the rest point and stops when the lag does not grow as M6's current
 falls. `inner_capacitance` stops when M6 does not give current to the inside during a slew.
 
@@ -207,6 +224,121 @@ at once after the break and came in without the transistors' overshoot. In this 
 so a slew takes a larger share of its current, and tm6_lp is 27 to 55 ns over the corners against 10 to
 17 ns with lp low. cmiller_lp agrees with cmiller within 0.3% at every corner, as it should, since the
 capacitance does not depend on the bias.
+
+## Third pole and the nulling zero
+
+We added the mirror's pole to find out whether the right-half-plane zero of the two-pole fit was the
+mirror's lag. It is only partly so. With the mirror's doublet taken out at its own frequency, the fitted
+zero stays in the right half plane at every corner and in both modes, and the left-half-plane zero that
+the nulling resistor and Cc place does not show in the loop's band.
+
+### The form of the third pole
+
+A fit of the Tian loop gain at tt with lp low from 1 Hz to 1 GHz with four zeros and five poles (maximum
+error 0.3%) gives poles at 0.41 kHz, 46.8 MHz, 70.5 MHz and 249 MHz, and zeros at 138 MHz in the left
+half plane, 236 MHz in the right half plane and two above 500 MHz. The pole at 70.5 MHz with its zero at
+1.96 times its frequency is the mirror's doublet. This comes from `signoff sim signoff/lufmuxbuf.toml stb
+--corner tt --at vin=0.8 -j 2` at commit e9a3004 (extracted core and channels), fitted by a throw-away
+script. The mirror node's own response gives fp3 in the bench (benches/model/mirror.sp), because a
+doublet fitted freely with the loop does not stay on the mirror. In that loop it lands at 68.4 MHz with
+lp low but at 48.4 MHz with lp high, where the mirror node gives 29.5 MHz, and with lp low it falls from
+68 to 55 and 38 MHz as the output sources 0, 1/3 and 2/3 of im6, which the mirror cannot do (the loops
+of the second-stage deck in the tt bench runs below, fitted by a throw-away script).
+
+With fp3 held at the mirror's pole, the doublet also fits the loop's band better than a plain pole at
+the same frequency or two poles alone (rms and worst relative error over the band of `loop_fit`, the same
+stb run):
+
+| Form | lp low, rms | lp low, worst | lp high, rms | lp high, worst |
+|---|---|---|---|---|
+| two poles and a zero | 1.67% | 14.3% | 0.82% | 7.1% |
+| with a plain pole at fp3 | 0.50% | 3.9% | 0.77% | 5.7% |
+| with the doublet at fp3 | 0.44% | 4.0% | 0.31% | 1.7% |
+
+### The zero of the nulling resistor
+
+With Rz above 1/gm6 the nulling resistor puts a left-half-plane zero at
+
+    fz = gm6 / (2 pi Cc (Rz gm6 - 1))
+
+The bench takes gm6 as the sum of the kit's gm over M6's fingers, Rz as 1/gds of XMZ (the triode
+device between the Miller capacitor's plate and M6's gate, found by `nulling_parts` in
+measure/output_stage.py), and Cc as the capacitance of the cap_cmim from out, which follows the corner's
+cap corner. All three come from the operating point of the loop at 0.8 V (benches/model/zero.sp). The
+bench prints them with the expected zero (nulling_gm6_us, nulling_rz_ohm, nulling_cc_pf, nulling_fz_mhz
+and the same with `_lp`), and no row reads them.
+
+The expected figures are from the bench runs `signoff sim signoff/lufmuxbuf.toml model --corner CORNER
+--at lp=0 -j 1` at commit 4a5e876 (extracted core and channels). The fitted fz, fp2 and fp3 are from the
+same sources, and at every corner but ff_hot from the diagnostic runs described below, because the bench
+stopped before it printed them. Frequencies are in MHz, and a negative zero lies in the right half plane.
+
+| Corner | lp | gm6 (uS) | Rz (Ohm) | Cc (pF) | Rz gm6 | fz expected | fz fitted | fp2 | fp3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | low | 714.0 | 2980 | 1.801 | 2.13 | +55.9 | -145.0 | 46.5 | 64.4 |
+| tt | high | 277.5 | 7373 | 1.801 | 2.05 | +23.4 | -90.4 | 20.1 | 29.5 |
+| ss_cold | low | 780.2 | 2860 | 1.980 | 2.23 | +50.9 | -149.4 | 54.9 | 68.8 |
+| ss_cold | high | 314.7 | 7114 | 1.980 | 2.24 | +20.4 | -80.5 | 27.1 | 32.5 |
+| ss_hot | low | 577.9 | 3473 | 1.982 | 2.01 | +46.1 | -139.5 | 35.9 | 54.8 |
+| ss_hot | high | 218.1 | 8475 | 1.982 | 1.85 | +20.6 | -113.8 | 13.3 | 24.1 |
+| ff_hot | low | 603.0 | 3300 | 1.622 | 1.99 | +59.8 | -131.4 | 36.5 | 55.6 |
+| ff_hot | high | 225.4 | 8091 | 1.622 | 1.82 | +26.9 | -90.5 | 14.2 | 24.4 |
+| ff_cold | low | 817.9 | 2706 | 1.621 | 2.21 | +66.2 | -148.4 | 52.4 | 70.1 |
+| ff_cold | high | 327.5 | 6742 | 1.621 | 2.21 | +26.6 | -81.0 | 26.0 | 32.9 |
+
+The circuit does have the left-half-plane zero. A throw-away copy of the stb deck at tt with lp low, with a
+current driven into n1 and out held by 1 F, gives a transconductance from n1 to out that falls from 714 uS
+at 100 kHz to 486 uS at 100 MHz and rises above. That is the dip of gm6 - s Cc/(1 + s Rz Cc) with its zero
+in the left half plane. In the loop the zero sits between the second pole and the pole of Rz with the
+capacitance on n1 (0.73 pF of M6's gate alone), and the three act as one pole in the band. Holding fz at
++55.9 MHz and fp3 at the mirror's pole with a fourth pole free fits the tt loop with lp low at 4.9% rms and
+34% worst, against 0.44% and 4.0% with fz free (throw-away fit of the stb run above). The fitted zero
+is therefore an effective one, which carries the lag that the rest of the loop adds near the crossover
+beyond the two poles and the mirror.
+
+### The second-stage fits with lp high
+
+The bench stops at tt, ss_cold, ss_hot and ff_cold with "second-stage lag is at the end of its range" on
+the loop with lp high and the output sinking 2/3 of im6 (M6 at 25 uA). Against the loop at rest, that loop
+gains 13.6 deg of phase and 6% of magnitude at 3 MHz (tt), so it carries less lag near its crossover than
+the mirror's doublet alone, and the scaled second stage can only add lag. Rz is set by the replica and does
+not follow M6's current, so as M6 takes more current Rz gm6 grows and the nulling zero moves down and leads
+more, while the model scales its zero with the second pole. With the two-pole form the fitted zero took the
+mirror's lag too, and the same point then fitted with a lag of 1.0 ns. The lp-low loops fit at every
+corner, and ff_hot fits in both modes.
+
+Attempts, each on the tt loops first:
+
+1. The doublet fitted freely with the loop, fp3 found by a scan and a golden section (`signoff sim
+   signoff/lufmuxbuf.toml model --corner tt --at lp=0 -j 1`, and lp=1, on an uncommitted state after commit
+   e9a3004). The bench stopped at the same point.
+2. The doublet held at the mirror node's pole, as committed (commit 4a5e876, the runs of the table above).
+   The bench stopped at the same point at four corners and ran at ff_hot.
+3. Other held third poles on the loops of the tt run, by a throw-away script: a plain pole fitted with
+   the loop (78 MHz with lp high) stops at the same point, and so does any doublet held below about 70 MHz
+   with lp high.
+
+To see what the third pole does to the agreement, we ran the bench's own functions with that one load
+point left out of the second-stage law and printed as left out (a throw-away driver on the header and
+netlist of each bench run above, at commit 4a5e876). The lp-high parameters do not act with lp low, so
+the lp-low figures are the ones the bench gives once the lp-high fit runs. The ff_hot figures are the
+bench's own, with `--at lp=0` and `--at lp=1`. In ns:
+
+| Corner | lp | Rise, transistors | Rise, model | Fall, transistors | Fall, model | settle_error_pct |
+|---|---|---|---|---|---|---|
+| tt | low | 185.6 | 181.7 | 121.0 | 125.0 | 3.3% |
+| tt | high | 558.8 | 544.5 | 430.1 | 443.3 | 3.1% |
+| ss_cold | low | 190.9 | 186.8 | 140.1 | 139.2 | 2.1% |
+| ss_cold | high | 580.4 | 567.2 | 476.3 | 482.6 | 2.3% |
+| ss_hot | low | 210.8 | 206.5 | 152.5 | 154.4 | 2.0% |
+| ss_hot | high | 653.4 | 640.2 | 518.1 | 533.6 | 3.0% |
+| ff_hot | low | 194.1 | 199.6 | 136.4 | 137.5 | 2.8% |
+| ff_hot | high | 543.8 | 530.7 | 384.1 | 406.4 | 5.8% |
+| ff_cold | low | 176.6 | 178.3 | 116.3 | 120.7 | 3.8% |
+| ff_cold | high | 489.3 | 473.7 | 361.3 | 374.5 | 3.6% |
+
+Against the two-pole model of the agreement tables above, the third pole brings the lp-low row from 0.7
+to 5.6% to 2.0 to 3.8%, and the lp-high row from 2.0 to 7.0% to 2.3 to 5.8%.
 
 ## Problems met
 
