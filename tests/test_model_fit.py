@@ -73,7 +73,7 @@ def test_two_pole_fit_moves_with_a_third_pole(fz):
     assert fit["fz"] != pytest.approx(expected["fz"], rel=0.10)
 
 
-# Known miss: the mirror's doublet held at a plain third pole leaves half of that pole's lag to
+# Known miss: the mirror's doublet held at a plain third pole leaves about half of that pole's lag to
 # fp2 and fz.
 PLAIN_POLE_MISS = pytest.mark.xfail(strict=True, reason="the doublet form does not hold a plain third pole")
 
