@@ -102,14 +102,15 @@ def loop_parameters(folder, header, netlist, lp=0):
     fp3 = mirror_pole(folder / "mirror", header, netlist, crossover, lp)
     loop = model_fit.three_pole_loop_fit(frequency, gain, fp3)
 
-    # The nulling resistor's own zero is printed beside the fitted one and gates nothing.
+    # The nulling resistor's own zero is printed beside the fitted one, and its gm6 and Cc set how
+    # the zero moves with M6's current.
     expected = nulling_zero(folder / "zero", header, netlist, lp)
     suffix = MODES[lp]
     print(f"nulling_gm6{suffix}_us = {expected['gm6'] * 1e6:.6g}")
     print(f"nulling_rz{suffix}_ohm = {expected['rz']:.6g}")
     print(f"nulling_cc{suffix}_pf = {expected['cc'] * 1e12:.6g}")
     print(f"nulling_fz{suffix}_mhz = {expected['fz'] * 1e-6:.6g}")
-    return loop
+    return {**loop, "nulling": expected}
 
 
 def netlist_text(netlist):
@@ -206,19 +207,24 @@ def second_stage_parameters(folder, header, netlist, loop, lp=0):
             raise MeasureError(f"{folder / name}: M6 current {current:g} A is not positive")
         return current, tian.loop_gain(str(folder / name))
 
-    # At rest the zero is the loop fit's own. Under load the whole second stage, zero and pole,
-    # is scaled in time, as the model scales it. The mirror's fp3 belongs to the first stage and
-    # is held in every fit.
+    # At rest the zero is the loop fit's own. Under load it moves as the nulling resistor's zero
+    # does, Cc (Rz - 1/gm6) with Rz from the replica and gm6 as the square root of M6's current, and
+    # the lag is fitted with that zero held. The mirror's fp3 belongs to the first stage and is held
+    # in every fit.
     rest, (frequency, gain) = point(0, "rest")
     t0 = model_fit.closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], loop["fz"], loop["fp3"])
-    ratio = 1 / (2 * np.pi * loop["fz"]) / t0
+    tz0 = 1 / (2 * np.pi * loop["fz"])
+    tzm6 = model_fit.zero_growth(loop["nulling"]["gm6"], loop["nulling"]["cc"])
     currents, lags = [rest], [t0]
     for share in LOAD_SHARES:
         current, (frequency, gain) = point(share * rest, f"load_{share:+.2f}")
+        zero = tz0 + tzm6 * (np.sqrt(rest / current) - 1)
         currents.append(current)
-        lags.append(model_fit.scaled_closed_loop_lag(frequency, gain, loop["a0"], loop["fp1"], ratio, loop["fp3"]))
+        lags.append(model_fit.held_zero_lag(frequency, gain, loop["a0"], loop["fp1"], zero, loop["fp3"]))
     tm6 = model_fit.second_stage_law(rest, t0, currents, lags)
-    return {"fp2": 1 / (2 * np.pi * t0), "tm6": tm6, "im6": rest}
+    record = {"currents_a": currents, "lags_s": lags, "tm6_s": tm6, "tzm6_s": tzm6}
+    (folder / "second_stage.json").write_text(json.dumps(record, indent=2) + "\n")
+    return {"fp2": 1 / (2 * np.pi * t0), "tm6": tm6, "tzm6": tzm6, "im6": rest}
 
 
 def op_parameters(folder, header, netlist, a0, lp=0):
@@ -303,9 +309,10 @@ def switch_errors(model, transistor):
 
 
 def follower_parameters(folder, header, netlist, lp):
-    parameters = loop_parameters(folder / "stb", header, netlist, lp)
+    loop = loop_parameters(folder / "stb", header, netlist, lp)
+    parameters = {key: value for key, value in loop.items() if key != "nulling"}
     parameters.update(slew_parameters(folder / "slew", header, netlist, lp))
-    parameters.update(second_stage_parameters(folder / "second_stage", header, netlist, parameters, lp))
+    parameters.update(second_stage_parameters(folder / "second_stage", header, netlist, loop, lp))
     parameters.update(op_parameters(folder / "op", header, netlist, parameters["a0"], lp))
     return {key + MODES[lp]: value for key, value in parameters.items()}
 
@@ -332,6 +339,7 @@ PRINTED = (
     ("im6", "im6_ua", 1e6),
     ("cmiller", "cmiller_pf", 1e12),
     ("tm6", "tm6_ns", 1e9),
+    ("tzm6", "tzm6_ns", 1e9),
     ("ron0", "ron0_ohm", 1.0),
     ("ron1", "ron1_ohm_per_v", 1.0),
     ("ron2", "ron2_ohm_per_v2", 1.0),
@@ -354,6 +362,7 @@ PRINTED += (
     ("im6_lp", "im6_lp_ua", 1e6),
     ("cmiller_lp", "cmiller_lp_pf", 1e12),
     ("tm6_lp", "tm6_lp_ns", 1e9),
+    ("tzm6_lp", "tzm6_lp_ns", 1e9),
 )
 
 

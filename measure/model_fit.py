@@ -301,58 +301,40 @@ def closed_loop_band(frequency, loop):
 
 def closed_loop_lag(frequency, loop, a0, fp1, fz, fp3):
     """tp2 of the loop form with a0, fp1, fz and fp3 held, fitted to the closed loop T/(1 + T) up to twice the crossover."""
+    fz = finite_number(fz, "fz")
+    if fz == 0:
+        raise MeasureError(f"fz {fz:g} Hz is out of range")
+    return held_zero_lag(frequency, loop, a0, fp1, 1 / (2 * math.pi * fz), fp3)
+
+
+def held_zero_lag(frequency, loop, a0, fp1, tz, fp3):
+    """tp2 of the loop form with the zero's time constant tz held, which may be zero or of either sign."""
     a0 = finite_number(a0, "a0")
     fp1 = finite_number(fp1, "fp1")
-    fz = finite_number(fz, "fz")
+    tz = finite_number(tz, "zero time constant")
     fp3 = held_third_pole(fp3)
-    if a0 <= 1 or fp1 <= 0 or fz == 0:
-        raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or fz {fz:g} Hz is out of range")
+    if a0 <= 1 or fp1 <= 0:
+        raise MeasureError(f"a0 {a0:g} or fp1 {fp1:g} Hz is out of range")
     frequency, loop, _ = closed_loop_band(frequency, loop)
 
-    # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s/wz) M(s)) is linear in tp2. An error in 1/T moves the
+    # 1/T = (1 + s/wp1)(1 + s tp2)/(a0 (1 + s tz) M(s)) is linear in tp2. An error in 1/T moves the
     # closed loop by |H|^2 times as much, so the squared residuals are weighted by |H|^4.
     s = 2j * math.pi * frequency
     closed = loop / (1 + loop)
-    held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s / (2 * math.pi * fz)) * mirror_factor(frequency, fp3))
+    held = (1 + s / (2 * math.pi * fp1)) / (a0 * (1 + s * tz) * mirror_factor(frequency, fp3))
     column = held * s
     residual = 1 / loop - held
     weight = np.abs(closed) ** 4
     return float(np.real(np.sum(weight * np.conj(column) * residual)) / np.sum(weight * np.abs(column) ** 2))
 
 
-def scaled_closed_loop_lag(frequency, loop, a0, fp1, ratio, fp3):
-    """lag of the loop form a0 M(s) (1 + s ratio lag)/((1 + s/wp1)(1 + s lag)), the second stage scaled in time as a whole."""
-    a0 = finite_number(a0, "a0")
-    fp1 = finite_number(fp1, "fp1")
-    ratio = finite_number(ratio, "zero ratio")
-    fp3 = held_third_pole(fp3)
-    if a0 <= 1 or fp1 <= 0 or ratio >= 1:
-        raise MeasureError(f"a0 {a0:g}, fp1 {fp1:g} Hz or zero ratio {ratio:g} is out of range")
-    frequency, loop, crossover = closed_loop_band(frequency, loop)
-    s = 2j * math.pi * frequency
-    closed = loop / (1 + loop)
-    first = a0 * mirror_factor(frequency, fp3) / (1 + s / (2 * math.pi * fp1))
-
-    def misfit(lag):
-        model = first * (1 + s * ratio * lag) / (1 + s * lag)
-        return float(np.sum(np.abs(model / (1 + model) - closed) ** 2))
-
-    # a coarse scan from a thousandth to ten times the crossover's time constant, then a golden section
-    scale = 1 / (2 * math.pi * crossover)
-    grid = scale * np.logspace(-3, 1, 161)
-    errors = [misfit(lag) for lag in grid]
-    index = int(np.argmin(errors))
-    if index in (0, len(grid) - 1):
-        raise MeasureError(f"second-stage lag is at the end of its range ({grid[index]:.3g} s)")
-    low, high = grid[index - 1], grid[index + 1]
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - golden * (high - low), low + golden * (high - low)
-        if misfit(left) < misfit(right):
-            high = right
-        else:
-            low = left
-    return float((low + high) / 2)
+def zero_growth(gm6, cc):
+    """tzm6 of tz = tz0 + tzm6 (sqrt(rest/I) - 1): the nulling zero's Cc (Rz - 1/gm6) with Rz held and gm6 as sqrt(I)."""
+    gm6 = finite_number(gm6, "gm6")
+    cc = finite_number(cc, "Cc")
+    if gm6 <= 0 or cc <= 0:
+        raise MeasureError(f"gm6 {gm6:.3g} S or Cc {cc:.3g} F is not positive")
+    return -cc / gm6
 
 
 def second_stage_law(rest, t0, currents, lags):

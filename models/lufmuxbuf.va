@@ -20,6 +20,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real im6 = 60e-6 from (0:1e-3];              // A, M6 at rest
     parameter real cmiller = 2e-12 from [0:1e-10];         // F, charged by M6 inside the IP
     parameter real tm6 = 0 from [0:1e-6];                  // s, second pole against 1/sqrt(M6 current)
+    parameter real tzm6 = 0 from [-1e-6:1e-6];             // s, zero against 1/sqrt(M6 current)
 
     // FOLLOWER WITH LP HIGH
     parameter real a0_lp = 1e4 from (1:inf);               // V/V
@@ -33,6 +34,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real im6_lp = 15e-6 from (0:1e-3];           // A
     parameter real cmiller_lp = 2e-12 from [0:1e-10];      // F
     parameter real tm6_lp = 0 from [0:1e-6];               // s
+    parameter real tzm6_lp = 0 from [-1e-6:1e-6];          // s
 
     // CHANNELS
     parameter real ron0 = 500 from [-1e6:1e6];             // Ohm
@@ -51,8 +53,8 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real vlogic = 0.05 from (0:inf);             // V
 
     real enabled, low_power, on0, on1, on2, on3, leak;
-    real gain, wp1, tp2, tz, tp3, rise, fall, offset, supply, rest, inner, growth;
-    real error, drive, unclipped, slope, delivered, share, lag;
+    real gain, wp1, tp2, tz, tp3, rise, fall, offset, supply, rest, inner, growth, zero_growth;
+    real error, drive, unclipped, slope, delivered, share, slowing, lag, lead;
 
     analog function real logistic;
         input x;
@@ -139,6 +141,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         rest = im6 + low_power*(im6_lp - im6);
         inner = cmiller + low_power*(cmiller_lp - cmiller);
         growth = tm6 + low_power*(tm6_lp - tm6);
+        zero_growth = tzm6 + low_power*(tzm6_lp - tzm6);
 
         // FIRST STAGE AND SLEW LIMIT
         // stage1 is the first stage's current over the Miller capacitor, in V/us. Its clip is
@@ -158,19 +161,24 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         I(stage1) <+ 1e-3*(unclipped - drive)/wp1;
 
         // SECOND STAGE
-        // The output slope follows the first stage through (1 + s tz)/(1 + s tp2), after the slew
-        // limit, as the M6 gate must move before the output turns. The whole stage is scaled in time
-        // by lag/tp2, and lag grows as 1/sqrt of M6's current, which the output current and the
-        // inner capacitance take from M6 as the output rises and give to it as the output falls. A
-        // rising slew therefore turns slowly and ends late, and a falling one turns fast and lands
+        // The output slope follows the first stage through (1 + s lead)/(1 + s lag), after the slew
+        // limit, as the M6 gate must move before the output turns. lag and lead each move with
+        // 1/sqrt of M6's current by their own growth, since gm6 sets the second pole while the
+        // nulling resistor, biased from the replica, does not follow M6. The output current and the
+        // inner capacitance take M6's current as the output rises and give it back as the output
+        // falls, so a rising slew turns slowly and ends late, and a falling one turns fast and lands
         // without ringing. lag is kept above a twentieth of tp2, and the share of the rest current
         // above a twentieth.
-        slope = tz/tp2*V(stage1) + (1 - tz/tp2)*V(stage2);
         delivered = enabled*V(level) - V(out, vss);
-        share = (rest - delivered - inner*1e6*slope)/rest;
+        // The inner capacitance takes the slope of the stage's form at rest, which keeps the share
+        // free of the lead that it sets.
+        share = (rest - delivered - inner*1e6*(tz/tp2*V(stage1) + (1 - tz/tp2)*V(stage2)))/rest;
         share = 0.5*(share + sqrt(share*share + 0.01));
-        lag = tp2 + growth*(1/sqrt(share) - 1);
+        slowing = 1/sqrt(share) - 1;
+        lag = tp2 + growth*slowing;
         lag = 0.5*(lag + sqrt(lag*lag + 0.01*tp2*tp2));
+        lead = tz + zero_growth*slowing;
+        slope = lead/lag*V(stage1) + (1 - lead/lag)*V(stage2);
         // ddt takes a constant factor here, since a varying one makes OpenVAF add an implicit
         // equation whose tolerance stalled the step control once the output had settled
         I(stage2) <+ 1e-12*ddt(V(stage2));

@@ -194,16 +194,17 @@ def test_low_power_mode(tmp_path, osdi, lp):
 
 # SECOND STAGE
 
-SECOND = {"im6": 60e-6, "cmiller": 2e-12, "tm6": 10e-9}
+SECOND = {"im6": 60e-6, "cmiller": 2e-12, "tm6": 10e-9, "tzm6": -3e-9}
 
 
-def second_pole(fp2, tm6, im6, load):
-    # the model's law with its two smooth floors, at a DC output current and no slope
+def second_stage(fp2, fz, tm6, tzm6, im6, load):
+    # the model's laws with their two smooth floors, at a DC output current and no slope
     share = (im6 - load) / im6
     share = 0.5 * (share + np.sqrt(share * share + 0.01))
     tp2 = 1 / (2 * np.pi * fp2)
     lag = tp2 + tm6 * (1 / np.sqrt(share) - 1)
-    return 1 / (2 * np.pi * 0.5 * (lag + np.sqrt(lag * lag + 0.01 * tp2 * tp2)))
+    lead = 1 / (2 * np.pi * fz) + tzm6 * (1 / np.sqrt(share) - 1)
+    return 1 / (2 * np.pi * 0.5 * (lag + np.sqrt(lag * lag + 0.01 * tp2 * tp2))), 1 / (2 * np.pi * lead)
 
 
 @pytest.mark.parametrize("load", [-30e-6, 0.0, 30e-6])
@@ -218,10 +219,10 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
 
     names, data = wrdata.read(tmp_path / "ac.dat")
     frequency, out = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    fp2 = second_pole(parameters["fp2"], SECOND["tm6"], SECOND["im6"], load)
+    fp2, fz = second_stage(parameters["fp2"], parameters["fz"], SECOND["tm6"], SECOND["tzm6"], SECOND["im6"], load)
     assert fp2 == pytest.approx({-30e-6: 35.0e6, 0.0: 25.0e6, 30e-6: 15.23e6}[load], rel=0.005)
-    # the zero moves with the second pole, since the model scales the whole second stage in time
-    fz = parameters["fz"] * fp2 / parameters["fp2"]
+    # the zero moves by its own law, as the nulling resistor does not follow M6
+    assert fz == pytest.approx({-30e-6: 49.67e6, 0.0: 59.92e6, 30e-6: 111.2e6}[load], rel=0.005)
     loop = follower_loop(frequency, parameters["a0"], parameters["fp1"], fp2, fz, parameters["fp3"])
     channel = 1 / (1 + 2j * np.pi * frequency * parameters["ron0"] * parameters["cbus"])
     expected = loop / (1 + loop) * channel

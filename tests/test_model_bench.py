@@ -428,8 +428,8 @@ def test_switch_deck_gives_the_set(tmp_path, lp, dwell):
 # MODEL DECK
 
 def test_model_deck_undeclared_parameter():
-    with pytest.raises(MeasureError, match="fp3 is not declared"):
-        bench.model_deck_text(HEADER, NETLIST, dict(FOLLOWER, fp3=1e8))
+    with pytest.raises(MeasureError, match="fp4 is not declared"):
+        bench.model_deck_text(HEADER, NETLIST, dict(FOLLOWER, fp4=1e8))
 
 
 def test_model_deck_instance_order():

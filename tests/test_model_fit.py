@@ -541,56 +541,66 @@ def test_closed_loop_lag_garbled(frequency, gain, message):
         model_fit.closed_loop_lag(frequency, gain, **SECOND, fp3=MIRROR_POLE)
 
 
-def scaled_loop(frequency, lag, ratio=-0.35):
+def held_zero_loop(frequency, lag, tz):
     s = 2j * np.pi * frequency
     mirror = (1 + s / (4 * np.pi * MIRROR_POLE)) / (1 + s / (2 * np.pi * MIRROR_POLE))
-    return SECOND["a0"] * mirror * (1 + s * ratio * lag) / ((1 + s / (2 * np.pi * SECOND["fp1"])) * (1 + s * lag))
+    return SECOND["a0"] * mirror * (1 + s * tz) / ((1 + s / (2 * np.pi * SECOND["fp1"])) * (1 + s * lag))
 
 
-@pytest.mark.parametrize("lag", [1e-9, 4.4e-9, 13e-9])
-def test_scaled_closed_loop_lag_exact(lag):
-    gain = scaled_loop(FREQUENCY, lag)
-    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35,
-                                            MIRROR_POLE) == pytest.approx(lag, rel=1e-4)
+@pytest.mark.parametrize("lag, tz", [(1e-9, -0.4e-9), (4.4e-9, -1.6e-9), (13e-9, -5e-9), (4.4e-9, 0.0),
+                                     (4.4e-9, 2e-9)])
+def test_held_zero_lag_exact(lag, tz):
+    gain = held_zero_loop(FREQUENCY, lag, tz)
+    fitted = model_fit.held_zero_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], tz, MIRROR_POLE)
+    assert fitted == pytest.approx(lag, rel=1e-3)
 
 
-@pytest.mark.parametrize("held", [MIRROR_POLE / 2, MIRROR_POLE * 2])
-def test_scaled_closed_loop_lag_holds_the_third_pole(held):
-    gain = scaled_loop(FREQUENCY, 4.4e-9)
-    fitted = model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35, held)
-    assert (fitted < 4.4e-9 * 0.95) if held < MIRROR_POLE else (fitted > 4.4e-9 * 1.02)
+def test_held_zero_lag_zero_of_the_other_sign():
+    # the same loop read with its right-half-plane zero in the left half plane needs a longer lag
+    gain = held_zero_loop(FREQUENCY, 4.4e-9, -1.6e-9)
+    assert model_fit.held_zero_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], 1.6e-9, MIRROR_POLE) > 6e-9
 
 
-def test_scaled_closed_loop_lag_zero_of_the_other_sign():
-    # the same loop read with a left-half-plane zero needs a longer lag to match its phase
-    gain = scaled_loop(FREQUENCY, 4.4e-9)
-    assert model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], 0.35, MIRROR_POLE) > 6e-9
+def test_held_zero_lag_agrees_with_closed_loop_lag():
+    gain = held_zero_loop(FREQUENCY, 4.4e-9, -1.6e-9)
+    fz = 1 / (2 * math.pi * -1.6e-9)
+    assert model_fit.held_zero_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -1.6e-9, MIRROR_POLE) == \
+        pytest.approx(model_fit.closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], fz, MIRROR_POLE))
 
 
-@pytest.mark.parametrize("a0, fp1, ratio, fp3, message", [
-    (1.0, 400.0, -0.35, MIRROR_POLE, "out of range"),
-    (30000.0, 0.0, -0.35, MIRROR_POLE, "out of range"),
-    (30000.0, 400.0, 1.0, MIRROR_POLE, "out of range"),
+@pytest.mark.parametrize("a0, fp1, tz, fp3, message", [
+    (1.0, 400.0, -1.6e-9, MIRROR_POLE, "out of range"),
+    (30000.0, 0.0, -1.6e-9, MIRROR_POLE, "out of range"),
     (30000.0, 400.0, "zero", MIRROR_POLE, "not a number"),
-    (30000.0, 400.0, -0.35, -MIRROR_POLE, "not positive"),
-    (30000.0, 400.0, -0.35, float("nan"), "fp3 is not finite"),
+    (30000.0, 400.0, float("inf"), MIRROR_POLE, "not finite"),
+    (30000.0, 400.0, -1.6e-9, -MIRROR_POLE, "not positive"),
+    (30000.0, 400.0, -1.6e-9, float("nan"), "fp3 is not finite"),
 ])
-def test_scaled_closed_loop_lag_bad(a0, fp1, ratio, fp3, message):
+def test_held_zero_lag_bad(a0, fp1, tz, fp3, message):
     with pytest.raises(MeasureError, match=message):
-        model_fit.scaled_closed_loop_lag(FREQUENCY, scaled_loop(FREQUENCY, 4.4e-9), a0, fp1, ratio, fp3)
+        model_fit.held_zero_lag(FREQUENCY, held_zero_loop(FREQUENCY, 4.4e-9, -1.6e-9), a0, fp1, tz, fp3)
 
 
-def test_scaled_closed_loop_lag_out_of_range():
-    # a loop with no second stage at all puts the lag at the bottom of the scan
-    gain = scaled_loop(FREQUENCY, 1e-15)
-    with pytest.raises(MeasureError, match="end of its range"):
-        model_fit.scaled_closed_loop_lag(FREQUENCY, gain, SECOND["a0"], SECOND["fp1"], -0.35, MIRROR_POLE)
-
-
-def test_scaled_closed_loop_lag_garbled():
+def test_held_zero_lag_garbled():
     with pytest.raises(MeasureError, match="nan"):
-        model_fit.scaled_closed_loop_lag(FREQUENCY, np.full(len(FREQUENCY), np.nan), SECOND["a0"], SECOND["fp1"],
-                                         -0.35, MIRROR_POLE)
+        model_fit.held_zero_lag(FREQUENCY, np.full(len(FREQUENCY), np.nan), SECOND["a0"], SECOND["fp1"],
+                                -1.6e-9, MIRROR_POLE)
+
+
+def test_zero_growth_exact():
+    # 1.8 pF over 720 uS: the zero's time constant falls by 2.5 ns as gm6 halves
+    assert model_fit.zero_growth(720e-6, 1.8e-12) == pytest.approx(-2.5e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm6, cc, message", [
+    (0.0, 1.8e-12, "not positive"),
+    (720e-6, -1.8e-12, "not positive"),
+    (float("nan"), 1.8e-12, "not finite"),
+    ("gm6", 1.8e-12, "not a number"),
+])
+def test_zero_growth_bad(gm6, cc, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.zero_growth(gm6, cc)
 
 
 def law(rest, currents, t0, tm6):
@@ -784,7 +794,7 @@ def test_declared_parameters():
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
             "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
             "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
-            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "fp3", "fp3_lp"} == set(names)
+            "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "fp3", "fp3_lp", "tzm6", "tzm6_lp"} == set(names)
 
 
 def test_declared_parameters_none(tmp_path):
