@@ -6,7 +6,7 @@
 module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, out, vdd, vss;
-    electrical bus, mirror, stage1, stage2, level;
+    electrical bus, pair, mirror, stage1, stage2, level;
 
     // FOLLOWER
     parameter real a0 = 1e4 from (1:inf);                  // V/V
@@ -54,7 +54,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
 
     real enabled, low_power, on0, on1, on2, on3, leak;
     real gain, wp1, tp2, tz, tp3, rise, fall, offset, supply, rest, inner, growth, zero_growth;
-    real error, drive, unclipped, slope, delivered, share, slowing, lag, lead;
+    real error, current, drive, unclipped, slope, delivered, share, slowing, lag, lead;
 
     analog function real logistic;
         input x;
@@ -144,21 +144,33 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         zero_growth = tzm6 + low_power*(tzm6_lp - tzm6);
 
         // FIRST STAGE AND SLEW LIMIT
-        // stage1 is the first stage's current over the Miller capacitor, in V/us. Its clip is
-        // written as the inverse on the node, so that the DC solution, with a zero rate, is
-        // linear and Newton converges from a cold start. The states are scaled to sit near the
+        // pair is the imbalance of the input pair as a rate over the Miller capacitor, in V/us, and
+        // is clipped at the tail current, at sr_rise going up and sr_fall going down. The clip is
+        // written as its inverse on the node, so that the DC solution, with a zero rate, is linear
+        // and Newton converges from a cold start. The states are scaled to sit near the
         // conductances of the rest of the circuit. With en low the output decays at the second pole.
-        // Half of the pair's current reaches the output through the mirror, which lags it at fp3,
-        // so the stage gives (1 + s tp3/2)/(1 + s tp3) ahead of the clip.
         error = V(bus, vss) + offset - V(out, vss);
-        I(mirror) <+ 1e-12*ddt(V(mirror));
-        I(mirror) <+ 1e-12*(V(mirror) - error)/tp3;
-        drive = enabled*wp1*(gain*0.5*(error + V(mirror)) - V(level)) - (1 - enabled)*V(level)/tp2;
-        if (V(stage1) > 0)
-            unclipped = unclip(1e6*V(stage1), rise);
+        if (V(pair) > 0)
+            unclipped = unclip(1e6*V(pair), rise);
         else
-            unclipped = unclip(1e6*V(stage1), fall);
-        I(stage1) <+ 1e-3*(unclipped - drive)/wp1;
+            unclipped = unclip(1e6*V(pair), fall);
+        I(pair) <+ 1e-3*(unclipped - enabled*wp1*gain*error)/wp1;
+
+        // MIRROR
+        // Half of the pair's current reaches the output through the mirror. Its diode moves the
+        // mirror node with a transconductance that goes as the square root of its current, so the
+        // mirror follows its pair half at tp3/sqrt(current over rest). A half cut off by a large
+        // error therefore shuts the mirror off slowly, and at rest the stage gives (1 + s tp3/2)/(1
+        // + s tp3). The current is floored smoothly just above zero.
+        if (V(mirror) > 0)
+            current = 1 + 1e6*V(mirror)/rise;
+        else
+            current = 1 + 1e6*V(mirror)/fall;
+        current = 0.5*(current + sqrt(current*current + 1e-4));
+        I(mirror) <+ 1e-12*ddt(V(mirror));
+        I(mirror) <+ 1e-12*sqrt(current)*(V(mirror) - V(pair))/tp3;
+        drive = enabled*(0.5e6*(V(pair) + V(mirror)) - wp1*V(level)) - (1 - enabled)*V(level)/tp2;
+        I(stage1) <+ 1e-3*(1e6*V(stage1) - drive)/wp1;
 
         // SECOND STAGE
         // The output slope follows the first stage through (1 + s lead)/(1 + s lag), after the slew

@@ -233,11 +233,11 @@ def test_second_pole_follows_the_m6_current(tmp_path, osdi, load):
 
 def test_rise_rings_and_fall_lands(tmp_path, osdi):
     # With equal slew rates the rise takes M6's current away and ends with a larger overshoot than
-    # the fall, which gives M6 more current. Without tm6 the two ends are alike. The mirror's
-    # doublet is moved out of the way, since it adds to both ends alike.
+    # the fall, which gives M6 more current. Without tm6 the two ends are alike. The mirror is
+    # moved out of the way and the zero is held, since both also differ between the two ends.
     ends = {}
     for growth in (0.0, 10e-9):
-        parameters = dict(FOLLOWER, sr_fall=5e6, fp3=1e9, **dict(SECOND, tm6=growth))
+        parameters = dict(FOLLOWER, sr_fall=5e6, fp3=1e9, **dict(SECOND, tm6=growth, tzm6=0.0))
         sources = (selects({0}) + "Vin0 in0 0 pwl(0 0.3 1u 0.3 1.001u 1.3 3u 1.3 3.001u 0.3)\n"
                    "Vin1 in1 0 0.3\nVin2 in2 0 0.3\nVin3 in3 0 0.3\nCload out 0 2.22p\n")
         folder = tmp_path / f"tm6_{growth:g}"
