@@ -594,3 +594,71 @@ def test_second_stage_deck_sums_the_m6_fingers():
 def test_m6_fingers_missing_netlist(tmp_path):
     with pytest.raises(MeasureError, match="absent.spice"):
         bench.m6_fingers(tmp_path / "absent.spice")
+
+
+# SECOND-STAGE LAWS
+
+SECOND_LOOP = {"a0": 3e4, "fp1": 400.0, "fz": -145e6, "fp3": 64e6, "nulling": {"gm6": 720e-6, "cc": 1.8e-12}}
+
+
+def law_loops(monkeypatch, t0, tm6, tzm6, rest=60e-6, broken=None):
+    # every load point gets the loop of the model's two laws at its M6 current
+    frequency = np.logspace(0, 10, 501)
+    s = 2j * np.pi * frequency
+    tz0 = 1 / (2 * np.pi * SECOND_LOOP["fz"])
+    fp3 = SECOND_LOOP["fp3"]
+    mirror = (1 + s / (4 * np.pi * fp3)) / (1 + s / (2 * np.pi * fp3))
+    currents = {}
+
+    def run(folder, name, deck):
+        share = 0.0 if folder.name == "rest" else float(folder.name.split("_")[1])
+        currents[folder.name] = rest * (1 - share)
+        return f"m6_a = {currents[folder.name]:.9g}\n"
+
+    def loop_gain(folder):
+        name = Path(folder).name
+        growth = math.sqrt(rest / currents[name]) - 1
+        lag, zero = t0 + tm6 * growth, tz0 + tzm6 * growth
+        gain = (SECOND_LOOP["a0"] * mirror * (1 + s * zero)
+                / ((1 + s / (2 * np.pi * SECOND_LOOP["fp1"])) * (1 + s * lag)))
+        if name == broken:
+            gain = np.where(frequency > 1e6, np.nan, gain)
+        return frequency, gain
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "second_stage_deck", lambda header, netlist, lp, load: "")
+    monkeypatch.setattr(bench.tian, "loop_gain", loop_gain)
+
+
+def test_second_stage_laws_exact(monkeypatch, tmp_path):
+    law_loops(monkeypatch, 3.4e-9, 13e-9, -2.5e-9)
+    fitted = bench.second_stage_parameters(tmp_path, HEADER, NETLIST, SECOND_LOOP)
+    assert fitted["tzm6"] == pytest.approx(-2.5e-9, rel=1e-9)
+    assert fitted["tm6"] == pytest.approx(13e-9, rel=2e-3)
+    assert fitted["fp2"] == pytest.approx(1 / (2 * np.pi * 3.4e-9), rel=2e-3)
+    assert fitted["im6"] == pytest.approx(60e-6)
+
+
+def test_second_stage_laws_zero_of_the_wrong_law(monkeypatch, tmp_path):
+    # a zero that moves the other way leaves its lead to the lag, which then grows too little
+    law_loops(monkeypatch, 3.4e-9, 13e-9, 2.5e-9)
+    assert bench.second_stage_parameters(tmp_path, HEADER, NETLIST, SECOND_LOOP)["tm6"] < 12e-9
+
+
+def test_second_stage_laws_lag_that_shrinks(monkeypatch, tmp_path):
+    law_loops(monkeypatch, 3.4e-9, -5e-9, -2.5e-9)
+    with pytest.raises(MeasureError, match="does not slow"):
+        bench.second_stage_parameters(tmp_path, HEADER, NETLIST, SECOND_LOOP)
+
+
+def test_second_stage_laws_garbled_load(monkeypatch, tmp_path):
+    law_loops(monkeypatch, 3.4e-9, 13e-9, -2.5e-9, broken="load_+0.33")
+    with pytest.raises(MeasureError, match="nan"):
+        bench.second_stage_parameters(tmp_path, HEADER, NETLIST, SECOND_LOOP)
+
+
+def test_second_stage_laws_without_the_nulling_parts(monkeypatch, tmp_path):
+    law_loops(monkeypatch, 3.4e-9, 13e-9, -2.5e-9)
+    loop = dict(SECOND_LOOP, nulling={"gm6": 0.0, "cc": 1.8e-12})
+    with pytest.raises(MeasureError, match="not positive"):
+        bench.second_stage_parameters(tmp_path, HEADER, NETLIST, loop)

@@ -20,28 +20,44 @@ taken out (fz = -145 MHz with lp low and -90 MHz with lp high), so it is not the
 that the nulling resistor places. The section on the third pole and the nulling zero below gives the
 comparison.
 
-The model is built as the Miller amplifier is. The first stage turns the error into a rate, `wp1 (a0
-(error + mirror)/2 - out)`, where `mirror` is the error behind a lag of time constant 1/wp3, and the
-rate is clipped by `x/(1 + x^4)^(1/4)` at sr_rise going up and sr_fall going down, as the
-tail current clips the current into the Miller capacitor. The clip is written as its inverse on an
-internal node, which keeps the DC solution linear. The second stage passes that rate to the output slope
-through `(1 + s tz)/(1 + s tp2)`, written as `tz/tp2` times the rate plus `1 - tz/tp2` times a lag of the
-rate, so no time derivative of the rate is taken. The output is the integral of the slope, behind 1 Ohm.
-A large step therefore ramps the output at the slew rates, and a small one sees the linear A(s).
+The model is built as the Miller amplifier is. The input pair turns the error into a rate, `pair =
+clip(wp1 a0 error)`, where the clip `x/(1 + x^4)^(1/4)` acts at sr_rise going up and sr_fall going
+down, as the tail current clips the current of either half. Half of the pair's current reaches n1
+directly and half through the mirror, so the first stage gives `(pair + mirror)/2 - wp1 out`, where
+`mirror` follows the pair:
+
+    mu = 1 + mirror/sr,   d(mirror)/dt = sqrt(mu) (pair - mirror) / tp3,   tp3 = 1/wp3
+
+sr is sr_rise for a positive mirror rate and sr_fall for a negative one, so mu is the mirror's current
+over its rest value, and it is floored smoothly just above zero. The mirror's diode moves its node with
+a transconductance that goes as the square root of its current, which gives the square root. At rest
+this is the lag of time constant tp3 of the doublet above. When a large error cuts the mirror's half of
+the pair off, the mirror empties slowly and comes back in a few tp3, as on the transistors (see "The
+asymmetry on the transistors"). The pair's clip is written as its inverse on an internal node, which
+keeps the DC solution linear. The second stage passes the first stage's rate to the output slope
+through `(1 + s tz)/(1 + s tp2)`, written as `tz/tp2` times the rate plus `1 - tz/tp2` times a lag of
+the rate, so no time derivative of the rate is taken. The output is the integral of the slope, behind
+1 Ohm. A large step therefore ramps the output at the slew rates, and a small one sees the linear A(s).
 
 The second stage is fast or slow with M6. M6's current is im6 at rest, and it gives up what the output
 delivers to its load and what the capacitance inside the IP (the Miller capacitor, the output wiring and
 junctions) takes as the output moves:
 
-    I6  = im6 - I(out) - cmiller dV(out)/dt
-    lag = tp2 + tm6 (sqrt(im6/I6) - 1)
+    I6   = im6 - I(out) - cmiller dV(out)/dt
+    lag  = tp2 + tm6 (sqrt(im6/I6) - 1)
+    lead = tz + tzm6 (sqrt(im6/I6) - 1),   tz = 1/wz
 
-The whole second stage, pole and zero, is scaled in time by `lag/tp2`, since both follow 1/gm6, and gm6
-goes as the square root of M6's current. A rising output takes current from M6, so its second stage
-turns slowly at the start of a slew and carries the slope past the end, where the transistors overshoot
-by 28 mV at tt. A falling output gives M6 current, so it turns at once and lands with no ringing. The
-share `I6/im6` is kept above about 0.05 and the lag above about a twentieth of tp2, both by smooth
-floors. The 2.22 pF load of the benches is the load the parameters are taken with.
+and the second stage is `(1 + s lead)/(1 + s lag)`. The second pole follows 1/gm6, and gm6 goes as the
+square root of M6's current. The zero moves by a law of its own. The nulling resistor places it at the
+time constant Cc (Rz - 1/gm6), and Rz comes from the replica, not from M6, so only the 1/gm6 part moves
+and tzm6 = -Cc/gm6 at rest. As M6's current grows, the zero therefore leads more, while the pole moves
+up. A rising output takes current from M6, so its second stage turns slowly at the start of a slew
+and carries the slope past the end, where the transistors overshoot by 28 mV at tt. A falling output
+gives M6 current, so it turns at once and lands with no ringing. dV(out)/dt in I6 is taken as the
+slope of the second stage at rest, `tz/tp2` times the rate plus `1 - tz/tp2` times its lag, which keeps
+the share free of the lead that it sets. The share `I6/im6` is kept above about 0.05 and the lag above
+about a twentieth of tp2, both by smooth floors. The 2.22 pF load of the benches is the load the
+parameters are taken with.
 
 A channel conducts `on_k / ron(V(in_k))` between its input and the bus, where
 
@@ -60,7 +76,7 @@ rbias to vss. Every select and enable level is taken against vss.
 
 The lp pin selects between two sets of follower parameters. With `low = logistic((V(lp) - V(vdd)/2) /
 vlogic)`, a0, fp1, the slew rates, vos, iq, im6 and cmiller move linearly from their own value to their
-`_lp` value, and the second pole, tm6, the zero and the third pole move as time constants, `tp2 = (1 -
+`_lp` value, and the second pole, tm6, tzm6, the zero and the third pole move as time constants, `tp2 = (1 -
 low)/wp2 + low/wp2_lp` and the same for the zero and fp3. A zero whose sign differs between the two sets
 therefore never passes through an infinite frequency. The channel, bus and kick parameters are the same in both modes, because the low-power mode
 only scales the bias of the buffer.
@@ -79,13 +95,14 @@ corner from simulations of the extracted core and channels at that corner.
 | vos | V | input offset | operating point at 0.8 V, `vout (1 + 1/a0) - vin` (benches/model/op.sp) |
 | iq | A | supply current with en high | the same operating point, reference excluded |
 | im6 | A | M6's current at rest, above 0 and at most 1 mA | sum of the drain currents of M6's fingers at the operating point of the second-stage deck with no load |
-| tm6 | s | growth of the second stage's lag, 0 to 1 us | the second-stage deck with the output sourcing 1/3 and 2/3 of im6 and sinking the same; the lag of each, fitted to its closed loop with the second stage scaled as a whole, then the least-squares tm6 of the law through the rest point |
+| tm6 | s | growth of the second stage's lag, 0 to 1 us | the second-stage deck with the output sourcing 1/3 and 2/3 of im6 and sinking the same; the lag of each, fitted to its closed loop with the zero held at its law, then the least-squares tm6 of the law through the rest point |
+| tzm6 | s | growth of the zero's time constant, -1 to 1 us | -Cc/gm6, with gm6 the sum of the kit's gm over M6's fingers and Cc the capacitance of the Miller cap_cmim, at the operating point of the loop at 0.8 V (benches/model/zero.sp) |
 | cmiller | F | capacitance that M6 charges inside the IP, 0 to 100 pF | slew deck: rest M6 current less M6's current and the output current, over the slope, from 20 to 80 % of each step, mean of the two |
 | ron0, ron1, ron2 | Ohm, Ohm/V, Ohm/V^2 | on-resistance of a selected channel | quadratic through 0.3, 0.7 and 1.3 V of the ron bench |
 | ileak_low, ileak_high | A | current into the bus from one open channel | leak bench at 0.3 V and 1.3 V, en high, a third of the three channels' current |
 | cbus | F | bus capacitance | mean of Im(Y)/(2 pi f) from 1 to 3 MHz at the bus, follower closed (benches/model/cbus.sp) |
 | qkick_low, qkick_high | C | charge left on the bus by an opening channel | bus step 15 ns after ch0 opens at 0.3 V and 1.3 V, times cbus (benches/model/kick.sp) |
-| a0_lp, fp1_lp, fp2_lp, fz_lp, fp3_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
+| a0_lp, fp1_lp, fp2_lp, fz_lp, fp3_lp, sr_rise_lp, sr_fall_lp, vos_lp, iq_lp, im6_lp, tm6_lp, tzm6_lp, cmiller_lp | as above | the same with lp high | the same benches with lp high |
 | rbias | Ohm | load of the ibias pin | default 100 kOhm, not fitted |
 | vlogic | V | smoothing of the select and enable thresholds | default 0.05 V, not fitted |
 
@@ -114,11 +131,13 @@ M6's current is not seen at any pin, since the Miller capacitor's current return
 bench probes it. `sink_fingers` in measure/output_stage.py finds, in the netlist that signoff hands the
 bench, the group of sg13_hv_nmos devices under one gate that joins the core's out to its vss with the
 largest total width, in the flat extracted core or below the schematic's subcircuits, and the decks save
-the kit's `ids` of each finger. `closed_loop_lag` fits tp2 with the zero and fp3 held, by linear least squares on
-1/T weighted by |T/(1 + T)|^4, which is the closed loop's own error. `scaled_closed_loop_lag` fits the lag
-of a second stage whose zero keeps its ratio to the pole, with fp3 held, by a scan and a golden section.
-`second_stage_law` takes tm6 through the rest point and stops when the lag does not grow as M6's current
-falls. `inner_capacitance` stops when M6 does not give current to the inside during a slew.
+the kit's `ids` of each finger. `held_zero_lag` fits the lag with the zero's time constant and fp3
+held, by linear least squares on 1/T weighted by |T/(1 + T)|^4, which is the closed loop's own error,
+and `closed_loop_lag` is the same fit with the zero given as fz. Under load the zero is held at
+`tz + tzm6 (sqrt(im6/I6) - 1)`, with I6 the probed M6 current of that load. `second_stage_law` takes
+tm6 through the rest point and stops when the lag does not grow as M6's current falls. A loaded lag
+may come out below zero (M6 at 25 uA with lp high), which the law takes as it is, and the model's
+floor keeps the lag positive. `inner_capacitance` stops when M6 does not give current to the inside during a slew.
 
 Scripts that drive the model build their deck lines with measure/model_deck.py. ngspice only warns
 about a misspelled `.model` parameter and runs an N line with a missing node, so `model_card` refuses
@@ -253,7 +272,7 @@ the squared error on the same records, and its tmirror moves more between the pu
 
 Note that half of tmirror is close to the right-half-plane zero of the loop fit (1.32 against 1.50 ns
 with lp low, 2.96 against 2.71 ns with lp high), because the mirror's doublet adds lag as such a zero
-does below its pole. The model's zero therefore already stands for the mirror in small steps.
+does below its pole. The two-pole model's zero therefore stood for the mirror in small steps.
 
 ### Attempts
 
@@ -305,6 +324,52 @@ fitted as above, and 7 and 8 the square-root law.
 None was kept, and the model is unchanged. At the start of a 500 mV fall the transistors' output reaches
 the full slew rate (10.6 V/us from 5 to 10 ns after the step, mirror deck at tt with lp low) while the
 mirror still carries 30 to 13% of its rest current, and the model with the mirror does not.
+
+With the third pole (see "Third pole and the nulling zero") the model was then taken over the whole
+switch set in three more attempts. Each was judged with the bench at tt in both modes, then at the four
+other corners (`signoff sim signoff/lufmuxbuf.toml model --corner CORNER --at lp=N -j 1`, extracted core
+and channels against the model). The worst switch of each case, with lp low and lp high:
+
+| Attempt | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 9 | 3.4% / 19.0% | 6.7% / 50.9% | 4.1% / 8.1% | 14.4% / 5.6% | 12.4% / 7.3% |
+| 10 | 15.7% / 7.1% | 6.8% / 22.5% | 6.1% / 11.3% | 14.7% / 7.0% | 11.7% / 11.3% |
+| 11 | 16.0% / 7.3% | 12.2% / 27.5% | 5.2% / 6.5% | 12.6% / 6.7% | 4.8% / 9.0% |
+
+9. The zero of the second stage on its own law and the lag fitted with that zero held (commit 97c352d,
+   the mirror still the linear doublet). The bench now ran at every corner in both modes. The lp-high
+   50 mV fall went from +55% to -8.1% at ss_hot and from -26% to +7.3% at ff_cold, but missed at tt
+   (84.6 ns on the transistors, 100.7 ns on the model) and at ss_cold (88.7 against 43.6 ns). The
+   lp-low 50 mV rise at ff_hot (94.6 against 108.3 ns) and fall at ff_cold (69.7 against 78.3 ns) stayed
+   at 12 to 14%, as with the two-pole model.
+10. As 9, with the input pair clipped at the tail current ahead of the mirror and the mirror on the
+    square-root law with tp3 (commit a090aba, the form now in the model). The lp-high 50 mV fall came
+    to -0.3% at tt and -22.5% at ss_cold (88.7 against 68.7 ns). With lp low the falls at tt came 13 to
+    16% late (121.0 against 138.3 ns for the full fall, 80.3 against 92.9 ns from 1.3 to 0.8 V), because
+    the model's full fall undershoots by 1.24 mV against 0.63 mV on the transistors and comes back into
+    the band only at 138 ns. At the other corners the undershoot stays inside the band, every lp-low
+    fall of 0.5 V or more is within 7%, the lp-low 50 mV fall at ff_cold is at 11.7%, and the lp-low 50
+    mV rise at ff_hot is at 14.7%.
+11. As 10, with M6's share taking the lagged rate as the output slope, since the part of the rate that
+    passes the right-half-plane zero flows through Cc and not through M6 (uncommitted state after
+    commit 4e57bc8, the bench at tt, and at the other corners the bench's own functions on the model
+    deck of the attempt-10 runs, because no fit changes). The lp-low falls at tt moved by less than 1%,
+    and ss_cold went to 12.2% and 27.5%.
+
+Attempt 10 is kept, as the best over the ten cases. It misses at tt with lp low (15.7%, the fall from
+1.3 to 0.8 V) and at ss_cold with lp high (22.5%, the 50 mV fall). The mirror's time constant is tp3
+and not the cut-off fit's tmirror. At tt the two agree within 7% with lp low and 10% with lp high (2.47
+against 2.64 ns, 5.40 against 5.92 ns), tp3 keeps the fitted doublet of the loop exact, and it costs
+no deck of its own. With the mirror's time constant at 1.1 tp3 instead (a throw-away model on the
+model decks of the attempt-9 runs), four of the ten cases passed 15%, the worst 25.2% at ss_cold with
+lp high.
+
+What is left is at the start of a fall. In the full fall at tt with lp low the transistors' output
+already falls at 6.8 V/us in the second half of the break and at 10 to 12 V/us from 5 ns after the new
+channel closes, while the model of attempt 10 falls at 5.5 and 7.4 V/us there and stays 4.4 ns behind
+for the rest of the slew. The transistors' lp-high 50 mV fall at ss_cold ends on a tail with a time
+constant of about 26 ns, close to the closed loop's 32 ns, which the model's returning mirror shortens
+to about 15 ns.
 
 The earlier form came from three steps on the schematic channels (commits 28dd725 to bae0ade): the
 kick charge of the switch edges (24% to 15.9%), the kick taken at the channel's input level (16.4%), and
@@ -376,7 +441,7 @@ device between the Miller capacitor's plate and M6's gate, found by `nulling_par
 measure/output_stage.py), and Cc as the capacitance of the cap_cmim from out, which follows the corner's
 cap corner. All three come from the operating point of the loop at 0.8 V (benches/model/zero.sp). The
 bench prints them with the expected zero (nulling_gm6_us, nulling_rz_ohm, nulling_cc_pf, nulling_fz_mhz
-and the same with `_lp`), and no row reads them.
+and the same with `_lp`), and no row reads them. gm6 and Cc also set tzm6.
 
 The expected figures are from the bench runs `signoff sim signoff/lufmuxbuf.toml model --corner CORNER
 --at lp=0 -j 1` at commit 4a5e876 (extracted core and channels). The fitted fz, fp2 and fp3 are from the
@@ -408,14 +473,14 @@ beyond the two poles and the mirror.
 
 ### The second-stage fits with lp high
 
-The bench stops at tt, ss_cold, ss_hot and ff_cold with "second-stage lag is at the end of its range" on
-the loop with lp high and the output sinking 2/3 of im6 (M6 at 25 uA). Against the loop at rest, that loop
-gains 13.6 deg of phase and 6% of magnitude at 3 MHz (tt), so it carries less lag near its crossover than
-the mirror's doublet alone, and the scaled second stage can only add lag. Rz is set by the replica and does
-not follow M6's current, so as M6 takes more current Rz gm6 grows and the nulling zero moves down and leads
-more, while the model scales its zero with the second pole. With the two-pole form the fitted zero took the
-mirror's lag too, and the same point then fitted with a lag of 1.0 ns. The lp-low loops fit at every
-corner, and ff_hot fits in both modes.
+With the second stage scaled as a whole in time, the bench stopped at tt, ss_cold, ss_hot and ff_cold with
+"second-stage lag is at the end of its range" on the loop with lp high and the output sinking 2/3 of im6
+(M6 at 25 uA). Against the loop at rest, that loop gains 13.6 deg of phase and 6% of magnitude at 3 MHz
+(tt), so it carries less lag near its crossover than the mirror's doublet alone, and the scaled second
+stage can only add lag. Rz is set by the replica and does not follow M6's current, so as M6 takes more
+current Rz gm6 grows and the nulling zero moves down and leads more, while the model scaled its zero with
+the second pole. With the two-pole form the fitted zero took the mirror's lag too, and the same point then
+fitted with a lag of 1.0 ns. The lp-low loops fitted at every corner, and ff_hot in both modes.
 
 Attempts, each on the tt loops first:
 
@@ -427,6 +492,18 @@ Attempts, each on the tt loops first:
 3. Other held third poles on the loops of the tt run, by a throw-away script: a plain pole fitted with
    the loop (78 MHz with lp high) stops at the same point, and so does any doublet held below about 70 MHz
    with lp high.
+4. Lag and zero fitted together at each load by linear least squares on the closed loop (throw-away
+   script on the loops of the tt run at commit 74ec086). Not kept: with a right-half-plane zero and a
+   pole both near the crossover the loop sets little more than their difference, and with lp low the
+   loads of 80 and 100 uA gave lags of -0.3 and -5.0 ns with zeros of -58 and -23 MHz.
+5. The zero moved by its own law, `tz + tzm6 (sqrt(im6/I6) - 1)` with tzm6 = -Cc/gm6 from the
+   operating point, and the lag of each load fitted with that zero held, as the model now has it
+   (`signoff sim signoff/lufmuxbuf.toml model --corner CORNER --at lp=N -j 1` at commit 97c352d,
+   extracted core and channels). The bench runs at every corner in both modes. The loaded lags lie
+   within 0.35 ns of `tp2 + tm6 (sqrt(im6/I6) - 1)` with lp low and within 0.93 ns with lp high, from
+   5 to 100 uA. With lp high and M6 at 25 uA the lag comes out at -1.3 to 0.5 ns over the corners, and
+   the model's floor takes it up. tm6 runs from 10.6 to 17.1 ns with lp low and from 28.7 to 52.7 ns
+   with lp high, and tzm6 from -2.0 to -3.4 ns and from -5.0 to -9.1 ns.
 
 To see what the third pole does to the agreement, we ran the bench's own functions with that one load
 point left out of the second-stage law and printed as left out (a throw-away driver on the header and
@@ -510,16 +587,24 @@ to 5.6% to 2.0 to 3.8%, and the lp-high row from 2.0 to 7.0% to 2.3 to 5.8%.
 - The 50 mV fall from 0.85 to 0.8 V missed by -16.8% at tt and +55% at ss_hot with lp high, and by up to
   26% at ff_cold, on the set of switches beyond the settle bench's (throw-away decks on the e9a3004 run
   folders). Cause: the kick of the opening channel cuts off the first stage's mirror during the break,
-  and its slow return moves the output after the bus is back. Not fixed: the five forms of the mirror
-  under "Attempts" each moved another switch past 15%.
+  and its slow return moves the output after the bus is back. Partly fixed: the pair is clipped ahead
+  of the mirror, and the mirror follows the square-root law (attempt 10 under "Attempts"), which brings
+  that fall within 11.3% at four corners with lp high. It still misses at ss_cold with lp high
+  (-22.5%).
+- With the mirror's doublet held, the bench stopped at four corners on the lp-high second-stage fit
+  with M6 at 25 uA ("second-stage lag is at the end of its range"). Cause: the model scaled the zero with
+  the second pole, while the nulling resistor's zero follows Cc (Rz - 1/gm6) with Rz from the replica,
+  so that loop has more lead than any scaled second stage. Fix: the zero moves by its own law with
+  tzm6 = -Cc/gm6, and the lag is fitted with that zero held (see "The second-stage fits with lp high").
 
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
-- The slow tail after a falling slew. The mirror comes back from cut-off later than the direct side of
-  the pair, and at tt the transistors end 0.63 mV under and creep back over some 50 ns, which the model
-  does not do. The same mirror makes the 50 mV fall miss at four corners and modes of ten (see "The
-  asymmetry on the transistors").
+- The size of the undershoot after a falling slew. The model's mirror comes back from cut-off as the
+  transistors' does, but at tt with lp low the model ends 1.24 mV under against 0.63 mV, so its falls
+  there come back into the band 13 to 16% late (see "Attempts").
+- The speed of the output at the start of a fall. The transistors reach the full slew rate within 5 ns
+  of the new channel closing, and the model is about 4 ns behind.
 - The size of the overshoot after a rising slew. The model overshoots by 38 to 59 mV against 23 to 40 mV
   on the transistors over the five corners of the agreement run, but is back within 1 mV at about the
   same time.
