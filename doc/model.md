@@ -337,24 +337,25 @@ and channels against the model). The worst switch of each case, with lp low and 
 | 11 | 16.0% / 7.3% | 12.2% / 27.5% | 5.2% / 6.5% | 12.6% / 6.7% | 4.8% / 9.0% |
 
 9. The zero of the second stage on its own law and the lag fitted with that zero held (commit 97c352d,
-   whose sources the tt runs had before it was committed, the mirror still the linear doublet). The
-   bench now ran at every corner in both modes. The lp-high 50 mV fall went from +55% to -8.1% at ss_hot and from -26% to +7.3% at ff_cold, but missed at tt
-   (84.6 ns on the transistors, 100.7 ns on the model) and at ss_cold (88.7 against 43.6 ns). The
-   lp-low 50 mV rise at ff_hot (94.6 against 108.3 ns) and fall at ff_cold (69.7 against 78.3 ns) came
-   to 14.4% and 12.3%, from 16.5% and 16.6% with the two-pole model.
+   whose sources the tt runs had before it was committed, the mirror still the linear doublet). The bench
+   now ran at every corner in both modes. The lp-high 50 mV fall went from +55% to -8.1% at ss_hot and
+   from -26% to +7.3% at ff_cold, but missed at tt (84.6 ns on the transistors, 100.7 ns on the model)
+   and at ss_cold (88.7 against 43.6 ns). The lp-low 50 mV rise at ff_hot (94.6 against 108.3 ns) and
+   fall at ff_cold (69.7 against 78.3 ns) came to 14.4% and 12.3%, from 16.5% and 16.6% with the two-pole
+   model.
 10. As 9, with the input pair clipped at the tail current ahead of the mirror and the mirror on the
     square-root law with tp3 (commit a090aba, the form now in the model, run at 4e57bc8, which changes
-    only the planted fault). The lp-high 50 mV fall came to -0.3% at tt and -22.5% at ss_cold (88.7 against 68.7 ns). With lp low the falls at tt came 13 to
-    16% late (121.0 against 138.3 ns for the full fall, 80.3 against 92.9 ns from 1.3 to 0.8 V), because
-    the model's full fall undershoots by 1.24 mV against 0.63 mV on the transistors and comes back into
-    the band only at 138 ns. At the other corners the undershoot stays inside the band, every lp-low
-    fall of 0.5 V or more is within 7%, the lp-low 50 mV fall at ff_cold is at 11.7%, and the lp-low 50
-    mV rise at ff_hot is at 14.7%.
+    only the planted fault). The lp-high 50 mV fall came to -0.3% at tt and -22.5% at ss_cold (88.7
+    against 68.7 ns). With lp low the falls at tt came 13 to 16% late (121.0 against 138.3 ns for the
+    full fall, 80.3 against 92.9 ns from 1.3 to 0.8 V), because the model's full fall undershoots by 1.24
+    mV against 0.63 mV on the transistors and comes back into the band only at 138 ns. At the other
+    corners the undershoot stays inside the band, every lp-low fall of 0.5 V or more is within 7%, the
+    lp-low 50 mV fall at ff_cold is at 11.7%, and the lp-low 50 mV rise at ff_hot is at 14.7%.
 11. As 10, with M6's share taking the lagged rate as the output slope, since the part of the rate that
-    passes the right-half-plane zero flows through Cc and not through M6 (uncommitted state after
-    commit 4e57bc8, the bench at tt, and at the other corners the bench's own functions on the model
-    deck of the attempt-10 runs, because no fit changes). The lp-low falls at tt moved by less than 1%,
-    and ss_cold went to 12.2% and 27.5%.
+    passes the right-half-plane zero flows through Cc and not through M6 (uncommitted state after commit
+    4e57bc8, the bench at tt, and at the other corners the bench's own functions on the model deck of the
+    attempt-10 runs, because no fit changes). The lp-low falls at tt moved by less than 1%, and ss_cold
+    went to 12.2% and 27.5%.
 
 Attempt 10 is kept, as the best over the ten cases. It misses at tt with lp low (15.7%, the fall from
 1.3 to 0.8 V) and at ss_cold with lp high (22.5%, the 50 mV fall). The mirror's time constant is tp3
