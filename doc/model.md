@@ -354,7 +354,7 @@ and channels against the model). The worst switch of each case, with lp low and 
 11. As 10, with M6's share taking the lagged rate as the output slope, since the part of the rate that
     passes the right-half-plane zero flows through Cc and not through M6 (uncommitted state after commit
     4e57bc8, the bench at tt, and at the other corners the bench's own functions on the model deck of the
-    attempt-10 runs, because no fit changes). The lp-low falls at tt moved by less than 1%, and ss_cold
+    attempt-9 runs, because no fit changes). The lp-low falls at tt moved by less than 1%, and ss_cold
     went to 12.2% and 27.5%.
 
 Attempt 10 is kept, as the best over the ten cases. It misses at tt with lp low (15.7%, the fall from
