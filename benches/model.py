@@ -27,7 +27,7 @@ DUT_NODES = DUT_LINE.split()[1:-1]
 
 LOOP_INPUT = 0.8        # V, the middle of the 0.3 to 1.3 V switch
 LEAK_INPUTS = (0.3, 1.3)
-KICK_INPUTS = (0.3, 1.3)
+KICK_INPUTS = (0.3, 0.8, 1.3)  # V, the levels of the kick's quadratic
 OFF_CHANNELS = 3        # in the leak bench
 BAND = 1e-3             # V, 0.1% of the 1 V input range, for every switch of the set
 SLEW_WINDOWS = {"rise": (1.0e-6, 2.5e-6), "fall": (2.5e-6, 4.0e-6)}
@@ -259,9 +259,11 @@ def bus_parameters(folder, header, netlist):
 
     # the model puts the charge on cbus, so it gives back the same step
     parameters = {"cbus": cbus}
-    for vin, key in zip(KICK_INPUTS, ("qkick_low", "qkick_high")):
+    steps = []
+    for vin in KICK_INPUTS:
         log = run(folder / f"kick_{vin}", "kick", compose(BENCHES / "model" / "kick.sp", header, netlist, {"vin": vin}))
-        parameters[key] = cbus * echoed(log, "kick_bus_v")
+        steps.append(echoed(log, "kick_bus_v"))
+    parameters.update(model_fit.kick_charges(KICK_INPUTS, steps, cbus))
     return parameters
 
 
@@ -347,6 +349,7 @@ PRINTED = (
     ("ileak_high", "ileak_high_pa", 1e12),
     ("cbus", "cbus_ff", 1e15),
     ("qkick_low", "qkick_low_fc", 1e15),
+    ("qkick_mid", "qkick_mid_fc", 1e15),
     ("qkick_high", "qkick_high_fc", 1e15),
 )
 PRINTED += (

@@ -20,6 +20,8 @@ MIRROR_RESIDUAL = 0.01  # rms relative error of the mirror's one-pole fit
 MIRROR_HIGHEST = 10.0  # fp3 beyond this many times the band's top does not show in it
 FEWEST_LAW_POINTS = 3
 MIRROR_CUT = 0.5  # of the mirror's rest current, reached in the mirror deck
+KICK_LEVELS = (0.3, 0.8, 1.3)  # V, where the model's kick quadratic is pinned
+KICK_NAMES = ("qkick_low", "qkick_mid", "qkick_high")
 DIRECTIONS = ("rise", "fall")
 
 
@@ -475,6 +477,21 @@ def ron_fit(vin, ron):
         raise MeasureError("vin has fewer than 3 distinct values")
     ron2, ron1, ron0 = np.polyfit(vin, ron, 2)
     return float(ron0), float(ron1), float(ron2)
+
+
+def kick_charges(vin, steps, cbus):
+    """Charge left on the bus by an opening channel at each level of the model's kick, from the bus steps."""
+    vin = vector(vin, "vin", len(KICK_LEVELS))
+    steps = vector(steps, "bus step", len(KICK_LEVELS))
+    same_length(vin, steps, ("vin", "bus step"))
+    cbus = finite_number(cbus, "cbus")
+    if cbus <= 0:
+        raise MeasureError(f"cbus {cbus:g} F is not positive")
+    if len(vin) != len(KICK_LEVELS) or not np.allclose(vin, KICK_LEVELS, rtol=0, atol=1e-9):
+        raise MeasureError(f"the kick is taken at {list(vin)} V, expected {list(KICK_LEVELS)} V")
+    if np.any(np.abs(steps) >= 1.0):
+        raise MeasureError("a bus step of 1 V or more is not a kick")
+    return {name: float(cbus * step) for name, step in zip(KICK_NAMES, steps)}
 
 
 def capacitance(frequency, admittance):

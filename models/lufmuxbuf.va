@@ -44,6 +44,7 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
     parameter real ileak_high = 0 from [-1e-6:1e-6];       // A, bus at 1.3 V
     parameter real cbus = 100e-15 from (0:1e-9);           // F
     parameter real qkick_low = 0 from [-1e-12:1e-12];      // C, into the bus as a channel opens, bus at 0.3 V
+    parameter real qkick_mid = 0 from [-1e-12:1e-12];      // C, the same with the bus at 0.8 V
     parameter real qkick_high = 0 from [-1e-12:1e-12];     // C, the same with the bus at 1.3 V
 
     // SUPPLY AND PINS
@@ -62,10 +63,11 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         logistic = 0.5*(1 + tanh(0.5*x));
     endfunction
 
+    // quadratic through 0.3, 0.8 and 1.3 V
     analog function real kick;
-        input v, low, high;
-        real v, low, high;
-        kick = low + (high - low)*(v - 0.3);
+        input v, low, mid, high;
+        real v, low, mid, high;
+        kick = 2*low*(v - 0.8)*(v - 1.3) - 4*mid*(v - 0.3)*(v - 1.3) + 2*high*(v - 0.3)*(v - 0.8);
     endfunction
 
     analog function real on_resistance;
@@ -120,10 +122,10 @@ module lufmuxbuf_va(in0, in1, in2, in3, sel0, sel1, sel2, sel3, en, lp, ibias, o
         // CHARGE FROM THE SWITCH EDGES
         // A channel that opens leaves its kick on the bus, and takes it back as it closes. The
         // charge is that of the channel's own input level.
-        I(vss, bus) <+ -kick(V(in0, vss), qkick_low, qkick_high)*ddt(on0);
-        I(vss, bus) <+ -kick(V(in1, vss), qkick_low, qkick_high)*ddt(on1);
-        I(vss, bus) <+ -kick(V(in2, vss), qkick_low, qkick_high)*ddt(on2);
-        I(vss, bus) <+ -kick(V(in3, vss), qkick_low, qkick_high)*ddt(on3);
+        I(vss, bus) <+ -kick(V(in0, vss), qkick_low, qkick_mid, qkick_high)*ddt(on0);
+        I(vss, bus) <+ -kick(V(in1, vss), qkick_low, qkick_mid, qkick_high)*ddt(on1);
+        I(vss, bus) <+ -kick(V(in2, vss), qkick_low, qkick_mid, qkick_high)*ddt(on2);
+        I(vss, bus) <+ -kick(V(in3, vss), qkick_low, qkick_mid, qkick_high)*ddt(on3);
 
         // MODE
         // lp moves each follower parameter between its two fitted values. The zero and the second

@@ -792,7 +792,7 @@ PARAMETERS = {"a0": 5000, "fp1": 2e3, "fp2": 25e6, "fz": -60e6, "cbus": 1.234567
 def test_declared_parameters():
     names = model_deck.declared_parameters(VA)
     assert {"a0", "fp1", "fp2", "fz", "sr_rise", "sr_fall", "vos", "ron0", "ron1", "ron2",
-            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_high", "iq", "rbias", "vlogic",
+            "ileak_low", "ileak_high", "cbus", "qkick_low", "qkick_mid", "qkick_high", "iq", "rbias", "vlogic",
             "a0_lp", "fp1_lp", "fp2_lp", "fz_lp", "sr_rise_lp", "sr_fall_lp", "vos_lp", "iq_lp",
             "im6", "cmiller", "tm6", "im6_lp", "cmiller_lp", "tm6_lp", "fp3", "fp3_lp", "tzm6", "tzm6_lp"} == set(names)
 
