@@ -32,7 +32,9 @@ XCload out 0 cap_cmim w=38.47u l=38.47u           ; 2.22 pF, never below 2 pF at
 .control
 set num_threads=1
 save v(bus)
-tran 0.5n 1.03u 0 1n
+* The charge that the switch edge leaves depends on the order in which its two devices turn off, so
+* the edge needs a fine step. At 1 ns the kick at 1.3 V came out 37% under its value at 0.05 ns.
+tran 0.05n 1.03u 0 0.05n
 * the step is read 15 ns after the select edge, near the end of a 20 ns break
 meas tran bus_closed find v(bus) at=0.99u
 meas tran bus_open find v(bus) at=1.015u
