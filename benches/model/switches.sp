@@ -61,7 +61,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(sel0) v(sel1) v(sel2) v(sel3)
-tran 0.5n $&stop 0 1n
+* The charge that a select edge leaves on the bus depends on the order in which the channel's two
+* devices turn off inside the 1 ns edge, so the step is capped at 50 ps. At 1 ns the 50 mV fall at
+* ss_cold with lp high settled in 88.7 ns against 48.1 ns at 50 ps.
+tran 0.5n $&stop 0 0.05n
 wrdata settle.dat v(out) v(sel0) v(sel1) v(sel2) v(sel3)
 .endc
 .end
