@@ -37,15 +37,16 @@ beyond the rows. The short tables below are in step with it.
 The whole IP is drawn: the buffer core (amplifier, Rz replica and bias), the channel cell, and the macro
 that joins four channels to the core. Four configurations judge it:
 
-| Configuration | Kind | What it simulates | Last line of `.ci/run` at commit 2251ab1 |
+| Configuration | Kind | What it simulates | Last line of `.ci/run` at commit 01e63bf |
 |---|---|---|---|
-| signoff/lufmuxbuf.toml | models | every locked row and most rows of our own, on the extracted channels and core joined by the schematic top level, with the bus and out wire loads extracted from the macro | `SIGNOFF PASS lufmuxbuf: 3 passed` |
+| signoff/lufmuxbuf.toml | models | every locked row and most rows of our own, on the extracted channels and core joined by the schematic top level, with the bus and out wire loads extracted from the macro | `SIGNOFF OPEN lufmuxbuf (not signed off): 2 passed; open: spec` |
 | signoff/lufmuxbuf_core.toml | analog | the core alone, drawn checks and its margin | `SIGNOFF PASS lufmuxbuf_core: 6 passed` |
 | signoff/lufmuxbuf_channel.toml | analog | the channel alone, drawn checks and its on-resistance | `SIGNOFF PASS lufmuxbuf_channel: 6 passed` |
 | signoff/lufmuxbuf_top.toml | analog | the whole extracted macro, its drawn checks, LEF, settling, scan, margin and isolation | `SIGNOFF PASS lufmuxbuf_top: 8 passed` |
 
-Unless a paragraph names another run, the figures are from that `.ci/run` on a fresh clone of commit
-2251ab1, over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V,
+The models configuration ends open because the model rows stand in signoff/pending (Status, below).
+Unless a paragraph names another run, the figures are from `.ci/run` on a fresh clone of commit
+2251ab1, and `.ci/run` at 01e63bf gave the same for every row but the model's, over the five corners of the limits: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V,
 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at
 bcs for ff. Typical is the worse input end at tt, and the worst column gives the worst corner and input
 end. "Extracted cells" means the extracted channels and core around the schematic top level, and
@@ -293,7 +294,12 @@ twin, is met at the five corners. The model rows `model` and `model_lp` stand in
 the attempts that doc/model.md records, with their best figures: 17.43% at tt and 16.25% at ff_hot with
 lp low, and 15.01% at ss_cold with lp high, on the model bench's set of eight switches (model bench at
 commit 996c724). The models configuration therefore ends in SIGNOFF OPEN and the three drawn ones in
-SIGNOFF PASS. Eight faults are planted and caught.
+SIGNOFF PASS (`.ci/run` at commit 01e63bf). Eight fault entries, from seven patches, are planted and
+caught.
+
+`.ci/run` took 60 min at commit 01e63bf, twice the 30 min that CI aims at. The models configuration's
+rows took 26 min and its faults 31 min, most of it in the model bench, whose transistor records of the
+switch set run at a 50 ps step, and which each model fault reruns at three corners.
 
 Rows with the least margin: the closed-loop margin of the macro (64.6 deg against 58.2 deg) and the
 follower's Tian margin (61.4 deg against 55 deg), both at ff_cold, 1.3 V.
