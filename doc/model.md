@@ -627,6 +627,13 @@ capacitance does not depend on the bias.
   error, up to a factor of 2.8 on the 50 mV fall at ss_cold with lp high (see "The break, on the
   transistors and on the model"). Fix: the switch deck runs at a step of at most 50 ps as well.
 
+- With the switch set the model rows miss at some corners, and `signoff sim` then exits with 1, so `make
+  model-runs` stopped at its first corner and `make model-scan` never ran (the model bench at tt with lp
+  high, commit 0924dbd). Fix: model-runs runs both modes of a corner and stops only when a run leaves no
+  model_parameters.json, which a bench that fails does not write. The scan of doc/model_scan.md (`make -j
+  5 -o model-runs model-scan` at commit af03ef8) took its parameters from the model bench runs at commit
+  996c724, whose model source is the same, rather than from a fresh `make model-runs`.
+
 ## Left out
 
 - The bias start-up. The model's follower is ready as soon as en is high.
