@@ -235,6 +235,12 @@ extracted core with the channels still schematic.
      - Every target that simulates the configuration draws the core, .ci/run runs the command first, and
        the Python packages go into a venv under build/.
      - ``.ci/run`` at commit 80ba26c, and a fresh clone of commit 3fa1f6d with an empty HOME and the system PATH.
+   * - 25
+     - The datasheet gave the wake-up after en and the sample 500 ns after the break without their
+       conditions: no capacitance on ibias, and the 20 ns gap.
+     - minor
+     - The datasheet states both conditions.
+     - Reading. Neither case was simulated.
 
 Checked and found sound
 -----------------------

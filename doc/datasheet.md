@@ -74,16 +74,21 @@ results of its drawn checks.
 | Input range | 0.3 to 1.3 V |
 | Source resistance | 10 kOhm |
 | Load | 2 pF sampling capacitor (2.22 pF cap_cmim in every testbench, so that it stays above 2 pF at the bcs corner) |
-| Reference | 10 uA into ibias |
+| Reference | 10 uA into ibias, with no capacitance added on the ibias line |
 | Corners verified | tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 125 C), ff_hot (3.6 V, 125 C), ff_cold (3.6 V, -40 C), with rppd and cap_cmim at wcs for ss and at bcs for ff |
 
 ## Use of en and the selects
 
 In normal operation en is held high and exactly one select is high. The selects must be driven break
 before make, with the old select falling at least 20 ns before the new one rises, because the IP does not
-make the break itself. 20 ns is the gap used in every testbench. The output then settles to 1 mV within
-211 ns of the break at the worst corner (ss_hot), so the ADC can sample 500 ns after the break, one
-channel every 520 ns. With lp high it settles within 653 ns (ss_hot), so the ADC waits 1 us.
+make the break itself. 20 ns is the gap used in every testbench. The settling times below, and the sample
+500 ns after the break, hold for that gap. The settling is timed from the break, and the new channel
+drives the bus only from its select edge, so a longer gap adds at least the extra gap to the settling
+time, and more where out drifts away from the new input while the bus floats and moves towards its idle
+level (table below). No testbench runs a longer gap, so with one the sample 500 ns after the break is not
+assured. With the 20 ns gap the output settles to 1 mV within 211 ns of the break at the worst corner
+(ss_hot), so the ADC can sample 500 ns after the break, one channel every 520 ns. With lp high it settles
+within 653 ns (ss_hot), so the ADC waits 1 us.
 
 The opening channel leaves its charge on the bus. With both inputs at the same level the output moves by
 up to 209 mV during the break and is back within 1 mV 100 ns after it (kick bench below), well inside the
@@ -106,6 +111,13 @@ ff_hot is 0.11 V below vdd.
 When en rises with a select already high, the output settles to 1 mV within 359 ns of the en edge at the
 worst corner (ss_cold, 1.3 V). On the way it overshoots, to 0.81 V from an input at 0.3 V at ss_cold
 (en_select bench at commit 3fa1f6d).
+
+This time is for a reference with no capacitance on the ibias line beyond the pin's own. With en low the
+IP opens the reference's only path (the series switch in the bias block), so the reference charges its
+line to vdd. When en rises, that charge drains through the bias and holds every mirror above its current
+until the line is back near its level of about 1.2 V. A capacitance on the line, such as a pad for an
+off-chip reference or a filter capacitor, lengthens the wake-up. No testbench puts one there, so
+with it out is not assured to be within 1 mV 500 ns after en.
 
 With en low every channel is open, out is held at vss, and the whole IP draws under 10 nA (9.2 nA at
 ff_hot).
