@@ -115,9 +115,9 @@ worst corner (ss_cold, 1.3 V). On the way it overshoots, to 0.81 V from an input
 This time is for a reference with no capacitance on the ibias line beyond the pin's own. With en low the
 IP opens the reference's only path (the series switch in the bias block), so the reference charges its
 line to vdd. When en rises, that charge drains through the bias and holds every mirror above its current
-until the line is back near its level of about 1.2 V. A capacitance on the line, such as a pad for an
-off-chip reference or a filter capacitor, lengthens the wake-up. No testbench puts one there, so
-with it out is not assured to be within 1 mV 500 ns after en.
+until the line is back near its working level (ibias in the pin table). A capacitance on the line, such
+as a pad for an off-chip reference or a filter capacitor, lengthens the wake-up. No testbench puts one
+there, so with it out is not assured to be within 1 mV 500 ns after en.
 
 With en low every channel is open, out is held at vss, and the whole IP draws under 10 nA (9.2 nA at
 ff_hot).
